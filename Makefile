@@ -1,0 +1,47 @@
+# Transmit baseband reconstruction filter
+
+PYTHON ?= python3
+VENV := .venv
+SIGNOFF ?= signoff
+CONFIG := signoff/txfilter.toml
+BENCHES := ac noise offset loop startup tran hd3 headroom
+CORNER ?= tt
+
+.PHONY: all venv generated benches test check signoff clean
+
+all: venv generated benches
+
+# Python packages in a local venv
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# DAC tone sources, generated and committed
+generated: benches/dac_1m.inc benches/dac_500k.inc
+
+benches/dac_1m.inc: benches/dac_tone.py
+	$(PYTHON) benches/dac_tone.py 1e6 0.8 $@
+
+benches/dac_500k.inc: benches/dac_tone.py
+	$(PYTHON) benches/dac_tone.py 500e3 0.8 $@
+
+# every bench at one corner, figures printed
+benches: generated
+	@for bench in $(BENCHES); do \
+		echo "== $$bench at $(CORNER)"; \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+test: venv generated
+	$(VENV)/bin/pytest -q tests
+
+signoff: generated
+	$(SIGNOFF) run $(CONFIG)
+
+check: venv generated test signoff
+
+clean:
+	rm -rf build $(VENV)

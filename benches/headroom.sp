@@ -1,0 +1,45 @@
+headroom: tail and pair saturation margins
+.include ip/txfilter.sp
+.include benches/dac_load.inc
+.include benches/bias_feed.inc
+
+vdd vdd 0 {vdd}
+
+* DAC at mid-scale on both sides
+vcm emfc 0 {vdd/2}
+vdp emfp emfc dc 0
+vdn emfc emfn dc 0
+
+xdut inp inn outp outn ibias vdd 0 txfilter
+
+.control
+op
+
+* margin is VDS less the saturation voltage, in mV
+let tail1_vds_mv = v(xdut.xcore.xota1.tail)*1e3
+let tail1_margin_mv = tail1_vds_mv - @n.xdut.xcore.xota1.xm0.nsg13_lv_nmos[vdss]*1e3
+let tail2_vds_mv = v(xdut.xcore.xota2.tail)*1e3
+let tail2_margin_mv = tail2_vds_mv - @n.xdut.xcore.xota2.xm0.nsg13_lv_nmos[vdss]*1e3
+let cmtail1_vds_mv = v(xdut.xcore.xota1.tailcm)*1e3
+let cmtail1_margin_mv = cmtail1_vds_mv - @n.xdut.xcore.xota1.xmc0.nsg13_lv_nmos[vdss]*1e3
+let cmtail2_vds_mv = v(xdut.xcore.xota2.tailcm)*1e3
+let cmtail2_margin_mv = cmtail2_vds_mv - @n.xdut.xcore.xota2.xmc0.nsg13_lv_nmos[vdss]*1e3
+let pair1_margin_mv = (v(xdut.xcore.xota1.x1) - v(xdut.xcore.xota1.tail))*1e3 - @n.xdut.xcore.xota1.xm1.nsg13_lv_nmos[vdss]*1e3
+let pair2_margin_mv = (v(xdut.xcore.xota2.x1) - v(xdut.xcore.xota2.tail))*1e3 - @n.xdut.xcore.xota2.xm1.nsg13_lv_nmos[vdss]*1e3
+let tail1_ua = @n.xdut.xcore.xota1.xm0.nsg13_lv_nmos[ids]*1e6
+let tail2_ua = @n.xdut.xcore.xota2.xm0.nsg13_lv_nmos[ids]*1e6
+
+echo "tail1_vds_mv = $&tail1_vds_mv"
+echo "tail1_margin_mv = $&tail1_margin_mv"
+echo "tail2_vds_mv = $&tail2_vds_mv"
+echo "tail2_margin_mv = $&tail2_margin_mv"
+echo "cmtail1_vds_mv = $&cmtail1_vds_mv"
+echo "cmtail1_margin_mv = $&cmtail1_margin_mv"
+echo "cmtail2_vds_mv = $&cmtail2_vds_mv"
+echo "cmtail2_margin_mv = $&cmtail2_margin_mv"
+echo "pair1_margin_mv = $&pair1_margin_mv"
+echo "pair2_margin_mv = $&pair2_margin_mv"
+echo "tail1_ua = $&tail1_ua"
+echo "tail2_ua = $&tail2_ua"
+.endc
+.end

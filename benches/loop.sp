@@ -1,0 +1,94 @@
+loop: DM and CM loop gain of both OTAs, two injections
+.include ip/txfilter.sp
+.include benches/dac_load.inc
+.include benches/bias_feed.inc
+
+vdd vdd 0 {vdd}
+
+* DAC at mid-scale on both sides
+vcm emfc 0 {vdd/2}
+vdp emfp emfc dc 0
+vdn emfn emfc dc 0
+
+xdut inp inn outp outn ibias vdd 0 g1p g1n s1p s1n g2p g2n s2p s2n cmo1 cmg1 cmo2 cmg2 txfilter_core
+
+* DM breaks at the OTA input gates
+vi1p g1p s1p dc 0 ac 0
+vi1n g1n s1n dc 0 ac 0 180
+ii1p 0 g1p dc 0 ac 0
+ii1n 0 g1n dc 0 ac 0 180
+vi2p g2p s2p dc 0 ac 0
+vi2n g2n s2n dc 0 ac 0 180
+ii2p 0 g2p dc 0 ac 0
+ii2n 0 g2n dc 0 ac 0 180
+
+* CM breaks between the CMFB diode and the load gates
+vc1 cmg1 cmo1 dc 0 ac 0
+ic1 0 cmg1 dc 0 ac 0
+vc2 cmg2 cmo2 dc 0 ac 0
+ic2 0 cmg2 dc 0 ac 0
+
+.control
+foreach kind dm cm
+  foreach n 1 2
+    strcmp notdm "$kind" "dm"
+
+    * voltage injection, then current injection
+    if $notdm eq 0
+      alter @vi{$n}p[acmag] = 0.5
+      alter @vi{$n}n[acmag] = 0.5
+      ac dec 50 10k 3g
+      let tv = -v(s{$n}p,s{$n}n)/v(g{$n}p,g{$n}n)
+      set voltplot = "$curplot"
+      alter @vi{$n}p[acmag] = 0
+      alter @vi{$n}n[acmag] = 0
+      alter @ii{$n}p[acmag] = 1
+      alter @ii{$n}n[acmag] = 1
+      ac dec 50 10k 3g
+      let iy = (i(vi{$n}p) - i(vi{$n}n))/2
+      alter @ii{$n}p[acmag] = 0
+      alter @ii{$n}n[acmag] = 0
+    else
+      alter @vc{$n}[acmag] = 1
+      ac dec 50 10k 3g
+      let tv = -v(cmo{$n})/v(cmg{$n})
+      set voltplot = "$curplot"
+      alter @vc{$n}[acmag] = 0
+      alter @ic{$n}[acmag] = 1
+      ac dec 50 10k 3g
+      let iy = i(vc{$n})
+      alter @ic{$n}[acmag] = 0
+    end
+
+    * combine the two injections
+    let ti = iy/(1 - iy)
+    let tv = {$voltplot}.tv
+    let t = (tv*ti - 1)/(tv + ti + 2)
+
+    * crossover and margin, zeroed first because a failed meas keeps its old value
+    let tdb = db(t)
+    let tph = cph(t)*180/pi
+    let fc = 0
+    meas ac fc when tdb=0 fall=1
+    meas ac phc find tph at=fc
+    let pm = 180 + phc
+    let fc_mhz = fc/1e6
+    echo "pm_{$kind}{$n}_deg = $&pm"
+    echo "fc_{$kind}{$n}_mhz = $&fc_mhz"
+
+    * single voltage injection, for comparison only
+    let tdb = db(tv)
+    let tph = cph(tv)*180/pi
+    let fcv = 0
+    meas ac fcv when tdb=0 fall=1
+    if fcv > 0
+      meas ac phv find tph at=fcv
+      let pmv = 180 + phv
+      echo "pm_{$kind}{$n}_single_deg = $&pmv"
+    else
+      echo "single injection of {$kind}{$n} never crosses 0 dB"
+    end
+  end
+end
+.endc
+.end

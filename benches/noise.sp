@@ -1,0 +1,25 @@
+noise: input-referred noise of the filter
+.include ip/txfilter.sp
+.include benches/dac_load.inc
+.include benches/bias_feed.inc
+
+vdd vdd 0 {vdd}
+
+* DAC EMF, one differential source for .noise
+vcm emfc 0 {vdd/2}
+vd vd 0 dc 0 ac 1
+edp emfp emfc vd 0 0.5
+edn emfn emfc vd 0 -0.5
+
+xdut inp inn outp outn ibias vdd 0 txfilter
+
+.control
+* one point at 1 MHz; meas does not work on noise plots
+noise v(outp,outn) vd dec 1 1meg 1meg
+setplot noise1
+let vn_in_1m_nv = inoise_spectrum*1e9
+let vn_out_1m_nv = onoise_spectrum*1e9
+echo "vn_in_1m_nv = $&vn_in_1m_nv"
+echo "vn_out_1m_nv = $&vn_out_1m_nv"
+.endc
+.end

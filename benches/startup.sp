@@ -1,0 +1,58 @@
+startup: supply and bias ramp from zero
+.include ip/txfilter.sp
+.include benches/dac_load.inc
+
+* supply, DAC common mode and bias ramp together in 1 us
+vdd vdd 0 pwl(0 0 1u {vdd})
+vcm emfc 0 pwl(0 0 1u {vdd/2})
+vdp emfp emfc dc 0
+vdn emfn emfc dc 0
+ib 0 ibias pwl(0 0 1u 10u)
+rib ibias 0 10meg
+cib ibias 0 1p
+
+xdut inp inn outp outn ibias vdd 0 txfilter
+
+.control
+set tstop = 12u
+tran 2n $tstop 0 5n uic
+
+* final values over the last microsecond
+let cm1 = (v(xdut.xcore.a1p) + v(xdut.xcore.a1n))/2
+let cm2 = (v(outp) + v(outn))/2
+let vod = v(outp,outn)
+meas tran cm1_end avg cm1 from=11u to=12u
+meas tran cm2_end avg cm2 from=11u to=12u
+meas tran vod_end avg vod from=11u to=12u
+meas tran idd avg i(vdd) from=11u to=12u
+meas tran vdd_end avg v(vdd) from=11u to=12u
+let power_mw = -idd*vdd_end*1e3
+
+* settled: common modes within 10 mV, differential within 5 mV of their end values
+let off1 = abs(cm1 - cm1_end) gt 0.01
+let off2 = abs(cm2 - cm2_end) gt 0.01
+let offd = abs(vod - vod_end) gt 0.005
+let unsettled = off1 or off2 or offd
+let still = unsettled[length(unsettled) - 1]
+
+* a run that ends unsettled, or away from VDD/2, reads as the whole run
+let cm1_err = abs(cm1_end - vdd_end/2)
+let cm2_err = abs(cm2_end - vdd_end/2)
+let settle_us = 12
+if still < 0.5
+  meas tran settle when unsettled=0.5 fall=last
+  let settle_us = settle*1e6
+end
+if cm1_err > 0.1*vdd_end
+  let settle_us = 12
+end
+if cm2_err > 0.1*vdd_end
+  let settle_us = 12
+end
+
+echo "settle_us = $&settle_us"
+echo "power_mw = $&power_mw"
+echo "cm1_end_v = $&cm1_end"
+echo "cm2_end_v = $&cm2_end"
+.endc
+.end

@@ -1,0 +1,43 @@
+* stand-in core with four known loops
+* Each loop: forward side loaded by rx, gain -a0 through two poles, returned through ry.
+
+.subckt txfilter_core inp inn outp outn ibias vdd vss g1p g1n s1p s1n g2p g2n s2p s2n
++ cmo1 cmg1 cmo2 cmg2
+rin1 inp vss 1k
+rin2 inn vss 1k
+rout1 outp vss 1k
+rout2 outn vss 1k
+rbias ibias vss 40k
+rsupply vdd vss 1.2k
+xdm1 g1p g1n s1p s1n vss dm_loop a0=100 p1=1meg p2=30meg rx=1k ry=500
+xdm2 g2p g2n s2p s2n vss dm_loop a0=300 p1=0.5meg p2=80meg rx=2k ry=2k
+xcm1 cmg1 cmo1 vss cm_loop a0=50 p1=2meg p2=40meg rx=5k ry=1k
+xcm2 cmg2 cmo2 vss cm_loop a0=200 p1=0.3meg p2=20meg rx=200 ry=1k
+.ends txfilter_core
+
+.subckt dm_loop gp gn sp sn vss a0=1 p1=1 p2=1 rx=1 ry=1
+rxp gp vss {rx}
+rxn gn vss {rx}
+ed e1 vss gp gn 1
+r1 e1 e2 1k
+c1 e2 vss {1/(6.283185307*1k*p1)}
+eb e3 vss e2 vss 1
+r2 e3 e4 1k
+c2 e4 vss {1/(6.283185307*1k*p2)}
+erp retp vss e4 vss {-a0/2}
+ern retn vss e4 vss {a0/2}
+ryp retp sp {ry}
+ryn retn sn {ry}
+.ends dm_loop
+
+.subckt cm_loop g o vss a0=1 p1=1 p2=1 rx=1 ry=1
+rx g vss {rx}
+e0 e0 vss g vss 1
+r1 e0 e2 1k
+c1 e2 vss {1/(6.283185307*1k*p1)}
+eb e3 vss e2 vss 1
+r2 e3 e4 1k
+c2 e4 vss {1/(6.283185307*1k*p2)}
+er ret vss e4 vss {-a0}
+ry ret o {ry}
+.ends cm_loop

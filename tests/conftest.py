@@ -1,0 +1,71 @@
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class BenchFailed(Exception):
+    pass
+
+
+MAY_FAIL = {"loop": ("fcv", "phv")}
+
+
+def errors(log, bench):
+    """Error lines of a run, less the measures that the bench may miss."""
+    allowed = MAY_FAIL.get(bench, ())
+    found = []
+    for line in log.splitlines():
+        if "rror" not in line:
+            continue
+        words = line.replace("(", " ").split()
+        if "measure" in words and any(name in words for name in allowed):
+            continue
+        found.append(line)
+    return found
+
+
+def run_bench(bench, case, params, workdir, extra=""):
+    """Run a bench deck with a stand-in for the filter and return its figures."""
+    if shutil.which("ngspice") is None:
+        raise BenchFailed("ngspice is not installed")
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    if ".include ip/txfilter.sp" not in deck:
+        raise BenchFailed(f"{bench}: no filter include to replace")
+    title, body = deck.split("\n", 1)
+    body = body.replace(".include ip/txfilter.sp", f".include {CASES / case}")
+    body = body.replace(".include benches/", f".include {ROOT / 'benches'}/")
+    header = ".temp 27\n.param vdd=1.2\n" + "".join(f".param {k}={v}\n" for k, v in params.items())
+    path = workdir / f"{bench}.sp"
+    path.write_text(title + "\n" + header + extra + body)
+
+    print(f"running {bench} on {case} {params}")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True,
+                            text=True, timeout=600, env={**os.environ, "HOME": str(workdir)})
+    log = result.stdout + result.stderr
+    (workdir / f"{bench}.log").write_text(log)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    if result.returncode != 0 or errors(log, bench):
+        raise BenchFailed(f"{bench} on {case}: exit {result.returncode}\n{log[-2000:]}")
+    return figures
+
+
+@pytest.fixture
+def bench(tmp_path):
+    def run(name, case, extra="", **params):
+        return run_bench(name, case, params, tmp_path, extra)
+    return run

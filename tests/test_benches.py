@@ -1,0 +1,133 @@
+import cmath
+import math
+
+import pytest
+
+from conftest import BenchFailed
+
+BOLTZMANN = 1.380649e-23
+POLE = dict(pole_hz=4e6, ota1_gain=1000, ota2_gain=316.2278, offset_v=0, cubic=0, shift=0, sign=1)
+
+
+def pole(f, pole_hz):
+    """Stand-in response: the DAC's 200 ohm and 1 pF, then one RC pole."""
+    s = 2j * math.pi * f
+    return 1 / (1 + s * 200 * 1e-12) / (1 + s / (2 * math.pi * pole_hz))
+
+
+def db(x):
+    return 20 * math.log10(abs(x))
+
+
+# ac bench
+def test_ac_single_pole(bench):
+    figures = bench("ac", "pole_filter.sp", **POLE)
+    assert figures["gain_db"] == pytest.approx(0, abs=0.01)
+    assert figures["f3db_mhz"] == pytest.approx(4.0, rel=0.005)
+    assert figures["atten_50m_db"] == pytest.approx(-db(pole(50e6, 4e6) / pole(10e3, 4e6)), abs=0.05)
+    assert figures["phase_lf_deg"] == pytest.approx(0, abs=1)
+    assert figures["ota1_gain_db"] == pytest.approx(60, abs=0.05)
+    assert figures["ota2_gain_db"] == pytest.approx(50, abs=0.05)
+
+
+def test_ac_halved_pole(bench):
+    figures = bench("ac", "pole_filter.sp", **{**POLE, "pole_hz": 2e6})
+    assert figures["f3db_mhz"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_ac_swapped_outputs(bench):
+    figures = bench("ac", "pole_filter.sp", **{**POLE, "sign": -1})
+    assert abs(figures["phase_lf_deg"]) == pytest.approx(180, abs=1)
+
+
+def test_ac_no_corner_fails(bench):
+    with pytest.raises(BenchFailed):
+        bench("ac", "pole_filter.sp", **{**POLE, "pole_hz": 1e12})
+
+
+# noise bench
+def test_noise_two_resistors(bench):
+    figures = bench("noise", "pole_filter.sp", **POLE)
+    one_kohm = math.sqrt(4 * BOLTZMANN * 300.15 * 1e3)
+    assert figures["vn_in_1m_nv"] == pytest.approx(math.sqrt(2) * one_kohm * 1e9, rel=0.01)
+
+
+# offset bench
+@pytest.mark.parametrize("offset_mv", [7.5, -3.0])
+def test_offset_sign(bench, offset_mv):
+    figures = bench("offset", "pole_filter.sp", **{**POLE, "offset_v": offset_mv / 1e3})
+    assert figures["vos_out_mv"] == pytest.approx(offset_mv, abs=0.01)
+
+
+# tran bench
+def test_tran_single_pole(bench):
+    figures = bench("tran", "pole_filter.sp", **POLE)
+    gain = pole(1e6, 4e6)
+    assert figures["gain_db"] == pytest.approx(db(gain), abs=0.02)
+    assert figures["image_rej_db"] == pytest.approx(db(gain) - db(pole(49e6, 4e6)), abs=0.3)
+    assert figures["dac_image_db"] == pytest.approx(-33.8, abs=0.1)
+    assert figures["ac_tran_diff_db"] < 0.05
+
+
+def test_tran_ladder_against_ac(bench):
+    figures = bench("tran", "rc_ladder.sp")
+    assert figures["image_rej_db"] == pytest.approx(54.80, abs=1.0)
+
+
+# hd3 bench
+def test_hd3_cubic(bench):
+    cubic = 0.08
+    figures = bench("hd3", "pole_filter.sp", **{**POLE, "cubic": cubic})
+    amplitude = 0.4 * abs(pole(500e3, 4e6))
+    fundamental = amplitude + 0.75 * cubic * amplitude ** 3
+    third = 0.25 * cubic * amplitude ** 3
+    assert figures["hd3_dbc"] == pytest.approx(db(third / fundamental), abs=0.5)
+
+
+# startup bench
+def settle_time(tau, slope=0.6e6, ramp=1e-6, window=0.01):
+    lag = slope * tau * (1 - math.exp(-ramp / tau))
+    return ramp + tau * math.log(lag / window)
+
+
+@pytest.mark.parametrize("first, out", [(200e-9, 40e-9), (40e-9, 200e-9)])
+def test_startup_slowest_path(bench, first, out):
+    figures = bench("startup", "two_pole_startup.sp", tau_first=first, tau_out=out)
+    assert figures["settle_us"] == pytest.approx(settle_time(max(first, out)) * 1e6, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(1.2, rel=0.01)
+
+
+def test_startup_stuck_common_mode(bench):
+    figures = bench("startup", "pole_filter.sp", **{**POLE, "shift": 0.3})
+    assert figures["settle_us"] == pytest.approx(12)
+
+
+# loop bench
+def loop_margin(a0, p1, p2, rx, ry):
+    def gain(f):
+        s = 2j * math.pi * f
+        return a0 * rx / (rx + ry) / ((1 + s / (2 * math.pi * p1)) * (1 + s / (2 * math.pi * p2)))
+    low, high = 1e3, 1e10
+    for _ in range(200):
+        mid = math.sqrt(low * high)
+        low, high = (mid, high) if abs(gain(mid)) > 1 else (low, mid)
+    return 180 + math.degrees(cmath.phase(gain(low))), low
+
+
+def test_loop_known_margins(bench):
+    figures = bench("loop", "loop_core.sp")
+    expected = {
+        "dm1": loop_margin(100, 1e6, 30e6, 1e3, 500),
+        "dm2": loop_margin(300, 0.5e6, 80e6, 2e3, 2e3),
+        "cm1": loop_margin(50, 2e6, 40e6, 5e3, 1e3),
+        "cm2": loop_margin(200, 0.3e6, 20e6, 200, 1e3),
+    }
+    for name, (margin, crossover) in expected.items():
+        print(f"{name}: expected {margin:.2f} deg at {crossover / 1e6:.2f} MHz")
+        assert figures[f"pm_{name}_deg"] == pytest.approx(margin, abs=0.5)
+        assert figures[f"fc_{name}_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+
+
+def test_loop_without_breaks_fails(bench):
+    with pytest.raises(BenchFailed):
+        bench("loop", "pole_filter.sp", **POLE)
