@@ -24,8 +24,8 @@ let cmtail1_vds_mv = v(xdut.xcore.xota1.tailcm)*1e3
 let cmtail1_margin_mv = cmtail1_vds_mv - @n.xdut.xcore.xota1.xmc0.nsg13_lv_nmos[vdss]*1e3
 let cmtail2_vds_mv = v(xdut.xcore.xota2.tailcm)*1e3
 let cmtail2_margin_mv = cmtail2_vds_mv - @n.xdut.xcore.xota2.xmc0.nsg13_lv_nmos[vdss]*1e3
-let pair1_margin_mv = (v(xdut.xcore.xota1.x1) - v(xdut.xcore.xota1.tail))*1e3 - @n.xdut.xcore.xota1.xm1.nsg13_lv_nmos[vdss]*1e3
-let pair2_margin_mv = (v(xdut.xcore.xota2.x1) - v(xdut.xcore.xota2.tail))*1e3 - @n.xdut.xcore.xota2.xm1.nsg13_lv_nmos[vdss]*1e3
+let pair1_margin_mv = (v(xdut.xcore.xota1.d1) - v(xdut.xcore.xota1.tail))*1e3 - @n.xdut.xcore.xota1.xm1.nsg13_lv_nmos[vdss]*1e3
+let pair2_margin_mv = (v(xdut.xcore.xota2.d1) - v(xdut.xcore.xota2.tail))*1e3 - @n.xdut.xcore.xota2.xm1.nsg13_lv_nmos[vdss]*1e3
 let tail1_ua = @n.xdut.xcore.xota1.xm0.nsg13_lv_nmos[ids]*1e6
 let tail2_ua = @n.xdut.xcore.xota2.xm0.nsg13_lv_nmos[ids]*1e6
 

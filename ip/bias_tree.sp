@@ -1,0 +1,31 @@
+* bias_tree: reference mirrors and mid-supply
+.subckt bias_tree ibias ib1 ib2 vcm vdd vss
+
+* input diode and nmos mirror
+* Both NMOS devices are self-cascode pairs, because a plain long-channel mirror gains
+* 6 to 12 % from DIBL with pb up to 0.45 V above the diode.
+xmn0 ibias ibias ns0 vss sg13_lv_nmos w=40u l=1u ng=4 m=1 ; upper half, weak inversion
+xmn2 ns0 ibias vss vss sg13_lv_nmos w=4u l=8u ng=1 m=1 ; lower half, long and narrow so it works near triode
+xmn1 pb ibias ns1 vss sg13_lv_nmos w=40u l=1u ng=4 m=1 ; matches mn0
+xmn3 ns1 ibias vss vss sg13_lv_nmos w=4u l=8u ng=1 m=1 ; matches mn2
+
+* pmos mirrors
+xmp0 pb pb vdd vdd sg13_lv_pmos w=32u l=4u ng=4 m=1 ; 1.25 uA/sq keeps pb at 0.5 V at ss_cold
+xmp1 ib1 pb vdd vdd sg13_lv_pmos w=32u l=4u ng=4 m=1 ; 1x mp0, 10 uA to ota1
+xmp2 ib2 pb vdd vdd sg13_lv_pmos w=32u l=4u ng=4 m=1 ; 1x mp0, 10 uA to ota2
+
+* mid-supply reference
+xr1 vdd vcm vss rhigh w=0.5u l=40u b=0 m=1 ; 130 kohm, 4.6 uA at tt
+xr2 vcm vss vss rhigh w=0.5u l=40u b=0 m=1 ; matches r1
+xcv vcm vss cap_cmim w=50u l=50u ; 3.8 pF, 650 kHz corner with the divider
+
+* estimated wire loads
+Cw_ibias ibias vss 10f
+Cw_ib1 ib1 vss 20f
+Cw_ib2 ib2 vss 20f
+Cw_vcm vcm vss 20f
+Cw_pb pb vss 5f
+Cw_ns0 ns0 vss 2f
+Cw_ns1 ns1 vss 2f
+
+.ends bias_tree
