@@ -7,7 +7,7 @@ CONFIG := signoff/txfilter.toml
 BENCHES := ac noise offset loop startup tran hd3 headroom
 CORNER ?= tt
 
-.PHONY: all venv generated benches test check signoff clean
+.PHONY: all venv generated benches test check signoff clean noise-devices
 
 all: venv generated benches
 
@@ -45,3 +45,8 @@ check: venv generated test signoff
 
 clean:
 	rm -rf build $(VENV)
+
+# per-device noise at the noisiest corner
+noise-devices: generated
+	$(SIGNOFF) sim $(CONFIG) noise --corner ss_hot
+	benches/noise_devices.sh build/signoff/txfilter.sim.noise/spec/noise/ss_hot

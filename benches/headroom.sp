@@ -26,6 +26,8 @@ let cmtail2_vds_mv = v(xdut.xcore.xota2.tailcm)*1e3
 let cmtail2_margin_mv = cmtail2_vds_mv - @n.xdut.xcore.xota2.xmc0.nsg13_lv_nmos[vdss]*1e3
 let pair1_margin_mv = (v(xdut.xcore.xota1.d1) - v(xdut.xcore.xota1.tail))*1e3 - @n.xdut.xcore.xota1.xm1.nsg13_lv_nmos[vdss]*1e3
 let pair2_margin_mv = (v(xdut.xcore.xota2.d1) - v(xdut.xcore.xota2.tail))*1e3 - @n.xdut.xcore.xota2.xm1.nsg13_lv_nmos[vdss]*1e3
+let cascode1_margin_mv = (v(xdut.xcore.xota1.x1) - v(xdut.xcore.xota1.d1))*1e3 - @n.xdut.xcore.xota1.xm11.nsg13_lv_nmos[vdss]*1e3
+let cascode2_margin_mv = (v(xdut.xcore.xota2.x1) - v(xdut.xcore.xota2.d1))*1e3 - @n.xdut.xcore.xota2.xm11.nsg13_lv_nmos[vdss]*1e3
 let tail1_ua = @n.xdut.xcore.xota1.xm0.nsg13_lv_nmos[ids]*1e6
 let tail2_ua = @n.xdut.xcore.xota2.xm0.nsg13_lv_nmos[ids]*1e6
 
@@ -39,6 +41,8 @@ echo "cmtail2_vds_mv = $&cmtail2_vds_mv"
 echo "cmtail2_margin_mv = $&cmtail2_margin_mv"
 echo "pair1_margin_mv = $&pair1_margin_mv"
 echo "pair2_margin_mv = $&pair2_margin_mv"
+echo "cascode1_margin_mv = $&cascode1_margin_mv"
+echo "cascode2_margin_mv = $&cascode2_margin_mv"
 echo "tail1_ua = $&tail1_ua"
 echo "tail2_ua = $&tail2_ua"
 .endc

@@ -14,14 +14,14 @@ xm2 d2 inn tail vss sg13_lv_nmos w=240u l=0.5u ng=24 m=1 ; matches m1
 
 * pair cascode and its bias
 * The pair is cascoded because the NMOS intrinsic gain is only 20 to 40 in this kit.
-* The cascode gate rides on the tail through mk4 and rk, so m1 keeps about 0.16 V VDS.
+* The cascode gate rides on the tail through mk4 and rk, so m1 keeps about 0.18 V VDS.
 xm11 x1 cg d1 vss sg13_lv_nmos w=160u l=1u ng=16 m=1 ; weak inversion, 0.2 V VDS at ss_hot
 xm12 x2 cg d2 vss sg13_lv_nmos w=160u l=1u ng=16 m=1 ; matches m11
 xmk1 kp ib vss vss sg13_lv_nmos w=5u l=1u ng=1 m=1 ; mb/2, 5 uA
 xmk2 kp kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; 5 uA diode
 xmk3 cg kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; 5 uA into the stack, returns through the tail
 xmk4 cg cg ks vss sg13_lv_nmos w=8u l=1u ng=1 m=1 ; m11 density at 5 uA
-xrk ks tail vss rppd w=0.5u l=48u b=0 m=1 ; 25 kohm, sets m1 VDS
+xrk ks tail vss rppd w=0.5u l=57u b=0 m=1 ; 30 kohm, sets m1 VDS
 
 * first-stage loads
 * m9, m10, m13 and m14 cancel for differential signals and load x1 and x2 only in common

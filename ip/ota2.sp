@@ -20,7 +20,7 @@ xm12 x2 vcas d2 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; wide for low vdss at 85
 * vcas rides on the tail, so d1 follows the input common mode.
 * Most of the current comes from cmo because that local loop opposes the CM feedback through the
 * output conductance of m0. The small share from bal keeps the cascodes on during start-up.
-xmk4 vcas vcas tail vss sg13_lv_nmos w=2.5u l=2u ng=1 m=1 ; puts d1 0.12 to 0.19 V above tail
+xmk4 vcas vcas tail vss sg13_lv_nmos w=1.9u l=2u ng=1 m=1 ; puts d1 about vdss + 60 mV above tail
 xmk3 vcas cmo vdd vdd sg13_lv_pmos w=1.6u l=0.6u ng=1 m=1 ; 5.7 uA from the mc3 mirror
 xmk5 vcas bal vdd vdd sg13_lv_pmos w=0.5u l=1.5u ng=1 m=1 ; about 0.8 uA from the mc4 mirror
 
@@ -29,8 +29,8 @@ xm3 x1 cmg vdd vdd sg13_lv_pmos w=28u l=0.6u ng=10 m=1 ; WL 16.8 um2, gm3/gm1 ab
 xm4 x2 cmg vdd vdd sg13_lv_pmos w=28u l=0.6u ng=10 m=1 ; WL 16.8 um2, gm3/gm1 about 0.3
 
 * second stage
-xm5 outp x1 vdd vdd sg13_lv_pmos w=480u l=0.2u ng=48 m=1 ; near weak inversion, low VSG keeps x1 up
-xm6 outn x2 vdd vdd sg13_lv_pmos w=480u l=0.2u ng=48 m=1 ; near weak inversion, low VSG keeps x1 up
+xm5 outp x1 vdd vdd sg13_lv_pmos w=960u l=0.2u ng=96 m=1 ; weak inversion, low VSG keeps x1 up for the cascode
+xm6 outn x2 vdd vdd sg13_lv_pmos w=960u l=0.2u ng=96 m=1 ; matches m5
 xm7 outp ib vss vss sg13_lv_nmos w=10u l=4u ng=2 m=47 ; 550 uA at tt
 xm8 outn ib vss vss sg13_lv_nmos w=10u l=4u ng=2 m=47 ; 550 uA at tt
 
@@ -42,7 +42,7 @@ xmz1 z1 zg x1 x1 sg13_lv_pmos w=360u l=0.3u ng=72 m=1 ; 9x mr2, about 370 ohm at
 xmz2 z2 zg x2 x2 sg13_lv_pmos w=360u l=0.3u ng=72 m=1 ; matches mz1
 xcc1 z1 outp cap_cmim w=51u l=51u m=1 ; 3.9 pF, 57 MHz loop crossover at tt, bottom plate on outp
 xcc2 z2 outn cap_cmim w=51u l=51u m=1 ; matches cc1
-xmr1 zr zr vdd vdd sg13_lv_pmos w=10u l=0.2u ng=1 m=1 ; one m5 finger at 10 uA
+xmr1 zr zr vdd vdd sg13_lv_pmos w=20u l=0.2u ng=2 m=1 ; two m5 fingers at 10 uA
 xmr2 zg zg zr zr sg13_lv_pmos w=40u l=0.3u ng=8 m=1 ; wide for headroom at ss_cold
 xmr3 zg ib vss vss sg13_lv_nmos w=16.8u l=10u ng=2 m=1 ; 1x mb, 10 uA
 

@@ -1,0 +1,46 @@
+cm_step: current step into each common-mode loop
+.include ip/txfilter.sp
+.include benches/dac_load.inc
+.include benches/bias_feed.inc
+
+vdd vdd 0 {vdd}
+
+* DAC at mid-scale on both sides
+vcm emfc 0 {vdd/2}
+vdp emfp emfc dc 0
+vdn emfn emfc dc 0
+
+xdut inp inn outp outn ibias vdd 0 g1p g1n g1p g1n g2p g2n g2p g2n cmo1 cmo1 cmo2 cmo2 txfilter_core
+
+* 0.5 uA steps into the CMFB diode nodes, ota1 at 1 us and ota2 at 3 us
+is1 0 cmo1 pwl(0 0 1u 0 1.001u 0.5u)
+is2 0 cmo2 pwl(0 0 3u 0 3.001u 0.5u)
+
+.control
+tran 0.2n 5u 0 0.2n
+let cm1 = (v(xdut.a1p) + v(xdut.a1n))/2
+let cm2 = (v(outp) + v(outn))/2
+
+* overshoot of each common mode over its own settled shift
+meas tran cm1_before avg cm1 from=0.5u to=1u
+meas tran cm1_after avg cm1 from=2.5u to=3u
+meas tran cm1_min min cm1 from=1u to=3u
+meas tran cm1_max max cm1 from=1u to=3u
+meas tran cm2_before avg cm2 from=2.5u to=3u
+meas tran cm2_after avg cm2 from=4.5u to=5u
+meas tran cm2_min min cm2 from=3u to=5u
+meas tran cm2_max max cm2 from=3u to=5u
+let shift1 = cm1_after - cm1_before
+let shift2 = cm2_after - cm2_before
+let peak1 = (shift1 gt 0)*(cm1_max - cm1_before) + (shift1 lt 0)*(cm1_min - cm1_before)
+let peak2 = (shift2 gt 0)*(cm2_max - cm2_before) + (shift2 lt 0)*(cm2_min - cm2_before)
+let overshoot_cm1_pct = 100*(peak1/shift1 - 1)
+let overshoot_cm2_pct = 100*(peak2/shift2 - 1)
+let shift_cm1_mv = shift1*1e3
+let shift_cm2_mv = shift2*1e3
+echo "shift_cm1_mv = $&shift_cm1_mv"
+echo "overshoot_cm1_pct = $&overshoot_cm1_pct"
+echo "shift_cm2_mv = $&shift_cm2_mv"
+echo "overshoot_cm2_pct = $&overshoot_cm2_pct"
+.endc
+.end
