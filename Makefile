@@ -7,7 +7,7 @@ CONFIG := signoff/txfilter.toml
 BENCHES := ac noise offset loop startup tran hd3 headroom
 CORNER ?= tt
 
-.PHONY: all venv generated benches test check signoff clean noise-devices
+.PHONY: all venv generated benches test check signoff clean noise-devices pairings cm-step
 
 all: venv generated benches
 
@@ -50,3 +50,10 @@ clean:
 noise-devices: generated
 	$(SIGNOFF) sim $(CONFIG) noise --corner ss_hot
 	benches/noise_devices.sh build/signoff/txfilter.sim.noise/spec/noise/ss_hot
+
+# corner pairings left out of sign-off, and the common-mode step
+pairings: generated
+	$(SIGNOFF) run sweeps/pairings.toml
+
+cm-step: generated
+	$(SIGNOFF) sim sweeps/stability.toml cm_step --corner tt

@@ -34,13 +34,24 @@ let shift1 = cm1_after - cm1_before
 let shift2 = cm2_after - cm2_before
 let peak1 = (shift1 gt 0)*(cm1_max - cm1_before) + (shift1 lt 0)*(cm1_min - cm1_before)
 let peak2 = (shift2 gt 0)*(cm2_max - cm2_before) + (shift2 lt 0)*(cm2_min - cm2_before)
+* ringing: how far each common mode swings back past its settled shift, from 200 ns after the step
+meas tran cm1_low min cm1 from=1.2u to=3u
+meas tran cm1_high max cm1 from=1.2u to=3u
+meas tran cm2_low min cm2 from=3.2u to=5u
+meas tran cm2_high max cm2 from=3.2u to=5u
+let back1 = (shift1 gt 0)*(cm1_after - cm1_low) + (shift1 lt 0)*(cm1_high - cm1_after)
+let back2 = (shift2 gt 0)*(cm2_after - cm2_low) + (shift2 lt 0)*(cm2_high - cm2_after)
+let ring_cm1_pct = 100*back1/abs(shift1)
+let ring_cm2_pct = 100*back2/abs(shift2)
 let overshoot_cm1_pct = 100*(peak1/shift1 - 1)
 let overshoot_cm2_pct = 100*(peak2/shift2 - 1)
 let shift_cm1_mv = shift1*1e3
 let shift_cm2_mv = shift2*1e3
 echo "shift_cm1_mv = $&shift_cm1_mv"
 echo "overshoot_cm1_pct = $&overshoot_cm1_pct"
+echo "ring_cm1_pct = $&ring_cm1_pct"
 echo "shift_cm2_mv = $&shift_cm2_mv"
 echo "overshoot_cm2_pct = $&overshoot_cm2_pct"
+echo "ring_cm2_pct = $&ring_cm2_pct"
 .endc
 .end

@@ -1,13 +1,14 @@
 * ota2: stage-2 OTA with CMFB
 .subckt ota2 inp inn outp outn ib vcm cmo cmg vdd vss
 
-* bias diode
-* mb, m0 and mc0 use L 10u because m0 sees only 0.22 V at ss_cold against 0.40 V on mb.
-* The long channel keeps the tail within 5 % of tt there.
-xmb ib ib vss vss sg13_lv_nmos w=16.8u l=10u ng=2 m=1 ; 10 uA at 0.6 uA/um
+* bias reference
+* mq holds mb's drain near the tail voltage, and mb, m0 and mc0 use L 10u against DIBL,
+* so the tail stays within 2 % of tt at ss_cold where m0 has only 0.2 V.
+xmb nb ib vss vss sg13_lv_nmos w=16.8u l=10u ng=2 m=1 ; 10 uA at 0.6 uA/um
+xmq ib vcm nb vss sg13_lv_nmos w=60u l=1u ng=6 m=1 ; pair density at 10 uA
 
 * input pair and tail
-xm0 tail ib vss vss sg13_lv_nmos w=16.8u l=10u ng=2 m=20 ; 200 uA, 60 mV above vdss at ss_cold
+xm0 tail ib vss vss sg13_lv_nmos w=16.8u l=10u ng=2 m=20 ; 200 uA, 55 mV above vdss at ss_cold
 xm1 d1 inp tail vss sg13_lv_nmos w=600u l=1u ng=60 m=1 ; WL 600 um2, weak inversion for low VGS and noise
 xm2 d2 inn tail vss sg13_lv_nmos w=600u l=1u ng=60 m=1 ; WL 600 um2, weak inversion for low VGS and noise
 
@@ -77,6 +78,7 @@ Cw_inn inn vss 10f
 Cw_outp outp vss 20f
 Cw_outn outn vss 20f
 Cw_ib ib vss 10f
+Cw_nb nb vss 2f
 Cw_vcm vcm vss 10f
 Cw_cmo cmo vss 10f
 Cw_cmg cmg vss 10f
