@@ -23,9 +23,10 @@ finding now. A second review of the plan added the case S1.
      - serious
      - Long-channel NMOS input and CMFB pairs, PMOS first-stage loads
        driven by the CMFB, PMOS second stage with NMOS sinks.
-     - Rows ``headroom_tail_ota1/2``, ``headroom_cmtail_ota1/2`` and
-       ``headroom_pair_ota1/2`` (bench ``headroom``) at every corner, and
-       the ss_cold operating point in the run log.
+     - Rows ``headroom_tail_ota1/2``, ``headroom_cmtail_ota1/2``,
+       ``headroom_pair_ota1/2`` and ``headroom_cascode_ota1/2`` (bench
+       ``headroom``) at every corner, and the ss_cold tail currents in the
+       run records.
    * - DR2
      - The CM break sits between a 4 to 6 kohm diode and a 0.13 to 0.2 pF
        gate load, so one series voltage source reads a 45 to 50 deg margin
@@ -35,8 +36,8 @@ finding now. A second review of the plan added the case S1.
        combined as in Tian's method.
      - Bench ``loop`` prints both margins at every corner. Its known-answer
        test (``test_loop_known_margins``) runs four loops with unequal
-       impedances on both sides of the break. The CM current-step run is
-       in the run log.
+       impedances on both sides of the break. The CM current step
+       (``make cm-step``) is in the run records.
    * - DR3
      - Read at the filter pins, the 200 ohm DAC source is left out and a
        correct filter reads +0.92 dB. Low OTA gain costs a further 0.2 to
@@ -52,8 +53,8 @@ finding now. A second review of the plan added the case S1.
      - moderate
      - The capacitors of both stages are predistorted so that tt lands on
        4.24 MHz.
-     - Row ``f3db`` at ss_hot and ff_cold, with the margin stated in the
-       results table. The model's corner shift is not built yet.
+     - Row ``f3db`` at ss_hot and ff_cold: 3.45 and 5.32 MHz, 15 % and
+       11 % inside the limits. The model's corner shift is not built yet.
    * - DR5
      - With default settings fourier prints 10 harmonics and resamples on
        200 points, so the 49 MHz image is missing or reads far too high.
@@ -72,15 +73,17 @@ finding now. A second review of the plan added the case S1.
        crossover, and input devices large enough that flicker noise is
        small at 1 MHz.
      - Row ``noise_1m`` at every corner, and the per-device noise run at
-       ss_hot in the run log.
+       ss_hot (``make noise-devices``) in the run records. The datasheet
+       that is to keep it is not written yet.
    * - DR7
      - The output impedance of ota2 feeds the stopband through, so the
        attenuation at 50 MHz is about 53 dB at ff_hot rather than 58.
      - moderate
      - The budget states 53 dB at ff_hot, and ota2 keeps its planned
        second-stage current.
-     - Row ``atten_50m`` at ff_hot. The sweep of the left-out corner
-       pairings is not built yet.
+     - Row ``atten_50m`` at ff_hot (54.1 dB), and the sweep of the
+       left-out corner pairings (``make pairings``, 54.4 dB at its worst) in
+       the run records.
    * - DR8
      - A signed model error fails the max-only ``model_f3db`` row whenever
        the model reads low.
@@ -93,10 +96,17 @@ finding now. A second review of the plan added the case S1.
        and body effect the tail has about 0.12 V at ss_cold and can fall
        into triode while every locked row still passes.
      - serious
-     - The headroom rows are binding at every corner: the tails and the
-       input pairs keep VDS at least 50 mV above their saturation
-       voltage. The OTAs were sized for this at ss_cold.
+     - The headroom rows are binding at every corner: the tails, the input
+       pairs and their cascodes keep VDS at least 50 mV above the
+       saturation voltage that the device model reports. The budget was
+       redone from the operating point at ss_cold, which includes the cold
+       threshold shift and the body effect: the pairs need 0.36 V (ota1)
+       and 0.32 V (ota2) of VGS at a 0.535 V input common mode, which
+       leaves the tails 0.18 and 0.21 V, 69 and 55 mV above saturation.
+       Both tails were given a bias reference whose drain sits near the
+       tail voltage, so their currents stay within 5 % of tt.
      - Rows ``headroom_*`` (bench ``headroom``), at ss_cold in particular.
+       The cascode rows miss at ss_hot and are open.
 
 Findings not taken
 ------------------

@@ -1,0 +1,181 @@
+Run records
+===========
+
+These are the one-off runs that back the design review and the results table.
+Each names its command, date, corner and result. All were made on
+2026-12-19 from the schematic netlists with estimated wire loads, on the code
+of commit 338ae0e unless a run says otherwise.
+
+Loop margins, two injections against one
+----------------------------------------
+
+Command: ``signoff run signoff/txfilter.toml`` (bench ``loop``), corner tt.
+The loop bench prints the two-injection margin and the margin read from the
+voltage injection alone at every break.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Break
+     - Crossover (MHz)
+     - Two injections (deg)
+     - Voltage injection alone (deg)
+   * - ota1, DM
+     - 62.6
+     - 76.2
+     - 81.3
+   * - ota2, DM
+     - 60.2
+     - 91.0
+     - 109.8
+   * - ota1, CM
+     - 16.8
+     - 66.6
+     - 84.1
+   * - ota2, CM
+     - 31.3
+     - 67.0
+     - 84.2
+
+The single injection reads every margin high, by 17 to 19 deg on the CM
+breaks, as the review predicted for a break between a diode and a gate.
+
+Common-mode current step
+------------------------
+
+Command: ``make cm-step`` (bench ``cm_step`` of ``sweeps/stability.toml``),
+corner tt. A 0.5 uA step enters the CMFB diode node of ota1 at 1 us and of
+ota2 at 3 us, with the loops closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Settled shift (mV)
+     - Peak above the settled shift (%)
+     - Swing back past the settled shift (%)
+   * - ota1, CM
+     - 1.86
+     - 7.6
+     - 0.0
+   * - ota2, CM
+     - 2.02
+     - 19.0
+     - 0.005
+
+The response has no ringing. A second-order loop with a 67 deg margin swings
+back by 0.1 % and one with 50 deg by 3.3 %, so the swing-back is consistent
+with the two-injection margins of 66.6 and 67.0 deg and not with a margin near
+50 deg. The peak above the settled shift does not come from the crossover. It
+decays monotonically over about a microsecond, and it matches a low-frequency
+doublet in the loop gain: the ota2 CM loop gain rises from 36.8 dB at 100 kHz
+to 39.5 dB at 300 kHz, where the cascode bias of ota2 follows cmo. Note that
+the peak is therefore not a measure of the margin in this circuit.
+
+Tail currents at ss_cold
+------------------------
+
+Command: ``signoff run signoff/txfilter.toml`` (bench ``headroom``), corners
+tt and ss_cold. The drain currents of the tail devices m0 are read from the
+operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA
+     - tt (uA)
+     - ss_cold (uA)
+     - Change
+   * - ota1
+     - 211.1
+     - 203.7
+     - -3.5 %
+   * - ota2
+     - 202.3
+     - 199.0
+     - -1.6 %
+
+Both lie within 5 % of tt. Before ota2's bias diode got its drain-holding
+device mq, ota2's tail fell by 5.5 % at ss_cold (190.1 against 201.2 uA, run
+on commit 07e4b18), which missed this check.
+
+Passive ladder through the transient bench
+-------------------------------------------
+
+Command: ``make test`` (``test_tran_ladder_against_ac``), with the passive
+third-order RC ladder of ``tests/cases/rc_ladder.sp`` in place of the filter.
+The transient bench reads an image rejection of 54.84 dB at 49 MHz. An AC run
+of the same ladder with the same source and load gives 54.80 dB between 1 and
+49 MHz, so the two agree within 0.05 dB, well inside 1 dB. The DAC-side image
+of the same run reads -33.84 dB.
+
+Noise contributions at ss_hot
+-----------------------------
+
+Command: ``make noise-devices``, corner ss_hot. The input-referred noise is
+33.4 nV/rtHz at 1 MHz (33.7 nV/rtHz at the output). Summed in power at the
+output, the filter resistors give 28.4 nV/rtHz, ota1 11.7 and ota2 13.9, close
+to the plan's budget of 28 and 13 for each OTA. The largest single sources
+are R2 (14.9 nV/rtHz at the output from each side), then the first-stage loads
+m3 and m4 of ota2 (7.9 each, of which 6.1 is flicker noise), then R3, R1 and
+Rf (6.6 to 6.9 each).
+
+Corner pairings left out of sign-off
+------------------------------------
+
+Command: ``make pairings`` (``sweeps/pairings.toml``), on commit 338ae0e.
+Corners: ss devices with bcs passives, hot and cold, ff devices with wcs
+passives, hot, and sf and fs devices at 1.08 V, hot and cold, with tt for
+reference. The run ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+   * - -3 dB frequency
+     - 3 to 6 MHz
+     - 3.46 MHz
+     - ff_wcs_hot
+   * - Attenuation at 50 MHz
+     - at least 48 dB
+     - 54.4 dB
+     - ss_bcs_hot
+   * - DM phase margin, ota1 and ota2
+     - at least 55 deg
+     - 71.6 and 85.0 deg
+     - ff_wcs_hot, ss_bcs_cold
+   * - CM phase margin, ota1 and ota2
+     - at least 50 deg
+     - 64.6 and 63.6 deg
+     - sf_cold, ss_bcs_cold
+   * - Tail headroom, ota1 and ota2
+     - at least 50 mV
+     - 67.2 and 54.7 mV
+     - ss_bcs_cold
+
+The review's figure for ss devices with bcs passives was 53.3 dB of
+attenuation at 50 MHz. The transistors give 54.4 dB there.
+
+Predistortion of the capacitors
+-------------------------------
+
+A development deck with the same source and load as the ``ac`` bench, which
+is not part of the project, was swept over the predistortion factor of
+``cap_array`` at tt. A factor of 0.95 put tt at 4.26 MHz and 0.955 at
+4.24 MHz with the OTAs of the first cut. The sign-off run on commit 338ae0e
+reads 4.239 MHz at tt with 0.955.
+
+Planted fault
+-------------
+
+Command: ``signoff sim signoff/txfilter.toml startup`` on a copy patched with
+``tests/faults/ota1_cmfb_inputs_swapped.patch``, made before ota2's bias
+change of commit 338ae0e. With the inputs of ota1's CMFB error amplifier
+exchanged, the output common mode of ota1 runs towards a rail (1.12 V at tt,
+0.07 V at ss_cold), and the start-up bench reads 12 us (the whole run, never
+settled) at every corner. On commit 338ae0e the ``faults`` check of
+``signoff run signoff/txfilter.toml`` passed, so the ``startup`` row still
+catches the fault.
