@@ -39,9 +39,9 @@ xm8 outn ib vss vss sg13_lv_nmos w=10u l=4u ng=2 m=47 ; 550 uA at tt
 * mz sees the VSG of its replica mr2, so Rz follows 1/gm5 over the corners. The wells of
 * mz and mr2 sit on their sources because with the wells on vdd the body effect leaves mz
 * no gate drive at ss_cold, where x1 is near 0.55 V.
-xmz1 z1 zg x1 x1 sg13_lv_pmos w=360u l=0.3u ng=72 m=1 ; 9x mr2, about 370 ohm at tt
+xmz1 z1 zg x1 x1 sg13_lv_pmos w=360u l=0.3u ng=72 m=1 ; 9x mr2, 450 ohm at tt, about 5.4/gm5 at every corner
 xmz2 z2 zg x2 x2 sg13_lv_pmos w=360u l=0.3u ng=72 m=1 ; matches mz1
-xcc1 z1 outp cap_cmim w=51u l=51u m=1 ; 3.9 pF, 57 MHz loop crossover at tt, bottom plate on outp
+xcc1 z1 outp cap_cmim w=51u l=51u m=1 ; 3.9 pF, 60 MHz loop crossover at tt, bottom plate on outp
 xcc2 z2 outn cap_cmim w=51u l=51u m=1 ; matches cc1
 xmr1 zr zr vdd vdd sg13_lv_pmos w=20u l=0.2u ng=2 m=1 ; two m5 fingers at 10 uA
 xmr2 zg zg zr zr sg13_lv_pmos w=40u l=0.3u ng=8 m=1 ; wide for headroom at ss_cold
