@@ -68,14 +68,20 @@ cascodes keep only 25 mV and 15 mV there. That row is open.
 Operating point only through the transient fallback
 ---------------------------------------------------
 
-ngspice's operating point of the whole filter fails from zero: Newton, gmin
-stepping and source stepping all fail, and ngspice falls back to its transient
-operating point, which the sign-off notes for every bench. The fallback lands
-on the intended state, with both output common modes at VDD/2 as in the
-start-up transient. Larger iteration limits, more gmin and source steps, a
-larger gmin and a shunt resistance did not help, nor did nodesets on up to a
-dozen nodes. A nodeset on every node of the tt solution converges directly.
-This is still open.
+ngspice's operating point of the whole filter failed from zero at every
+corner: Newton, gmin stepping and source stepping all failed, and ngspice fell
+back to its transient operating point, which the sign-off notes for each bench
+where it happens. The fallback lands on the intended state, with both output
+common modes at VDD/2 as in the start-up transient. A nodeset on every node of
+the tt solution converges directly, and a search over subsets found that a
+nodeset on one thermal node of the kit's rppd model was enough at tt. Those
+thermal nodes are tied to ground only by the model's 1e-12 S, so the
+configurations now set ``rshunt=1e12``, a 1 Tohm shunt on every node. With it
+the operating point converges directly at tt and at both hot corners, and the
+figures are unchanged to the printed digits. The cold corners and some
+mismatch samples still fall back to the transient operating point. Larger
+iteration limits, more gmin and source steps, other gmin values and nodesets
+on up to a dozen circuit nodes did not help there. This is still open.
 
 Corner off 4.24 MHz at tt
 ---------------------------
