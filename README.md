@@ -14,7 +14,7 @@ Each stage has its own two-stage Miller-compensated fully differential OTA with 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/txfilter.toml` on commit 338ae0e (2026-12-19), with every block simulated from its schematic netlist with estimated wire loads. No block is drawn or extracted yet. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
+Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit ff77154 (2026-12-19), with every block simulated from its schematic netlist with estimated wire loads. No block is drawn or extracted yet. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
