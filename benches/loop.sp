@@ -65,21 +65,29 @@ foreach kind dm cm
     let tv = {$voltplot}.tv
     let t = (tv*ti - 1)/(tv + ti + 2)
 
-    * crossover and margin, zeroed first because a failed meas keeps its old value
+    * crossover and margin; a failed meas keeps its old value, so each result is cleared first
     let tdb = db(t)
     let tph = cph(t)*180/pi
     let fc = 0
+    let phc = 0
+    unlet phc
     meas ac fc when tdb=0 fall=1
-    meas ac phc find tph at=fc
-    let pm = 180 + phc
-    let fc_mhz = fc/1e6
-    echo "pm_{$kind}{$n}_deg = $&pm"
-    echo "fc_{$kind}{$n}_mhz = $&fc_mhz"
+    if fc > 0
+      meas ac phc find tph at=fc
+      let pm = 180 + phc
+      let fc_mhz = fc/1e6
+      echo "pm_{$kind}{$n}_deg = $&pm"
+      echo "fc_{$kind}{$n}_mhz = $&fc_mhz"
+    else
+      echo "loop {$kind}{$n} never crosses 0 dB"
+    end
 
     * single voltage injection, for comparison only
     let tdb = db(tv)
     let tph = cph(tv)*180/pi
     let fcv = 0
+    let phv = 0
+    unlet phv
     meas ac fcv when tdb=0 fall=1
     if fcv > 0
       meas ac phv find tph at=fcv
