@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each note gives a failure met while the first cut was designed, its cause and
-its fix. Runs are described in the run records.
+its fix. The figures of the failing versions come from development runs of
+single blocks, which are not part of the project. The figures of the present
+design come from the sign-off run and the runs in the run records.
 
 Open-loop gain short of 50 dB
 -----------------------------
@@ -29,7 +31,8 @@ Bias mirror high at large VDS
 
 The first bias tree sent 6 to 12 % more than 10 uA to the OTAs, from DIBL in
 its NMOS mirror. Both NMOS devices are now self-cascode pairs, and the
-outputs lie within 1.5 % of 10 uA over the corners.
+outputs lie within 1.5 % of 10 uA over the corners in the bias tree's
+development runs. No project bench measures the bias tree's outputs alone.
 
 Positive common-mode loop inside the CMFB
 -----------------------------------------

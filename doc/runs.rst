@@ -112,7 +112,9 @@ of the same run reads -33.84 dB.
 Noise contributions at ss_hot
 -----------------------------
 
-Command: ``make noise-devices``, corner ss_hot. The input-referred noise is
+Command: ``make noise-devices``, corner ss_hot, on commit 07e4b18, before
+ota2's bias change (the input-referred noise of commit 338ae0e at ss_hot is
+33.40 nV/rtHz). The input-referred noise is
 33.4 nV/rtHz at 1 MHz (33.7 nV/rtHz at the output). Summed in power at the
 output, the filter resistors give 28.4 nV/rtHz, ota1 11.7 and ota2 13.9, close
 to the plan's budget of 28 and 13 for each OTA. The largest single sources
