@@ -92,3 +92,72 @@ Corner off 4.24 MHz at tt
 With the capacitors predistorted by 0.95, the real OTAs put tt at 4.26 MHz
 rather than at the plan's estimate. The factor is set once, in
 ``cap_array``, and is now 0.955, which puts tt at 4.24 MHz.
+
+ota2's input cascode out of room at ss_hot
+------------------------------------------
+
+At ss_hot the stack of ota2 had 0.358 V between its tail and x1 for the pair
+and its cascode, whose saturation voltages the PSP model puts at 0.132 and
+0.140 V. In deep weak inversion that model does not report less than about
+0.127 V at 85 C (0.085 V at -40 C), so the two devices need at least 0.354 V
+before any margin, and no split of the stack could give both 50 mV. The
+cascode row read 14.7 mV. Three changes were recorded on the way to the fix,
+each run with ``signoff sim signoff/txfilter.toml headroom`` at every corner.
+
+#. m5 and m6 doubled to 1920 um, which lowers their source-gate drop by about
+   30 mV at 85 C and lifts x1. The cascode came to 58 mV at ss_hot, but the
+   tail and the pair then read 51 and 54 mV at ss_cold.
+#. The bias mirrors of the tail, the CMFB tail and the zero replica shortened
+   from L 10 to 5 um, which lowers the tail's saturation voltage from 0.16 to
+   0.13 V at ss_cold. The tail came to 81 mV there. The second-stage sinks
+   m7 and m8, which copy mb at another length, then carried half their
+   current, and the attenuation at 50 MHz fell to 52 dB at ff_hot. The sinks
+   are now 58 units of 10 um by 2.5 um, 545 uA at tt and 469 to 622 uA over
+   the corners.
+#. The input pair halved to 300 um, whose larger VGS lowers the tail by about
+   28 mV at 85 C and hands that voltage to the pair and the cascode. The pair's
+   margin still rose by 28 mV from ss_cold to ss_hot, because mk4 alone set
+   its drain and mk4's VGS falls more slowly with temperature than the
+   cascode's. mk4 was widened and put in series with rk (15 kohm of rppd),
+   whose drop does not move with temperature.
+
+The rows of ota2 now read at least 64.6 mV (tail, ss_cold), 88.0 mV (CMFB
+tail, ss_cold), 68.8 mV (pair, ss_cold) and 72.2 mV (cascode, ss_hot) on the
+schematic.
+
+Common-mode plant of ota2 unstable once the break was complete
+--------------------------------------------------------------
+
+With mk3's gate moved from cmo to the load side of the break, the common-mode
+loop gain of ota2 started at 180 deg: the loop bench printed 427 deg of
+margin. The inner loop that the old mk3 had masked is positive. The input
+common mode of ota2 follows its outputs through R2, R3 and C2, the tail
+current rises with the tail voltage, and the cascoded x1 node turns that
+current into a large common-mode swing. Without the CMFB the plant had a
+right-half-plane pole. Diode and cross-coupled PMOS loads (m9, m10, m13, m14)
+now load x1 and x2 in common mode only and hold that inner loop below unity.
+mk3 was removed and mk5, which feeds the cascode bias, now mirrors the zero
+replica instead of the CMFB's reference side, so that no common-mode path
+bypasses the cmo/cmg break.
+
+Common-mode loads that shifted the output common mode
+-----------------------------------------------------
+
+The first common-mode loads had L 0.6 um. Their current, set by the source-gate
+drop of m5, moved by 30 % over the corners against m5's own, and the CMFB,
+whose loop gain the loads lower, left ota2's output common mode up to 39 mV
+below VDD/2 at ss_cold. The loads now have m5's length of 0.2 um, so their
+current stays a fixed share of m5's, and m3 (3.4 times mc3) supplies what is
+left of the pair current. The start-up bench reads ota2's output common mode
+within 6 mV of VDD/2 at every corner.
+
+ota2's gain at ff_hot with the first-stage load near triode
+----------------------------------------------------------
+
+With the wider m5, x1 sits only 0.27 V below the supply at ff_hot, and m3
+(28 um by 0.6 um, saturation voltage 0.24 V) came within 30 mV of triode. Its
+output conductance then set the first stage's gain, and ota2's in-place gain
+fell to 49.7 dB at ff_hot. m3 is now 64 um by 0.7 um, which leaves it 0.18 V
+of saturation voltage. ota2's gain reads 51.1 dB at ff_hot. A length of
+1 um gave 51.8 dB but lowered ota2's common-mode margin to 49.8 deg at
+ff_cold, through the larger gate load on cmo.
