@@ -7,7 +7,7 @@ CONFIG := signoff/txfilter.toml
 BENCHES := ac noise offset loop startup tran hd3 headroom
 CORNER ?= tt
 
-.PHONY: all venv generated benches test check signoff clean noise-devices pairings cm-step
+.PHONY: all venv generated benches test check signoff clean noise-devices pairings cm-step dac-cm
 
 all: venv generated benches
 
@@ -57,3 +57,7 @@ pairings: generated
 
 cm-step: generated
 	$(SIGNOFF) sim sweeps/stability.toml cm_step --corner tt
+
+# DAC common-mode range of the headroom rows
+dac-cm:
+	$(PYTHON) benches/dac_cm.py

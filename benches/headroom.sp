@@ -5,8 +5,9 @@ headroom: tail and pair saturation margins
 
 vdd vdd 0 {vdd}
 
-* DAC at mid-scale on both sides
-vcm emfc 0 {vdd/2}
+* DAC at mid-scale on both sides, common mode moved by dac_shift
+.param dac_shift=0
+vcm emfc 0 {vdd/2+dac_shift}
 vdp emfp emfc dc 0
 vdn emfc emfn dc 0
 
