@@ -106,7 +106,7 @@ finding now. A second review of the plan added the case S1.
        Both tails were given a bias reference whose drain sits near the
        tail voltage, so their currents stay within 5 % of tt.
      - Rows ``headroom_*`` (bench ``headroom``), at ss_cold in particular.
-       The cascode rows miss at ss_hot and are open.
+       The ota2 cascode row misses at ss_hot and is open.
 
 Findings not taken
 ------------------

@@ -64,9 +64,78 @@ their saturation voltage at tt, under the 50 mV of the headroom rows. The
 cascode bias resistor of ota1 was raised from 25 to 30 kohm, and in ota2 the
 second-stage devices were doubled in width, which lifts x1 by about 35 mV, and
 the cascode bias diode mk4 was narrowed. The pairs now keep 52 mV or more at
-every corner. At ss_hot the pair and its cascode share only 0.36 V (ota1) and
-0.35 V (ota2) above the tail against about 0.28 V of saturation voltage, so the
-cascodes keep only 25 mV and 15 mV there. That row is open.
+every corner. At ss_hot the pair and its cascode share only 0.35 V in ota2
+above the tail against about 0.27 V of saturation voltage, so its cascode keeps
+only 15 mV there. That row is open. ota1 had the same shortfall (25 mV), which
+the next note covers.
+
+Input cascode of ota1 out of saturation at ss_hot
+-------------------------------------------------
+
+At 1.08 V the tail, the input pair and its cascode of ota1 sit under x1, one
+source-gate drop of m5 below VDD. At ss_hot x1 was 0.623 V and the tail 0.265 V,
+so the pair and the cascode shared 0.358 V against 0.28 V of saturation voltage,
+and the cascode kept 25 mV. In weak inversion the model's saturation voltage
+does not fall below about four thermal voltages (0.127 V at 85 C), so no split
+of that 0.358 V could hold both rows. The tail rises by about 90 mV from
+ss_cold to ss_hot, because the pair's VGS falls, while x1 rises by only 65 mV.
+Three changes made the room:
+
+- m5 and m6 went from 270/0.3 um to 900/0.2 um at 375 uA, which lowers their
+  source-gate drop to 0.39 V at ss_hot and lifts x1 by 62 mV.
+- The cascodes m11 and m12 were widened from 160 to 240 um, which takes their
+  saturation voltage from 146 to 140 mV at ss_hot.
+- Every NMOS mirror of ota1 runs at half its first density (0.5 uA/sq), which
+  takes the tail's saturation voltage at ss_cold from 107 to 98 mV and gives
+  the tail 81 mV of margin there.
+
+Each cost something elsewhere, and the three notes below give those failures.
+The narrowest rows of ota1 are now the pair and the cascode at ss_hot (75 and
+74 mV) and the CMFB tail and the tail at ss_cold (78 and 81 mV). A change of
+the input pair's width or length moves room between the cold tail and the hot
+stack at about one to one, so the pair was kept. Note that this kit's NMOS threshold rises
+at shorter channels, so a pair at 0.4 um needs more VGS than one at 0.5 um.
+
+Output common mode off centre with a short second stage
+-------------------------------------------------------
+
+The common-mode loads m9 and m13 sit at the source-gate voltage of m5. With m5
+at 0.2 um and the loads still at 1 um, their current fell by half and the
+output common mode of ota1 rose by up to 50 mV. Loads at 0.5 um gave the right
+current at tt but a different temperature slope, and the output common mode
+fell by 30 mV at ss_cold. The loads now have m5's length and density (m5/37.5),
+so their current follows m5 over the corners, and the output common mode lies
+within 7 mV of vcm at every corner.
+
+Gain of ota1 short at ff_hot with the lower VSG of m5
+-----------------------------------------------------
+
+With VSG of m5 down to 0.30 V at ff_hot, the first-stage load m3 was pushed
+toward triode (46 to 108 mV above its saturation voltage in the attempts), and
+the short loads m9 and m13 added their output conductance. ota1 gave 47.8 to
+49.4 dB in place at ff_hot. m3 and m4 are now 80/1 um, and the second stage carries 375 uA instead
+of 300 uA. The in-place gain is 51.0 dB at ff_hot.
+
+CM phase margin of ota1 lost with the larger m3
+-----------------------------------------------
+
+The gates of the wider m3 and m4 load the diode node cmo of the CMFB error
+amplifier, whose pole then fell near the CM crossover. The CM margin of ota1
+dropped to 46.9 deg at ff_cold. The error amplifier now runs at 80 uA and the
+Miller capacitors are 6.0 pF instead of 4.2 pF, which gives 57.5 deg at ff_cold.
+The DM crossover at tt moved from 62.6 to 52.6 MHz, and the -3 dB frequency at
+tt from 4.24 to 4.20 MHz.
+
+Second stable state with a fixed load current
+---------------------------------------------
+
+Two attempts to relieve the CMFB of ota1 gave the first-stage loads a current
+that the CMFB cannot turn off: a fixed PMOS source beside m3, and a current
+sink on the diode node cmo. In both the ss_cold operating point settled with
+the outputs of ota1 near 43 mV. When the outputs sit low, the input common mode
+is near 0.29 V and the pair carries only about 15 uA, less than the fixed
+load, so x1 rises to VDD and m5 stays off. Both were dropped. Every pull-up on
+x1 and x2 is now either driven by the CMFB or a diode.
 
 Operating point only through the transient fallback
 ---------------------------------------------------

@@ -72,6 +72,10 @@ doublet in the loop gain: the ota2 CM loop gain rises from 36.8 dB at 100 kHz
 to 39.5 dB at 300 kHz, where the cascode bias of ota2 follows cmo. Note that
 the peak is therefore not a measure of the margin in this circuit.
 
+On commit e0323d2, with the CMFB of ota1 at 80 uA and its Miller capacitors at
+6.0 pF, the ota1 loop settles 0.94 mV off with a peak 10.1 % above the settled
+shift and no swing back.
+
 Tail currents at ss_cold
 ------------------------
 
@@ -98,6 +102,10 @@ operating point.
 Both lie within 5 % of tt. Before ota2's bias diode got its drain-holding
 device mq, ota2's tail fell by 5.5 % at ss_cold (190.1 against 201.2 uA, run
 on commit 07e4b18), which missed this check.
+
+On commit e0323d2, after the input stage of ota1 was rebuilt at half the
+mirror density, ota1's tail reads 211.2 uA at tt and 204.5 uA at ss_cold
+(-3.2 %).
 
 Passive ladder through the transient bench
 -------------------------------------------
@@ -170,6 +178,55 @@ is not part of the project, was swept over the predistortion factor of
 4.24 MHz with the OTAs of the first cut. The sign-off run on commit 338ae0e
 reads 4.239 MHz at tt with 0.955.
 
+DAC common-mode range
+---------------------
+
+Command: ``make dac-cm`` (bench ``headroom`` of ``sweeps/dac_cm.toml``), on
+commit e0323d2, at all five corners. The DAC common mode is moved from
+-100 to +100 mV around VDD/2 in 10 mV steps, and each range is the widest run
+of steps around zero over which the named rows all keep 50 mV. A DAC shift of
+dV moves the input common mode of ota1 by dV/2, so the tail of ota1 loses room
+when the DAC common mode falls and its cascode when it rises. The rows of ota2
+move by at most 6 mV over the sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Every headroom row (mV)
+     - Rows of ota1 alone (mV)
+     - Low end of ota1 limited by
+     - High end of ota1 limited by
+   * - tt
+     - -100 to +100
+     - -100 to +100
+     - end of sweep
+     - end of sweep
+   * - ss_cold
+     - -60 to +100
+     - -60 to +100
+     - tail, 48.5 mV at -70 mV
+     - end of sweep
+   * - ss_hot
+     - none (cascode of ota2)
+     - -100 to +60
+     - end of sweep
+     - cascode, 48.0 mV at +70 mV
+   * - ff_cold
+     - -100 to +100
+     - -100 to +100
+     - end of sweep
+     - end of sweep
+   * - ff_hot
+     - -100 to +100
+     - -100 to +100
+     - end of sweep
+     - end of sweep
+
+The rows of ota1 hold over at least 60 mV either side of VDD/2 at every
+corner. At ss_hot the ota2 cascode keeps only 16 to 21 mV at every shift, so
+no range holds for every row there until ota2 is redesigned.
+
 Planted fault
 -------------
 
@@ -181,3 +238,7 @@ exchanged, the output common mode of ota1 runs towards a rail (1.12 V at tt,
 settled) at every corner. On commit 338ae0e the ``faults`` check of
 ``signoff run signoff/txfilter.toml`` passed, so the ``startup`` row still
 catches the fault.
+
+The patch was regenerated for commit e0323d2 with the same exchange of the
+gates of mc1 and mc2. The start-up bench on the patched copy reads 12 us at
+all five corners.

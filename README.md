@@ -64,14 +64,14 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and 
 
 The last line of `signoff run` decides the state of the design. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`, and it is not a sign-off.
 
-Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-devices` lists the largest noise contributors at ss_hot, `make pairings` runs the corner pairings that the five sign-off corners leave out, and `make cm-step` runs the common-mode current step.
+Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-devices` lists the largest noise contributors at ss_hot, `make pairings` runs the corner pairings that the five sign-off corners leave out, `make cm-step` runs the common-mode current step, and `make dac-cm` finds the range of DAC common mode over which every headroom row holds at each corner.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one block a file: bias_tree, ota1, ota2, res_array, cap_array and the top level |
-| `benches/` | ngspice testbenches, the DAC tone generator and its generated sources |
+| `benches/` | ngspice testbenches, the DAC tone generator and its generated sources, and the scripts of the one-off runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `sweeps/` | configurations for the recorded sweeps |
 | `tests/` | known-answer tests of the benches' measurements, their stand-in circuits and the planted faults |
