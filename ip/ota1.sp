@@ -14,14 +14,16 @@ xm2 d2 inn tail vss sg13_lv_nmos w=240u l=0.5u ng=24 m=1 ; matches m1
 
 * pair cascode and its bias
 * The pair is cascoded because the NMOS intrinsic gain is only 20 to 40 in this kit.
-* The cascode gate rides on the tail through mk4 and rk, so m1 keeps about 0.21 V VDS.
-xm11 x1 cg d1 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; wide for a low vdss, 0.21 V VDS at ss_hot
+* The cascode gate rides on the tail through mk4 and rk, so m1 keeps 0.19 to 0.22 V VDS.
+* mk4 runs at five times the density of m11, so that part of that VDS is a VGS difference,
+* which rises with temperature like the pair's saturation voltage and ignores the rppd corner.
+xm11 x1 cg d1 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; wide for a low vdss, 0.22 V VDS at ss_hot
 xm12 x2 cg d2 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; matches m11
 xmk1 kp ib vss vss sg13_lv_nmos w=10u l=1u ng=2 m=1 ; mb/2, 6.7 uA at tt after DIBL
 xmk2 kp kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; diode
 xmk3 cg kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; into the stack, returns through the tail
-xmk4 cg cg ks vss sg13_lv_nmos w=12u l=1u ng=2 m=1 ; near m11 density
-xrk ks tail vss rppd w=0.5u l=56u b=0 m=1 ; 29 kohm, sets m1 VDS
+xmk4 cg cg ks vss sg13_lv_nmos w=3u l=1u ng=1 m=1 ; 5x m11 density
+xrk ks tail vss rppd w=0.5u l=28u b=0 m=1 ; 15 kohm
 
 * first-stage loads
 * m9, m10, m13 and m14 cancel for differential signals and load x1 and x2 only in common
