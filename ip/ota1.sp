@@ -23,7 +23,7 @@ xmk1 kp ib vss vss sg13_lv_nmos w=10u l=1u ng=2 m=1 ; mb/2, 6.7 uA at tt after D
 xmk2 kp kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; diode
 xmk3 cg kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; into the stack, returns through the tail
 xmk4 cg cg ks vss sg13_lv_nmos w=3u l=1u ng=1 m=1 ; 5x m11 density
-xrk ks tail vss rppd w=0.5u l=28u b=0 m=1 ; 15 kohm
+xrk ks tail vss rppd w=0.5u l=27.5u b=0 m=1 ; 14 kohm
 
 * first-stage loads
 * m9, m10, m13 and m14 cancel for differential signals and load x1 and x2 only in common
