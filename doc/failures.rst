@@ -90,8 +90,8 @@ Three changes made the room:
   the tail 81 mV of margin there.
 
 Each cost something elsewhere, and the three notes below give those failures.
-The narrowest rows of ota1 are now the pair and the cascode at ss_hot (75 and
-74 mV) and the CMFB tail and the tail at ss_cold (78 and 81 mV). A change of
+The narrowest rows of ota1 are now the pair and the cascode at ss_hot (72 and
+77 mV) and the CMFB tail and the tail at ss_cold (78 and 79 mV). A change of
 the input pair's width or length moves room between the cold tail and the hot
 stack at about one to one, so the pair was kept. Note that this kit's NMOS threshold rises
 at shorter channels, so a pair at 0.4 um needs more VGS than one at 0.5 um.
@@ -114,7 +114,7 @@ With VSG of m5 down to 0.30 V at ff_hot, the first-stage load m3 was pushed
 toward triode (46 to 108 mV above its saturation voltage in the attempts), and
 the short loads m9 and m13 added their output conductance. ota1 gave 47.8 to
 49.4 dB in place at ff_hot. m3 and m4 are now 80/1 um, and the second stage carries 375 uA instead
-of 300 uA. The in-place gain is 51.0 dB at ff_hot.
+of 300 uA. The in-place gain is 51.05 dB at ff_hot.
 
 CM phase margin of ota1 lost with the larger m3
 -----------------------------------------------
@@ -122,9 +122,36 @@ CM phase margin of ota1 lost with the larger m3
 The gates of the wider m3 and m4 load the diode node cmo of the CMFB error
 amplifier, whose pole then fell near the CM crossover. The CM margin of ota1
 dropped to 46.9 deg at ff_cold. The error amplifier now runs at 80 uA and the
-Miller capacitors are 6.0 pF instead of 4.2 pF, which gives 57.5 deg at ff_cold.
-The DM crossover at tt moved from 62.6 to 52.6 MHz, and the -3 dB frequency at
+Miller capacitors are 6.0 pF instead of 4.2 pF, which gives 57.1 deg at ff_cold.
+The DM crossover at tt moved from 62.6 to 52.5 MHz, and the -3 dB frequency at
 tt from 4.24 to 4.20 MHz.
+
+Pair VDS of ota1 set by the resistor corner
+-------------------------------------------
+
+With the split between the pair and its cascode set by the bias current of
+the cascode diode through rk alone, the pair's VDS followed the rppd sheet. At ss devices with
+bcs passives, a pairing that the sign-off corners leave out, the pair of ota1
+kept only 43 mV. The cascode bias diode mk4 now runs at five times the density
+of m11, so that part of the pair's VDS is a VGS difference that does not follow
+the resistor, and rk is 14 kohm instead of 29. The pair keeps 56 mV there, and
+its VDS rises from 0.19 V at ss_cold to 0.21 V at ss_hot along with its
+saturation voltage. The split is set so that the cascode also keeps 52 mV at
+fs devices, hot, where the pair and the cascode share only 0.11 V of margin.
+
+Operating point lost in single tt runs
+--------------------------------------
+
+With rk at 28 um, the operating point at tt failed in one mismatch sample of
+the offset bench and at one step (-60 mV) of the DAC common-mode sweep. Gmin
+stepping, source stepping and the transient fallback all failed, the last with
+every node at NaN, and the offset row was left unmeasured. rk at 27.5, 28.5 or
+29 um and mk4 at 4 um converged in the same runs, so this is a narrow numerical
+failure and not a second state of the circuit. rk is now 27.5 um, with which
+every offset sample and every sweep step converges. The cause inside the
+simulator is not found, and it belongs to the open operating-point problem of
+the note below. Even at tt, 7 of the 21 sweep steps reach their operating point
+only through the transient fallback.
 
 Second stable state with a fixed load current
 ---------------------------------------------

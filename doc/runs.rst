@@ -72,8 +72,8 @@ doublet in the loop gain: the ota2 CM loop gain rises from 36.8 dB at 100 kHz
 to 39.5 dB at 300 kHz, where the cascode bias of ota2 follows cmo. Note that
 the peak is therefore not a measure of the margin in this circuit.
 
-On commit e0323d2, with the CMFB of ota1 at 80 uA and its Miller capacitors at
-6.0 pF, the ota1 loop settles 0.94 mV off with a peak 10.1 % above the settled
+On commit a07f859, with the CMFB of ota1 at 80 uA and its Miller capacitors at
+6.0 pF, the ota1 loop settles 0.94 mV off with a peak 10.3 % above the settled
 shift and no swing back.
 
 Tail currents at ss_cold
@@ -103,9 +103,9 @@ Both lie within 5 % of tt. Before ota2's bias diode got its drain-holding
 device mq, ota2's tail fell by 5.5 % at ss_cold (190.1 against 201.2 uA, run
 on commit 07e4b18), which missed this check.
 
-On commit e0323d2, after the input stage of ota1 was rebuilt at half the
-mirror density, ota1's tail reads 211.2 uA at tt and 204.5 uA at ss_cold
-(-3.2 %).
+On commit a07f859, after the input stage of ota1 was rebuilt at half the
+mirror density, ota1's tail reads 211.1 uA at tt and 204.2 uA at ss_cold
+(-3.3 %).
 
 Passive ladder through the transient bench
 -------------------------------------------
@@ -169,6 +169,14 @@ reference. The run ended SIGNOFF PASS.
 The review's figure for ss devices with bcs passives was 53.3 dB of
 attenuation at 50 MHz. The transistors give 54.4 dB there.
 
+On commit a07f859, ``signoff sim sweeps/pairings.toml headroom`` keeps every
+headroom row of ota1 at least 50 mV at all eight pairings. The narrowest are
+the cascode at fs_hot (51.7 mV), the pair at ss_bcs_hot (56.1 mV) and the tail
+at ss_bcs_cold (78.5 mV). On commit 675c8c4, before the input stage of ota1 was
+rebuilt, the same run left its cascode in triode at fs_hot (-1.5 mV) and its
+pair 22.2 mV above saturation at ss_bcs_hot. The cascode of ota2 reads
+-18.4 mV at fs_hot on both commits.
+
 Predistortion of the capacitors
 -------------------------------
 
@@ -182,7 +190,7 @@ DAC common-mode range
 ---------------------
 
 Command: ``make dac-cm`` (bench ``headroom`` of ``sweeps/dac_cm.toml``), on
-commit e0323d2, at all five corners. The DAC common mode is moved from
+commit a07f859, at all five corners. The DAC common mode is moved from
 -100 to +100 mV around VDD/2 in 10 mV steps, and each range is the widest run
 of steps around zero over which the named rows all keep 50 mV. A DAC shift of
 dV moves the input common mode of ota1 by dV/2, so the tail of ota1 loses room
@@ -205,13 +213,13 @@ move by at most 6 mV over the sweep.
    * - ss_cold
      - -60 to +100
      - -60 to +100
-     - tail, 48.5 mV at -70 mV
+     - tail, 47.1 mV at -70 mV
      - end of sweep
    * - ss_hot
      - none (cascode of ota2)
-     - -100 to +60
+     - -100 to +70
      - end of sweep
-     - cascode, 48.0 mV at +70 mV
+     - cascode, 46.6 mV at +80 mV
    * - ff_cold
      - -100 to +100
      - -100 to +100
@@ -239,6 +247,6 @@ settled) at every corner. On commit 338ae0e the ``faults`` check of
 ``signoff run signoff/txfilter.toml`` passed, so the ``startup`` row still
 catches the fault.
 
-The patch was regenerated for commit e0323d2 with the same exchange of the
-gates of mc1 and mc2. The start-up bench on the patched copy reads 12 us at
+The patch was regenerated for the input stage of commit a07f859 with the same
+exchange of the gates of mc1 and mc2. The start-up bench on the patched copy reads 12 us at
 all five corners.
