@@ -73,13 +73,13 @@ Input cascode of ota1 out of saturation at ss_hot
 -------------------------------------------------
 
 At 1.08 V the tail, the input pair and its cascode of ota1 sit under x1, one
-source-gate drop of m5 below VDD. At ss_hot x1 was 0.623 V and the tail 0.265 V,
-so the pair and the cascode shared 0.358 V against 0.28 V of saturation voltage,
-and the cascode kept 25 mV. In weak inversion the model's saturation voltage
-does not fall below about four thermal voltages (0.127 V at 85 C), so no split
-of that 0.358 V could hold both rows. The tail rises by about 90 mV from
-ss_cold to ss_hot, because the pair's VGS falls, while x1 rises by only 65 mV.
-Three changes made the room:
+source-gate drop of m5 below VDD. At ss_hot x1 was 0.623 V and the tail
+0.265 V, so the pair and the cascode shared 0.358 V against 0.28 V of
+saturation voltage, and the cascode kept 25 mV. In weak inversion the model's
+saturation voltage does not fall below about four thermal voltages (0.127 V at
+85 C), so no split of that 0.358 V could hold both rows. The tail rises by
+about 90 mV from ss_cold to ss_hot, because the pair's VGS falls, while x1
+rises by only 65 mV. Three changes made the room:
 
 - m5 and m6 went from 270/0.3 um to 900/0.2 um at 375 uA, which lowers their
   source-gate drop to 0.39 V at ss_hot and lifts x1 by 62 mV.
@@ -87,14 +87,15 @@ Three changes made the room:
   saturation voltage from 146 to 140 mV at ss_hot.
 - Every NMOS mirror of ota1 runs at half its first density (0.5 uA/sq), which
   takes the tail's saturation voltage at ss_cold from 107 to 98 mV and gives
-  the tail 81 mV of margin there.
+  the tail 79 mV of margin there.
 
-Each cost something elsewhere, and the three notes below give those failures.
-The narrowest rows of ota1 are now the pair and the cascode at ss_hot (72 and
+Each cost something elsewhere, and the notes below give those failures. The
+narrowest rows of ota1 are now the pair and the cascode at ss_hot (72 and
 77 mV) and the CMFB tail and the tail at ss_cold (78 and 79 mV). A change of
 the input pair's width or length moves room between the cold tail and the hot
-stack at about one to one, so the pair was kept. Note that this kit's NMOS threshold rises
-at shorter channels, so a pair at 0.4 um needs more VGS than one at 0.5 um.
+stack at about one to one, so the pair was kept. Note that this kit's NMOS
+threshold rises at shorter channels, so a pair at 0.4 um needs more VGS than
+one at 0.5 um.
 
 Output common mode off centre with a short second stage
 -------------------------------------------------------
@@ -113,8 +114,8 @@ Gain of ota1 short at ff_hot with the lower VSG of m5
 With VSG of m5 down to 0.30 V at ff_hot, the first-stage load m3 was pushed
 toward triode (46 to 108 mV above its saturation voltage in the attempts), and
 the short loads m9 and m13 added their output conductance. ota1 gave 47.8 to
-49.4 dB in place at ff_hot. m3 and m4 are now 80/1 um, and the second stage carries 375 uA instead
-of 300 uA. The in-place gain is 51.05 dB at ff_hot.
+49.4 dB in place at ff_hot. m3 and m4 are now 80/1 um, and the second stage
+carries 375 uA instead of 300 uA. The in-place gain is 51.05 dB at ff_hot.
 
 CM phase margin of ota1 lost with the larger m3
 -----------------------------------------------
@@ -122,22 +123,23 @@ CM phase margin of ota1 lost with the larger m3
 The gates of the wider m3 and m4 load the diode node cmo of the CMFB error
 amplifier, whose pole then fell near the CM crossover. The CM margin of ota1
 dropped to 46.9 deg at ff_cold. The error amplifier now runs at 80 uA and the
-Miller capacitors are 6.0 pF instead of 4.2 pF, which gives 57.1 deg at ff_cold.
-The DM crossover at tt moved from 62.6 to 52.5 MHz, and the -3 dB frequency at
-tt from 4.24 to 4.20 MHz.
+Miller capacitors are 6.0 pF instead of 4.2 pF, which gives 57.1 deg at
+ff_cold. The DM crossover at tt moved from 62.6 to 52.5 MHz, and the -3 dB
+frequency at tt from 4.24 to 4.20 MHz.
 
 Pair VDS of ota1 set by the resistor corner
 -------------------------------------------
 
-With the split between the pair and its cascode set by the bias current of
-the cascode diode through rk alone, the pair's VDS followed the rppd sheet. At ss devices with
-bcs passives, a pairing that the sign-off corners leave out, the pair of ota1
-kept only 43 mV. The cascode bias diode mk4 now runs at five times the density
-of m11, so that part of the pair's VDS is a VGS difference that does not follow
-the resistor, and rk is 14 kohm instead of 29. The pair keeps 56 mV there, and
-its VDS rises from 0.19 V at ss_cold to 0.21 V at ss_hot along with its
-saturation voltage. The split is set so that the cascode also keeps 52 mV at
-fs devices, hot, where the pair and the cascode share only 0.11 V of margin.
+With the split between the pair and its cascode set by the bias current of the
+cascode diode through rk alone, the pair's VDS followed the rppd sheet. At ss
+devices with bcs passives, a pairing that the sign-off corners leave out, the
+pair of ota1 kept only 43 mV. The cascode bias diode mk4 now runs at five times
+the density of m11, so that part of the pair's VDS is a VGS difference that
+does not follow the resistor, and rk is 14 kohm instead of 29. The pair keeps
+56 mV there, and its VDS rises from 0.19 V at ss_cold to 0.21 V at ss_hot along
+with its saturation voltage. The split is set so that the cascode also keeps
+52 mV at fs devices, hot, where the pair and the cascode share only 0.11 V of
+margin.
 
 Operating point lost in single tt runs
 --------------------------------------
@@ -150,8 +152,8 @@ every node at NaN, and the offset row was left unmeasured. rk at 27.5, 28.5 or
 failure and not a second state of the circuit. rk is now 27.5 um, with which
 every offset sample and every sweep step converges. The cause inside the
 simulator is not found, and it belongs to the open operating-point problem of
-the note below. Even at tt, 7 of the 21 sweep steps reach their operating point
-only through the transient fallback.
+the note on the transient fallback. Even at tt, 7 of the 21 sweep steps reach
+their operating point only through the transient fallback.
 
 Second stable state with a fixed load current
 ---------------------------------------------

@@ -248,5 +248,5 @@ settled) at every corner. On commit 338ae0e the ``faults`` check of
 catches the fault.
 
 The patch was regenerated for the input stage of commit a07f859 with the same
-exchange of the gates of mc1 and mc2. The start-up bench on the patched copy reads 12 us at
-all five corners.
+exchange of the gates of mc1 and mc2. The start-up bench on the patched copy
+reads 12 us at all five corners.
