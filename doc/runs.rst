@@ -72,6 +72,10 @@ doublet in the loop gain: the ota2 CM loop gain rises from 36.8 dB at 100 kHz
 to 39.5 dB at 300 kHz, where the cascode bias of ota2 follows cmo. Note that
 the peak is therefore not a measure of the margin in this circuit.
 
+On commit a07f859, with the CMFB of ota1 at 80 uA and its Miller capacitors at
+6.0 pF, the ota1 loop settles 0.94 mV off with a peak 10.3 % above the settled
+shift and no swing back.
+
 Tail currents at ss_cold
 ------------------------
 
@@ -98,6 +102,10 @@ operating point.
 Both lie within 5 % of tt. Before ota2's bias diode got its drain-holding
 device mq, ota2's tail fell by 5.5 % at ss_cold (190.1 against 201.2 uA, run
 on commit 07e4b18), which missed this check.
+
+On commit a07f859, after the input stage of ota1 was rebuilt at half the
+mirror density, ota1's tail reads 211.1 uA at tt and 204.2 uA at ss_cold
+(-3.3 %).
 
 Passive ladder through the transient bench
 -------------------------------------------
@@ -161,6 +169,14 @@ reference. The run ended SIGNOFF PASS.
 The review's figure for ss devices with bcs passives was 53.3 dB of
 attenuation at 50 MHz. The transistors give 54.4 dB there.
 
+On commit a07f859, ``signoff sim sweeps/pairings.toml headroom`` keeps every
+headroom row of ota1 at least 50 mV at all eight pairings. The narrowest are
+the cascode at fs_hot (51.7 mV), the pair at ss_bcs_hot (56.1 mV) and the tail
+at ss_bcs_cold (78.5 mV). On commit 675c8c4, before the input stage of ota1 was
+rebuilt, the same run left its cascode in triode at fs_hot (-1.5 mV) and its
+pair 22.2 mV above saturation at ss_bcs_hot. The cascode of ota2 reads
+-18.4 mV at fs_hot on both commits.
+
 Predistortion of the capacitors
 -------------------------------
 
@@ -169,6 +185,55 @@ is not part of the project, was swept over the predistortion factor of
 ``cap_array`` at tt. A factor of 0.95 put tt at 4.26 MHz and 0.955 at
 4.24 MHz with the OTAs of the first cut. The sign-off run on commit 338ae0e
 reads 4.239 MHz at tt with 0.955.
+
+DAC common-mode range
+---------------------
+
+Command: ``make dac-cm`` (bench ``headroom`` of ``sweeps/dac_cm.toml``), on
+commit a07f859, at all five corners. The DAC common mode is moved from
+-100 to +100 mV around VDD/2 in 10 mV steps, and each range is the widest run
+of steps around zero over which the named rows all keep 50 mV. A DAC shift of
+dV moves the input common mode of ota1 by dV/2, so the tail of ota1 loses room
+when the DAC common mode falls and its cascode when it rises. The rows of ota2
+move by at most 6 mV over the sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Every headroom row (mV)
+     - Rows of ota1 alone (mV)
+     - Low end of ota1 limited by
+     - High end of ota1 limited by
+   * - tt
+     - -100 to +100
+     - -100 to +100
+     - end of sweep
+     - end of sweep
+   * - ss_cold
+     - -60 to +100
+     - -60 to +100
+     - tail, 47.1 mV at -70 mV
+     - end of sweep
+   * - ss_hot
+     - none (cascode of ota2)
+     - -100 to +70
+     - end of sweep
+     - cascode, 46.6 mV at +80 mV
+   * - ff_cold
+     - -100 to +100
+     - -100 to +100
+     - end of sweep
+     - end of sweep
+   * - ff_hot
+     - -100 to +100
+     - -100 to +100
+     - end of sweep
+     - end of sweep
+
+The rows of ota1 hold over at least 60 mV either side of VDD/2 at every
+corner. At ss_hot the ota2 cascode keeps only 16 to 21 mV at every shift, so
+no range holds for every row there until ota2 is redesigned.
 
 Planted fault
 -------------
@@ -181,3 +246,7 @@ exchanged, the output common mode of ota1 runs towards a rail (1.12 V at tt,
 settled) at every corner. On commit 338ae0e the ``faults`` check of
 ``signoff run signoff/txfilter.toml`` passed, so the ``startup`` row still
 catches the fault.
+
+The patch was regenerated for the input stage of commit a07f859 with the same
+exchange of the gates of mc1 and mc2. The start-up bench on the patched copy
+reads 12 us at all five corners.
