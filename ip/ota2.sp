@@ -60,26 +60,4 @@ xmc2 bal vcm tailcm vss sg13_lv_nmos w=100u l=1u ng=10 m=1 ; weak inversion keep
 xmc3 cmo cmo vdd vdd sg13_lv_pmos w=5.6u l=0.6u ng=2 m=1 ; one fifth of m3
 xmc4 bal bal vdd vdd sg13_lv_pmos w=5.6u l=0.6u ng=2 m=1 ; one fifth of m3
 
-* wire loads
-Cw_tail tail vss 5f
-Cw_d1 d1 vss 3f
-Cw_d2 d2 vss 3f
-Cw_vcas vcas vss 3f
-Cw_z1 z1 vss 5f
-Cw_z2 z2 vss 5f
-Cw_zr zr vss 3f
-Cw_zg zg vss 3f
-Cw_x1 x1 vss 5f
-Cw_x2 x2 vss 5f
-Cw_cms cms vss 3f
-Cw_tailcm tailcm vss 3f
-Cw_inp inp vss 10f
-Cw_inn inn vss 10f
-Cw_outp outp vss 20f
-Cw_outn outn vss 20f
-Cw_ib ib vss 10f
-Cw_nb nb vss 2f
-Cw_vcm vcm vss 10f
-Cw_cmo cmo vss 10f
-Cw_cmg cmg vss 10f
 .ends ota2
