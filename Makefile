@@ -7,7 +7,7 @@ CONFIG := signoff/txfilter.toml
 BENCHES := ac noise offset loop startup tran hd3 headroom
 CORNER ?= tt
 
-.PHONY: all venv generated benches test check signoff clean noise-devices pairings cm-step
+.PHONY: all venv generated benches test check signoff clean noise-devices pairings cm-step layout layout-png
 
 all: venv generated benches
 
@@ -38,10 +38,25 @@ benches: generated
 test: venv generated
 	$(VENV)/bin/pytest -q tests
 
-signoff: generated
+# ota2 layout from the kit's PCells, and its picture
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/ota2.gds
+
+build/gds/ota2.gds: layout/ota2.py
+	$(KLAYOUT_PYTHON) layout/ota2.py $@
+
+layout-png: build/gds/ota2.gds
+	$(KLAYOUT_PYTHON) layout/plot_ota2.py build/gds/ota2.gds doc/ota2_layout.png
+
+signoff: generated layout
+	$(SIGNOFF) run signoff/ota2.toml
 	$(SIGNOFF) run $(CONFIG)
 
-check: venv generated test signoff
+check: layout
+	$(MAKE) venv generated
+	$(MAKE) test
+	$(MAKE) signoff
 
 clean:
 	rm -rf build $(VENV)

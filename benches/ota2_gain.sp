@@ -32,8 +32,8 @@ rload outp outn 2k
 cload outp outn 2p
 
 * loop closed for DC only, AC driven at the gates
-rfp g2p s2p 1e12
-rfn g2n s2n 1e12
+lfp g2p s2p 1e6
+lfn g2n s2n 1e6
 cinp g2p drvp 1
 cinn g2n drvn 1
 vdp drvp 0 dc 0 ac 0.5

@@ -82,8 +82,9 @@ def interleave(a, b, per_unit, rows=1):
     return [seq[i * size:(i + 1) * size] for i in range(rows)]
 
 
-def dummy(like, fingers=2):
-    return ("dummy:" + like, fingers)
+def dummy(like, rail="vss", fingers=2):
+    """A unit drawn like the device, with every terminal on the rail."""
+    return (like, fingers, (rail, rail, rail))
 
 
 # rows from bottom to top: type, tap net, units
@@ -165,12 +166,9 @@ row_right = 0.0
 for kind, tap_net, units in ROWS:
     nets = []
     info = []
-    for name, nf in units:
-        dev = DEV[name.split(":")[-1]]
-        if name.startswith("dummy:"):
-            d = g = s = "vss" if kind == "n" else "vdd"
-        else:
-            d, g, s = dev["d"], dev["g"], dev["s"]
+    for name, nf, *wired in units:
+        dev = DEV[name]
+        d, g, s = wired[0] if wired else (dev["d"], dev["g"], dev["s"])
         info.append((dev, nf, d, g, s))
         nets += [n for n in (s, d) if n not in nets]
     gates = []
