@@ -33,14 +33,15 @@ def errors(log, bench):
 
 
 def run_bench(bench, case, params, workdir, extra=""):
-    """Run a bench deck with a stand-in for the filter and return its figures."""
+    """Run a bench deck with a stand-in for its block and return its figures."""
     if shutil.which("ngspice") is None:
         raise BenchFailed("ngspice is not installed")
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    if ".include ip/txfilter.sp" not in deck:
-        raise BenchFailed(f"{bench}: no filter include to replace")
+    block = re.search(r"^\.include ip/\w+\.sp$", deck, re.M)
+    if block is None:
+        raise BenchFailed(f"{bench}: no block include to replace")
     title, body = deck.split("\n", 1)
-    body = body.replace(".include ip/txfilter.sp", f".include {CASES / case}")
+    body = body.replace(block.group(0), f".include {CASES / case}")
     body = body.replace(".include benches/", f".include {ROOT / 'benches'}/")
     header = ".temp 27\n.param vdd=1.2\n" + "".join(f".param {k}={v}\n" for k, v in params.items())
     path = workdir / f"{bench}.sp"

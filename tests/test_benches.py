@@ -131,3 +131,15 @@ def test_loop_known_margins(bench):
 def test_loop_without_breaks_fails(bench):
     with pytest.raises(BenchFailed):
         bench("loop", "pole_filter.sp", **POLE)
+
+
+# ota2 gain bench
+def test_ota2_gain_known(bench):
+    figures = bench("ota2_gain", "ota_gain.sp", ota_gain=316.2278)
+    assert figures["gain_db"] == pytest.approx(50, abs=0.05)
+    assert figures["out_cm_v"] == pytest.approx(0.6, abs=0.001)
+
+
+def test_ota2_gain_dead_output_fails(bench):
+    with pytest.raises(BenchFailed):
+        bench("ota2_gain", "ota_gain.sp", ota_gain=0)
