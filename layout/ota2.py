@@ -87,22 +87,20 @@ def dummy(like, rail="vss", fingers=2):
     return (like, fingers, (rail, rail, rail))
 
 
-# rows from bottom to top: type, tap net, units
+# rows from bottom to top: type and segments, each with its tap net and units
 pair = interleave("m1", "m2", 15)[0]
 out_rows = interleave("m7", "m8", 2, rows=5)
 bias_rows = [split("mb", 2) + split("m0", 2)[:6] + split("mr3", 2),
              split("m0", 2)[6:13] + split("mc0", 2)[:2],
              split("m0", 2)[13:] + split("mc0", 2)[2:]]
-ROWS = ([("n", "vss", r) for r in bias_rows]
-        + [("n", "vss", r) for r in out_rows]
-        + [("n", "vss", [dummy("m1")] + pair + [dummy("m1")]),
-           ("n", "vss", interleave("m11", "m12", 6)[0] + split("mk4", 1) + split("mq", 6)
-            + interleave("mc1", "mc2", 5)[0]),
-           ("p", "vdd", interleave("m5", "m6", 8)[0] + split("mr1", 2) + interleave("m3", "m4", 5)[0]
-            + interleave("mc3", "mc4", 2)[0] + split("mk3", 1) + split("mk5", 1)),
-           ("p", "x1", split("mz1", 72)),
-           ("p", "x2", split("mz2", 72)),
-           ("p", "zr", split("mr2", 8))])
+ROWS = ([("n", [("vss", r)]) for r in bias_rows]
+        + [("n", [("vss", r)]) for r in out_rows]
+        + [("n", [("vss", [dummy("m1")] + pair + [dummy("m1")])]),
+           ("n", [("vss", interleave("m11", "m12", 6)[0] + split("mk4", 1) + split("mq", 6)
+                   + interleave("mc1", "mc2", 5)[0])]),
+           ("p", [("vdd", interleave("m5", "m6", 8)[0] + split("mr1", 2) + interleave("m3", "m4", 5)[0]
+                   + interleave("mc3", "mc4", 2)[0] + split("mk3", 1) + split("mk5", 1))]),
+           ("p", [("x1", split("mz1", 72)), ("x2", split("mz2", 72)), ("zr", split("mr2", 8))])])
 
 # layers
 L = {k: v for k, v in dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), via1=(19, 0), m2=(10, 0),
@@ -112,6 +110,8 @@ L = {k: v for k, v in dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), vi
 GAP = 0.6        # between units of a row
 PITCH = 0.3      # space between tracks
 ROW_SPACE = 3.0  # clears wells of other nets by more than 1.8 um
+WELL_GAP = 3.6   # between segments of a row with wells of their own
+TWINS = {"outn": "outp", "x2": "x1", "d2": "d1", "z2": "z1", "inn": "inp", "bal": "cmo"}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -156,67 +156,87 @@ def width(net):
     return 0.8 if net in WIDE else 0.3
 
 
+def stack(x, y, low, high):
+    """Via stack between two metals at one point."""
+    chain = ["m1", "m2", "m3", "m4", "m5"]
+    for i in range(chain.index(low), chain.index(high) + 1):
+        rect(chain[i], x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        if i < chain.index(high):
+            rect(f"via{i + 1}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 # wiring points: net -> list of (layer, x, y, width) where the net must reach the channel
 ends = {}
+
+
+def arrange(nets, y0, flip):
+    """Stack tracks upwards from y0 with the rails between the two halves of each pair."""
+    rails = [n for n in nets if n in ("vdd", "vss")]
+    second = [n for n in nets if n in TWINS and n not in rails]
+    first = [n for n in nets if n not in rails and n not in second]
+    order = first + rails + second[::-1]
+    ys, y, last = {}, y0, None
+    for net in order[::-1] if flip else order:
+        if last is not None:
+            y += PITCH if net not in WIDE and last not in WIDE else 2 * PITCH
+        ys[net], last = y + width(net) / 2, net
+        y += width(net)
+    return ys, y
 
 
 # rows
 y = 0.0
 row_right = 0.0
-for kind, tap_net, units in ROWS:
-    nets = []
-    info = []
-    for name, nf, *wired in units:
-        dev = DEV[name]
-        d, g, s = wired[0] if wired else (dev["d"], dev["g"], dev["s"])
-        info.append((dev, nf, d, g, s))
-        nets += [n for n in (s, d) if n not in nets]
-    gates = []
-    for _, _, _, g, _ in info:
-        if g not in gates:
-            gates.append(g)
+for row, (kind, segments) in enumerate(ROWS):
+    nets, gates = [], []
+    for _, units in segments:
+        for name, nf, *wired in units:
+            dev = DEV[name]
+            d, g, s = wired[0] if wired else (dev["d"], dev["g"], dev["s"])
+            nets += [n for n in (s, d) if n not in nets]
+            gates += [g] if g not in gates else []
 
-    # track zone
+    # track zone over the taps
     tap_y = y
-    ys, yy = {}, tap_y + 1.0 + 0.6
-    for net in nets:
-        ys[net] = yy + width(net) / 2
-        yy += width(net) + PITCH
+    ys, yy = arrange(nets, tap_y + 1.0 + 0.6, row % 2)
     act_y = yy + 0.4
 
-    # devices
+    # devices, segment by segment
     x = 0.0
-    stubs, vias = [], {net: [] for net in nets}
+    stubs, vias, spans = [], {net: [] for net in nets}, []
     act_top = act_y
-    for dev, nf, d, g, s in info:
-        cell = layout.create_cell("nmos" if kind == "n" else "pmos", "SG13_dev",
-                                  {"w": dev["wf"] * nf * 1e-6, "l": dev["l"] * 1e-6, "ng": nf})
-        box = place(cell, x, act_y)
-        dx = box.left - cell.dbbox_per_layer(LI["activ"]).left
-        strips = [sx + dx for sx in shapes_x(cell, "m1")]
-        fingers = [fx + dx for fx in shapes_x(cell, "poly")]
-        for i, sx in enumerate(strips):
-            net = s if i % 2 == 0 else d
-            rect("m1", sx - 0.08, ys[net], sx + 0.08, act_y + 0.1)
-            via1(sx, ys[net])
-            vias[net].append(sx)
+    for tap_net, units in segments:
+        x0 = x
+        for name, nf, *wired in units:
+            dev = DEV[name]
+            d, g, s = wired[0] if wired else (dev["d"], dev["g"], dev["s"])
+            cell = layout.create_cell("nmos" if kind == "n" else "pmos", "SG13_dev",
+                                      {"w": dev["wf"] * nf * 1e-6, "l": dev["l"] * 1e-6, "ng": nf})
+            box = place(cell, x, act_y)
+            dx = box.left - cell.dbbox_per_layer(LI["activ"]).left
+            strips = [sx + dx for sx in shapes_x(cell, "m1")]
+            fingers = [fx + dx for fx in shapes_x(cell, "poly")]
+            for i, sx in enumerate(strips):
+                net = s if i % 2 == 0 else d
+                rect("m1", sx - 0.08, ys[net], sx + 0.08, act_y + 0.1)
+                via1(sx, ys[net])
+                vias[net].append(sx)
 
-        # gate bar over the fingers
-        bar0, bar1 = fingers[0] - max(dev["l"] / 2, 0.15), fingers[-1] + max(dev["l"] / 2, 0.15)
-        rect("poly", bar0, box.top + 0.18, bar1, box.top + 0.54)
-        for fx in fingers:
-            rect("cont", fx - 0.08, box.top + 0.28, fx + 0.08, box.top + 0.44)
-        rect("m1", bar0, box.top + 0.23, bar1, box.top + 0.49)
-        stubs.append((g, (bar0 + bar1) / 2, box.top + 0.23))
-        act_top = max(act_top, box.top)
-        x = box.right + GAP
-    right = x - GAP
+            # gate bar over the fingers
+            bar0, bar1 = fingers[0] - max(dev["l"] / 2, 0.15), fingers[-1] + max(dev["l"] / 2, 0.15)
+            rect("poly", bar0, box.top + 0.18, bar1, box.top + 0.54)
+            for fx in fingers:
+                rect("cont", fx - 0.08, box.top + 0.28, fx + 0.08, box.top + 0.44)
+            rect("m1", bar0, box.top + 0.23, bar1, box.top + 0.49)
+            stubs.append((g, (bar0 + bar1) / 2, box.top + 0.23))
+            act_top = max(act_top, box.top)
+            x = box.right + GAP
+        spans.append((tap_net, x0, x - GAP))
+        x += WELL_GAP - GAP
+    right = spans[-1][2]
 
     # gate tracks
-    gy, yy = {}, act_top + 0.54 + 0.5
-    for net in gates:
-        gy[net] = yy + width(net) / 2
-        yy += width(net) + PITCH
+    gy, yy = arrange(gates, act_top + 0.54 + 0.5, row % 2)
     for net, sx, sy in stubs:
         rect("m1", sx - 0.145, sy, sx + 0.145, gy[net])
         via1(sx, gy[net])
@@ -224,17 +244,27 @@ for kind, tap_net, units in ROWS:
     for net in nets:
         ends.setdefault(net, []).append(("m2", min(vias[net]), ys[net], width(net)))
 
-    # tap along the row, with its own track
-    tap = layout.create_cell("ptap1" if kind == "n" else "ntap1", "SG13_dev",
-                             {"w": right * 1e-6, "l": 1e-6})
-    place(tap, 0.0, tap_y)
-    cuts("via1", 0.2, tap_y + 0.3, right - 0.2, tap_y + 0.7, 0.19, 2.0)
-    ends.setdefault(tap_net, []).append(("m2", 0.1, tap_y + 0.5, 0.6))
-    # one well and one p+ implant over the whole row, which closes the gaps between units
-    if kind == "p":
-        rect("nwell", -0.6, tap_y - 0.5, right + 0.6, act_top + 0.6)
-        rect("psd", -0.18, act_y - 0.3, right + 0.18, act_top + 0.3)
+    # taps under each segment; all but the last climb to their net's track in metal3
+    for i, (tap_net, x0, x1) in enumerate(spans):
+        tap = layout.create_cell("ptap1" if kind == "n" else "ntap1", "SG13_dev",
+                                 {"w": (x1 - x0) * 1e-6, "l": 1e-6})
+        place(tap, x0, tap_y)
+        cuts("via1", x0 + 0.2, tap_y + 0.3, x1 - 0.2, tap_y + 0.7, 0.19, 2.0)
+        if i == len(spans) - 1:
+            ends.setdefault(tap_net, []).append(("m2", x0 + 0.1, tap_y + 0.5, 0.6))
+        else:
+            jog = x1 + WELL_GAP / 2
+            rect("m2", x0 + 0.1, tap_y + 0.2, jog + 0.3, tap_y + 0.8)
+            stack(jog, tap_y + 0.5, "m2", "m3")
+            rect("via2", jog - 0.095, ys[tap_net] - 0.095, jog + 0.095, ys[tap_net] + 0.095)
+            rect("m3", jog - 0.25, tap_y + 0.5, jog + 0.25, ys[tap_net] + 0.25)
+
+        # one well and one p+ implant over the segment, which closes the gaps between units
+        if kind == "p":
+            rect("nwell", x0 - 0.6, tap_y - 0.5, x1 + 0.6, act_top + 0.6)
+            rect("psd", x0 - 0.18, act_y - 0.3, x1 + 0.18, act_top + 0.3)
     row_right = max(row_right, right)
+    print(f"row {kind} {'/'.join(n for n, _, _ in spans)}: {right:.1f} x {yy - y:.1f} um")
     y = yy + ROW_SPACE
 array_top = y - ROW_SPACE
 
@@ -254,15 +284,6 @@ def to_trunk(net, layer, x0, yc, w):
     cut = "via2" if layer == "m2" else "via3"
     rect(layer, min(x0, tx - tw / 2) - 0.1, yc - w / 2, max(x0, tx + tw / 2) + 0.1, yc + w / 2)
     cuts(cut, tx - tw / 2 + 0.06, yc - w / 2 + 0.06, tx + tw / 2 - 0.06, yc + w / 2 - 0.06, 0.19)
-
-
-def stack(x, y, low, high):
-    """Via stack between two metals at one point."""
-    chain = ["m1", "m2", "m3", "m4", "m5"]
-    for i in range(chain.index(low), chain.index(high) + 1):
-        rect(chain[i], x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        if i < chain.index(high):
-            rect(f"via{i + 1}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 # passives right of the channel, mirrored about the middle of the array
