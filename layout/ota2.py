@@ -170,11 +170,11 @@ ends = {}
 
 
 def arrange(nets, y0, flip):
-    """Stack tracks upwards from y0 with the rails between the two halves of each pair."""
-    rails = [n for n in nets if n in ("vdd", "vss")]
-    second = [n for n in nets if n in TWINS and n not in rails]
-    first = [n for n in nets if n not in rails and n not in second]
-    order = first + rails + second[::-1]
+    """Stack tracks upwards from y0, each pair mirrored about the rails and single nets."""
+    firsts = [TWINS[n] for n in nets if n in TWINS and TWINS[n] in nets]
+    seconds = [n for n in nets if n in TWINS and TWINS[n] in nets]
+    middle = [n for n in nets if n not in firsts and n not in seconds]
+    order = firsts + middle + [n for f in firsts[::-1] for n in seconds if TWINS[n] == f]
     ys, y, last = {}, y0, None
     for net in order[::-1] if flip else order:
         if last is not None:
@@ -184,9 +184,20 @@ def arrange(nets, y0, flip):
     return ys, y
 
 
-# rows
+def mos(kind, dev, nf):
+    return layout.create_cell("nmos" if kind == "n" else "pmos", "SG13_dev",
+                              {"w": dev["wf"] * nf * 1e-6, "l": dev["l"] * 1e-6, "ng": nf})
+
+
+def row_length(kind, segments):
+    widths = [mos(kind, DEV[unit[0]], unit[1]).dbbox_per_layer(LI["activ"]).width() + GAP
+              for _, units in segments for unit in units]
+    return sum(widths) - GAP + (len(segments) - 1) * (WELL_GAP - GAP)
+
+
+# rows, flush right against the channel
+row_right = max(row_length(kind, segments) for kind, segments in ROWS)
 y = 0.0
-row_right = 0.0
 for row, (kind, segments) in enumerate(ROWS):
     nets, gates = [], []
     for _, units in segments:
@@ -202,7 +213,7 @@ for row, (kind, segments) in enumerate(ROWS):
     act_y = yy + 0.4
 
     # devices, segment by segment
-    x = 0.0
+    x = row_right - row_length(kind, segments)
     stubs, vias, spans = [], {net: [] for net in nets}, []
     act_top = act_y
     for tap_net, units in segments:
@@ -210,8 +221,7 @@ for row, (kind, segments) in enumerate(ROWS):
         for name, nf, *wired in units:
             dev = DEV[name]
             d, g, s = wired[0] if wired else (dev["d"], dev["g"], dev["s"])
-            cell = layout.create_cell("nmos" if kind == "n" else "pmos", "SG13_dev",
-                                      {"w": dev["wf"] * nf * 1e-6, "l": dev["l"] * 1e-6, "ng": nf})
+            cell = mos(kind, dev, nf)
             box = place(cell, x, act_y)
             dx = box.left - cell.dbbox_per_layer(LI["activ"]).left
             strips = [sx + dx for sx in shapes_x(cell, "m1")]
@@ -263,7 +273,6 @@ for row, (kind, segments) in enumerate(ROWS):
         if kind == "p":
             rect("nwell", x0 - 0.6, tap_y - 0.5, x1 + 0.6, act_top + 0.6)
             rect("psd", x0 - 0.18, act_y - 0.3, x1 + 0.18, act_top + 0.3)
-    row_right = max(row_right, right)
     print(f"row {kind} {'/'.join(n for n, _, _ in spans)}: {right:.1f} x {yy - y:.1f} um")
     y = yy + ROW_SPACE
 array_top = y - ROW_SPACE
