@@ -297,22 +297,12 @@ def to_trunk(net, layer, x0, yc, w):
 
 # passives right of the channel, mirrored about the middle of the array
 mid = array_top / 2
+resistors = [name for name in PAS if PAS[name]["kind"] == "rppd"]
 px = channel_right + 3.0
-for i, name in enumerate(("rs1", "rs2")):
-    res = PAS[name]
-    cell = layout.create_cell("rppd", "SG13_dev",
-                              {"w": res["w"] * 1e-6, "l": res["l"] * 1e-6, "b": 0})
-    box = place(cell, px + i * (res["w"] + 3.0), mid - res["l"] / 2, "polyres")
-    xc = box.center().x
+cap_x = px + sum(PAS[name]["w"] + 3.0 for name in resistors) + 6.0
+lanes = []
 
-    # the second resistor's contacts step out so that its straps pass the first one's
-    for net, yc, out in ((res["plus"], box.top + 0.28, 1), (res["minus"], box.bottom - 0.28, -1)):
-        yj = yc + out * 2.0 * i
-        stack(xc, yc, "m1", "m3")
-        rect("m3", xc - 0.25, yc, xc + 0.25, yj)
-        stack(xc, yj, "m3", "m4")
-        ends.setdefault(net, []).append(("m4", xc, yj, 0.5))
-cap_x = px + 2 * 4.0 + 6.0
+# capacitors: the sense pair next to the axis, the Miller pair outside it
 gap = 4.0
 for name, side in (("cs1", 1), ("cc1", 1), ("cs2", -1), ("cc2", -1)):
     cap = PAS[name]
@@ -336,6 +326,28 @@ for name, side in (("cs1", 1), ("cc1", 1), ("cs2", -1), ("cc2", -1)):
     rect("m4", box.left - 3.0, yb - 1.0, box.left - 1.0, yb + 1.0)
     cuts("via4", box.left - 2.9, yb - 0.9, box.left - 1.1, yb + 0.9, 0.19)
     ends.setdefault(cap["minus"], []).append(("m4", box.left - 2.0, yb, 1.0))
+    lanes += [(yt, 1.0), (yb, 1.0)]
+
+# resistors between the channel and the capacitors, centred on the axis
+x = px
+for name in resistors:
+    res = PAS[name]
+    cell = layout.create_cell("rppd", "SG13_dev",
+                              {"w": res["w"] * 1e-6, "l": res["l"] * 1e-6, "b": 0})
+    box = place(cell, x, mid - res["l"] / 2, "polyres")
+    xc = box.center().x
+    x = box.right + 3.0
+
+    # each contact climbs to metal4 where its strap clears every strap that passes over it
+    for net, yc, out in ((res["plus"], box.top + 0.28, 1), (res["minus"], box.bottom - 0.28, -1)):
+        yj = yc
+        while any(abs(yj - yl) < wl / 2 + 0.75 for yl, wl in lanes):
+            yj += out * 0.5
+        stack(xc, yc, "m1", "m3")
+        rect("m3", xc - 0.25, yc, xc + 0.25, yj)
+        stack(xc, yj, "m3", "m4")
+        ends.setdefault(net, []).append(("m4", xc, yj, 0.5))
+        lanes.append((yj, 0.5))
 
 # straps and trunks
 for net, points in ends.items():
