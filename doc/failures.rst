@@ -92,3 +92,48 @@ Corner off 4.24 MHz at tt
 With the capacitors predistorted by 0.95, the real OTAs put tt at 4.26 MHz
 rather than at the plan's estimate. The factor is set once, in
 ``cap_array``, and is now 0.955, which puts tt at 4.24 MHz.
+
+Gain bench of ota2 off its operating point
+------------------------------------------
+
+The first open-loop bench of ota2 closed the loop for DC through 1 Tohm
+resistors from the network to the gates and drove the gates through 1 F. At
+ss_cold its operating point converged only through the transient fallback and
+landed with the outputs at 0.28 V (layout) and 0.35 V (schematic), where the
+gain read 1.2 dB and 46.3 dB. The DC path is now a 1 MH inductor, which is a
+short at the operating point and an open at 1 kHz. The outputs then sit at
+0.49 to 0.54 V at ss_cold and the gain reads 62.8 dB on the layout.
+
+First layout of ota2 refused by DRC
+-----------------------------------
+
+The first drawn ota2 matched in LVS but failed three DRC rules. The p+ implant
+of neighbouring PMOS units left gaps of 0.24 um (pSD.b asks 0.31 um), the gate
+contacts at the ends of a bar over 0.2 um fingers had less than 0.07 um of
+poly around them (Cnt.d), and the label boxes on short trunks stuck out of
+their metal (Pin.f_M3). Each segment of a PMOS row now has one implant and one
+well over all its units, each gate bar runs 0.15 um past its outer fingers,
+and a label box never runs past its trunk.
+
+Output tracks coupled in the first layout
+-----------------------------------------
+
+In the first layout the outp and outn tracks ran side by side, 0.3 um apart,
+through the five rows of m7 and m8. Extraction gave 186 fF from outp to outn
+and about 590 fF on outp in all. The tracks of each row are now stacked so
+that the two halves of a differential pair lie on either side of the rails and
+single nets, and every other row is stacked upside down so that both halves
+see the same neighbours. The coupling fell to 18 fF and outp to 411 fF.
+
+Common-mode margin lost on the CMFB nodes
+-----------------------------------------
+
+With ota2 extracted, the common-mode margin of ota2 at tt read 63.0 deg
+against 67.9 deg from the schematic. Adding the extracted capacitance of each
+group of nodes to the schematic in turn showed that cmo and cmg alone
+(114 fF) cost 5 deg, while the outputs, x1 and x2, and the tracking-zero nodes
+cost less than 0.6 deg each. The CMFB devices sat at the right-hand ends of
+rows that started at the left edge, so their tracks ran up to 80 um to the
+channel beside the tracks of bal and tailcm. The rows are now flush right
+against the channel, and cmo and bal lie on either side of the single nets,
+which brought cmo and cmg to 39 fF and 24 fF and the margin to 64.6 deg.

@@ -103,10 +103,9 @@ ROWS = ([("n", [("vss", r)]) for r in bias_rows]
            ("p", [("x1", split("mz1", 72)), ("x2", split("mz2", 72)), ("zr", split("mr2", 8))])])
 
 # layers
-L = {k: v for k, v in dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), via1=(19, 0), m2=(10, 0),
-                           via2=(29, 0), m3=(30, 0), m3pin=(30, 2), via3=(49, 0), m4=(50, 0), via4=(66, 0),
-                           m5=(67, 0), topvia1=(125, 0), tm1=(126, 0), nwell=(31, 0), psd=(14, 0),
-                           mim=(36, 0), polyres=(128, 0)).items()}
+L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), via1=(19, 0), m2=(10, 0), via2=(29, 0),
+         m3=(30, 0), m3pin=(30, 2), via3=(49, 0), m4=(50, 0), via4=(66, 0), m5=(67, 0), topvia1=(125, 0),
+         tm1=(126, 0), nwell=(31, 0), psd=(14, 0), mim=(36, 0), polyres=(128, 0))
 GAP = 0.6        # between units of a row
 PITCH = 0.3      # space between tracks
 ROW_SPACE = 3.0  # clears wells of other nets by more than 1.8 um
@@ -273,7 +272,7 @@ for row, (kind, segments) in enumerate(ROWS):
         if kind == "p":
             rect("nwell", x0 - 0.6, tap_y - 0.5, x1 + 0.6, act_top + 0.6)
             rect("psd", x0 - 0.18, act_y - 0.3, x1 + 0.18, act_top + 0.3)
-    print(f"row {kind} {'/'.join(n for n, _, _ in spans)}: {right:.1f} x {yy - y:.1f} um")
+    print(f"row {kind} {'/'.join(n for n, _, _ in spans)}: {right - spans[0][1]:.1f} x {yy - y:.1f} um")
     y = yy + ROW_SPACE
 array_top = y - ROW_SPACE
 
