@@ -29,7 +29,7 @@ benches/dac_500k.inc: benches/dac_tone.py
 	$(PYTHON) benches/dac_tone.py 500e3 0.8 $@
 
 # every bench at one corner, figures printed
-benches: generated
+benches: generated layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \

@@ -22,9 +22,9 @@ ed1 d1 0 xdut.xcore.xota2.d1 0 1
 ex1 x1 0 xdut.xcore.xota2.x1 0 1
 evcas vcas 0 xdut.xcore.xota2.vcas 0 1
 einp inp2 0 xdut.g2p 0 1
-xr0 tail ib 0 0 sg13_lv_nmos w=16.8u l=10u ng=2 m=20
-xrc0 tailcm ib 0 0 sg13_lv_nmos w=16.8u l=10u ng=2 m=4
-xr1 d1 inp2 tail 0 sg13_lv_nmos w=600u l=1u ng=60 m=1
+xr0 tail ib 0 0 sg13_lv_nmos w=16.8u l=5u ng=2 m=20
+xrc0 tailcm ib 0 0 sg13_lv_nmos w=16.8u l=5u ng=2 m=4
+xr1 d1 inp2 tail 0 sg13_lv_nmos w=300u l=1u ng=30 m=1
 xr11 x1 vcas d1 0 sg13_lv_nmos w=240u l=1u ng=24 m=1
 
 .control

@@ -2,62 +2,72 @@
 .subckt ota2 inp inn outp outn ib vcm cmo cmg vdd vss
 
 * bias reference
-* mq holds mb's drain near the tail voltage, and mb, m0 and mc0 use L 10u against DIBL,
-* so the tail stays within 2 % of tt at ss_cold where m0 has only 0.2 V.
-xmb nb ib vss vss sg13_lv_nmos w=16.8u l=10u ng=2 m=1 ; 10 uA at 0.6 uA/um
-xmq ib vcm nb vss sg13_lv_nmos w=60u l=1u ng=6 m=1 ; pair density at 10 uA
+* mq holds mb's drain near the tail voltage, so the tail copies mb at matched VDS.
+* L 5u keeps the tail's vdss low enough for 65 mV of margin at ss_cold.
+xmb nb ib vss vss sg13_lv_nmos w=16.8u l=5u ng=2 m=1 ; 10 uA
+xmq ib vcm nb vss sg13_lv_nmos w=30u l=1u ng=3 m=1 ; pair density at 10 uA
 
 * input pair and tail
-xm0 tail ib vss vss sg13_lv_nmos w=16.8u l=10u ng=2 m=20 ; 200 uA, 55 mV above vdss at ss_cold
-xm1 d1 inp tail vss sg13_lv_nmos w=600u l=1u ng=60 m=1 ; WL 600 um2, weak inversion for low VGS and noise
-xm2 d2 inn tail vss sg13_lv_nmos w=600u l=1u ng=60 m=1 ; WL 600 um2, weak inversion for low VGS and noise
+xm0 tail ib vss vss sg13_lv_nmos w=16.8u l=5u ng=2 m=20 ; 20x mb, 200 uA
+xm1 d1 inp tail vss sg13_lv_nmos w=300u l=1u ng=30 m=1 ; weak inversion, VGS sets the tail at ss_hot
+xm2 d2 inn tail vss sg13_lv_nmos w=300u l=1u ng=30 m=1 ; matches m1
 
 * cascodes
 * The lv NMOS intrinsic gain is only 30 to 40, so without cascodes the open-loop gain stays near 44 dB.
 xm11 x1 vcas d1 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; wide for low vdss at 85 C
-xm12 x2 vcas d2 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; wide for low vdss at 85 C
+xm12 x2 vcas d2 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; matches m11
 
 * cascode bias
-* vcas rides on the tail, so d1 follows the input common mode.
-* Most of the current comes from cmo because that local loop opposes the CM feedback through the
-* output conductance of m0. The small share from bal keeps the cascodes on during start-up.
-xmk4 vcas vcas tail vss sg13_lv_nmos w=1.9u l=2u ng=1 m=1 ; puts d1 about vdss + 60 mV above tail
-xmk3 vcas cmo vdd vdd sg13_lv_pmos w=1.6u l=0.6u ng=1 m=1 ; 5.7 uA from the mc3 mirror
-xmk5 vcas bal vdd vdd sg13_lv_pmos w=0.5u l=1.5u ng=1 m=1 ; about 0.8 uA from the mc4 mirror
+* vcas rides on the tail, so d1 follows the input common mode. The drop on rk is flat over
+* temperature and mk4's is not, which keeps the pair's margin within 2 mV from ss_cold to ss_hot.
+* mk5 mirrors the zero replica rather than a CMFB node, so that every common-mode path
+* passes the cmo/cmg break.
+xmk4 vcas vcas ks vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; moderate inversion at 5.7 uA
+xrk ks tail vss rppd w=0.5u l=29u b=0 m=1 ; 15 kohm
+xmk5 vcas zr vdd vdd sg13_lv_pmos w=24u l=0.2u ng=2 m=1 ; 6 uA from the mr1 mirror
 
 * loads
-xm3 x1 cmg vdd vdd sg13_lv_pmos w=28u l=0.6u ng=10 m=1 ; WL 16.8 um2, gm3/gm1 about 0.3
-xm4 x2 cmg vdd vdd sg13_lv_pmos w=28u l=0.6u ng=10 m=1 ; WL 16.8 um2, gm3/gm1 about 0.3
+xm3 x1 cmg vdd vdd sg13_lv_pmos w=64u l=0.7u ng=8 m=1 ; 3.4x mc3, 68 uA, low vdss at ff_hot
+xm4 x2 cmg vdd vdd sg13_lv_pmos w=64u l=0.7u ng=8 m=1 ; matches m3
+
+* common-mode loads
+* m9, m10, m13 and m14 cancel for differential signals and load x1 and x2 only in common
+* mode. They hold the loop through the tail's output conductance (the input common mode
+* follows the outputs) below unity, so the CMFB loop sees a stable plant. Their L of m5
+* keeps their current a fixed share of m5's, so m3 needs the same current at every corner.
+xm9 x1 x1 vdd vdd sg13_lv_pmos w=60u l=0.2u ng=6 m=1 ; m5/32, 15 uA
+xm10 x2 x2 vdd vdd sg13_lv_pmos w=60u l=0.2u ng=6 m=1 ; matches m9
+xm13 x1 x2 vdd vdd sg13_lv_pmos w=60u l=0.2u ng=6 m=1 ; cross-coupled twin of m9
+xm14 x2 x1 vdd vdd sg13_lv_pmos w=60u l=0.2u ng=6 m=1 ; cross-coupled twin of m10
 
 * second stage
-xm5 outp x1 vdd vdd sg13_lv_pmos w=960u l=0.2u ng=96 m=1 ; weak inversion, low VSG keeps x1 up for the cascode
-xm6 outn x2 vdd vdd sg13_lv_pmos w=960u l=0.2u ng=96 m=1 ; matches m5
-xm7 outp ib vss vss sg13_lv_nmos w=10u l=4u ng=2 m=47 ; 550 uA at tt
-xm8 outn ib vss vss sg13_lv_nmos w=10u l=4u ng=2 m=47 ; 550 uA at tt
+xm5 outp x1 vdd vdd sg13_lv_pmos w=1920u l=0.2u ng=192 m=1 ; weak inversion, low VSG keeps x1 up for the cascode
+xm6 outn x2 vdd vdd sg13_lv_pmos w=1920u l=0.2u ng=192 m=1 ; matches m5
+xm7 outp ib vss vss sg13_lv_nmos w=10u l=2.5u ng=2 m=58 ; 545 uA at tt
+xm8 outn ib vss vss sg13_lv_nmos w=10u l=2.5u ng=2 m=58 ; matches m7
 
 * miller compensation with tracking zero
 * mz sees the VSG of its replica mr2, so Rz follows 1/gm5 over the corners. The wells of
 * mz and mr2 sit on their sources because with the wells on vdd the body effect leaves mz
 * no gate drive at ss_cold, where x1 is near 0.55 V.
-xmz1 z1 zg x1 x1 sg13_lv_pmos w=360u l=0.3u ng=72 m=1 ; 9x mr2, 450 ohm at tt, about 5.4/gm5 at every corner
+xmz1 z1 zg x1 x1 sg13_lv_pmos w=360u l=0.3u ng=72 m=1 ; 9x mr2, 410 ohm at tt, 5.4 to 5.9/gm5 at every corner
 xmz2 z2 zg x2 x2 sg13_lv_pmos w=360u l=0.3u ng=72 m=1 ; matches mz1
-xcc1 z1 outp cap_cmim w=51u l=51u m=1 ; 3.9 pF, 60 MHz loop crossover at tt, bottom plate on outp
+xcc1 z1 outp cap_cmim w=51u l=51u m=1 ; 3.9 pF, 53 MHz loop crossover at tt, bottom plate on outp
 xcc2 z2 outn cap_cmim w=51u l=51u m=1 ; matches cc1
-xmr1 zr zr vdd vdd sg13_lv_pmos w=20u l=0.2u ng=2 m=1 ; two m5 fingers at 10 uA
+xmr1 zr zr vdd vdd sg13_lv_pmos w=40u l=0.2u ng=4 m=1 ; m5 density at 10 uA
 xmr2 zg zg zr zr sg13_lv_pmos w=40u l=0.3u ng=8 m=1 ; wide for headroom at ss_cold
-xmr3 zg ib vss vss sg13_lv_nmos w=16.8u l=10u ng=2 m=1 ; 1x mb, 10 uA
+xmr3 zg ib vss vss sg13_lv_nmos w=16.8u l=5u ng=2 m=1 ; 1x mb, 10 uA
 
 * common-mode sense
 xrs1 outp cms vss rppd w=1u l=150u m=1 b=0 ; about 39 kohm
-xrs2 outn cms vss rppd w=1u l=150u m=1 b=0 ; about 39 kohm
+xrs2 outn cms vss rppd w=1u l=150u m=1 b=0 ; matches rs1
 xcs1 cms outp cap_cmim w=26u l=26u m=1 ; 1 pF, swamps the mc1 gate
-xcs2 cms outn cap_cmim w=26u l=26u m=1 ; 1 pF, swamps the mc1 gate
+xcs2 cms outn cap_cmim w=26u l=26u m=1 ; matches cs1
 
 * common-mode error amplifier
-xmc0 tailcm ib vss vss sg13_lv_nmos w=16.8u l=10u ng=2 m=4 ; 40 uA, 60 mV above vdss at ss_cold
+xmc0 tailcm ib vss vss sg13_lv_nmos w=16.8u l=5u ng=2 m=4 ; 4x mb, 40 uA
 xmc1 cmo cms tailcm vss sg13_lv_nmos w=100u l=1u ng=10 m=1 ; weak inversion keeps tailcm up
-xmc2 bal vcm tailcm vss sg13_lv_nmos w=100u l=1u ng=10 m=1 ; weak inversion keeps tailcm up
-xmc3 cmo cmo vdd vdd sg13_lv_pmos w=5.6u l=0.6u ng=2 m=1 ; one fifth of m3
-xmc4 bal bal vdd vdd sg13_lv_pmos w=5.6u l=0.6u ng=2 m=1 ; one fifth of m3
-
+xmc2 bal vcm tailcm vss sg13_lv_nmos w=100u l=1u ng=10 m=1 ; matches mc1
+xmc3 cmo cmo vdd vdd sg13_lv_pmos w=18.8u l=0.7u ng=2 m=1 ; m3/3.4
+xmc4 bal bal vdd vdd sg13_lv_pmos w=18.8u l=0.7u ng=2 m=1 ; matches mc3
 .ends ota2

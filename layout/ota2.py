@@ -9,38 +9,42 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 # devices: name, type, drain, gate, source, body, w (um), l (um), ng, m
 DEVICES = """
-mb   n nb     ib   vss    vss  16.8 10   2  1
-mq   n ib     vcm  nb     vss  60   1    6  1
-m0   n tail   ib   vss    vss  16.8 10   2  20
-m1   n d1     inp  tail   vss  600  1    60 1
-m2   n d2     inn  tail   vss  600  1    60 1
-m11  n x1     vcas d1     vss  240  1    24 1
-m12  n x2     vcas d2     vss  240  1    24 1
-mk4  n vcas   vcas tail   vss  1.9  2    1  1
-mk3  p vcas   cmo  vdd    vdd  1.6  0.6  1  1
-mk5  p vcas   bal  vdd    vdd  0.5  1.5  1  1
-m3   p x1     cmg  vdd    vdd  28   0.6  10 1
-m4   p x2     cmg  vdd    vdd  28   0.6  10 1
-m5   p outp   x1   vdd    vdd  960  0.2  96 1
-m6   p outn   x2   vdd    vdd  960  0.2  96 1
-m7   n outp   ib   vss    vss  10   4    2  47
-m8   n outn   ib   vss    vss  10   4    2  47
-mz1  p z1     zg   x1     x1   360  0.3  72 1
-mz2  p z2     zg   x2     x2   360  0.3  72 1
-mr1  p zr     zr   vdd    vdd  20   0.2  2  1
-mr2  p zg     zg   zr     zr   40   0.3  8  1
-mr3  n zg     ib   vss    vss  16.8 10   2  1
-mc0  n tailcm ib   vss    vss  16.8 10   2  4
-mc1  n cmo    cms  tailcm vss  100  1    10 1
-mc2  n bal    vcm  tailcm vss  100  1    10 1
-mc3  p cmo    cmo  vdd    vdd  5.6  0.6  2  1
-mc4  p bal    bal  vdd    vdd  5.6  0.6  2  1
+mb   n nb     ib   vss    vss  16.8 5    2   1
+mq   n ib     vcm  nb     vss  30   1    3   1
+m0   n tail   ib   vss    vss  16.8 5    2   20
+m1   n d1     inp  tail   vss  300  1    30  1
+m2   n d2     inn  tail   vss  300  1    30  1
+m11  n x1     vcas d1     vss  240  1    24  1
+m12  n x2     vcas d2     vss  240  1    24  1
+mk4  n vcas   vcas ks     vss  4    2    1   1
+mk5  p vcas   zr   vdd    vdd  24   0.2  2   1
+m3   p x1     cmg  vdd    vdd  64   0.7  8   1
+m4   p x2     cmg  vdd    vdd  64   0.7  8   1
+m9   p x1     x1   vdd    vdd  60   0.2  6   1
+m10  p x2     x2   vdd    vdd  60   0.2  6   1
+m13  p x1     x2   vdd    vdd  60   0.2  6   1
+m14  p x2     x1   vdd    vdd  60   0.2  6   1
+m5   p outp   x1   vdd    vdd  1920 0.2  192 1
+m6   p outn   x2   vdd    vdd  1920 0.2  192 1
+m7   n outp   ib   vss    vss  10   2.5  2   58
+m8   n outn   ib   vss    vss  10   2.5  2   58
+mz1  p z1     zg   x1     x1   360  0.3  72  1
+mz2  p z2     zg   x2     x2   360  0.3  72  1
+mr1  p zr     zr   vdd    vdd  40   0.2  4   1
+mr2  p zg     zg   zr     zr   40   0.3  8   1
+mr3  n zg     ib   vss    vss  16.8 5    2   1
+mc0  n tailcm ib   vss    vss  16.8 5    2   4
+mc1  n cmo    cms  tailcm vss  100  1    10  1
+mc2  n bal    vcm  tailcm vss  100  1    10  1
+mc3  p cmo    cmo  vdd    vdd  18.8 0.7  2   1
+mc4  p bal    bal  vdd    vdd  18.8 0.7  2   1
 """
 
 # passives: name, type, plus, minus, w (um), l (um); a capacitor's plus is its top plate
 PASSIVES = """
-rs1  rppd outp cms  1  150
-rs2  rppd outn cms  1  150
+rs1  rppd outp cms  1   150
+rs2  rppd outn cms  1   150
+rk   rppd ks   tail 0.5 29
 cc1  cmim z1   outp 51 51
 cc2  cmim z2   outn 51 51
 cs1  cmim cms  outp 26 26
@@ -82,6 +86,15 @@ def interleave(a, b, per_unit, rows=1):
     return [seq[i * size:(i + 1) * size] for i in range(rows)]
 
 
+def mirror(names, per_unit):
+    """Split each device into units and lay them out as ABCD DCBA ..."""
+    units = [split(name, per_unit) for name in names]
+    seq = []
+    for i in range(max(len(u) for u in units)):
+        seq += [u[i] for u in (units if i % 2 == 0 else units[::-1]) if i < len(u)]
+    return seq
+
+
 def dummy(like, rail="vss", fingers=2):
     """A unit drawn like the device, with every terminal on the rail."""
     return (like, fingers, (rail, rail, rail))
@@ -90,16 +103,16 @@ def dummy(like, rail="vss", fingers=2):
 # rows from bottom to top: type and segments, each with its tap net and units
 pair = interleave("m1", "m2", 15)[0]
 out_rows = interleave("m7", "m8", 2, rows=5)
-bias_rows = [split("mb", 2) + split("m0", 2)[:6] + split("mr3", 2),
-             split("m0", 2)[6:13] + split("mc0", 2)[:2],
-             split("m0", 2)[13:] + split("mc0", 2)[2:]]
-ROWS = ([("n", [("vss", r)]) for r in bias_rows]
+pmos_rows = interleave("m5", "m6", 8, rows=2)
+bias = split("mb", 2) + split("m0", 2) + split("mr3", 2) + split("mc0", 2)
+ROWS = ([("n", [("vss", bias[:13])]), ("n", [("vss", bias[13:])])]
         + [("n", [("vss", r)]) for r in out_rows]
         + [("n", [("vss", [dummy("m1")] + pair + [dummy("m1")])]),
-           ("n", [("vss", interleave("m11", "m12", 6)[0] + split("mk4", 1) + split("mq", 6)
+           ("n", [("vss", interleave("m11", "m12", 6)[0] + split("mk4", 1) + split("mq", 3)
                    + interleave("mc1", "mc2", 5)[0])]),
-           ("p", [("vdd", interleave("m5", "m6", 8)[0] + split("mr1", 2) + interleave("m3", "m4", 5)[0]
-                   + interleave("mc3", "mc4", 2)[0] + split("mk3", 1) + split("mk5", 1))]),
+           ("p", [("vdd", pmos_rows[0] + interleave("m3", "m4", 4)[0] + interleave("mc3", "mc4", 2)[0])]),
+           ("p", [("vdd", pmos_rows[1] + mirror(["m9", "m13", "m10", "m14"], 3) + split("mr1", 4)
+                   + split("mk5", 2))]),
            ("p", [("x1", split("mz1", 72)), ("x2", split("mz2", 72)), ("zr", split("mr2", 8))])])
 
 # layers
