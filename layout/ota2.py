@@ -375,8 +375,11 @@ for net, points in ends.items():
     lo = min(p[2] - p[3] / 2 for p in points) - 0.2
     hi = max(p[2] + p[3] / 2 for p in points) + 0.2
     rect("m3", tx - tw / 2, lo, tx + tw / 2, hi)
+    # stagger the labels along the channel so that they stay readable
     if net in LABELS:
-        yl, half = (lo + hi) / 2, min(0.5, (hi - lo) / 2)
+        yl, half = lo + (hi - lo) * (0.15 + 0.7 * LABELS.index(net) / len(LABELS)), min(0.5, (hi - lo) / 2)
+        yl = round(min(max(yl, lo + half), hi - half) / 0.01) * 0.01
+        half = int(min(half, yl - lo, hi - yl) / 0.005) * 0.005
         rect("m3pin", tx - tw / 2, yl - half, tx + tw / 2, yl + half)
         top.shapes(LI["m3pin"]).insert(db.DText(net, db.DTrans(tx, yl)))
 

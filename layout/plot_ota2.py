@@ -19,7 +19,7 @@ view.load_layer_props(TECH + "/sg13g2.lyp")
 view.max_hier()
 
 # hide implants and markers, which only cover the picture
-hidden = {(14, 0), (31, 0), (32, 0), (40, 0), (51, 0), (52, 0), (63, 0), (111, 0), (128, 0), (28, 0)}
+hidden = {(14, 0), (31, 0), (32, 0), (40, 0), (51, 0), (52, 0), (63, 0), (111, 0), (28, 0)}
 for node in view.each_layer():
     if (node.source_layer, node.source_datatype) in hidden:
         node.visible = False
