@@ -137,3 +137,24 @@ rows that started at the left edge, so their tracks ran up to 80 um to the
 channel beside the tracks of bal and tailcm. The rows are now flush right
 against the channel, and cmo and bal lie on either side of the single nets,
 which brought cmo and cmg to 39 fF and 24 fF and the margin to 64.6 deg.
+
+Headroom bench lost ota2's device names
+---------------------------------------
+
+Once the filter's benches ran ota2 extracted, the headroom bench stopped with
+"no such device" at every corner, because it read the saturation voltage and
+current of ota2's tail, CMFB tail, pair and cascode from the devices by name,
+and the extracted netlist numbers its devices afresh. The bench now reads them
+from replicas of those four devices, sized as in the ota2 netlist, whose
+terminals are held at the voltages of the originals by controlled sources. At
+tt the replicas give the same figures as the named devices to the printed
+digits.
+
+Latch-up spacing in the PMOS rows
+---------------------------------
+
+With the final ota2 netlist the first PMOS row held mk5, whose fingers grew to
+12 um, beside nine source and drain tracks. The top of its active area came out
+more than 20 um from the well tap along the row's lower edge (LU.a). mk5 now
+sits in the second PMOS row beside mr1, which leaves seven source and drain
+tracks in each PMOS row and every active area within 20 um of its tap.

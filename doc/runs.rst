@@ -181,3 +181,43 @@ exchanged, the output common mode of ota1 runs towards a rail (1.12 V at tt,
 settled) at every corner. On commit 338ae0e the ``faults`` check of
 ``signoff run signoff/txfilter.toml`` passed, so the ``startup`` row still
 catches the fault.
+
+ota2 drawn and extracted
+------------------------
+
+Commands: ``signoff run signoff/ota2.toml``, and ``signoff sim
+signoff/txfilter.toml BENCH --corner CORNER`` for the benches ``ac`` and
+``loop``, once with ota2 extracted and once with ``--schematic``. All were run
+on 2026-12-19 with the ota2 netlist of commit 1c018b5 and the layout that
+``make layout`` draws from it. The results are in the README's table under
+Layout of ota2.
+
+``signoff run signoff/ota2.toml`` ended SIGNOFF PASS: DRC clean in the kit's
+deck, LVS matched, the gain row met at every corner, and the planted fault
+``ota2_pair_finger_crossed`` refused by LVS. The benches ``headroom``,
+``noise``, ``startup``, ``tran``, ``hd3`` and ``offset`` also ran at tt with
+ota2 extracted, on an earlier layout of the netlist before commit 1c018b5, and
+every row read within a few tenths of a unit of the schematic.
+
+The extracted capacitance of the nets that the margins depend on is listed
+below, from ``signoff extract signoff/ota2.toml``. The 0.77 pF from ib to vss
+follows the gate area of the bias devices and the second-stage sinks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - Largest share (fF)
+   * - outp, outn
+     - 532, 522
+     - 255, 250 to vdd
+   * - x1, x2
+     - 331, 321
+     - 110, 102 to vdd
+   * - cmo, cmg
+     - 39, 27
+     - 15 from cmg to vdd
+   * - cms
+     - 56
+     - 26 to vss

@@ -55,6 +55,7 @@ PORTS = "inp inn outp outn ib vcm cmo cmg vdd vss".split()
 LABELS = PORTS + ["tail"]
 WIDE = {"vdd", "vss", "outp", "outn"}
 
+# read the tables
 DEV = {}
 for line in DEVICES.strip().splitlines():
     name, kind, d, g, s, b, w, l, ng, m = line.split()
@@ -66,7 +67,7 @@ for line in PASSIVES.strip().splitlines():
     PAS[name] = dict(kind=kind, plus=plus, minus=minus, w=float(w), l=float(l))
 
 
-# unit lists
+# split devices into units
 def split(name, per_unit):
     left, units = DEV[name]["fingers"], []
     while left > 0:
@@ -207,7 +208,7 @@ def row_length(kind, segments):
     return sum(widths) - GAP + (len(segments) - 1) * (WELL_GAP - GAP)
 
 
-# rows, flush right against the channel
+# draw the rows flush right against the channel
 row_right = max(row_length(kind, segments) for kind, segments in ROWS)
 y = 0.0
 for row, (kind, segments) in enumerate(ROWS):
@@ -219,12 +220,12 @@ for row, (kind, segments) in enumerate(ROWS):
             nets += [n for n in (s, d) if n not in nets]
             gates += [g] if g not in gates else []
 
-    # track zone over the taps
+    # stack source and drain tracks over the taps
     tap_y = y
     ys, yy = arrange(nets, tap_y + 1.0 + 0.6, row % 2)
     act_y = yy + 0.4
 
-    # devices, segment by segment
+    # place the devices segment by segment
     x = row_right - row_length(kind, segments)
     stubs, vias, spans = [], {net: [] for net in nets}, []
     act_top = act_y
@@ -233,6 +234,7 @@ for row, (kind, segments) in enumerate(ROWS):
         for name, nf, *wired in units:
             dev = DEV[name]
             d, g, s = wired[0] if wired else (dev["d"], dev["g"], dev["s"])
+            assert dev["b"] == tap_net, f"{name} has its body on {dev['b']}, not on {tap_net}"
             cell = mos(kind, dev, nf)
             box = place(cell, x, act_y)
             dx = box.left - cell.dbbox_per_layer(LI["activ"]).left
@@ -244,7 +246,7 @@ for row, (kind, segments) in enumerate(ROWS):
                 via1(sx, ys[net])
                 vias[net].append(sx)
 
-            # gate bar over the fingers
+            # strap the gates with a bar over the fingers
             bar0, bar1 = fingers[0] - max(dev["l"] / 2, 0.15), fingers[-1] + max(dev["l"] / 2, 0.15)
             rect("poly", bar0, box.top + 0.18, bar1, box.top + 0.54)
             for fx in fingers:
@@ -257,7 +259,7 @@ for row, (kind, segments) in enumerate(ROWS):
         x += WELL_GAP - GAP
     right = spans[-1][2]
 
-    # gate tracks
+    # run the gate tracks above the devices
     gy, yy = arrange(gates, act_top + 0.54 + 0.5, row % 2)
     for net, sx, sy in stubs:
         rect("m1", sx - 0.145, sy, sx + 0.145, gy[net])
@@ -289,7 +291,7 @@ for row, (kind, segments) in enumerate(ROWS):
     y = yy + ROW_SPACE
 array_top = y - ROW_SPACE
 
-# channel of vertical metal3 trunks, one per net
+# open a channel of vertical metal3 trunks, one per net
 order = LABELS + sorted(set(ends) - set(LABELS))
 trunk_x, cx = {}, row_right + 3.0
 for net in order:
@@ -307,14 +309,14 @@ def to_trunk(net, layer, x0, yc, w):
     cuts(cut, tx - tw / 2 + 0.06, yc - w / 2 + 0.06, tx + tw / 2 - 0.06, yc + w / 2 - 0.06, 0.19)
 
 
-# passives right of the channel, mirrored about the middle of the array
+# place the passives right of the channel, mirrored about the middle of the array
 mid = array_top / 2
 resistors = [name for name in PAS if PAS[name]["kind"] == "rppd"]
 px = channel_right + 3.0
 cap_x = px + sum(PAS[name]["w"] + 3.0 for name in resistors) + 6.0
 lanes = []
 
-# capacitors: the sense pair next to the axis, the Miller pair outside it
+# place the sense capacitors next to the axis and the Miller capacitors outside them
 gap = 4.0
 for name, side in (("cs1", 1), ("cc1", 1), ("cs2", -1), ("cc2", -1)):
     cap = PAS[name]
@@ -325,7 +327,7 @@ for name, side in (("cs1", 1), ("cc1", 1), ("cs2", -1), ("cc2", -1)):
     yt = box.center().y + 3.0 * side
     yb = box.center().y - 3.0 * side
 
-    # top plate: topmetal1 tab down to a metal5 pad
+    # bring the top plate down through a topmetal1 tab
     rect("tm1", box.left - 6.0, yt - 1.0, box.left + 0.5, yt + 1.0)
     rect("m5", box.left - 6.0, yt - 1.0, box.left - 4.0, yt + 1.0)
     rect("topvia1", box.left - 5.21, yt - 0.21, box.left - 4.79, yt + 0.21)
@@ -333,14 +335,14 @@ for name, side in (("cs1", 1), ("cc1", 1), ("cs2", -1), ("cc2", -1)):
     cuts("via4", box.left - 5.9, yt - 0.9, box.left - 4.1, yt + 0.9, 0.19)
     ends.setdefault(cap["plus"], []).append(("m4", box.left - 5.0, yt, 1.0))
 
-    # bottom plate: metal5 tab down to metal4
+    # bring the bottom plate down through a metal5 tab
     rect("m5", box.left - 3.0, yb - 1.0, box.left, yb + 1.0)
     rect("m4", box.left - 3.0, yb - 1.0, box.left - 1.0, yb + 1.0)
     cuts("via4", box.left - 2.9, yb - 0.9, box.left - 1.1, yb + 0.9, 0.19)
     ends.setdefault(cap["minus"], []).append(("m4", box.left - 2.0, yb, 1.0))
     lanes += [(yt, 1.0), (yb, 1.0)]
 
-# resistors between the channel and the capacitors, centred on the axis
+# place the resistors between the channel and the capacitors, centred on the axis
 x = px
 for name in resistors:
     res = PAS[name]
@@ -361,7 +363,7 @@ for name in resistors:
         ends.setdefault(net, []).append(("m4", xc, yj, 0.5))
         lanes.append((yj, 0.5))
 
-# straps and trunks
+# join every wiring point to its trunk
 for net, points in ends.items():
     tx, tw = trunk_x[net]
     straps = {}

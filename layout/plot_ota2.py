@@ -1,4 +1,4 @@
-# This script generated the ota2 layout picture
+# This script generated doc/ota2_layout.png, the picture of the drawn ota2
 import os
 import sys
 

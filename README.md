@@ -14,7 +14,7 @@ Each stage has its own two-stage Miller-compensated fully differential OTA with 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit ff77154 (2026-12-19), with every block simulated from its schematic netlist with estimated wire loads. No block is drawn or extracted yet. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
+Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit ff77154 (2026-12-19), with every block simulated from its schematic netlist with estimated wire loads, before ota2 was drawn. The figures with ota2 extracted are under Layout of ota2. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
@@ -53,14 +53,42 @@ You instantiate `txfilter` from `ip/txfilter.sp` together with the leaf blocks i
 
 Every bench drives the filter from a DAC model: a zero-order hold at 50 MS/s with 1 ns edges, 800 mVpp differential full scale and a VDD/2 common mode, through 200 ohm and 1 pF per side. Gains and image levels are referred to the DAC's EMF node ahead of the 200 ohm. The bias current comes through 10 Mohm and 1 pF. The outputs are loaded with 2 kohm in parallel with 2 pF across them, which stands for the mixer. The DAC resistors and the load are noiseless in the noise bench, so that only the filter's own noise counts.
 
+## Layout of ota2
+
+ota2 is drawn by `layout/ota2.py`, which places the kit's PCells one instance at a time and draws every wire itself. The transistors stand in rows that end flush against a channel of vertical Metal3 trunks, one for each net. Each row has its substrate or well taps along its lower edge, its source and drain tracks in Metal2 above the taps, and its gate tracks above the devices. The two halves of each differential net run on either side of the rails, so that outp and outn, x1 and x2 see the same neighbours. The capacitors and the resistors (the CM sense pair and rk) lie right of the channel, with each pair mirrored about the middle of the array.
+
+The input pair m1/m2 is laid out common-centroid (ABBA) with a dummy at each end. The loads m3/m4, the second-stage devices and the CMFB pairs are interdigitated in the same way, and the common-mode loads m9, m13, m10 and m14 are laid out ABCD DCBA. The tracking-zero devices mz1, mz2 and the replica mr2 each have an n-well of their own, tied to its source by its own tap, and every other PMOS device shares the well on vdd.
+
+![ota2 layout](doc/ota2_layout.png)
+
+`signoff/ota2.toml` signs off ota2 alone: DRC in the kit's deck, LVS against `ip/ota2.sp`, and its open-loop gain with the biquad network and the mixer load around it (bench `ota2_gain`) at tt, ss_cold and ff_hot. In `signoff/txfilter.toml` every bench simulates ota2 from its extracted netlist, with wiring capacitance. The planted layout fault `ota2_pair_finger_crossed` wires one finger of m1 to the other input, which LVS must refuse.
+
+The figures below come from `signoff run signoff/ota2.toml` and from `signoff sim signoff/txfilter.toml BENCH --corner CORNER`, run with ota2 extracted and again with `--schematic`, on the netlist of commit 1c018b5.
+
+| Figure | Schematic | ota2 extracted |
+|---|---|---|
+| Area | | 57,142 um2 (260.0 x 219.8 um) |
+| DRC in the kit's deck, LVS against `ip/ota2.sp` | | clean, match |
+| Wiring capacitance | | 3.17 pF, of which 0.89 pF on ib |
+| Open-loop gain (bench `ota2_gain`), tt, ss_cold, ff_hot | | 55.8, 58.4, 52.5 dB |
+| -3 dB frequency, tt | 4.187 MHz | 4.192 MHz |
+| Attenuation at 50 MHz, tt | 59.29 dB | 59.24 dB |
+| ota2 gain in place, tt | 54.63 dB | 54.63 dB |
+| DM phase margin of ota2, tt | 92.3 deg at 52.9 MHz | 90.9 deg at 52.5 MHz |
+| CM phase margin of ota2, tt | 67.1 deg at 20.4 MHz | 66.3 deg at 19.9 MHz |
+| DM phase margin of ota2, ff_cold | 86.0 deg at 72.8 MHz | 84.7 deg at 72.5 MHz |
+| CM phase margin of ota2, ff_cold | 61.9 deg at 27.7 MHz | 61.2 deg at 27.0 MHz |
+
 ## Using the project
 
-You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the project's sign-off tool. Two commands cover the work:
+You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, KLayout's Python module (`klayout`, taken from `$PYTHON_EXE` where that is set), and `signoff`, the project's sign-off tool. These commands cover the work:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages in `.venv` and runs every bench at tt, printing its figures |
-| `make check` | regenerates the DAC tone sources, runs the tests, then `signoff run` on `signoff/txfilter.toml` |
+| `make` | installs the Python packages in `.venv`, draws ota2 and runs every bench at tt, printing its figures |
+| `make layout` | draws ota2 into `build/gds/ota2.gds` |
+| `make layout-png` | renders `doc/ota2_layout.png` from that GDS |
+| `make check` | draws ota2, regenerates the DAC tone sources, runs the tests, then `signoff run` on `signoff/ota2.toml` and on `signoff/txfilter.toml` |
 
 The last line of `signoff run` decides the state of the design. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`, and it is not a sign-off.
 
@@ -71,8 +99,9 @@ Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-d
 | Folder | Contents |
 |---|---|
 | `ip/` | one block a file: bias_tree, ota1, ota2, res_array, cap_array and the top level |
+| `layout/` | the script that draws ota2 from the kit's PCells, and the one that renders its picture |
 | `benches/` | ngspice testbenches, the DAC tone generator and its generated sources |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the filter and of the drawn ota2, the locked limits and the pending list |
 | `sweeps/` | configurations for the recorded sweeps |
 | `tests/` | known-answer tests of the benches' measurements, their stand-in circuits and the planted faults |
 | `doc/` | the design review table, the failure notes and the run records |
