@@ -194,10 +194,27 @@ Layout of ota2.
 
 ``signoff run signoff/ota2.toml`` ended SIGNOFF PASS: DRC clean in the kit's
 deck, LVS matched, the gain row met at every corner, and the planted fault
-``ota2_pair_finger_crossed`` refused by LVS. The benches ``headroom``,
-``noise``, ``startup``, ``tran``, ``hd3`` and ``offset`` also ran at tt with
-ota2 extracted, on an earlier layout of the netlist before commit 1c018b5, and
-every row read within a few tenths of a unit of the schematic.
+``ota2_pair_finger_crossed`` refused by LVS. The other benches of the filter
+ran once each at tt with ota2 extracted, with no schematic run beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures at tt
+   * - ``noise``
+     - 28.9 nV/rtHz at the input at 1 MHz
+   * - ``startup``
+     - settled in 1.74 us, 2.70 mW
+   * - ``tran``
+     - tone gain -0.035 dB, image 61.6 dB below the tone, DAC image -33.84 dB
+   * - ``hd3``
+     - -58.8 dBc at 794 mVpp
+   * - ``offset``
+     - output offset sigma 1.19 mV over 30 samples
+   * - ``headroom``
+     - ota2's tail 173.9 mV, CMFB tail 197.2 mV, pair 83.2 mV and cascode
+       175.9 mV above saturation
 
 The extracted capacitance of the nets that the margins depend on is listed
 below, from ``signoff extract signoff/ota2.toml``. The 0.77 pF from ib to vss
