@@ -102,7 +102,7 @@ def dummy(like, rail="vss", fingers=2):
 
 
 # rows from bottom to top: type and segments, each with its tap net and units
-pair = interleave("m1", "m2", 15)[0]
+pair = interleave("m1", "m2", 5)[0]
 out_rows = interleave("m7", "m8", 2, rows=5)
 pmos_rows = interleave("m5", "m6", 8, rows=2)
 bias = split("mb", 2) + split("m0", 2) + split("mr3", 2) + split("mc0", 2)

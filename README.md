@@ -57,7 +57,7 @@ Every bench drives the filter from a DAC model: a zero-order hold at 50 MS/s wit
 
 ota2 is drawn by `layout/ota2.py`, which places the kit's PCells one instance at a time and draws every wire itself. The transistors stand in rows that end flush against a channel of vertical Metal3 trunks, one for each net. Each row has its substrate or well taps along its lower edge, its source and drain tracks in Metal2 above the taps, and its gate tracks above the devices. The two halves of each differential net run on either side of the rails, so that outp and outn, x1 and x2 see the same neighbours. The capacitors and the resistors (the CM sense pair and rk) lie right of the channel, with each pair mirrored about the middle of the array.
 
-The input pair m1/m2 is laid out common-centroid (ABBA) with a dummy at each end. The loads m3/m4, the second-stage devices and the CMFB pairs are interdigitated in the same way, and the common-mode loads m9, m13, m10 and m14 are laid out ABCD DCBA. The tracking-zero devices mz1, mz2 and the replica mr2 each have an n-well of their own, tied to its source by its own tap, and every other PMOS device shares the well on vdd.
+The input pair m1/m2 is laid out common-centroid (ABBA ABBA ABBA, five fingers a unit) with a dummy at each end. The loads m3/m4, the second-stage devices and the CMFB pairs are interdigitated in the same way, and the common-mode loads m9, m13, m10 and m14 are laid out ABCD DCBA. The tracking-zero devices mz1, mz2 and the replica mr2 each have an n-well of their own, tied to its source by its own tap, and every other PMOS device shares the well on vdd.
 
 ![ota2 layout](doc/ota2_layout.png)
 
@@ -69,14 +69,14 @@ The figures below come from `signoff run signoff/ota2.toml` and from `signoff si
 |---|---|---|
 | Area | | 57,142 um2 (260.0 x 219.8 um) |
 | DRC in the kit's deck, LVS against `ip/ota2.sp` | | clean, match |
-| Wiring capacitance | | 3.17 pF, of which 0.89 pF on ib |
+| Wiring capacitance | | 3.19 pF, of which 0.89 pF on ib |
 | Open-loop gain (bench `ota2_gain`), tt, ss_cold, ff_hot | | 55.8, 58.4, 52.5 dB |
 | -3 dB frequency, tt | 4.187 MHz | 4.192 MHz |
 | Attenuation at 50 MHz, tt | 59.29 dB | 59.24 dB |
 | ota2 gain in place, tt | 54.63 dB | 54.63 dB |
-| DM phase margin of ota2, tt | 92.3 deg at 52.9 MHz | 90.9 deg at 52.5 MHz |
-| CM phase margin of ota2, tt | 67.1 deg at 20.4 MHz | 66.3 deg at 19.9 MHz |
-| DM phase margin of ota2, ff_cold | 86.0 deg at 72.8 MHz | 84.7 deg at 72.5 MHz |
+| DM phase margin of ota2, tt | 92.3 deg at 52.9 MHz | 90.9 deg at 52.4 MHz |
+| CM phase margin of ota2, tt | 67.1 deg at 20.4 MHz | 66.2 deg at 19.9 MHz |
+| DM phase margin of ota2, ff_cold | 86.0 deg at 72.8 MHz | 84.6 deg at 72.4 MHz |
 | CM phase margin of ota2, ff_cold | 61.9 deg at 27.7 MHz | 61.2 deg at 27.0 MHz |
 
 ## Using the project
