@@ -207,11 +207,11 @@ ran once each at tt with ota2 extracted, with no schematic run beside them:
    * - ``startup``
      - settled in 1.74 us, 2.70 mW
    * - ``tran``
-     - tone gain -0.035 dB, image 61.6 dB below the tone, DAC image -33.84 dB
+     - tone gain -0.035 dB, image 61.5 dB below the tone, DAC image -33.84 dB
    * - ``hd3``
      - -58.8 dBc at 794 mVpp
    * - ``offset``
-     - output offset sigma 1.19 mV over 30 samples
+     - output offset sigma 1.21 mV over 30 samples
    * - ``headroom``
      - ota2's tail 173.9 mV, CMFB tail 197.2 mV, pair 83.2 mV and cascode
        175.9 mV above saturation
