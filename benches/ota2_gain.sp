@@ -32,6 +32,8 @@ rload outp outn 2k
 cload outp outn 2p
 
 * loop closed for DC only, AC driven at the gates
+* The DC path is an inductor, because 1 Tohm resistors here left the operating point to
+* ngspice's transient fallback at ss_cold, where it settled with the outputs near 0.3 V.
 lfp g2p s2p 1e6
 lfn g2n s2n 1e6
 cinp g2p drvp 1
@@ -42,7 +44,7 @@ vdn drvn 0 dc 0 ac -0.5
 .control
 op
 let vout_cm = (v(outp) + v(outn))/2
-let vout_dm = v(outp) - v(outn)
+let vout_dm = (v(outp) - v(outn))*1e3
 echo "out_cm_v = $&vout_cm"
 echo "out_dm_mv = $&vout_dm"
 ac dec 20 100 1meg
