@@ -259,3 +259,69 @@ fell to 49.7 dB at ff_hot. m3 is now 64 um by 0.7 um, which leaves it 0.18 V
 of saturation voltage. ota2's gain reads 51.1 dB at ff_hot. A length of
 1 um gave 51.8 dB but lowered ota2's common-mode margin to 49.8 deg at
 ff_cold, through the larger gate load on cmo.
+
+Gain bench of ota2 off its operating point
+------------------------------------------
+
+The first open-loop bench of ota2 closed the loop for DC through 1 Tohm
+resistors from the network to the gates and drove the gates through 1 F. At
+ss_cold its operating point converged only through the transient fallback and
+landed with the outputs at 0.28 V (layout) and 0.35 V (schematic), where the
+gain read 1.2 dB and 46.3 dB. The DC path is now a 1 MH inductor, which is a
+short at the operating point and an open at 1 kHz. The outputs then sit at
+0.49 to 0.54 V at ss_cold and the gain reads 62.8 dB on the layout.
+
+First layout of ota2 refused by DRC
+-----------------------------------
+
+The first drawn ota2 matched in LVS but failed three DRC rules. The p+ implant
+of neighbouring PMOS units left gaps of 0.24 um (pSD.b asks 0.31 um), the gate
+contacts at the ends of a bar over 0.2 um fingers had less than 0.07 um of
+poly around them (Cnt.d), and the label boxes on short trunks stuck out of
+their metal (Pin.f_M3). Each segment of a PMOS row now has one implant and one
+well over all its units, each gate bar runs 0.15 um past its outer fingers,
+and a label box never runs past its trunk.
+
+Output tracks coupled in the first layout
+-----------------------------------------
+
+In the first layout the outp and outn tracks ran side by side, 0.3 um apart,
+through the five rows of m7 and m8. Extraction gave 186 fF from outp to outn
+and about 590 fF on outp in all. The tracks of each row are now stacked so
+that the two halves of a differential pair lie on either side of the rails and
+single nets, and every other row is stacked upside down so that both halves
+see the same neighbours. The coupling fell to 18 fF and outp to 411 fF.
+
+Common-mode margin lost on the CMFB nodes
+-----------------------------------------
+
+With ota2 extracted, the common-mode margin of ota2 at tt read 63.0 deg
+against 67.9 deg from the schematic. Adding the extracted capacitance of each
+group of nodes to the schematic in turn showed that cmo and cmg alone
+(114 fF) cost 5 deg, while the outputs, x1 and x2, and the tracking-zero nodes
+cost less than 0.6 deg each. The CMFB devices sat at the right-hand ends of
+rows that started at the left edge, so their tracks ran up to 80 um to the
+channel beside the tracks of bal and tailcm. The rows are now flush right
+against the channel, and cmo and bal lie on either side of the single nets,
+which brought cmo and cmg to 39 fF and 24 fF and the margin to 64.6 deg.
+
+Headroom bench lost ota2's device names
+---------------------------------------
+
+Once the filter's benches ran ota2 extracted, the headroom bench stopped with
+"no such device" at every corner, because it read the saturation voltage and
+current of ota2's tail, CMFB tail, pair and cascode from the devices by name,
+and the extracted netlist numbers its devices afresh. The bench now reads them
+from replicas of those four devices, sized as in the ota2 netlist, whose
+terminals are held at the voltages of the originals by controlled sources. At
+tt the replicas give the same figures as the named devices to the printed
+digits.
+
+Latch-up spacing in the PMOS rows
+---------------------------------
+
+With the final ota2 netlist the first PMOS row held mk5, whose fingers grew to
+12 um, beside nine source and drain tracks. The top of its active area came out
+more than 20 um from the well tap along the row's lower edge (LU.a). mk5 now
+sits in the second PMOS row beside mr1, which leaves seven source and drain
+tracks in each PMOS row and every active area within 20 um of its tap.

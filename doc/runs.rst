@@ -250,3 +250,60 @@ catches the fault.
 The patch was regenerated for the input stage of commit a07f859 with the same
 exchange of the gates of mc1 and mc2. The start-up bench on the patched copy
 reads 12 us at all five corners.
+
+ota2 drawn and extracted
+------------------------
+
+Commands: ``signoff run signoff/ota2.toml``, and ``signoff sim
+signoff/txfilter.toml BENCH --corner CORNER`` for the benches ``ac`` and
+``loop``, once with ota2 extracted and once with ``--schematic``. All were run
+on 2026-12-19 with the ota2 netlist of commit 1c018b5 and the layout that
+``make layout`` draws from it. The results are in the README's table under
+Layout of ota2.
+
+``signoff run signoff/ota2.toml`` ended SIGNOFF PASS: DRC clean in the kit's
+deck, LVS matched, the gain row met at every corner, and the planted fault
+``ota2_pair_finger_crossed`` refused by LVS. The other benches of the filter
+ran once each at tt with ota2 extracted, with no schematic run beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures at tt
+   * - ``noise``
+     - 28.9 nV/rtHz at the input at 1 MHz
+   * - ``startup``
+     - settled in 1.74 us, 2.70 mW
+   * - ``tran``
+     - tone gain -0.035 dB, image 61.5 dB below the tone, DAC image -33.84 dB
+   * - ``hd3``
+     - -58.8 dBc at 794 mVpp
+   * - ``offset``
+     - output offset sigma 1.21 mV over 30 samples
+   * - ``headroom``
+     - ota2's tail 173.9 mV, CMFB tail 197.2 mV, pair 83.2 mV and cascode
+       175.9 mV above saturation
+
+The extracted capacitance of the nets that the margins depend on is listed
+below, from ``signoff extract signoff/ota2.toml``. The 0.77 pF from ib to vss
+follows the gate area of the bias devices and the second-stage sinks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - Largest share (fF)
+   * - outp, outn
+     - 532, 522
+     - 255, 250 to vdd
+   * - x1, x2
+     - 331, 321
+     - 110, 102 to vdd
+   * - cmo, cmg
+     - 39, 27
+     - 15 from cmg to vdd
+   * - cms
+     - 56
+     - 26 to vss
