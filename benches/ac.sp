@@ -11,8 +11,14 @@ vdp emfp emfc dc 0 ac 0.5
 vdn emfc emfn dc 0 ac 0.5
 
 xdut inp inn outp outn ibias vdd 0 txfilter
+.include benches/op_nodeset.inc
 
 .control
+* state at the operating point
+op
+set core = xdut.xcore
+.include benches/op_state.inc
+
 ac dec 100 1k 200meg
 
 * response referred to the EMF

@@ -11,12 +11,18 @@ vdp emfp emfc dc 0
 vdn emfn emfc dc 0
 
 xdut inp inn outp outn ibias vdd 0 g1p g1n g1p g1n g2p g2n g2p g2n cmo1 cmo1 cmo2 cmo2 txfilter_core
+.include benches/op_nodeset_core.inc
 
 * 0.5 uA steps into the CMFB diode nodes, ota1 at 1 us and ota2 at 3 us
 is1 0 cmo1 pwl(0 0 1u 0 1.001u 0.5u)
 is2 0 cmo2 pwl(0 0 3u 0 3.001u 0.5u)
 
 .control
+* state at the operating point
+op
+set core = xdut
+.include benches/op_state.inc
+
 tran 0.2n 5u 0 0.2n
 let cm1 = (v(xdut.a1p) + v(xdut.a1n))/2
 let cm2 = (v(outp) + v(outn))/2

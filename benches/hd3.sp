@@ -10,8 +10,14 @@ vcm emfc 0 {vdd/2}
 .include benches/dac_500k.inc
 
 xdut inp inn outp outn ibias vdd 0 txfilter
+.include benches/op_nodeset.inc
 
 .control
+* state at the operating point
+op
+set core = xdut.xcore
+.include benches/op_state.inc
+
 set nfreqs = 10
 set fourgridsize = 8000
 tran 0.5n 6u 0 1n

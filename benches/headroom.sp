@@ -11,9 +11,12 @@ vdp emfp emfc dc 0
 vdn emfc emfn dc 0
 
 xdut inp inn outp outn ibias vdd 0 txfilter
+.include benches/op_nodeset.inc
 
 .control
 op
+set core = xdut.xcore
+.include benches/op_state.inc
 
 * margin is VDS less the saturation voltage, in mV
 let tail1_vds_mv = v(xdut.xcore.xota1.tail)*1e3
@@ -28,8 +31,6 @@ let pair1_margin_mv = (v(xdut.xcore.xota1.d1) - v(xdut.xcore.xota1.tail))*1e3 - 
 let pair2_margin_mv = (v(xdut.xcore.xota2.d1) - v(xdut.xcore.xota2.tail))*1e3 - @n.xdut.xcore.xota2.xm1.nsg13_lv_nmos[vdss]*1e3
 let cascode1_margin_mv = (v(xdut.xcore.xota1.x1) - v(xdut.xcore.xota1.d1))*1e3 - @n.xdut.xcore.xota1.xm11.nsg13_lv_nmos[vdss]*1e3
 let cascode2_margin_mv = (v(xdut.xcore.xota2.x1) - v(xdut.xcore.xota2.d1))*1e3 - @n.xdut.xcore.xota2.xm11.nsg13_lv_nmos[vdss]*1e3
-let tail1_ua = @n.xdut.xcore.xota1.xm0.nsg13_lv_nmos[ids]*1e6
-let tail2_ua = @n.xdut.xcore.xota2.xm0.nsg13_lv_nmos[ids]*1e6
 
 echo "tail1_vds_mv = $&tail1_vds_mv"
 echo "tail1_margin_mv = $&tail1_margin_mv"
@@ -43,7 +44,5 @@ echo "pair1_margin_mv = $&pair1_margin_mv"
 echo "pair2_margin_mv = $&pair2_margin_mv"
 echo "cascode1_margin_mv = $&cascode1_margin_mv"
 echo "cascode2_margin_mv = $&cascode2_margin_mv"
-echo "tail1_ua = $&tail1_ua"
-echo "tail2_ua = $&tail2_ua"
 .endc
 .end

@@ -11,6 +11,7 @@ vdp emfp emfc dc 0
 vdn emfn emfc dc 0
 
 xdut inp inn outp outn ibias vdd 0 g1p g1n s1p s1n g2p g2n s2p s2n cmo1 cmg1 cmo2 cmg2 txfilter_core
+.include benches/op_nodeset_core.inc
 
 * DM breaks at the OTA input gates
 vi1p g1p s1p dc 0 ac 0
@@ -29,6 +30,11 @@ vc2 cmg2 cmo2 dc 0 ac 0
 ic2 0 cmg2 dc 0 ac 0
 
 .control
+* state at the operating point
+op
+set core = xdut
+.include benches/op_state.inc
+
 foreach kind dm cm
   foreach n 1 2
     strcmp notdm "$kind" "dm"

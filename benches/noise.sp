@@ -12,8 +12,14 @@ edp emfp emfc vd 0 0.5
 edn emfn emfc vd 0 -0.5
 
 xdut inp inn outp outn ibias vdd 0 txfilter
+.include benches/op_nodeset.inc
 
 .control
+* state at the operating point
+op
+set core = xdut.xcore
+.include benches/op_state.inc
+
 * one point at 1 MHz; meas does not work on noise plots
 noise v(outp,outn) vd dec 1 1meg 1meg
 setplot noise1

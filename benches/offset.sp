@@ -11,9 +11,13 @@ vdp emfp emfc dc 0
 vdn emfn emfc dc 0
 
 xdut inp inn outp outn ibias vdd 0 txfilter
+.include benches/op_nodeset.inc
 
 .control
 op
+set core = xdut.xcore
+.include benches/op_state.inc
+
 let vos_out_mv = (v(outp) - v(outn))*1e3
 let cm_out_mv = (v(outp) + v(outn))*500
 echo "vos_out_mv = $&vos_out_mv"

@@ -10,10 +10,15 @@ vcm emfc 0 {vdd/2}
 .include benches/dac_1m.inc
 
 xdut inp inn outp outn ibias vdd 0 txfilter
+.include benches/op_nodeset.inc
 
 .control
-* small-signal gain at the tone, for comparison
+* state at the operating point
 op
+set core = xdut.xcore
+.include benches/op_state.inc
+
+* small-signal gain at the tone, for comparison
 ac lin 1 1meg 1meg
 let gain_ac = db(v(outp,outn)/v(emfp,emfn))
 

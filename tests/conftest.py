@@ -17,6 +17,14 @@ class BenchFailed(Exception):
 
 MAY_FAIL = {"loop": ("fcv", "phv")}
 
+# The stand-ins have no kit devices, so the state include reads each tail from a current
+# source at the same place in the hierarchy.
+KIT_TAIL = re.compile(r"@n\.(\{\$core\}\.xota\d)\.xm0\.nsg13_lv_nmos\[ids\]")
+STATE_INCLUDE = ".include benches/op_state.inc"
+
+# The stand-ins lack most nodes of the starting point and converge without it.
+NODESET = re.compile(r"^\.include benches/op_nodeset\w*\.inc\n", re.MULTILINE)
+
 
 def errors(log, bench):
     """Error lines of a run, less the measures that the bench may miss."""
@@ -32,6 +40,15 @@ def errors(log, bench):
     return found
 
 
+def state_lines():
+    """The state include, with the stand-ins' tail sources in place of the kit's devices."""
+    text = (ROOT / "benches" / "op_state.inc").read_text()
+    text, count = KIT_TAIL.subn(r"@i.\1.im0[current]", text)
+    if count != 2:
+        raise BenchFailed(f"op_state.inc: {count} tail probes found, 2 expected")
+    return text
+
+
 def run_bench(bench, case, params, workdir, extra=""):
     """Run a bench deck with a stand-in for the filter and return its figures."""
     if shutil.which("ngspice") is None:
@@ -41,6 +58,8 @@ def run_bench(bench, case, params, workdir, extra=""):
         raise BenchFailed(f"{bench}: no filter include to replace")
     title, body = deck.split("\n", 1)
     body = body.replace(".include ip/txfilter.sp", f".include {CASES / case}")
+    body = body.replace(STATE_INCLUDE, state_lines())
+    body = NODESET.sub("", body)
     body = body.replace(".include benches/", f".include {ROOT / 'benches'}/")
     header = ".temp 27\n.param vdd=1.2\n" + "".join(f".param {k}={v}\n" for k, v in params.items())
     path = workdir / f"{bench}.sp"

@@ -1,12 +1,16 @@
 import cmath
 import math
+import pathlib
+import tomllib
 
 import pytest
 
 from conftest import BenchFailed
 
 BOLTZMANN = 1.380649e-23
-POLE = dict(pole_hz=4e6, ota1_gain=1000, ota2_gain=316.2278, offset_v=0, cubic=0, shift=0, sign=1)
+POLE = dict(pole_hz=4e6, ota1_gain=1000, ota2_gain=316.2278, offset_v=0, cubic=0, shift=0, sign=1,
+            tail1_ua=200, tail2_ua=200)
+CONFIG = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "txfilter.toml"
 
 
 def pole(f, pole_hz):
@@ -57,6 +61,41 @@ def test_noise_two_resistors(bench):
 def test_offset_sign(bench, offset_mv):
     figures = bench("offset", "pole_filter.sp", **{**POLE, "offset_v": offset_mv / 1e3})
     assert figures["vos_out_mv"] == pytest.approx(offset_mv, abs=0.01)
+
+
+# state at the operating point
+STATE = ("op_cm1_mv", "op_cm2_mv", "op_tail1_ua", "op_tail2_ua")
+
+
+def held(figure, value):
+    """Whether every row on the offset bench's figure holds the value."""
+    rows = [row for row in tomllib.loads(CONFIG.read_text())["spec"] if row["figure"] == f"offset.{figure}"]
+    assert rows, f"no row on offset.{figure}"
+    return all(row.get("min", -math.inf) <= value <= row.get("max", math.inf) for row in rows)
+
+
+def test_state_known(bench):
+    figures = bench("offset", "pole_filter.sp", **{**POLE, "tail1_ua": 205, "tail2_ua": 195})
+    assert figures["op_cm1_mv"] == pytest.approx(0, abs=0.01)
+    assert figures["op_cm2_mv"] == pytest.approx(0, abs=0.01)
+    assert figures["op_tail1_ua"] == pytest.approx(205, abs=0.01)
+    assert figures["op_tail2_ua"] == pytest.approx(195, abs=0.01)
+    for name in STATE:
+        assert held(name, figures[name]), name
+
+
+def test_state_wrong_caught(bench):
+    figures = bench("offset", "pole_filter.sp", **{**POLE, "shift": 0.05, "tail1_ua": 150, "tail2_ua": 300})
+    assert figures["op_cm2_mv"] == pytest.approx(60, abs=0.01)
+    assert figures["op_tail1_ua"] == pytest.approx(150, abs=0.01)
+    assert figures["op_tail2_ua"] == pytest.approx(300, abs=0.01)
+    for name in ("op_cm2_mv", "op_tail1_ua", "op_tail2_ua"):
+        assert not held(name, figures[name]), name
+
+
+def test_state_missing_fails(bench):
+    with pytest.raises(BenchFailed):
+        bench("offset", "two_pole_startup.sp", tau_first=40e-9, tau_out=40e-9)
 
 
 # tran bench

@@ -13,7 +13,19 @@ xdm1 g1p g1n s1p s1n vss dm_loop a0=100 p1=1meg p2=30meg rx=1k ry=500
 xdm2 g2p g2n s2p s2n vss dm_loop a0=300 p1=0.5meg p2=80meg rx=2k ry=2k
 xcm1 cmg1 cmo1 vss cm_loop a0=50 p1=2meg p2=40meg rx=5k ry=1k
 xcm2 cmg2 cmo2 vss cm_loop a0=200 p1=0.3meg p2=20meg rx=200 ry=1k
+
+* stage-1 outputs and OTA tails, read by the state include
+ra1p a1p vss 1k
+ra1n a1n vss 1k
+xota1 vss ota_tail
+xota2 vss ota_tail
 .ends txfilter_core
+
+* stand-in tail, read by the state include in place of the kit's m0
+.subckt ota_tail vss current=200
+im0 tail vss dc {current*1u}
+rm0 tail vss 1k
+.ends ota_tail
 
 .subckt dm_loop gp gn sp sn vss a0=1 p1=1 p2=1 rx=1 ry=1
 rxp gp vss {rx}

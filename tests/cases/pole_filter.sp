@@ -1,5 +1,5 @@
 * single-pole stand-in for the filter
-* Needs .param pole_hz, ota1_gain, ota2_gain, offset_v, cubic, shift, sign.
+* Needs .param pole_hz, ota1_gain, ota2_gain, offset_v, cubic, shift, sign, tail1_ua, tail2_ua.
 
 .subckt txfilter inp inn outp outn ibias vdd vss
 xcore inp inn outp outn ibias vdd vss g1p g1n g1p g1n g2p g2n g2p g2n cmo1 cmo1 cmo2 cmo2
@@ -32,4 +32,14 @@ eg2p g2p vss outp outn {0.5/ota2_gain}
 eg2n g2n vss outp outn {-0.5/ota2_gain}
 rcm1 cmo1 vss 1k
 rcm2 cmo2 vss 1k
+
+* OTA tails at known currents
+xota1 vss ota_tail current={tail1_ua}
+xota2 vss ota_tail current={tail2_ua}
 .ends pole_core
+
+* stand-in tail, read by the state include in place of the kit's m0
+.subckt ota_tail vss current=200
+im0 tail vss dc {current*1u}
+rm0 tail vss 1k
+.ends ota_tail

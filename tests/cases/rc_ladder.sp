@@ -19,4 +19,14 @@ r2n a1n xn 1k
 c2n xn vss 40p
 r3n xn outn 1k
 c3n outn vss 40p
+
+* OTA tails
+xota1 vss ota_tail
+xota2 vss ota_tail
 .ends ladder_core
+
+* stand-in tail, read by the state include in place of the kit's m0
+.subckt ota_tail vss current=200
+im0 tail vss dc {current*1u}
+rm0 tail vss 1k
+.ends ota_tail

@@ -1,0 +1,31 @@
+* starting point of the operating point
+
+* Newton from zero fails at the cold corners and in many mismatch samples, and ngspice then
+* falls back to a transient operating point. Started here, near the ss_cold state, it
+* converges directly at every corner and in every offset sample. The margin is small, because
+* inner values rounded by 2 to 4 mV let ff_cold fall back again, so the op_* rows hold the state.
+* Nodes of txfilter_core follow the supply. Nodes inside the blocks get plain numbers, because
+* a nodeset with an expression on a missing node stops ngspice with a syntax error, while a
+* plain number is only warned about. Inner names can change when a block is redesigned or
+* extracted.
+
+* signal path and references at mid-supply
+.nodeset v(inp)={vdd/2} v(inn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(xdut.g1p)={vdd/2} v(xdut.g1n)={vdd/2} v(xdut.g2p)={vdd/2} v(xdut.g2n)={vdd/2}
+.nodeset v(xdut.xcore.a1p)={vdd/2} v(xdut.xcore.a1n)={vdd/2}
+.nodeset v(xdut.xcore.xp)={vdd/2} v(xdut.xcore.xn)={vdd/2}
+.nodeset v(xdut.xcore.vcm)={vdd/2}
+
+* bias
+.nodeset v(ibias)={0.52*vdd} v(xdut.xcore.ib1)={0.35*vdd} v(xdut.xcore.ib2)={0.37*vdd}
+.nodeset v(xdut.xcore.xbias.ns0)=0.227 v(xdut.xcore.xbias.ns1)=0.227 v(xdut.xcore.xbias.pb)=0.508
+
+* ota1 second-stage gates and common mode
+.nodeset v(xdut.xcore.xota1.x1)=0.562 v(xdut.xcore.xota1.x2)=0.562
+.nodeset v(xdut.xcore.xota1.cz1)=0.562 v(xdut.xcore.xota1.cz2)=0.562
+.nodeset v(xdut.xcore.xota1.cms)=0.540 v(xdut.cmo1)={0.45*vdd}
+
+* ota2 second-stage gates, cascode bias and common mode
+.nodeset v(xdut.xcore.xota2.x1)=0.594 v(xdut.xcore.xota2.x2)=0.594
+.nodeset v(xdut.xcore.xota2.z1)=0.594 v(xdut.xcore.xota2.z2)=0.594
+.nodeset v(xdut.xcore.xota2.vcas)=0.724 v(xdut.xcore.xota2.bal)=0.443 v(xdut.cmo2)={0.41*vdd}

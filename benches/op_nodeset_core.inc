@@ -1,0 +1,25 @@
+* starting point of the operating point, txfilter_core
+
+* The values of op_nodeset.inc, for benches that instantiate txfilter_core as xdut. The
+* loop breaks are 0 V sources, so one side of each is enough.
+
+* signal path and references at mid-supply
+.nodeset v(inp)={vdd/2} v(inn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(g1p)={vdd/2} v(g1n)={vdd/2} v(g2p)={vdd/2} v(g2n)={vdd/2}
+.nodeset v(xdut.a1p)={vdd/2} v(xdut.a1n)={vdd/2}
+.nodeset v(xdut.xp)={vdd/2} v(xdut.xn)={vdd/2}
+.nodeset v(xdut.vcm)={vdd/2}
+
+* bias
+.nodeset v(ibias)={0.52*vdd} v(xdut.ib1)={0.35*vdd} v(xdut.ib2)={0.37*vdd}
+.nodeset v(xdut.xbias.ns0)=0.227 v(xdut.xbias.ns1)=0.227 v(xdut.xbias.pb)=0.508
+
+* ota1 second-stage gates and common mode
+.nodeset v(xdut.xota1.x1)=0.562 v(xdut.xota1.x2)=0.562
+.nodeset v(xdut.xota1.cz1)=0.562 v(xdut.xota1.cz2)=0.562
+.nodeset v(xdut.xota1.cms)=0.540 v(cmo1)={0.45*vdd}
+
+* ota2 second-stage gates, cascode bias and common mode
+.nodeset v(xdut.xota2.x1)=0.594 v(xdut.xota2.x2)=0.594
+.nodeset v(xdut.xota2.z1)=0.594 v(xdut.xota2.z2)=0.594
+.nodeset v(xdut.xota2.vcas)=0.724 v(xdut.xota2.bal)=0.443 v(cmo2)={0.41*vdd}

@@ -1,0 +1,18 @@
+* operating point state
+
+* Include right after op, with core set to the path of txfilter_core. A missing node or
+* device is an ngspice error, which voids the run. The tails are read by device name, which
+* an extracted ota2 does not keep.
+
+* output common modes against VDD/2
+let op_cm1_mv = ((v({$core}.a1p) + v({$core}.a1n))/2 - v(vdd)/2)*1e3
+let op_cm2_mv = ((v(outp) + v(outn))/2 - v(vdd)/2)*1e3
+
+* tail currents
+let op_tail1_ua = @n.{$core}.xota1.xm0.nsg13_lv_nmos[ids]*1e6
+let op_tail2_ua = @n.{$core}.xota2.xm0.nsg13_lv_nmos[ids]*1e6
+
+echo "op_cm1_mv = $&op_cm1_mv"
+echo "op_cm2_mv = $&op_cm2_mv"
+echo "op_tail1_ua = $&op_tail1_ua"
+echo "op_tail2_ua = $&op_tail2_ua"
