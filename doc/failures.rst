@@ -71,20 +71,47 @@ cascodes keep only 25 mV and 15 mV there. That row is open.
 Operating point only through the transient fallback
 ---------------------------------------------------
 
-ngspice's operating point of the whole filter failed from zero at every
-corner: Newton, gmin stepping and source stepping all failed, and ngspice fell
-back to its transient operating point, which the sign-off notes for each bench
-where it happens. The fallback lands on the intended state, with both output
-common modes at VDD/2 as in the start-up transient. A nodeset on every node of
-the tt solution converges directly, and a search over subsets found that a
-nodeset on one thermal node of the kit's rppd model was enough at tt. Those
-thermal nodes are tied to ground only by the model's 1e-12 S, so the
-configurations now set ``rshunt=1e12``, a 1 Tohm shunt on every node. With it
-the operating point converges directly at tt and at both hot corners, and the
-figures are unchanged to the printed digits. The cold corners and some
-mismatch samples still fall back to the transient operating point. Larger
-iteration limits, more gmin and source steps, other gmin values and nodesets
-on up to a dozen circuit nodes did not help there. This is still open.
+ngspice's operating point of the whole filter failed from zero at every corner:
+Newton, gmin stepping and source stepping all failed, and ngspice fell back to
+its transient operating point, which the sign-off notes for each bench where it
+happens. The fallback lands on the intended state, with both output common
+modes at VDD/2 as in the start-up transient. A nodeset on every node of the tt
+solution converges directly, and a search over subsets found that a nodeset on
+one thermal node of the kit's rppd model was enough at tt. Those thermal nodes
+are tied to ground only by the model's 1e-12 S, so the configurations now set
+``rshunt=1e12``, a 1 Tohm shunt on every node. With it the operating point
+converges directly at tt and at both hot corners, and the figures are unchanged
+to the printed digits. The cold corners and many mismatch samples still fell
+back: ss_cold and ff_cold, and of the 30 offset samples 16 at tt, 30 at
+ss_cold, 7 at ss_hot, 20 at ff_cold and none at ff_hot. Larger iteration
+limits, more gmin and source steps, other gmin values, looser abstol and vntol,
+other pivot tolerances, noopiter and rshunt down to 100 Mohm did not help
+there, nor did nodesets on up to a dozen circuit nodes or on the signal path at
+VDD/2 together with the second-stage gates. With the ss_cold models and supply
+the operating point converged directly at 27 and 85 C but not at 50 C or at
+10 C and below, so convergence depends erratically on where Newton starts
+rather than on one bad node. Note that the fallback alone proves nothing: with
+it cut to 1 ps at ff_cold, ngspice reported success with the outputs at -6 mV.
+
+A nodeset on every node of the ss_cold solution, scaled to the supply,
+converges directly at all five corners and in all 150 offset samples, while the
+tt solution used the same way fails at ss_cold. A search over subsets kept 32
+nodes: the signal path at VDD/2, the bias nodes, the second-stage gates of both
+OTAs, ota1's common-mode sense node and ota2's cascode and CMFB bias. The
+benches now start from these. The nodes of ``txfilter_core`` follow the supply,
+and the nodes inside the blocks get plain numbers near their ss_cold values,
+because ngspice stops with a syntax error on a nodeset expression for a node
+that does not exist. Every bench then converges directly at every corner and in
+every offset sample, and the ac bench does at the eight corners of the pairing
+sweep. The figures agree with those from the fallback within 0.3 uV on the
+common modes. The margin is small. With the inner values rounded by 2 to 4 mV,
+ff_cold fell back again in five of the six benches and in 13 of its samples,
+and a straight-line fit of every node against the supply, within 60 mV of the
+solution at each corner, left 2 of the 155 runs on the fallback. A redesign or
+an extraction can therefore bring the fallback back, so every bench that starts
+from an operating point prints the state it found (both output common modes and
+both tail currents), and the ``op_*`` rows hold it at every corner and in every
+offset sample.
 
 Corner off 4.24 MHz at tt
 ---------------------------

@@ -36,6 +36,8 @@ Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` r
 
 The project adds rows of its own. The input-stage headroom rows hold the tails, the input pairs and the input cascodes of both OTAs at least 50 mV above their saturation voltage. They are met at every corner except the cascodes at ss_hot (25.2 mV in ota1, 14.7 mV in ota2), which stand in `signoff/pending`. The open-loop gain of each OTA, measured in place with its real load, is at least 50.7 dB (ota1) and 51.5 dB (ota2), both at ff_hot. The DAC-side 49 MHz image reads -33.84 dB at every corner, against the zero-order-hold value of -33.8 dB.
 
+Every bench that starts from an operating point prints the state it found, and the `op_*` rows hold it at every corner and, on the offset bench, in each of the 30 mismatch samples: both output common modes within 30 mV of VDD/2, ota1's tail current within 180 to 250 uA and ota2's within 180 to 220 uA. The benches start the operating point from a nodeset near the ss_cold state, from which it converges directly where ngspice otherwise falls back to a transient operating point.
+
 Every open item, with its best figure and reason, is listed in `signoff/pending`, which CI prints.
 
 ## Ports
@@ -71,7 +73,7 @@ Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-d
 | Folder | Contents |
 |---|---|
 | `ip/` | one block a file: bias_tree, ota1, ota2, res_array, cap_array and the top level |
-| `benches/` | ngspice testbenches, the DAC tone generator and its generated sources |
+| `benches/` | ngspice testbenches, their shared operating-point includes, the DAC tone generator and its generated sources |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `sweeps/` | configurations for the recorded sweeps |
 | `tests/` | known-answer tests of the benches' measurements, their stand-in circuits and the planted faults |
