@@ -99,6 +99,92 @@ Both lie within 5 % of tt. Before ota2's bias diode got its drain-holding
 device mq, ota2's tail fell by 5.5 % at ss_cold (190.1 against 201.2 uA, run
 on commit 07e4b18), which missed this check.
 
+Operating point at every corner
+-------------------------------
+
+Command: ``signoff sim signoff/txfilter.toml BENCH --corner CORNER -j 2`` for
+the benches ac, noise, loop, headroom, tran, hd3 and offset at each of the
+five corners, on the code of commit 28fa9f2. Every run converged directly,
+with no transient fallback in any log. The state is the same in every bench
+to within 0.005 mV and 0.01 uA (the two transient benches start with the DAC
+at its first sample). Common modes are given less VDD/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ota1 common mode (mV)
+     - ota2 common mode (mV)
+     - ota1 tail (uA)
+     - ota2 tail (uA)
+   * - tt
+     - 0.16
+     - -0.83
+     - 211.1
+     - 202.3
+   * - ss_cold
+     - -10.15
+     - -1.11
+     - 203.7
+     - 199.0
+   * - ss_hot
+     - 3.39
+     - -0.68
+     - 207.3
+     - 199.8
+   * - ff_cold
+     - -4.50
+     - -0.87
+     - 218.9
+     - 206.3
+   * - ff_hot
+     - 10.29
+     - 0.24
+     - 237.3
+     - 208.8
+
+The offset bench's 30 mismatch samples at each corner also converged
+directly and read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ota1 common mode (mV)
+     - ota2 common mode (mV)
+     - ota1 tail (uA)
+     - ota2 tail (uA)
+   * - tt
+     - -11.7 to 14.8
+     - -9.9 to 15.6
+     - 205.8 to 217.6
+     - 198.9 to 204.9
+   * - ss_cold
+     - -20.7 to 3.2
+     - -9.2 to 13.7
+     - 197.6 to 211.5
+     - 194.9 to 201.8
+   * - ss_hot
+     - -7.4 to 16.7
+     - -8.8 to 14.2
+     - 202.9 to 212.6
+     - 196.9 to 201.9
+   * - ff_cold
+     - -17.4 to 11.4
+     - -11.0 to 17.0
+     - 211.9 to 227.2
+     - 202.2 to 209.8
+   * - ff_hot
+     - -3.0 to 26.0
+     - -9.9 to 18.3
+     - 232.1 to 243.1
+     - 205.8 to 211.3
+
+The two common modes move together (correlation 0.91 over the tt samples),
+so most of their spread comes from the shared mid-supply reference. ota1's
+tail is 12 % above its tt value at ff_hot, where its 0.46 V of tail VDS is far
+from the bias diode's drain voltage.
+
 Passive ladder through the transient bench
 -------------------------------------------
 
