@@ -113,6 +113,11 @@ from an operating point prints the state it found (both output common modes and
 both tail currents), and the ``op_*`` rows hold it at every corner and in every
 offset sample.
 
+The rows confirm an equilibrium, not that it is stable. With the planted fault
+(ota1's CMFB inputs exchanged) the operating point still converges directly
+with ota1's common mode at VDD/2 at tt, and the loop and start-up benches catch
+the fault.
+
 Corner off 4.24 MHz at tt
 ---------------------------
 
