@@ -22,29 +22,29 @@ def sizes(text, names):
 
 
 def replica_mismatches(bench_text, block_text):
-    """Replicas in the headroom bench whose sizes differ from their devices in ota2."""
+    """Replicas in benches/ota2_replicas.inc whose sizes differ from their devices in ota2."""
     replicas = sizes(bench_text, REPLICAS)
     devices = sizes(block_text, REPLICAS.values())
     return [name for name, device in REPLICAS.items() if replicas[name] != devices[device]]
 
 
-# ota2 replicas of the headroom bench
-def test_headroom_replicas_follow_ota2():
-    bench = (ROOT / "benches" / "headroom.sp").read_text()
+# ota2 replicas of the benches
+def test_replicas_follow_ota2():
+    bench = (ROOT / "benches" / "ota2_replicas.inc").read_text()
     block = (ROOT / "ip" / "ota2.sp").read_text()
-    print("comparing the headroom replicas with ip/ota2.sp")
+    print("comparing the ota2 replicas with ip/ota2.sp")
     assert replica_mismatches(bench, block) == []
 
 
-def test_headroom_replica_size_change_caught():
-    bench = (ROOT / "benches" / "headroom.sp").read_text()
+def test_replica_size_change_caught():
+    bench = (ROOT / "benches" / "ota2_replicas.inc").read_text()
     block = (ROOT / "ip" / "ota2.sp").read_text()
     changed = re.sub(r"^(xm1 .*?)w=300u", r"\1w=600u", block, flags=re.M)
     assert changed != block
     assert replica_mismatches(bench, changed) == ["xr1"]
 
 
-def test_headroom_replica_missing_fails():
+def test_replica_missing_fails():
     block = (ROOT / "ip" / "ota2.sp").read_text()
     with pytest.raises(ValueError):
-        replica_mismatches("headroom\n.end\n", block)
+        replica_mismatches("* no replicas\n", block)
