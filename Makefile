@@ -62,17 +62,17 @@ clean:
 	rm -rf build $(VENV)
 
 # per-device noise at the noisiest corner
-noise-devices: generated
+noise-devices: generated layout
 	$(SIGNOFF) sim $(CONFIG) noise --corner ss_hot
 	benches/noise_devices.sh build/signoff/txfilter.sim.noise/spec/noise/ss_hot
 
 # corner pairings left out of sign-off, and the common-mode step
-pairings: generated
+pairings: generated layout
 	$(SIGNOFF) run sweeps/pairings.toml
 
-cm-step: generated
+cm-step: generated layout
 	$(SIGNOFF) sim sweeps/stability.toml cm_step --corner tt
 
 # DAC common-mode range of the headroom rows
-dac-cm:
+dac-cm: layout
 	$(PYTHON) benches/dac_cm.py

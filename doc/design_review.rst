@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand
 calculation against the requirements and the locked limits. Each finding
 below was shown with a failing case. The plan was changed for each, and no
 requirement was eased. The last column names the test or run that covers the
-finding now. A second review of the plan added the case S1.
+finding now. A second review of the plan added the case S1, and a review of
+the first circuit added C1 to C4.
 
 .. list-table::
    :header-rows: 1
@@ -104,9 +105,63 @@ finding now. A second review of the plan added the case S1.
        and 0.32 V (ota2) of VGS at a 0.535 V input common mode, which
        leaves the tails 0.18 and 0.21 V, 69 and 55 mV above saturation.
        Both tails were given a bias reference whose drain sits near the
-       tail voltage, so their currents stay within 5 % of tt.
+       tail voltage, so their currents stay within 5 % of tt at ss_cold.
+       At ff_hot ota1's tail runs 14 % above tt, where its VDS is far from
+       the reference's, which rows ``op_tail1_*`` bound.
      - Rows ``headroom_*`` (bench ``headroom``), at ss_cold in particular.
-       The ota2 cascode row misses at ss_hot and is open.
+       The cascode rows, which missed at ss_hot, were closed under C1.
+   * - C1
+     - At 1.08 V the tail, pair and cascode under x1 left the tail and pair
+       rows 2 to 19 mV above 50 mV at the slow corners, and the cascodes
+       25 and 35 mV short at ss_hot. A DAC common mode 50 mV off VDD/2 took
+       ota1's tail under its margin at ss_cold. In deep weak inversion the
+       model's saturation voltage does not fall below about 0.127 V at
+       85 C, so the 0.358 V between tail and x1 could not hold both the pair
+       and the cascode.
+     - serious
+     - Both OTAs lift x1 with a second stage at L 0.2 um in weak inversion
+       (ota2 1920 um, ota1 900 um). ota2 shortens its tail mirrors to L 5 um,
+       halves its pair and sets the pair's VDS with mk4 and rk, whose sum
+       holds the pair's margin over temperature. ota1 halves its mirror
+       density, widens its cascode and sets its split in the same way. Every
+       headroom row keeps at least 64 mV at every corner on the final run.
+     - Rows ``headroom_*`` (bench ``headroom``) at every corner, with ota2
+       extracted. ``make dac-cm`` records the DAC common-mode range per
+       corner in the run records.
+   * - C2
+     - ota2's cascode bias device mk3 took its gate from cmo, ahead of the
+       cmo/cmg break, so the loop bench measured the load path with the
+       cascode path closed.
+     - moderate
+     - mk3 was removed and the cascode bias mirrors the zero replica, so
+       every common-mode path passes the break. The complete loop showed a
+       positive inner loop through the tail's output conductance (the plant
+       started at 180 deg), which diode and cross-coupled common-mode loads
+       (m9, m10, m13, m14) now hold below unity, as in ota1.
+     - Rows ``pm_cm_ota1`` and ``pm_cm_ota2`` (bench ``loop``) at every
+       corner, and the common-mode step (``make cm-step``) in the run
+       records.
+   * - C3
+     - At the cold corners and in some mismatch samples the operating point
+       came only from ngspice's transient fallback, and no figure confirmed
+       the state that the small-signal benches linearised around.
+     - moderate
+     - Every bench that starts from an operating point prints both output
+       common modes and both tail currents from ``benches/op_state.inc``. A
+       starting point near the intended state (``benches/op_setup.inc``)
+       makes the operating point converge directly where it was tried, but
+       that is fragile, so rows hold the state.
+     - Rows ``op_cm1_*``, ``op_cm2_*``, ``op_tail1_*`` and ``op_tail2_*`` at
+       every corner, and the offset bench's state rows in all 30 mismatch
+       samples. Tests ``test_state_known``, ``test_state_wrong_caught`` and
+       ``test_state_missing_fails`` check the figures on a stand-in.
+   * - C4
+     - ota1's second-stage sinks were commented as 48 times mb where the
+       netlist made them 24 times.
+     - minor
+     - The comment was corrected (28 times mb after the redesign) and every
+       size comment of ota1 and ota2 was read against its device line.
+     - Reading, at each review.
 
 Findings not taken
 ------------------
