@@ -9,9 +9,11 @@ of commit 338ae0e unless a run says otherwise.
 Loop margins, two injections against one
 ----------------------------------------
 
-Command: ``signoff run signoff/txfilter.toml`` (bench ``loop``), corner tt.
-The loop bench prints the two-injection margin and the margin read from the
-voltage injection alone at every break.
+Command: ``signoff sim signoff/txfilter.toml loop --corner tt``, with ota2
+extracted, on commit 545b8a5. The loop bench prints the two-injection margin
+and the margin read from the voltage injection alone at every break. The CM
+break of ota2 lies between cmo and cmg, which every common-mode path of ota2
+now passes (finding C2).
 
 .. list-table::
    :header-rows: 1
@@ -21,31 +23,31 @@ voltage injection alone at every break.
      - Two injections (deg)
      - Voltage injection alone (deg)
    * - ota1, DM
-     - 62.6
-     - 76.2
-     - 81.3
+     - 52.5
+     - 94.5
+     - 98.1
    * - ota2, DM
-     - 60.2
-     - 91.0
-     - 109.8
+     - 52.1
+     - 91.3
+     - 104.1
    * - ota1, CM
-     - 16.8
-     - 66.6
-     - 84.1
+     - 19.2
+     - 62.5
+     - 76.4
    * - ota2, CM
-     - 31.3
-     - 67.0
-     - 84.2
+     - 19.9
+     - 66.3
+     - 83.1
 
-The single injection reads every margin high, by 17 to 19 deg on the CM
+The single injection reads every margin high, by 14 to 17 deg on the CM
 breaks, as the review predicted for a break between a diode and a gate.
 
 Common-mode current step
 ------------------------
 
-Command: ``make cm-step`` (bench ``cm_step`` of ``sweeps/stability.toml``),
-corner tt. A 0.5 uA step enters the CMFB diode node of ota1 at 1 us and of
-ota2 at 3 us, with the loops closed.
+Command: ``make cm-step`` (bench ``cm_step`` of ``sweeps/stability.toml``,
+with ota2 extracted), corner tt, on commit 545b8a5. A 0.5 uA step enters the
+CMFB diode node of ota1 at 1 us and of ota2 at 3 us, with the loops closed.
 
 .. list-table::
    :header-rows: 1
@@ -55,26 +57,26 @@ ota2 at 3 us, with the loops closed.
      - Peak above the settled shift (%)
      - Swing back past the settled shift (%)
    * - ota1, CM
-     - 1.86
-     - 7.6
+     - 0.94
+     - 10.4
      - 0.0
    * - ota2, CM
-     - 2.02
-     - 19.0
+     - 1.85
+     - 19.8
      - 0.005
 
-The response has no ringing. A second-order loop with a 67 deg margin swings
-back by 0.1 % and one with 50 deg by 3.3 %, so the swing-back is consistent
-with the two-injection margins of 66.6 and 67.0 deg and not with a margin near
-50 deg. The peak above the settled shift does not come from the crossover. It
-decays monotonically over about a microsecond, and it matches a low-frequency
-doublet in the loop gain: the ota2 CM loop gain rises from 36.8 dB at 100 kHz
-to 39.5 dB at 300 kHz, where the cascode bias of ota2 follows cmo. Note that
-the peak is therefore not a measure of the margin in this circuit.
-
-On commit a07f859, with the CMFB of ota1 at 80 uA and its Miller capacitors at
-6.0 pF, the ota1 loop settles 0.94 mV off with a peak 10.3 % above the settled
-shift and no swing back.
+The response has no ringing. A second-order loop with a 62 deg margin swings
+back by about 0.5 % and one with 50 deg by 3.3 %, so the swing-back is
+consistent with the two-injection margins of 62.5 and 66.3 deg and not with a
+margin near 50 deg. The peak above the settled shift does not come from the
+crossover. It decays monotonically over about a microsecond, and it matches a
+low-frequency doublet in the loop gain. The ota2 CM loop gain, read by the loop
+bench's two injections, rises from 32.0 dB at 10 kHz to 33.6 dB at 300 kHz.
+With mk3 gone, the doublet is no longer the cascode bias (it was 2.7 dB
+before). Its likely source is the inner loop through the tail, whose input
+common mode follows the outputs through C2 above a few hundred kilohertz and
+through R2 and R3 below, which was not isolated further. Note that the peak is
+therefore not a measure of the margin in this circuit.
 
 Tail currents at ss_cold
 ------------------------
@@ -275,51 +277,45 @@ reads 4.239 MHz at tt with 0.955.
 DAC common-mode range
 ---------------------
 
-Command: ``make dac-cm`` (bench ``headroom`` of ``sweeps/dac_cm.toml``), on
-commit a07f859, at all five corners. The DAC common mode is moved from
--100 to +100 mV around VDD/2 in 10 mV steps, and each range is the widest run
-of steps around zero over which the named rows all keep 50 mV. A DAC shift of
+Command: ``make dac-cm`` (bench ``headroom`` of ``sweeps/dac_cm.toml``, with
+ota2 extracted), on commit 545b8a5, 2026-12-19, at all five corners. The DAC
+common mode is moved from -100 to +100 mV around VDD/2 in 10 mV steps, and each range is the widest run
+of steps around zero over which every headroom row keeps 50 mV. A DAC shift of
 dV moves the input common mode of ota1 by dV/2, so the tail of ota1 loses room
-when the DAC common mode falls and its cascode when it rises. The rows of ota2
-move by at most 6 mV over the sweep.
+when the DAC common mode falls and its cascode when it rises. ota2 does not
+see the DAC common mode, and its rows hold over the whole sweep at every
+corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Every headroom row (mV)
-     - Rows of ota1 alone (mV)
-     - Low end of ota1 limited by
-     - High end of ota1 limited by
+     - Low end limited by
+     - High end limited by
    * - tt
-     - -100 to +100
      - -100 to +100
      - end of sweep
      - end of sweep
    * - ss_cold
      - -60 to +100
-     - -60 to +100
-     - tail, 47.1 mV at -70 mV
+     - ota1 tail, 47.1 mV at -70 mV
      - end of sweep
    * - ss_hot
-     - none (cascode of ota2)
      - -100 to +70
      - end of sweep
-     - cascode, 46.6 mV at +80 mV
+     - ota1 cascode, 46.5 mV at +80 mV
    * - ff_cold
-     - -100 to +100
      - -100 to +100
      - end of sweep
      - end of sweep
    * - ff_hot
      - -100 to +100
-     - -100 to +100
      - end of sweep
      - end of sweep
 
-The rows of ota1 hold over at least 60 mV either side of VDD/2 at every
-corner. At ss_hot the ota2 cascode keeps only 16 to 21 mV at every shift, so
-no range holds for every row there until ota2 is redesigned.
+Every headroom row holds for a DAC common mode from 60 mV below to 70 mV above
+VDD/2 at every corner.
 
 Planted fault
 -------------
