@@ -66,7 +66,7 @@ CMFB diode node of ota1 at 1 us and of ota2 at 3 us, with the loops closed.
      - 0.005
 
 The response has no ringing. A second-order loop with a 62 deg margin swings
-back by about 0.5 % and one with 50 deg by 3.3 %, so the swing-back is
+back by about 0.7 % and one with 50 deg by 3.3 %, so the swing-back is
 consistent with the two-injection margins of 62.5 and 66.3 deg and not with a
 margin near 50 deg. The peak above the settled shift does not come from the
 crossover. It decays monotonically over about a microsecond, and it matches a
