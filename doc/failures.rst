@@ -347,7 +347,11 @@ and the extracted netlist numbers its devices afresh. The bench now reads them
 from replicas of those four devices, sized as in the ota2 netlist, whose
 terminals are held at the voltages of the originals by controlled sources. At
 tt the replicas give the same figures as the named devices to the printed
-digits.
+digits. The operating-point state (``benches/op_state.inc``) met the same
+problem with ota2's tail current, so the replicas now live in
+``benches/ota2_replicas.inc``, instantiated by ``benches/op_setup.inc`` for
+every bench, and ``test_replicas_follow_ota2`` fails when their sizes part from
+``ip/ota2.sp``.
 
 Latch-up spacing in the PMOS rows
 ---------------------------------
