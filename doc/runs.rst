@@ -81,9 +81,11 @@ therefore not a measure of the margin in this circuit.
 Tail currents at ss_cold
 ------------------------
 
-Command: ``signoff run signoff/txfilter.toml`` (bench ``headroom``), corners
-tt and ss_cold. The drain currents of the tail devices m0 are read from the
-operating point.
+Command: ``.ci/run`` in a clean clone of commit c224c2d, which runs
+``signoff run signoff/txfilter.toml`` with ota2 extracted, 2026-12-19. The
+tail currents are the ``op_tail1_ua`` and ``op_tail2_ua`` figures of the
+``ac`` bench: ota1's from its m0, ota2's from the replica of its m0 held at the
+same voltages.
 
 .. list-table::
    :header-rows: 1
@@ -94,30 +96,29 @@ operating point.
      - Change
    * - ota1
      - 211.1
-     - 203.7
-     - -3.5 %
+     - 204.2
+     - -3.3 %
    * - ota2
-     - 202.3
-     - 199.0
-     - -1.6 %
+     - 204.3
+     - 199.4
+     - -2.4 %
 
-Both lie within 5 % of tt. Before ota2's bias diode got its drain-holding
-device mq, ota2's tail fell by 5.5 % at ss_cold (190.1 against 201.2 uA, run
-on commit 07e4b18), which missed this check.
-
-On commit a07f859, after the input stage of ota1 was rebuilt at half the
-mirror density, ota1's tail reads 211.1 uA at tt and 204.2 uA at ss_cold
-(-3.3 %).
+Both lie within 5 % of tt at ss_cold. At ff_hot ota1's tail reads 240.9 uA,
+14 % above tt, because its 0.45 V of VDS lies far from the drain of its bias
+diode, and ota2's reads 215.0 uA (+5 %). Before ota2's bias diode got its
+drain-holding device mq, ota2's tail fell by 5.5 % at ss_cold (190.1 against
+201.2 uA, run on commit 07e4b18), which missed this check.
 
 Operating point at every corner
 -------------------------------
 
-Command: ``signoff sim signoff/txfilter.toml BENCH --corner CORNER -j 2`` for
-the benches ac, noise, loop, headroom, tran, hd3 and offset at each of the
-five corners, on the code of commit 28fa9f2. Every run converged directly,
-with no transient fallback in any log. The state is the same in every bench
-to within 0.005 mV and 0.01 uA (the two transient benches start with the DAC
-at its first sample). Common modes are given less VDD/2.
+Command: ``.ci/run`` in a clean clone of commit c224c2d, 2026-12-19, with
+ota2 extracted. Every bench that starts from an operating point prints the
+state it found, and the ``op_*`` rows hold it. The benches start from
+``benches/op_setup.inc``, a nodeset near the ss_cold state of the final
+circuits. The state is the same in every bench to within 0.01 mV and 0.01 uA
+(the two transient benches start with the DAC at its first sample). Common
+modes are given less VDD/2.
 
 .. list-table::
    :header-rows: 1
@@ -128,33 +129,32 @@ at its first sample). Common modes are given less VDD/2.
      - ota1 tail (uA)
      - ota2 tail (uA)
    * - tt
-     - 0.16
-     - -0.83
+     - -4.07
+     - -1.72
      - 211.1
-     - 202.3
+     - 204.3
    * - ss_cold
-     - -10.15
-     - -1.11
-     - 203.7
-     - 199.0
+     - -6.39
+     - 0.53
+     - 204.2
+     - 199.4
    * - ss_hot
-     - 3.39
-     - -0.68
-     - 207.3
-     - 199.8
+     - -4.97
+     - -2.99
+     - 208.5
+     - 200.5
    * - ff_cold
-     - -4.50
-     - -0.87
-     - 218.9
-     - 206.3
+     - -3.01
+     - -0.22
+     - 217.9
+     - 210.2
    * - ff_hot
-     - 10.29
-     - 0.24
-     - 237.3
-     - 208.8
+     - -1.35
+     - -3.20
+     - 240.9
+     - 215.0
 
-The offset bench's 30 mismatch samples at each corner also converged
-directly and read as follows.
+The offset bench's 30 mismatch samples at each corner read as follows.
 
 .. list-table::
    :header-rows: 1
@@ -165,35 +165,39 @@ directly and read as follows.
      - ota1 tail (uA)
      - ota2 tail (uA)
    * - tt
-     - -11.7 to 14.8
-     - -9.9 to 15.6
-     - 205.8 to 217.6
-     - 198.9 to 204.9
+     - -15.7 to 10.4
+     - -11.4 to 13.9
+     - 206.4 to 216.4
+     - 200.8 to 207.8
    * - ss_cold
-     - -20.7 to 3.2
-     - -9.2 to 13.7
-     - 197.6 to 211.5
-     - 194.9 to 201.8
+     - -16.7 to 7.0
+     - -8.3 to 14.7
+     - 198.9 to 211.6
+     - 195.1 to 203.6
    * - ss_hot
-     - -7.4 to 16.7
-     - -8.8 to 14.2
-     - 202.9 to 212.6
-     - 196.9 to 201.9
+     - -15.5 to 8.2
+     - -11.7 to 11.1
+     - 204.7 to 213.6
+     - 197.7 to 203.2
    * - ff_cold
-     - -17.4 to 11.4
+     - -15.7 to 12.8
      - -11.0 to 17.0
-     - 211.9 to 227.2
-     - 202.2 to 209.8
+     - 211.7 to 224.8
+     - 205.6 to 214.7
    * - ff_hot
-     - -3.0 to 26.0
-     - -9.9 to 18.3
-     - 232.1 to 243.1
-     - 205.8 to 211.3
+     - -14.2 to 14.3
+     - -13.8 to 13.9
+     - 236.2 to 245.8
+     - 211.9 to 217.9
 
-The two common modes move together (correlation 0.91 over the tt samples),
-so most of their spread comes from the shared mid-supply reference. ota1's
-tail is 12 % above its tt value at ff_hot, where its 0.46 V of tail VDS is far
-from the bias diode's drain voltage.
+The operating point converged directly in the ac, noise, loop and headroom
+benches at every corner. It came from ngspice's transient fallback in the tran
+and hd3 benches at ss_hot and in 7 of the 30 offset samples at ss_hot (the
+run logs show "Transient op started"), and in every such run the state rows
+held. On the circuits before this change the same starting point, then tuned
+to their ss_cold state, made every bench and all 150 offset samples converge
+directly (commit 28fa9f2), which shows how narrow its reach is. ota2's tail
+reaches 217.9 uA in one ff_hot sample, 1 % under the 220 uA of its row.
 
 Passive ladder through the transient bench
 -------------------------------------------

@@ -2,7 +2,7 @@
 
 inis-rauch is the transmit baseband reconstruction filter of a 2.4 GHz short-range radio on IHP SG13G2. It takes the differential output of a 50 MS/s transmit DAC, passes the baseband at 0 dB and removes the DAC images ahead of a passive upconversion mixer. It is a fully differential third-order active-RC Butterworth low-pass with its corner at 4.24 MHz, built from a lossy integrator and a multiple-feedback (Rauch) biquad with a Q of 1. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, on sg13_lv devices, rppd resistors and cap_cmim capacitors.
 
-Each stage has its own two-stage Miller-compensated fully differential OTA with a resistive-sense CMFB. The input pairs are NMOS devices (L of 0.5 and 1 um) behind NMOS cascodes, which keeps the input stage in saturation at 1.08 V and -40 C. The nulling resistor in series with each Miller capacitor is a triode PMOS whose gate comes from a replica of the second stage, so that the compensation zero follows 1/gm of the output device over process, supply and temperature.
+Each stage has its own two-stage Miller-compensated fully differential OTA with a resistive-sense CMFB. The input pairs are NMOS devices (L of 0.5 and 1 um) behind NMOS cascodes. The second stages are wide PMOS devices at L 0.2 um in weak inversion, whose low source-gate drop leaves the tail, the pair and the cascode at least 64 mV above saturation at 1.08 V from -40 to 85 C. Each cascode gate sits one diode and one rppd drop above its tail, so the pair keeps its margin over temperature. Diode and cross-coupled PMOS loads on the first-stage outputs act in common mode only and keep each CMFB loop's plant stable. The nulling resistor in series with each Miller capacitor is a triode PMOS whose gate comes from a replica of the second stage, so that the compensation zero follows 1/gm of the output device over process, supply and temperature. ota2 is drawn, and every figure of the filter is simulated with ota2's extracted netlist.
 
 ```
  DAC EMF --200 ohm--+-- Rin --+-- ota1 (Rf || Cf) --+-- R1 --X-- R2 --+-- ota2 (R3, C2, C1) --+-- outp/outn
@@ -14,29 +14,29 @@ Each stage has its own two-stage Miller-compensated fully differential OTA with 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit ff77154 (2026-12-19), with every block simulated from its schematic netlist with estimated wire loads, before ota2 was drawn. The figures with ota2 extracted are under Layout of ota2. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
+Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit c224c2d (2026-12-19). ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads. The sign-off prints each row as "on the schematic", although its netlists folder shows ota2's extracted netlist in every bench. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
-| -3 dB frequency | 3 to 6 MHz | 4.24 MHz | 3.45 MHz | ss_hot | met |
-| Attenuation at 50 MHz | at least 48 dB | 59.3 dB | 54.1 dB | ff_hot | met |
-| Input-referred noise at 1 MHz | at most 40 nV/rtHz | 28.1 | 33.4 | ss_hot | met |
-| Input-referred noise at 1 MHz, goal | at most 25 nV/rtHz | 28.1 | 33.4 | ss_hot | missed (stretch) |
-| Output offset sigma, 30 samples | at most 8 mV | 1.24 mV | 1.31 mV | ff_hot | met |
-| DM phase margin, ota1 | at least 55 deg | 76.2 | 68.4 | ff_cold | met |
-| DM phase margin, ota2 | at least 55 deg | 91.0 | 84.4 | ff_cold | met |
-| CM phase margin, ota1 | at least 50 deg | 66.6 | 60.2 | ff_cold | met |
-| CM phase margin, ota2 | at least 50 deg | 67.0 | 61.2 | ff_cold | met |
-| Start-up from a 1 us supply ramp | at most 5 us | 1.74 us | 2.31 us | ss_cold | met |
-| Supply power | at most 4 mW at tt | 2.73 mW | | tt | met |
-| Gain of a 1 MHz DAC tone | -0.5 to 0.5 dB at tt | -0.03 dB | | tt | met |
-| 49 MHz image below the tone | at least 48 dB | 62.6 dB | 55.9 dB | ff_hot | met |
-| HD3, 800 mVpp, 500 kHz | at most -55 dBc | -60.3 dBc | -57.3 dBc | ff_hot | met (stretch) |
+| -3 dB frequency | 3 to 6 MHz | 4.24 MHz | 3.44 MHz | ss_hot | met |
+| Attenuation at 50 MHz | at least 48 dB | 62.2 dB | 56.8 dB | ff_hot | met |
+| Input-referred noise at 1 MHz | at most 40 nV/rtHz | 29.1 | 34.7 | ss_hot | met |
+| Input-referred noise at 1 MHz, goal | at most 25 nV/rtHz | 29.1 | 34.7 | ss_hot | missed (stretch) |
+| Output offset sigma, 30 samples | at most 8 mV | 1.32 mV | 1.35 mV | ss_hot | met |
+| DM phase margin, ota1 | at least 55 deg | 94.5 | 86.3 | ff_hot | met |
+| DM phase margin, ota2 | at least 55 deg | 91.3 | 85.0 | ff_cold | met |
+| CM phase margin, ota1 | at least 50 deg | 62.5 | 57.0 | ff_cold | met |
+| CM phase margin, ota2 | at least 50 deg | 66.3 | 61.3 | ff_cold | met |
+| Start-up from a 1 us supply ramp | at most 5 us | 1.74 us | 2.25 us | ss_cold | met |
+| Supply power | at most 4 mW at tt | 2.95 mW | | tt | met |
+| Gain of a 1 MHz DAC tone | -0.5 to 0.5 dB at tt | -0.04 dB | | tt | met |
+| 49 MHz image below the tone | at least 48 dB | 64.0 dB | 57.7 dB | ff_hot | met |
+| HD3, 800 mVpp, 500 kHz | at most -55 dBc | -61.2 dBc | -58.6 dBc | ss_hot | met (stretch) |
 | Model against transistors, -3 dB | at most 5 % | | | | not built |
 
-The project adds rows of its own. The input-stage headroom rows hold the tails, the input pairs and the input cascodes of both OTAs at least 50 mV above their saturation voltage. They are met at every corner except the cascodes at ss_hot (25.2 mV in ota1, 14.7 mV in ota2), which stand in `signoff/pending`. The open-loop gain of each OTA, measured in place with its real load, is at least 50.7 dB (ota1) and 51.5 dB (ota2), both at ff_hot. The DAC-side 49 MHz image reads -33.84 dB at every corner, against the zero-order-hold value of -33.8 dB.
+The project adds rows of its own, all met at every corner in the same run. The input-stage headroom rows hold the tails, the CMFB tails, the input pairs and the input cascodes of both OTAs above their saturation voltage by at least 50 mV. The smallest margins are 66.3 mV (ota2's tail, ss_cold), 68.6 mV (ota2's pair, ss_cold), 71.9 mV (ota1's pair, ss_hot), 75.3 mV (ota2's cascode, ss_hot) and 77.1 mV (ota1's cascode, ss_hot). Every headroom row also holds for a DAC common mode from 60 mV below to 70 mV above VDD/2 at every corner (`make dac-cm`, run records). The open-loop gain of each OTA, measured in place with its real load, is at least 51.1 dB (ota1) and 51.2 dB (ota2), both at ff_hot. The DAC-side 49 MHz image reads -33.84 dB at every corner, against the zero-order-hold value of -33.8 dB.
 
-Every bench that starts from an operating point prints the state it found, and the `op_*` rows hold it at every corner and, on the offset bench, in each of the 30 mismatch samples: both output common modes within 30 mV of VDD/2, ota1's tail current within 180 to 250 uA and ota2's within 180 to 220 uA. The benches start the operating point from a nodeset near the ss_cold state, from which it converges directly where ngspice otherwise falls back to a transient operating point.
+Every bench that starts from an operating point prints the state it found, and the `op_*` rows hold it at every corner and, on the offset bench, in each of the 30 mismatch samples: both output common modes within 30 mV of VDD/2, ota1's tail current within 180 to 250 uA and ota2's within 180 to 220 uA. The benches start the operating point from a nodeset near the ss_cold state. In the same run it still came from ngspice's transient fallback in the tran and hd3 benches at ss_hot and in 7 of the 30 offset samples at ss_hot, where the state rows held.
 
 Every open item, with its best figure and reason, is listed in `signoff/pending`, which CI prints.
 
@@ -65,21 +65,21 @@ The input pair m1/m2 is laid out common-centroid (ABBA ABBA ABBA, five fingers a
 
 `signoff/ota2.toml` signs off ota2 alone: DRC in the kit's deck, LVS against `ip/ota2.sp`, and its open-loop gain with the biquad network and the mixer load around it (bench `ota2_gain`) at tt, ss_cold and ff_hot. In `signoff/txfilter.toml` every bench simulates ota2 from its extracted netlist, with wiring capacitance. The planted layout fault `ota2_pair_finger_crossed` wires one finger of m1 to the other input, which LVS must refuse.
 
-The figures below come from `signoff run signoff/ota2.toml` and from `signoff sim signoff/txfilter.toml BENCH --corner CORNER`, run with ota2 extracted and again with `--schematic`, on the netlist of commit 1c018b5.
+The figures below come from the same clean-clone run of commit c224c2d (`signoff run signoff/ota2.toml` and `signoff run signoff/txfilter.toml`), and the schematic column from `signoff sim signoff/txfilter.toml ac|loop --corner tt|ff_cold --schematic` on the same code.
 
 | Figure | Schematic | ota2 extracted |
 |---|---|---|
 | Area | | 57,142 um2 (260.0 x 219.8 um) |
 | DRC in the kit's deck, LVS against `ip/ota2.sp` | | clean, match |
-| Wiring capacitance | | 3.19 pF, of which 0.89 pF on ib |
+| Wiring capacitance | | 3.19 pF |
 | Open-loop gain (bench `ota2_gain`), tt, ss_cold, ff_hot | | 55.8, 58.4, 52.5 dB |
-| -3 dB frequency, tt | 4.187 MHz | 4.192 MHz |
-| Attenuation at 50 MHz, tt | 59.29 dB | 59.24 dB |
-| ota2 gain in place, tt | 54.63 dB | 54.63 dB |
-| DM phase margin of ota2, tt | 92.3 deg at 52.9 MHz | 90.9 deg at 52.4 MHz |
-| CM phase margin of ota2, tt | 67.1 deg at 20.4 MHz | 66.2 deg at 19.9 MHz |
-| DM phase margin of ota2, ff_cold | 86.0 deg at 72.8 MHz | 84.6 deg at 72.4 MHz |
-| CM phase margin of ota2, ff_cold | 61.9 deg at 27.7 MHz | 61.2 deg at 27.0 MHz |
+| -3 dB frequency, tt | 4.236 MHz | 4.241 MHz |
+| Attenuation at 50 MHz, tt | 62.29 dB | 62.23 dB |
+| ota2 gain in place, tt | 54.64 dB | 54.64 dB |
+| DM phase margin of ota2, tt | 92.7 deg at 52.5 MHz | 91.3 deg at 52.1 MHz |
+| CM phase margin of ota2, tt | 67.2 deg at 20.4 MHz | 66.3 deg at 19.9 MHz |
+| DM phase margin of ota2, ff_cold | 86.3 deg at 72.3 MHz | 85.0 deg at 71.9 MHz |
+| CM phase margin of ota2, ff_cold | 61.9 deg at 27.7 MHz | 61.3 deg at 27.0 MHz |
 
 ## Using the project
 
