@@ -225,10 +225,13 @@ Rf (6.6 to 6.9 each).
 Corner pairings left out of sign-off
 ------------------------------------
 
-Command: ``make pairings`` (``sweeps/pairings.toml``), on commit 338ae0e.
-Corners: ss devices with bcs passives, hot and cold, ff devices with wcs
-passives, hot, and sf and fs devices at 1.08 V, hot and cold, with tt for
-reference. The run ended SIGNOFF PASS.
+Command: ``make pairings`` (``sweeps/pairings.toml``, with ota2 extracted),
+on commit 954ac47, 2026-12-19. Corners: ss devices with bcs passives, hot and
+cold, ff devices with wcs passives, hot, and sf and fs devices at 1.08 V, hot
+and cold, with tt for reference. The run ended SIGNOFF PASS on its rows of
+that commit, which held only the tails of the headroom. The pair and cascode
+margins below come from the logs of the same run, and the configuration now
+holds rows for them too, so that the next run shows the miss.
 
 .. list-table::
    :header-rows: 1
@@ -239,35 +242,45 @@ reference. The run ended SIGNOFF PASS.
      - At
    * - -3 dB frequency
      - 3 to 6 MHz
-     - 3.46 MHz
+     - 3.48 MHz
      - ff_wcs_hot
    * - Attenuation at 50 MHz
      - at least 48 dB
-     - 54.4 dB
+     - 57.4 dB
      - ss_bcs_hot
    * - DM phase margin, ota1 and ota2
      - at least 55 deg
-     - 71.6 and 85.0 deg
-     - ff_wcs_hot, ss_bcs_cold
+     - 87.9 and 86.2 deg
+     - ff_wcs_hot, sf_cold
    * - CM phase margin, ota1 and ota2
      - at least 50 deg
-     - 64.6 and 63.6 deg
-     - sf_cold, ss_bcs_cold
+     - 62.4 and 63.4 deg
+     - ff_wcs_hot, ss_bcs_cold
    * - Tail headroom, ota1 and ota2
      - at least 50 mV
-     - 67.2 and 54.7 mV
+     - 78.5 and 65.7 mV
      - ss_bcs_cold
+   * - Pair headroom, ota1 and ota2
+     - at least 50 mV
+     - 56.1 and 54.2 mV
+     - ss_bcs_hot, ss_bcs_cold
+   * - Cascode headroom, ota1 and ota2
+     - at least 50 mV
+     - 51.6 and 42.1 mV
+     - fs_hot
 
-The review's figure for ss devices with bcs passives was 53.3 dB of
-attenuation at 50 MHz. The transistors give 54.4 dB there.
+ota2's cascode misses its 50 mV at fs_hot, with fast NMOS and slow PMOS devices
+at 1.08 V and 85 C. The slow PMOS raises m5's source-gate drop and lowers x1,
+and the fast NMOS lowers the pair's VGS and raises the tail, so both ends of
+the stack close in. The pair has 71.9 mV there, but moving the split toward the
+cascode would take the pair under 50 mV at ss_bcs_cold, where the low sheet
+resistance shrinks the drop on rk. On commit 675c8c4, before this redesign,
+ota2's cascode read -18.4 mV there and ota1's -1.5 mV. The sign-off corners
+do not include fs_hot, and this miss is not fixed yet.
 
-On commit a07f859, ``signoff sim sweeps/pairings.toml headroom`` keeps every
-headroom row of ota1 at least 50 mV at all eight pairings. The narrowest are
-the cascode at fs_hot (51.7 mV), the pair at ss_bcs_hot (56.1 mV) and the tail
-at ss_bcs_cold (78.5 mV). On commit 675c8c4, before the input stage of ota1 was
-rebuilt, the same run left its cascode in triode at fs_hot (-1.5 mV) and its
-pair 22.2 mV above saturation at ss_bcs_hot. The cascode of ota2 reads
--18.4 mV at fs_hot on both commits.
+The operating point came from ngspice's transient fallback in the ac, loop
+and headroom benches at ss_bcs_hot and in the loop bench at ss_bcs_cold. The
+state rows of those benches held there.
 
 Predistortion of the capacitors
 -------------------------------
