@@ -280,7 +280,8 @@ do not include fs_hot, and this miss is not fixed yet.
 
 The operating point came from ngspice's transient fallback in the ac, loop
 and headroom benches at ss_bcs_hot and in the loop bench at ss_bcs_cold. The
-state rows of those benches held there.
+sweep holds no state rows, but the state those benches printed there (common
+modes within 6.5 mV of VDD/2, tails of 199 to 209 uA) would meet them.
 
 Predistortion of the capacitors
 -------------------------------
