@@ -361,3 +361,58 @@ With the final ota2 netlist the first PMOS row held mk5, whose fingers grew to
 more than 20 um from the well tap along the row's lower edge (LU.a). mk5 now
 sits in the second PMOS row beside mr1, which leaves seven source and drain
 tracks in each PMOS row and every active area within 20 um of its tap.
+
+ota2's cascode short at fs_hot
+------------------------------
+
+The pairing sweep (``make pairings``) found ota2's input cascode 42.1 mV above
+saturation at fs_hot (fast NMOS, slow PMOS, 1.08 V, 85 C), with its pair at
+71.9 mV. The slow PMOS lowers x1 and the fast NMOS raises the tail, so the two
+devices share only about 114 mV of margin there. Three splits of mk4 and rk
+were run with ``signoff sim signoff/txfilter.toml headroom`` at tt, ss_cold
+and ss_hot, and ``signoff sim sweeps/pairings.toml headroom`` at fs_hot,
+ss_bcs_cold and ss_bcs_hot (margins of ota2's pair and cascode in mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - mk4, rk
+     - ss_cold pair
+     - ss_hot cascode
+     - fs_hot cascode
+     - ss_bcs_cold pair
+     - ss_bcs_hot pair
+   * - 4 um, 29 um (kept)
+     - 68.6
+     - 75.3
+     - 42.1
+     - 54.2
+     - 59.5
+   * - 6 um, 37 um
+     - 64.2
+     - 87.3
+     - 54.6
+     - 46.0
+     - 43.8
+   * - 8 um, 44 um
+     - 65.5
+     - 90.0
+     - 58.0
+     - 44.1
+     - 37.6
+   * - 2.5 um, 22 um
+     - 82.4
+     - 50.1
+     - 17.3
+     - 71.6
+     - 87.4
+
+A larger share of rk's drop moves margin from the cascode to the pair at
+85 C, as fs_hot needs, but that drop falls by 18 % with the bcs sheet
+resistance, and the pair then misses at ss_bcs_cold and ss_bcs_hot. With
+this bias the pair reads about 16 mV more at fs_hot than at ss_bcs_hot, so a
+pair at 50 mV there leaves the cascode at most about 48 mV at fs_hot. The
+split that keeps every sign-off corner with the most room (4 um, 29 um) is
+kept. A fix needs a cascode bias whose drop does not follow the sheet
+resistance (a current set across an rppd of the same kind, for example) or
+more room at fs_hot, and is not made yet.
