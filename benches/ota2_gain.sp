@@ -12,7 +12,7 @@ vcmfb cmg cmo dc 0
 
 * biquad network around ota2, as in the filter
 * R1 is driven by ota1, whose output is an AC ground at VDD/2.
-.param unit_ff={0.955*1564}
+.param unit_ff={0.933*1564}
 .param side_um={(sqrt(0.16*0.16+6*unit_ff)-0.16)/3}
 .param side={floor(side_um/0.005+0.5)*5n}
 va1 a1 0 {vdd/2}
