@@ -358,8 +358,9 @@ Commands: ``signoff run signoff/ota2.toml``, and ``signoff sim
 signoff/txfilter.toml BENCH --corner CORNER`` for the benches ``ac`` and
 ``loop``, once with ota2 extracted and once with ``--schematic``. All were run
 on 2026-12-19 with the ota2 netlist of commit 1c018b5 and the layout that
-``make layout`` draws from it. The results are in the README's table under
-Layout of ota2.
+``make layout`` draws from it, before ota1's redesign was merged. The README's
+table under Layout of ota2 comes from the later clean-clone run of commit
+c224c2d instead.
 
 ``signoff run signoff/ota2.toml`` ended SIGNOFF PASS: DRC clean in the kit's
 deck, LVS matched, the gain row met at every corner, and the planted fault
