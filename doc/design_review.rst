@@ -124,10 +124,13 @@ the first circuit added C1 to C4.
        halves its pair and sets the pair's VDS with mk4 and rk, whose sum
        holds the pair's margin over temperature. ota1 halves its mirror
        density, widens its cascode and sets its split in the same way. Every
-       headroom row keeps at least 64 mV at every corner on the final run.
+       headroom row keeps at least 66 mV at every sign-off corner in the
+       clean-clone run of commit c224c2d. At the fs_hot pairing ota2's
+       cascode keeps only 42.1 mV, which stays open on the pending list.
      - Rows ``headroom_*`` (bench ``headroom``) at every corner, with ota2
        extracted. ``make dac-cm`` records the DAC common-mode range per
-       corner in the run records.
+       corner (-60 to +70 mV at every corner) and ``make pairings`` the
+       left-out pairings, both in the run records.
    * - C2
      - ota2's cascode bias device mk3 took its gate from cmo, ahead of the
        cmo/cmg break, so the loop bench measured the load path with the
