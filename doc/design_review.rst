@@ -54,8 +54,8 @@ the first circuit added C1 to C4.
      - moderate
      - The capacitors of both stages are predistorted so that tt lands on
        4.24 MHz.
-     - Row ``f3db`` at ss_hot and ff_cold: 3.45 and 5.32 MHz, 15 % and
-       11 % inside the limits. The model's corner shift is not built yet.
+     - Row ``f3db`` at ss_hot and ff_cold: 3.44 and 5.34 MHz in the
+       clean-clone run of commit c224c2d, 15 % and 11 % inside the limits. The model's corner shift is not built yet.
    * - DR5
      - With default settings fourier prints 10 harmonics and resamples on
        200 points, so the 49 MHz image is missing or reads far too high.
@@ -82,9 +82,9 @@ the first circuit added C1 to C4.
      - moderate
      - The budget states 53 dB at ff_hot, and ota2 keeps its planned
        second-stage current.
-     - Row ``atten_50m`` at ff_hot (54.1 dB), and the sweep of the
-       left-out corner pairings (``make pairings``, 54.4 dB at its worst) in
-       the run records.
+     - Row ``atten_50m`` at ff_hot (56.8 dB in the clean-clone run of commit
+       c224c2d), and the sweep of the left-out corner pairings (``make
+       pairings``, 57.4 dB at its worst) in the run records.
    * - DR8
      - A signed model error fails the max-only ``model_f3db`` row whenever
        the model reads low.
