@@ -55,7 +55,8 @@ the first circuit added C1 to C4.
      - The capacitors of both stages are predistorted so that tt lands on
        4.24 MHz.
      - Row ``f3db`` at ss_hot and ff_cold: 3.44 and 5.34 MHz in the
-       clean-clone run of commit c224c2d, 15 % and 11 % inside the limits. The model's corner shift is not built yet.
+       clean-clone run of commit c224c2d, 15 % and 11 % inside the
+       limits. The model's corner shift is not built yet.
    * - DR5
      - With default settings fourier prints 10 harmonics and resamples on
        200 points, so the 49 MHz image is missing or reads far too high.
