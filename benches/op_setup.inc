@@ -2,8 +2,9 @@
 
 * Newton from zero fails at the cold corners and in many mismatch samples, and ngspice then
 * falls back to a transient operating point. Started here, near the ss_cold state, it
-* converges directly at every corner and in every offset sample. The margin is small, because
-* inner values rounded by 2 to 4 mV let ff_cold fall back again, so the op_* rows hold the state.
+* converges directly in most runs, but at ss_hot the transient benches and some offset
+* samples still fall back, and small changes to the inner values move which runs do, so the
+* op_* rows hold the state.
 * Nodes of txfilter_core follow the supply. Nodes inside the blocks get plain numbers, because
 * a nodeset with an expression on a missing node stops ngspice with a syntax error, while a
 * plain number is only warned about. Inner names can change when a block is redesigned or

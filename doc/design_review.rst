@@ -153,8 +153,10 @@ the first circuit added C1 to C4.
      - Every bench that starts from an operating point prints both output
        common modes and both tail currents from ``benches/op_state.inc``. A
        starting point near the intended state (``benches/op_setup.inc``)
-       makes the operating point converge directly where it was tried, but
-       that is fragile, so rows hold the state.
+       makes the operating point converge directly in most runs, but the
+       transient benches and 7 of 30 offset samples at ss_hot still fell
+       back in the clean-clone run of commit c224c2d, so rows hold the
+       state.
      - Rows ``op_cm1_*``, ``op_cm2_*``, ``op_tail1_*`` and ``op_tail2_*`` at
        every corner, and the offset bench's state rows in all 30 mismatch
        samples. Tests ``test_state_known``, ``test_state_wrong_caught`` and

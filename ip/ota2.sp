@@ -19,7 +19,7 @@ xm12 x2 vcas d2 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; matches m11
 
 * cascode bias
 * vcas rides on the tail, so d1 follows the input common mode. The drop on rk is flat over
-* temperature and mk4's is not, which keeps the pair's margin within 2 mV from ss_cold to ss_hot.
+* temperature and mk4's is not, which keeps the pair's margin within 7 mV from ss_cold to ss_hot.
 * mk5 mirrors the zero replica rather than a CMFB node, so that every common-mode path
 * passes the cmo/cmg break.
 xmk4 vcas vcas ks vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; moderate inversion at 5.7 uA
