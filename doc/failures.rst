@@ -199,9 +199,12 @@ OTAs, ota1's common-mode sense node and ota2's cascode and CMFB bias. The
 benches now start from these. The nodes of ``txfilter_core`` follow the supply,
 and the nodes inside the blocks get plain numbers near their ss_cold values,
 because ngspice stops with a syntax error on a nodeset expression for a node
-that does not exist. Every bench then converges directly at every corner and in
-every offset sample, and the ac bench does at the eight corners of the pairing
-sweep. The figures agree with those from the fallback within 0.3 uV on the
+that does not exist. On the circuits of commit 28fa9f2, before both OTAs were
+redesigned, every bench then converged directly at every corner and in every
+offset sample, and the ac bench did at the eight corners of the pairing sweep.
+With the final circuits and the values retaken from their ss_cold state, the
+clean-clone run of commit c224c2d still fell back in the tran and hd3 benches
+and in 7 of 30 offset samples at ss_hot. The figures agree with those from the fallback within 0.3 uV on the
 common modes. The margin is small. With the inner values rounded by 2 to 4 mV,
 ff_cold fell back again in five of the six benches and in 13 of its samples,
 and a straight-line fit of every node against the supply, within 60 mV of the
