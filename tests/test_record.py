@@ -1,0 +1,243 @@
+"""Long record measures"""
+import pathlib
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+# Import the model package from this checkout
+sys.path.insert(0, str(ROOT))
+
+from model import record, signals, spectrum  # noqa: E402
+
+RATE = signals.DAC_RATE * spectrum.OVERSAMPLING
+
+
+def flat(freq_hz):
+    return np.ones(freq_hz.shape)
+
+
+def band_db(spectrum_, low, high, reference_low, reference_high):
+    return 10 * np.log10(spectrum.band_power(spectrum_, low, high)
+                         / spectrum.band_power(spectrum_, reference_low, reference_high))
+
+
+# spectrum measure
+def test_tone_power_in_band():
+    time = np.arange(round(1e-3 * RATE)) / RATE
+    amplitude = 0.2
+    expected = 10 * np.log10(amplitude ** 2 / 2)
+    for scale in (1, 2):
+        tone = scale * amplitude * np.sin(2 * np.pi * 10.1234e6 * time + 0.7)
+        reading = 10 * np.log10(spectrum.band_power(spectrum.density(tone, RATE), 9e6, 11e6))
+        print(f"tone of {scale * amplitude} V reads {reading:.3f} dBV, expected {expected:.3f} dBV")
+        if scale == 1:
+            assert reading == pytest.approx(expected, abs=0.1)
+        else:
+            assert reading - expected == pytest.approx(6.02, abs=0.1)
+    leak = spectrum.band_power(spectrum.density(tone, RATE), 20e6, 30e6)
+    assert 10 * np.log10(leak) < expected - 100
+
+
+def test_window_and_averages():
+    measured = spectrum.density(np.zeros(round(4e-3 * RATE)), RATE)
+    assert measured.averages == 39
+    assert measured.resolution_hz == pytest.approx(7.5e3, rel=1e-3)
+    with pytest.raises(ValueError):
+        spectrum.density(np.zeros(round(150e-6 * RATE)), RATE)
+
+
+def test_band_outside_spectrum():
+    measured = spectrum.density(np.zeros(round(1e-3 * RATE)), RATE)
+    with pytest.raises(ValueError):
+        spectrum.band_power(measured, 240e6, 260e6)
+    with pytest.raises(ValueError):
+        spectrum.band_power(measured, 2e6, 1e6)
+
+
+# zero-order hold
+@pytest.mark.parametrize("tone_hz", [1e6, 3e6])
+@pytest.mark.parametrize("edge_s", [0, spectrum.EDGE])
+def test_hold_image_sinc(tone_hz, edge_s):
+    samples = np.sin(2 * np.pi * tone_hz * np.arange(50000) / signals.DAC_RATE)
+    held, _ = spectrum.hold_and_filter(samples, flat, edge_s=edge_s)
+    measured = spectrum.density(held, RATE)
+    for image_hz in (signals.DAC_RATE - tone_hz, signals.DAC_RATE + tone_hz):
+        reading = band_db(measured, image_hz - 0.5e6, image_hz + 0.5e6, tone_hz - 0.5e6, tone_hz + 0.5e6)
+        expected = 20 * np.log10(tone_hz / image_hz)
+        print(f"image at {image_hz / 1e6:g} MHz of {tone_hz / 1e6:g} MHz: {reading:.3f} dB, sinc {expected:.3f} dB")
+        assert reading == pytest.approx(expected, abs=0.1)
+
+
+# error vector magnitude
+def band_limited_noise(rng, count, rate, band_hz):
+    freq = np.fft.fftfreq(count, 1 / rate)
+    noise = rng.standard_normal(count) + 1j * rng.standard_normal(count)
+    return np.fft.ifft(np.fft.fft(noise) * (np.abs(freq) <= band_hz))
+
+
+@pytest.mark.parametrize("error_pct", [1.0, 2.0])
+def test_evm_known_error(error_pct):
+    rng = np.random.default_rng(11)
+    count, rate, band = 2 ** 16, 50e6, 2e6
+    reference = band_limited_noise(rng, count, rate, band)
+    error = band_limited_noise(rng, count, rate, band)
+
+    # Make the error orthogonal to the reference and set its size
+    error -= np.vdot(reference, error) / np.vdot(reference, reference) * reference
+    error *= error_pct / 100 * np.linalg.norm(reference) / np.linalg.norm(error)
+
+    # Apply a gain and a delay that the measure must remove
+    freq = np.fft.fftfreq(count, 1 / rate)
+    measured = np.fft.ifft(spectrum.delayed(np.fft.fft(reference + error), freq, 37.3e-9)) * 0.8 * np.exp(0.3j)
+    ratio, gain, delay = spectrum.error_vector_magnitude(reference, measured, rate, band)
+    print(f"EVM {100 * ratio:.4f} % for {error_pct} %, gain {abs(gain):.4f}, delay {delay * 1e9:.2f} ns")
+    assert 100 * ratio == pytest.approx(error_pct, rel=0.1)
+    assert abs(gain) == pytest.approx(0.8, rel=1e-3)
+    assert delay == pytest.approx(37.3e-9, abs=0.5e-9)
+
+
+@pytest.mark.parametrize("make", [lambda: signals.gfsk(2e6, 1e-3), lambda: signals.dpsk8(1e-3)])
+def test_unfiltered_path(make):
+    signal = make()
+    result = record.measure(signal, flat)
+    print(f"{signal.name} unfiltered: EVM {result.evm_pct:.2e} %")
+    assert result.evm_pct < 1e-4
+    assert all(abs(band.attenuation_db) < 1e-6 for band in result.bands)
+    assert all(band.dac_dbc == pytest.approx(band.output_dbc, abs=1e-6) for band in result.bands)
+
+
+def test_gain_and_delay_removed():
+    signal = signals.gfsk(1e6, 1e-3)
+    result = record.measure(signal, lambda freq: 0.5 * np.exp(-2j * np.pi * freq * 100e-9))
+    print(f"half gain and 100 ns: EVM {result.evm_pct:.2e} %, {result.gain_db:.3f} dB, {result.delay_ns:.3f} ns")
+    assert result.evm_pct < 1e-4
+    assert result.gain_db == pytest.approx(-6.02, abs=0.01)
+    assert result.delay_ns == pytest.approx(100, abs=0.01)
+    assert all(band.attenuation_db == pytest.approx(6.02, abs=0.01) for band in result.bands)
+
+
+# signals
+@pytest.mark.parametrize("bit_rate, deviation", [(1e6, 250e3), (2e6, 500e3)])
+def test_gfsk_deviation(bit_rate, deviation):
+    signal = signals.gfsk(bit_rate, 1e-3)
+    baseband = signal.in_phase + 1j * signal.quadrature
+    frequency = np.angle(baseband[1:] * np.conj(baseband[:-1])) * signals.DAC_RATE / (2 * np.pi)
+    print(f"GFSK {bit_rate / 1e6:g} Mb/s: peak deviation {np.max(np.abs(frequency)) / 1e3:.1f} kHz")
+    assert np.max(np.abs(frequency)) == pytest.approx(deviation, rel=0.01)
+
+    # The phase closes over the record
+    assert abs(np.angle(baseband[0] * np.conj(baseband[-1]))) * signals.DAC_RATE / (2 * np.pi) < deviation
+
+
+def test_dpsk8_steps():
+    signal = signals.dpsk8(1e-3)
+    freq = np.fft.fftfreq(signal.in_phase.size, 1 / signals.DAC_RATE)
+    baseband = signal.in_phase + 1j * signal.quadrature
+    symbols = np.fft.ifft(np.fft.fft(baseband) * signal.matched(freq))[::signal.stride]
+    steps = np.angle(symbols[1:] * np.conj(symbols[:-1])) - np.pi / 8
+    offsets = np.angle(np.exp(8j * steps)) / 8
+    assert np.max(np.abs(offsets)) < 1e-6
+    assert np.std(np.abs(symbols)) < 1e-6 * np.mean(np.abs(symbols))
+    assert max(np.max(np.abs(signal.in_phase)), np.max(np.abs(signal.quadrature))) == pytest.approx(
+        signals.FULL_SCALE * 10 ** (-signals.BACKOFF_DB / 20))
+
+
+def test_butterworth_stand_in():
+    response = record.butterworth()(np.array([1e3, 4.24e6, 50e6]))
+    levels = 20 * np.log10(np.abs(response))
+    assert levels[0] == pytest.approx(0, abs=1e-6)
+    assert levels[1] == pytest.approx(-3.01, abs=0.01)
+    assert levels[2] == pytest.approx(-10 * np.log10(1 + (50 / 4.24) ** 6), abs=0.01)
+
+
+# garbled inputs
+@pytest.mark.parametrize("case", ["record_parameters_truncated.json", "record_parameters_garbled.json"])
+def test_bad_parameters(case):
+    with pytest.raises(ValueError):
+        record.check_parameters(CASES / case)
+
+
+def test_missing_parameters(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        record.collect("tt", root=tmp_path)
+    with pytest.raises(ValueError):
+        record.check_parameters(tmp_path / "parameters.json")
+
+
+def run_folder(root, corner):
+    folder = root / "build/signoff/txfilter.sim.model/spec/model" / corner
+    folder.mkdir(parents=True)
+    return folder / "parameters.json"
+
+
+def test_collect_copies_the_corner(tmp_path):
+    shutil.copyfile(CASES / "record_parameters_minimal.json", run_folder(tmp_path, "tt"))
+    kept = record.collect("tt", root=tmp_path)
+    assert kept == tmp_path / "build/record/tt/parameters.json"
+    assert kept.read_text() == (CASES / "record_parameters_minimal.json").read_text()
+    with pytest.raises(FileNotFoundError):
+        record.collect("ss_hot", root=tmp_path)
+
+    # The copy stays when the run folder is emptied
+    shutil.rmtree(tmp_path / "build/signoff")
+    assert record.collect("tt", root=tmp_path) == kept
+
+
+def test_collect_refuses_a_truncated_run(tmp_path):
+    shutil.copyfile(CASES / "record_parameters_truncated.json", run_folder(tmp_path, "tt"))
+    with pytest.raises(ValueError):
+        record.collect("tt", root=tmp_path)
+
+
+def test_bad_records():
+    signal = signals.gfsk(1e6, 1e-3)
+    broken = signals.gfsk(1e6, 1e-3)
+    broken.in_phase = broken.in_phase.copy()
+    broken.in_phase[123] = np.nan
+    with pytest.raises(ValueError):
+        record.measure(broken, flat)
+
+    # A record shorter than one window
+    short = signals.gfsk(1e6, 1e-4)
+    with pytest.raises(ValueError):
+        record.measure(short, flat)
+
+    # I and Q of different lengths
+    signal.quadrature = signal.quadrature[:-10]
+    with pytest.raises(ValueError):
+        record.measure(signal, flat)
+
+
+@pytest.mark.parametrize("response", [lambda freq: np.ones(freq.size - 1),
+                                      lambda freq: np.where(freq > 60e6, np.nan, 1.0)])
+def test_bad_response(response):
+    with pytest.raises(ValueError):
+        record.measure(signals.gfsk(1e6, 1e-3), response)
+
+
+# worst-case picks
+def bands(*levels):
+    return [record.Band(f"band{index}", 0, 1, -40, level, 60) for index, level in enumerate(levels)]
+
+
+def test_worst_band_both_orders():
+    assert record.worst_band(bands(-90.0, -70.0)).output_dbc == -70.0
+    assert record.worst_band(bands(-70.0, -90.0)).output_dbc == -70.0
+    with pytest.raises(ValueError):
+        record.worst_band([])
+
+
+def test_worst_corner_both_orders():
+    def result(level):
+        return record.Result("gfsk_1m", "", 1e6, -9, 0.01, 75, 0, bands(-100.0, level))
+
+    assert record.worst_corner({"tt": result(-95.0), "ff_hot": result(-80.0)}) == "ff_hot"
+    assert record.worst_corner({"ff_hot": result(-80.0), "tt": result(-95.0)}) == "ff_hot"
+    assert record.worst_corner({"tt": result(-80.0), "ff_hot": result(-95.0)}) == "tt"
+    with pytest.raises(ValueError):
+        record.worst_corner({})
