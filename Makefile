@@ -6,8 +6,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/txfilter.toml
 BENCHES := ac noise offset loop startup tran hd3 headroom
 CORNER ?= tt
+RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all venv generated benches test check signoff clean noise-devices pairings cm-step dac-cm layout layout-png
+.PHONY: all venv generated benches test check signoff clean noise-devices pairings cm-step dac-cm layout layout-png \
+	record record-plot
 
 all: venv generated benches
 
@@ -76,3 +78,17 @@ cm-step: generated layout
 # DAC common-mode range of the headroom rows
 dac-cm: layout
 	$(PYTHON) benches/dac_cm.py
+
+# long modulated record through the model at every corner
+# Each corner's parameters are copied out of the model bench's run folder at once, because the
+# bench's next run empties that folder.
+record: venv generated layout
+	@for corner in $(RECORD_CORNERS); do \
+		$(VENV)/bin/python -m model.record --collect $$corner > /dev/null 2>&1 || \
+			$(SIGNOFF) sim $(CONFIG) model --corner $$corner || exit 1; \
+		$(VENV)/bin/python -m model.record --collect $$corner || exit 1; \
+	done
+	$(VENV)/bin/python -m model.record $(RECORD_CORNERS)
+
+record-plot: record
+	PYTHONPATH=. $(VENV)/bin/python doc/plots/record_spectrum.py doc/record_spectrum.png

@@ -155,10 +155,11 @@ def collect(corner, root=pathlib.Path("."), output=OUTPUT):
 
 
 def model_response(corner):
+    path = collect(corner)
     from model.filter import Filter
     from model.parameters import read
 
-    return Filter(read(collect(corner))).response
+    return Filter(read(path)).response
 
 
 def describe(corner, result):
@@ -216,7 +217,14 @@ def main(argv=None):
         if not args.corners:
             parser.error("name the corners, or run the stand-in with --butterworth")
         source = "model, parameters from the model bench at each corner"
-        responses = {corner: model_response(corner) for corner in args.corners}
+        try:
+            responses = {corner: model_response(corner) for corner in args.corners}
+        except ImportError as error:
+            print(f"record: the model cannot be imported ({error})", file=sys.stderr)
+            return 1
+        except (FileNotFoundError, ValueError) as error:
+            print(f"record: {error}", file=sys.stderr)
+            return 1
         output = args.output
     print(f"record: {source}")
 
