@@ -154,12 +154,28 @@ def collect(corner, root=pathlib.Path("."), output=OUTPUT):
     return check_parameters(kept)
 
 
+class Cached:
+    """A response evaluated once for each frequency grid."""
+
+    def __init__(self, response):
+        self.response = response
+        self.grids = {}
+
+    def __call__(self, freq_hz):
+        key = (freq_hz.size, freq_hz[0], freq_hz[-1])
+        if key not in self.grids:
+            self.grids[key] = spectrum.evaluate(self.response, freq_hz)
+        return self.grids[key]
+
+
 def model_response(corner):
     path = collect(corner)
     from model.filter import Filter
     from model.parameters import read
 
-    return Filter(read(path)).response
+    # Every record has the same length, so the model is solved once on its grid of about a million
+    # frequencies rather than once for each record and channel.
+    return Cached(Filter(read(path)).response)
 
 
 def describe(corner, result):

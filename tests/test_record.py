@@ -241,3 +241,17 @@ def test_worst_corner_both_orders():
     assert record.worst_corner({"tt": result(-80.0), "ff_hot": result(-95.0)}) == "tt"
     with pytest.raises(ValueError):
         record.worst_corner({})
+
+
+def test_cached_response():
+    calls = []
+
+    def counted(freq_hz):
+        calls.append(freq_hz.size)
+        return np.full(freq_hz.shape, 0.5)
+
+    cached = record.Cached(counted)
+    for _ in range(3):
+        assert np.all(cached(np.linspace(0, 1e6, 11)) == 0.5)
+    cached(np.linspace(0, 1e6, 21))
+    assert calls == [11, 21]
