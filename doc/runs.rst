@@ -408,3 +408,104 @@ follows the gate area of the bias devices and the second-stage sinks.
    * - cms
      - 56
      - 26 to vss
+
+Long modulated record
+---------------------
+
+Command: ``make record``, which is not part of CI. For each of the five
+sign-off corners it runs the model bench (``signoff sim signoff/txfilter.toml
+model --corner CORNER``) unless that corner's ``parameters.json`` is already
+collected, copies the file into ``build/record/CORNER/`` and then runs
+``python -m model.record`` on all five corners. The copy is needed because
+each run of the bench empties its own run folder. The summary is written to
+``build/record/summary.txt`` and the figures to ``build/record/figures.csv``.
+After a circuit change you delete ``build/record``, so that the parameters are
+fitted again.
+``make record-plot`` draws ``doc/record_spectrum.png`` from the 2 Mb/s GFSK
+record at tt and at the corner with the worst image band.
+
+Three baseband records are generated from fixed seeds. Each is 4 ms long at
+the DAC rate of 50 MS/s and repeats without a step, so it can be filtered as
+one period. Its larger peak of I and Q lies 1 dB below the DAC's full scale of
+400 mV differential (800 mVpp). The DAC is not quantized in the record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Data
+     - Shaping
+     - Wanted band
+   * - GFSK, 1 Mb/s
+     - 4000 bits
+     - Gaussian, BT 0.5, index 0.5, deviation 250 kHz
+     - 0 to 1 MHz
+   * - GFSK, 2 Mb/s
+     - 8000 bits
+     - Gaussian, BT 0.5, index 0.5, deviation 500 kHz
+     - 0 to 2 MHz
+   * - 8DPSK, 1 Msym/s
+     - 4000 symbols, Gray-coded steps of pi/4 plus a pi/8 rotation
+     - root raised cosine, roll-off 0.4
+     - 0 to 0.7 MHz
+
+The GFSK records close their phase over the record, which flips the last bit
+where needed. I and Q are run through the filter one after the other, because
+the filter is one real channel, and their powers are summed.
+
+The DAC samples are placed on a grid of 500 MS/s, and the zero-order hold is
+applied as its continuous-time transfer (the sinc of the 20 ns hold and of the
+benches' 1 ns edges). The held waveform is therefore exact up to 250 MHz.
+Repeating each sample on the fine grid instead folds the tail of the sinc back
+and reads the 49 MHz image of a 1 MHz tone 0.14 dB high. With the 1 ns edges
+the record's hold reads that image at -33.84 dB, the figure of the ``tran``
+bench. The model's response at the corner is then applied in the frequency
+domain, from the DAC EMF to the differential output.
+
+Spectra are averaged over Hann windows of 200 us with half overlap, which gives
+39 averages over the 4 ms and a resolution bandwidth of 7.5 kHz. Every image
+sideband at 50, 100, 150 and 200 MHz, as wide as the wanted band, is compared
+with the wanted band at the output (dBc) and with its own level at the DAC
+(attenuation). The worst image band is the one that lies least far below the
+wanted band at the output. The error vector magnitude compares the filter
+output with the filter input over the wanted band, after one best-fit complex
+gain and delay. For GFSK it is taken on every sample at 50 MS/s, and for 8DPSK
+on the symbol instants behind a matched root-raised-cosine filter. The
+known-answer tests of these measures are in ``tests/test_record.py``.
+
+A corner takes about 9 s for the three records on this machine, plus the model
+bench.
+
+The model has not been run through the record yet. The code was run once with
+``python -m model.record --butterworth`` on commit 95fee45, 2026-12-19, which
+puts an analytic third-order Butterworth at 4.24 MHz in place of the model.
+That stand-in has no OTAs, no DAC source and no load, and its figures below
+are not the filter's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record (stand-in)
+     - Lower first image at the DAC (dBc)
+     - Worst image band (MHz)
+     - Worst image at the output (dBc)
+     - Attenuation of that band (dB)
+     - EVM (%)
+   * - GFSK, 1 Mb/s
+     - -47.51
+     - 49 to 50
+     - -111.64
+     - 64.13
+     - 0.0105
+   * - GFSK, 2 Mb/s
+     - -41.43
+     - 48 to 50
+     - -105.38
+     - 63.95
+     - 0.0922
+   * - 8DPSK, 1 Msym/s
+     - -44.27
+     - 49.3 to 50
+     - -108.35
+     - 64.08
+     - 0.0023
