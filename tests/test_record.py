@@ -130,7 +130,7 @@ def test_gfsk_deviation(bit_rate, deviation):
     print(f"GFSK {bit_rate / 1e6:g} Mb/s: peak deviation {np.max(np.abs(frequency)) / 1e3:.1f} kHz")
     assert np.max(np.abs(frequency)) == pytest.approx(deviation, rel=0.01)
 
-    # The phase closes over the record
+    # Check that the phase closes over the record
     assert abs(np.angle(baseband[0] * np.conj(baseband[-1]))) * signals.DAC_RATE / (2 * np.pi) < deviation
 
 
@@ -183,7 +183,7 @@ def test_collect_copies_the_corner(tmp_path):
     with pytest.raises(FileNotFoundError):
         record.collect("ss_hot", root=tmp_path)
 
-    # The copy stays when the run folder is emptied
+    # Empty the run folder and keep the copy
     shutil.rmtree(tmp_path / "build/signoff")
     assert record.collect("tt", root=tmp_path) == kept
 
@@ -202,12 +202,12 @@ def test_bad_records():
     with pytest.raises(ValueError):
         record.measure(broken, flat)
 
-    # A record shorter than one window
+    # Cut the record under one window
     short = signals.gfsk(1e6, 1e-4)
     with pytest.raises(ValueError):
         record.measure(short, flat)
 
-    # I and Q of different lengths
+    # Shorten Q
     signal.quadrature = signal.quadrature[:-10]
     with pytest.raises(ValueError):
         record.measure(signal, flat)
