@@ -445,7 +445,7 @@ one period. Its larger peak of I and Q lies 1 dB below the DAC's full scale of
      - Gaussian, BT 0.5, index 0.5, deviation 500 kHz
      - 0 to 2 MHz
    * - 8DPSK, 1 Msym/s
-     - 4000 symbols, Gray-coded steps of pi/4 plus a pi/8 rotation
+     - 4000 symbols, Gray-coded steps of pi/4, with no rotation as in BR/EDR
      - root raised cosine, roll-off 0.4
      - 0 to 0.7 MHz
 

@@ -78,7 +78,7 @@ def gfsk(bit_rate, duration=DURATION, bt=0.5, index=0.5, seed=1):
     return Signal(f"gfsk_{bit_rate / 1e6:g}m", title, in_phase, quadrature, bit_rate, 1)
 
 
-def dpsk8(duration=DURATION, symbol_rate=1e6, rolloff=0.4, rotation=np.pi / 8, seed=3):
+def dpsk8(duration=DURATION, symbol_rate=1e6, rolloff=0.4, seed=3):
     samples_per_symbol = round(DAC_RATE / symbol_rate)
     count = round(duration * symbol_rate)
 
@@ -86,7 +86,7 @@ def dpsk8(duration=DURATION, symbol_rate=1e6, rolloff=0.4, rotation=np.pi / 8, s
     rng = np.random.default_rng(seed)
     bits = rng.integers(0, 2, (count, 3))
     steps = np.array(DPSK8_STEPS)[bits @ np.array([4, 2, 1])]
-    phase = np.cumsum(steps * np.pi / 4 + rotation)
+    phase = np.cumsum(steps * np.pi / 4)
 
     # Shape the symbols with the root-raised-cosine pulse
     impulses = np.zeros(count * samples_per_symbol, complex)

@@ -139,7 +139,7 @@ def test_dpsk8_steps():
     freq = np.fft.fftfreq(signal.in_phase.size, 1 / signals.DAC_RATE)
     baseband = signal.in_phase + 1j * signal.quadrature
     symbols = np.fft.ifft(np.fft.fft(baseband) * signal.matched(freq))[::signal.stride]
-    steps = np.angle(symbols[1:] * np.conj(symbols[:-1])) - np.pi / 8
+    steps = np.angle(symbols[1:] * np.conj(symbols[:-1]))
     offsets = np.angle(np.exp(8j * steps)) / 8
     assert np.max(np.abs(offsets)) < 1e-6
     assert np.std(np.abs(symbols)) < 1e-6 * np.mean(np.abs(symbols))
