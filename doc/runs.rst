@@ -279,9 +279,81 @@ ota2's cascode read -18.4 mV there and ota1's -1.5 mV. The sign-off corners
 do not include fs_hot, and this miss is not fixed yet.
 
 The operating point came from ngspice's transient fallback in the ac, loop
-and headroom benches at ss_bcs_hot and in the loop bench at ss_bcs_cold. The
-sweep holds no state rows, but the state those benches printed there (common
-modes within 6.5 mV of VDD/2, tails of 199 to 209 uA) would meet them.
+and headroom benches at ss_bcs_hot and in the loop bench at ss_bcs_cold. That
+run held no state rows, but the state those benches printed there (common
+modes within 6.5 mV of VDD/2, tails of 199 to 209 uA) meets the state rows
+that the sweep holds now.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at the crossings that the
+specification's ranges allow and the sign-off corners leave out: fast devices
+at 1.08 V, hot and cold, slow devices at 1.32 V, cold and hot, and fast
+devices with wcs passives, cold. The commands were ``signoff sim
+sweeps/pairings.toml BENCH --corner C`` for the benches ``headroom`` (the bias
+tree and both OTAs at their operating point), ``ac`` (both OTAs' gain in place
+and the arrays through the -3 dB frequency), ``ota2_gain`` (ota2 alone with
+the biquad around it) and ``loop``, on commit 6f54c4a with ota2 extracted. The
+circuits are those of the clean-clone run on commit c224c2d. Every row of the
+sweep was met at every crossing, so nothing was mended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - At
+   * - -3 dB frequency
+     - 3 to 6 MHz
+     - 3.456 and 5.315 MHz
+     - ss_highv_hot, ff_lowv_cold
+   * - Attenuation at 50 MHz
+     - at least 48 dB
+     - 56.8 dB
+     - ff_lowv_hot
+   * - OTA gain in place, ota1 and ota2
+     - at least 50 dB
+     - 50.5 and 50.7 dB
+     - ff_lowv_hot
+   * - ota2 gain alone with the biquad
+     - at least 50 dB
+     - 52.0 dB
+     - ff_lowv_hot
+   * - DM phase margin, ota1 and ota2
+     - at least 55 deg
+     - 88.6 and 86.0 deg
+     - ff_lowv_hot, ff_lowv_cold
+   * - CM phase margin, ota1 and ota2
+     - at least 50 deg
+     - 59.5 and 62.3 deg
+     - ff_lowv_cold
+   * - Tail headroom, ota1 and ota2
+     - at least 50 mV
+     - 164.2 and 146.4 mV
+     - ff_lowv_cold
+   * - Pair headroom, ota1 and ota2
+     - at least 50 mV
+     - 58.8 and 72.0 mV
+     - ff_lowv_hot, ff_lowv_cold
+   * - Cascode headroom, ota1 and ota2
+     - at least 50 mV
+     - 111.1 and 96.5 mV
+     - ff_lowv_hot
+   * - Output common mode less VDD/2
+     - within 30 mV
+     - -5.2 mV
+     - ss_highv_cold
+   * - Tail current, ota1 and ota2
+     - 180 to 250 and 180 to 220 uA
+     - 225.0 and 210.2 uA
+     - ff_lowv_hot, ff_wcs_cold
+
+The closest figures are the OTA gains at ff_lowv_hot, where the fast devices'
+output conductance is highest and 1.08 V leaves the least drain voltage, and
+ota1's pair headroom there. The sweep now holds these corners and rows, so
+``make pairings`` repeats them.
 
 Predistortion of the capacitors
 -------------------------------
