@@ -1,0 +1,197 @@
+# Decks of the model bench
+
+OTA_LOADS = {
+    # ota1 drives Rf and Cf into its virtual ground, and R1 into X, where R2 and R3 end on
+    # the virtual ground and the output of ota2
+    1: """xres{copy} g g g g {out}p g {out}n g {out}p x{copy}p {out}n x{copy}n x{copy}p g x{copy}n g g x{copy}p g x{copy}n 0 res_array
+xcap{copy} g {out}p g {out}n g g g g x{copy}p x{copy}n cap_array""",
+    # ota2 drives C2 into its virtual ground, the mixer, and R3 into X, where R1 and R2 end on
+    # the output of ota1 and the virtual ground
+    2: """xres{copy} g g g g g g g g g x{copy}p g x{copy}n x{copy}p g x{copy}n g {out}p x{copy}p {out}n x{copy}n 0 res_array
+xcap{copy} g g g g g {out}p g {out}n x{copy}p x{copy}n cap_array
+rload{copy} {out}p {out}n 2k
+cload{copy} {out}p {out}n 2p""",
+}
+
+OTA_WIRES = """cw{copy}1 {out}p 0 {output_wire}
+cw{copy}2 {out}n 0 {output_wire}
+cw{copy}3 x{copy}p 0 30f
+cw{copy}4 x{copy}n 0 30f"""
+
+
+def header(title, signoff_header, netlist):
+    return f"""{title}
+.include {signoff_header}
+.include {netlist}
+"""
+
+
+def units(signoff_header, netlist, design):
+    side = f"{design.capacitor_side_um:.3f}u"
+    return header("model units: rppd and cap_cmim at the corner", signoff_header, netlist) + f"""
+vmid mid 0 {{vdd/2}}
+
+* 2.0 kohm unit, driven at one end
+vunit unit_a 0 dc {{vdd/2}} ac 1
+vunit_b unit_b mid dc 0
+xunit unit_a unit_b 0 rppd w={design.resistor_width_um}u l={design.resistor_length_um}u b=0 m=1
+
+* 1.8 kohm input resistor
+vinput input_a 0 dc {{vdd/2}} ac 1
+vinput_b input_b mid dc 0
+xinput input_a input_b 0 rppd w={design.resistor_width_um}u l={design.input_resistor_length_um}u b=0 m=1
+
+* one MIM unit of side {side}
+vcap cap_a 0 dc {{vdd/2}} ac 1
+vcap_b cap_b mid dc 0
+xcap cap_a cap_b cap_cmim w={side} l={side} m=1
+
+.control
+ac lin 1 10meg 10meg
+let omega = 2*pi*frequency
+let unit_ohm = real(1/i(vunit_b))
+let unit_end_f = imag(-i(vunit) - i(vunit_b))/omega
+let input_ohm = real(1/i(vinput_b))
+let input_end_f = imag(-i(vinput) - i(vinput_b))/omega
+let cap_f = imag(i(vcap_b))/omega
+echo "unit_ohm = $&unit_ohm"
+echo "unit_end_f = $&unit_end_f"
+echo "input_ohm = $&input_ohm"
+echo "input_end_f = $&input_end_f"
+echo "cap_f = $&cap_f"
+.endc
+.end
+"""
+
+
+def amplifier(stage, signoff_header, netlist):
+    """One amplifier in its load twice: driven at its gates, and driven by a current at its outputs."""
+    copies = []
+    for copy, out in (("a", "oa"), ("b", "ob")):
+        load = OTA_LOADS[stage].format(copy=copy, out=out)
+        wires = OTA_WIRES.format(copy=copy, out=out, output_wire="40f")
+        copies.append(f"""xota{copy} g{copy}p g{copy}n {out}p {out}n ib{copy} vcm cm{copy} cm{copy} vdd{copy} 0 ota{stage}
+iib{copy} vbias ib{copy} dc 10u
+vdd{copy} vdd{copy} 0 {{vdd}}
+{load}
+{wires}
+
+* DC feedback only, so the outputs sit at vcm and the gates at the same common mode
+lf{copy}p {out}p g{copy}n 1e6
+lf{copy}n {out}n g{copy}p 1e6""")
+
+    return header(f"model ota{stage}: open loop in its load", signoff_header, netlist) + f"""
+* AC grounds for the network ends on virtual grounds and low-impedance nodes
+* The virtual grounds carry a small signal in the filter, and the output of the other OTA
+* has a few tens of ohms, both of which are taken as zero here.
+vg g 0 {{vdd/2}}
+vvcm vcm 0 {{vdd/2}}
+vbias vbias 0 {{vdd}}
+
+* copy a, driven at its gates for gain, input capacitance and noise
+{copies[0]}
+cdap gap dap 1
+cdan gan dan 1
+vdrive dap dan dc 0 ac 1
+rdap dap 0 1g noisy=0
+rdan dan 0 1g noisy=0
+
+* copy b, gates at AC ground, current into its outputs
+{copies[1]}
+cgbp gbp 0 1
+cgbn gbn 0 1
+iout_p 0 obp dc 0 ac 1
+iout_n 0 obn dc 0 ac -1
+
+.control
+op
+let out_cm_mv = ((v(oap) + v(oan))/2 - v(vdda)/2)*1e3
+let out_cm_b_mv = ((v(obp) + v(obn))/2 - v(vddb)/2)*1e3
+let in_cm_mv = ((v(gap) + v(gan))/2 - v(vdda)/2)*1e3
+let out_dm_mv = (v(oap) - v(oan))*1e3
+let supply_ma = -i(vdda)*1e3
+let power_mw = -i(vdda)*v(vdda)*1e3
+let ib_v = v(iba)
+echo "out_cm_mv = $&out_cm_mv"
+echo "out_cm_b_mv = $&out_cm_b_mv"
+echo "in_cm_mv = $&in_cm_mv"
+echo "out_dm_mv = $&out_dm_mv"
+echo "supply_ma = $&supply_ma"
+echo "power_mw = $&power_mw"
+echo "ib_v = $&ib_v"
+
+ac dec 20 1k 200meg
+let gain = v(oap,oan)/v(gap,gan)
+let impedance = v(obp,obn)/2
+let admittance = -2*i(vdrive)/v(gap,gan)
+set filetype=ascii
+write ota{stage}.raw gain impedance admittance
+
+* one point at 1 MHz; the load resistors add well under 0.1 % of the power there
+noise v(oap,oan) vdrive dec 1 1meg 1meg
+setplot noise1
+let noise_nv = inoise_spectrum*1e9
+echo "noise_nv = $&noise_nv"
+.endc
+.end
+"""
+
+
+def bias(signoff_header, netlist, ib1_v, ib2_v):
+    return header("model bias_tree: supply current", signoff_header, netlist) + f"""
+vdd vdd 0 {{vdd}}
+ib 0 ibias dc 10u
+rib ibias 0 10meg
+cib ibias 0 1p
+xbias ibias ib1 ib2 vcm vdd 0 bias_tree
+
+* the OTAs' bias inputs, held where the amplifier runs found them
+vib1 ib1 0 {ib1_v:.6f}
+vib2 ib2 0 {ib2_v:.6f}
+
+.control
+op
+let power_mw = -i(vdd)*v(vdd)*1e3
+let vcm_mv = (v(vcm) - v(vdd)/2)*1e3
+echo "power_mw = $&power_mw"
+echo "vcm_mv = $&vcm_mv"
+.endc
+.end
+"""
+
+
+def response(signoff_header, netlist, root):
+    return header("model filter: response from the DAC EMF", signoff_header, netlist) + f"""
+.include {root}/ip/txfilter.sp
+.include {root}/benches/dac_load.inc
+.include {root}/benches/bias_feed.inc
+
+vdd vdd 0 {{vdd}}
+
+* DAC EMF, differential around VDD/2
+vcm emfc 0 {{vdd/2}}
+vdp emfp emfc dc 0 ac 0.5
+vdn emfc emfn dc 0 ac 0.5
+
+xdut inp inn outp outn ibias vdd 0 txfilter
+.include {root}/benches/op_setup.inc
+
+.control
+op
+set core = xdut.xcore
+.include {root}/benches/op_state.inc
+
+ac dec 100 1k 200meg
+let response = v(outp,outn)/v(emfp,emfn)
+set filetype=ascii
+write filter.raw response
+
+* -3 dB as the ac bench reads it, to check the reading from the raw file
+let hdb = db(response)
+meas ac gain_lf find hdb at=10k
+let hnorm = hdb - gain_lf
+meas ac f3db when hnorm=-3 fall=1
+echo "f3db_hz = $&f3db"
+.endc
+.end
+"""
