@@ -3,10 +3,12 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
