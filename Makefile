@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 SIGNOFF ?= signoff
 CONFIG := signoff/txfilter.toml
-BENCHES := ac noise offset loop startup tran hd3 headroom
+BENCHES := ac noise offset loop startup tran hd3 headroom model
 CORNER ?= tt
 
 .PHONY: all venv generated benches test check signoff clean noise-devices pairings cm-step dac-cm layout layout-png
@@ -29,7 +29,7 @@ benches/dac_500k.inc: benches/dac_tone.py
 	$(PYTHON) benches/dac_tone.py 500e3 0.8 $@
 
 # every bench at one corner, figures printed
-benches: generated layout
+benches: venv generated layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
@@ -49,7 +49,7 @@ build/gds/ota2.gds: layout/ota2.py
 layout-png: build/gds/ota2.gds
 	$(KLAYOUT_PYTHON) layout/plot_ota2.py build/gds/ota2.gds doc/ota2_layout.png
 
-signoff: generated layout
+signoff: venv generated layout
 	$(SIGNOFF) run signoff/ota2.toml
 	$(SIGNOFF) run $(CONFIG)
 

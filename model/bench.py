@@ -52,7 +52,7 @@ def environment():
 def check_extracted(netlist):
     """Refuse a netlist whose ota2 is not the extracted layout."""
     text = pathlib.Path(netlist).read_text()
-    match = re.search(r"^(.*)\n\.subckt ota2 .*?\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    match = re.search(r"^([^\n]*)\n\.subckt ota2 [^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)
     if match is None:
         raise BenchError(f"{netlist}: no ota2")
     title, body = match.groups()

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from model import fit, measure, spice
+from model import bench, fit, measure, spice
 from model.design import Design
 from model.filter import BOLTZMANN, Filter, Network
 from model.parameters import Amplifier, read, write
@@ -293,6 +293,12 @@ def test_parameters_garbled_refused(tmp_path, change):
 
 
 # bench
+def test_bench_takes_extracted_ota2():
+    assert bench.check_extracted(CASES / "model_ota2_extracted.spice") == 2
+    with pytest.raises(bench.BenchError):
+        bench.check_extracted(CASES / "model_ota2_schematic.spice")
+
+
 def test_bench_outside_signoff_refused():
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, "-m", "model.bench"], cwd=CASES.parent.parent,
