@@ -127,14 +127,15 @@ def test_model_resistor_noise():
     ohms = 1800 + 2000 + 2000 + 4 * 2000 + 2000
     expected = math.sqrt(2 * four_kt * ohms)
     names = ("rin", "rf", "r1", "r2", "r3")
-    assert model.input_noise([1e3], only=names)[0] == pytest.approx(expected, rel=5e-3)
-    assert model.input_noise([1e3], only=("rf",))[0] == pytest.approx(math.sqrt(2 * four_kt * 2000), rel=5e-3)
+    assert model.input_noise([1e3], only=names)[0] * 1e9 == pytest.approx(expected * 1e9, rel=5e-3)
+    rf_only = model.input_noise([1e3], only=("rf",))[0]
+    assert rf_only * 1e9 == pytest.approx(math.sqrt(2 * four_kt * 2000) * 1e9, rel=5e-3)
 
 
 @pytest.mark.parametrize("name", ["ota1", "ota2"])
 def test_model_amplifier_noise(name):
     model = Filter(bare_parameters(), BARE)
-    assert model.input_noise([1e3], only=(name,))[0] == pytest.approx(2 * STRONG.noise_v, rel=5e-3)
+    assert model.input_noise([1e3], only=(name,))[0] * 1e9 == pytest.approx(2 * STRONG.noise_v * 1e9, rel=5e-3)
 
 
 def test_model_corner_shift_of_real_amplifiers():
@@ -197,7 +198,7 @@ def test_fit_refuses_broken_amplifier():
 def test_input_capacitance():
     freq = np.logspace(3, 8, 101)
     admittance = 2j * np.pi * freq * 0.6e-12
-    assert fit.input_capacitance(freq, admittance) == pytest.approx(0.6e-12, rel=1e-9)
+    assert fit.input_capacitance(freq, admittance) * 1e15 == pytest.approx(600, rel=1e-9)
 
 
 # simulator output
@@ -297,6 +298,26 @@ def test_bench_takes_extracted_ota2():
     assert bench.check_extracted(CASES / "model_ota2_extracted.spice") == 2
     with pytest.raises(bench.BenchError):
         bench.check_extracted(CASES / "model_ota2_schematic.spice")
+
+
+@pytest.mark.parametrize("stage", [1, 2])
+def test_bench_reads_stand_in_amplifier(tmp_path, stage):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    header = tmp_path / "header.spice"
+    header.write_text("* stand-in corner\n.temp 27\n.param vdd=1.2\n")
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(CASES / "model_standin_cells.spice")}
+    units = parameters(resistor_unit_ohm=2000.0, input_resistor_ohm=1800.0, resistor_end_f=1e-21,
+                       input_resistor_end_f=1e-21, capacitor_unit_f=1.459e-12)
+    amplifier, found = bench.measure_amplifier(stage, tmp_path, environment, Network(units))
+    four_kt = 4 * BOLTZMANN * 300.15
+    assert amplifier.gain == pytest.approx(1000, rel=5e-3)
+    assert amplifier.gbw_hz == pytest.approx(50e6, rel=5e-3)
+    assert amplifier.rout_ohm == pytest.approx(120, rel=5e-3)
+    assert amplifier.cin_f * 1e15 == pytest.approx(500, rel=5e-3)
+    assert amplifier.noise_v * 1e9 == pytest.approx(math.sqrt(four_kt / 1e8) / 1e-5 * 1e9, rel=0.01)
+    assert found["power_mw"] == pytest.approx(1.2, rel=1e-3)
+    assert found["out_cm_mv"] == pytest.approx(0, abs=0.01)
 
 
 def test_bench_outside_signoff_refused():
