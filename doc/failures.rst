@@ -419,3 +419,38 @@ split that keeps every sign-off corner with the most room (4 um, 29 um) is
 kept. A fix needs a cascode bias whose drop does not follow the sheet
 resistance (a current set across an rppd of the same kind, for example) or
 more room at fs_hot, and is not made yet.
+
+Output impedance of the OTAs read at half its value
+---------------------------------------------------
+
+The first open-loop deck of the model bench injected 0.5 A into one output and
+took 0.5 A from the other, then read half the differential voltage as the
+impedance of one side. That is half the true value, so the series resistance
+left after the load was taken off came out as 66 ohm for ota1 at tt instead
+of 140 ohm. The deck now injects 1 A into each side. A test runs the same deck
+on a stand-in OTA with 120 ohm a side and reads it within 0.5 %.
+
+Second pole of the OTAs lost to the tracking zero
+-------------------------------------------------
+
+The open-circuit gain of each OTA, found from its gain into its load and its
+output resistance, has less phase lag above 20 MHz than one pole gives. The
+nulling device sits above 1/gm of the second stage, so the compensation
+leaves a left-half-plane zero. A fit of A0, GBW and p2 from 1 kHz to 100 MHz
+then pushed p2 beyond 10^16 Hz and still missed ota2 by 1.7 dB near 100 MHz,
+which pulled the fit off by 0.2 dB in the passband. The fit now runs from
+1 kHz to 60 MHz with p2 bounded at 100 GHz. At ss_cold, where the zero of ota1
+is lowest, the two-pole form still misses ota1 by 1.8 dB and 17 deg near
+60 MHz. The model then reads the attenuation at 50 MHz 1.0 dB low, while the
+-3 dB frequency agrees within 0.34 %. A zero in the OTA model would remove
+that error, and it is not part of the model.
+
+Gmin stepping read as a failed run
+----------------------------------
+
+The first log check of the model bench treated every "singular matrix" line
+as a failure. At ss_cold the operating point of the OTA decks passes through a
+singular matrix during dynamic gmin stepping and then converges, so the bench
+stopped on a good run. The check now fails on errors, aborted runs and
+iteration limits, and the bench checks the output common mode of both copies
+of each OTA against VDD/2 instead.

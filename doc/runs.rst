@@ -408,3 +408,164 @@ follows the gate area of the bias devices and the second-stage sinks.
    * - cms
      - 56
      - 26 to vss
+
+Model against the transistors
+-----------------------------
+
+Command: ``signoff sim signoff/txfilter.toml model --corner CORNER`` for each
+of the five corners, on commit cbfc4eb, 2026-12-19, with ota2 extracted.
+The bench (``python -m model.bench``) simulates the rppd unit, the 1.8 kohm
+input resistor and one MIM unit, each OTA open loop in its load, the bias
+tree and the filter's own response from the DAC EMF, then evaluates the
+model from those values. You find its decks, ``parameters.json`` and
+``responses.csv`` (both responses in dB and degrees) in the run folder under
+``build/signoff/txfilter.sim.model/spec/model/CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -3 dB, transistors (MHz)
+     - -3 dB, model (MHz)
+     - Error (%)
+     - Ideal OTAs (MHz)
+     - Corner shift (%)
+     - 50 MHz, transistors (dB)
+     - 50 MHz, model (dB)
+     - Noise, model (nV/rtHz)
+   * - tt
+     - 4.241
+     - 4.245
+     - 0.11
+     - 4.542
+     - -6.5
+     - 62.23
+     - 62.38
+     - 29.1
+   * - ss_cold
+     - 3.602
+     - 3.615
+     - 0.34
+     - 3.793
+     - -4.7
+     - 67.91
+     - 66.94
+     - 26.2
+   * - ss_hot
+     - 3.443
+     - 3.454
+     - 0.31
+     - 3.722
+     - -7.2
+     - 66.77
+     - 66.82
+     - 34.6
+   * - ff_cold
+     - 5.335
+     - 5.334
+     - 0.007
+     - 5.641
+     - -5.4
+     - 57.08
+     - 57.21
+     - 23.5
+   * - ff_hot
+     - 5.097
+     - 5.097
+     - 0.004
+     - 5.538
+     - -8.0
+     - 56.76
+     - 57.09
+     - 31.1
+
+The corner shift is the model's -3 dB frequency against the same resistors
+and capacitors with ideal OTAs. The model's DC gain lies within 0.18 dB of
+0 dB at every corner, and the model's noise at 1 MHz agrees with the
+``noise`` bench (29.1 at tt and 34.7 nV/rtHz at ss_hot in the results table).
+The model reads the 50 MHz attenuation 1.0 dB low at ss_cold, where the
+two-pole form misses ota1 most (see the design failure notes).
+
+The OTA figures below come from the same runs. A0, GBW and p2 belong to the
+source behind the output resistance, so A0 lies above the gain into the load
+(by 1.0 dB for ota1 and 1.3 dB for ota2 at tt). p2 sits at its bound of
+100 GHz in six of the ten fits and lies between 0.45 and 81 GHz in the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ota1 A0 (dB), GBW (MHz), Rout (ohm)
+     - ota2 A0 (dB), GBW (MHz), Rout (ohm)
+     - Input capacitance, ota1, ota2 (fF)
+     - Input noise at 1 MHz, ota1, ota2 (nV/rtHz)
+     - Power, ota1, ota2, bias tree (mW)
+   * - tt
+     - 57.8, 58.1, 140
+     - 56.7, 75.5, 118
+     - 614, 1448
+     - 5.17, 5.69
+     - 1.27, 1.60, 0.04
+   * - ss_cold
+     - 61.1, 66.2, 104
+     - 59.1, 85.9, 102
+     - 640, 1516
+     - 4.29, 4.57
+     - 1.21, 1.29, 0.04
+   * - ss_hot
+     - 56.3, 44.9, 156
+     - 54.9, 58.2, 131
+     - 592, 1409
+     - 6.21, 6.95
+     - 1.14, 1.42, 0.04
+   * - ff_cold
+     - 59.8, 81.6, 118
+     - 58.8, 104.9, 101
+     - 663, 1543
+     - 4.01, 4.35
+     - 1.44, 1.80, 0.05
+   * - ff_hot
+     - 53.3, 60.0, 159
+     - 53.4, 72.4, 129
+     - 624, 1443
+     - 5.73, 6.62
+     - 1.51, 1.97, 0.05
+
+Doubled C2 against the model
+----------------------------
+
+Command: ``signoff sim signoff/txfilter.toml model --corner CORNER`` for each
+of the five corners on a copy of commit e02947e patched with
+``tests/faults/cap_array_c2_units_doubled.patch``, 2026-12-19, with ota2
+extracted. With C2 at 8 units a side, the model, which keeps the design's
+4 units, misses the transistors by 64 to 67 % at every corner, so the
+``model_f3db`` row catches the fault everywhere. The ``f3db`` row of the
+``ac`` bench would catch it only at tt, ss_cold and ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -3 dB, transistors (MHz)
+     - -3 dB, model (MHz)
+     - Error (%)
+   * - tt
+     - 2.576
+     - 4.253
+     - 65.1
+   * - ss_cold
+     - 2.171
+     - 3.617
+     - 66.6
+   * - ss_hot
+     - 2.100
+     - 3.458
+     - 64.7
+   * - ff_cold
+     - 3.222
+     - 5.344
+     - 65.9
+   * - ff_hot
+     - 3.120
+     - 5.110
+     - 63.8

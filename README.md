@@ -102,6 +102,7 @@ Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-d
 |---|---|
 | `ip/` | one block a file: bias_tree, ota1, ota2, res_array, cap_array and the top level |
 | `layout/` | the script that draws ota2 from the kit's PCells, and the one that renders its picture |
+| `model/` | the behavioural model of the filter and its bench, which fits both OTAs, the resistor and the capacitor units from block simulations at each corner |
 | `benches/` | ngspice testbenches, their shared operating-point includes and ota2 replicas, the DAC tone generator and its generated sources, and the scripts of the one-off runs |
 | `signoff/` | the sign-off configurations of the filter and of the drawn ota2, the locked limits and the pending list |
 | `sweeps/` | configurations for the recorded sweeps |
