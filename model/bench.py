@@ -87,7 +87,7 @@ def measure_units(folder, env):
 
 def measure_amplifier(stage, folder, env, network):
     text = decks.amplifier(stage, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-    names = ("out_cm_mv", "out_cm_b_mv", "in_cm_mv", "out_dm_mv", "supply_ma", "power_mw", "ib_v", "noise_nv")
+    names = ("out_cm_mv", "out_cm_b_mv", "in_cm_mv", "power_mw", "ib_v", "noise_nv")
     found = simulate(folder, f"ota{stage}", text, names)
     check_operating_point(f"ota{stage} output common mode", found["out_cm_mv"])
     check_operating_point(f"ota{stage} output common mode in its second copy", found["out_cm_b_mv"])

@@ -13,8 +13,8 @@ rload{copy} {out}p {out}n 2k
 cload{copy} {out}p {out}n 2p""",
 }
 
-OTA_WIRES = """cw{copy}1 {out}p 0 {output_wire}
-cw{copy}2 {out}n 0 {output_wire}
+OTA_WIRES = """cw{copy}1 {out}p 0 40f
+cw{copy}2 {out}n 0 40f
 cw{copy}3 x{copy}p 0 30f
 cw{copy}4 x{copy}n 0 30f"""
 
@@ -69,7 +69,7 @@ def amplifier(stage, signoff_header, netlist):
     copies = []
     for copy, out in (("a", "oa"), ("b", "ob")):
         load = OTA_LOADS[stage].format(copy=copy, out=out)
-        wires = OTA_WIRES.format(copy=copy, out=out, output_wire="40f")
+        wires = OTA_WIRES.format(copy=copy, out=out)
         copies.append(f"""xota{copy} g{copy}p g{copy}n {out}p {out}n ib{copy} vcm cm{copy} cm{copy} vdd{copy} 0 ota{stage}
 iib{copy} vbias ib{copy} dc 10u
 vdd{copy} vdd{copy} 0 {{vdd}}
@@ -82,8 +82,8 @@ lf{copy}n {out}n g{copy}p 1e6""")
 
     return header(f"model ota{stage}: open loop in its load", signoff_header, netlist) + f"""
 * AC grounds for the network ends on virtual grounds and low-impedance nodes
-* The virtual grounds carry a small signal in the filter, and the output of the other OTA
-* has a few tens of ohms, both of which are taken as zero here.
+* The virtual grounds carry a small signal in the filter and the output of the other OTA
+* has a low impedance, and both are taken as AC grounds here.
 vg g 0 {{vdd/2}}
 vvcm vcm 0 {{vdd/2}}
 vbias vbias 0 {{vdd}}
@@ -108,15 +108,11 @@ op
 let out_cm_mv = ((v(oap) + v(oan))/2 - v(vdda)/2)*1e3
 let out_cm_b_mv = ((v(obp) + v(obn))/2 - v(vddb)/2)*1e3
 let in_cm_mv = ((v(gap) + v(gan))/2 - v(vdda)/2)*1e3
-let out_dm_mv = (v(oap) - v(oan))*1e3
-let supply_ma = -i(vdda)*1e3
 let power_mw = -i(vdda)*v(vdda)*1e3
 let ib_v = v(iba)
 echo "out_cm_mv = $&out_cm_mv"
 echo "out_cm_b_mv = $&out_cm_b_mv"
 echo "in_cm_mv = $&in_cm_mv"
-echo "out_dm_mv = $&out_dm_mv"
-echo "supply_ma = $&supply_ma"
 echo "power_mw = $&power_mw"
 echo "ib_v = $&ib_v"
 
