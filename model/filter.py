@@ -17,6 +17,9 @@ RESISTORS = (("rin", INPUT, S1), ("rf", A1, S1), ("r1", A1, X), ("r2", X, S2), (
 # dense grid for the -3 dB search
 SEARCH_HZ = np.logspace(3, 8, 2001)
 
+# frequencies solved at once
+BLOCK = 4096
+
 
 def inverse_gain(amplifier, s):
     """1/A(s) of an amplifier with its dominant pole at GBW/A0 and a second pole."""
@@ -143,9 +146,16 @@ class Filter:
 
     def _solve(self, freq_hz, sources):
         """Output voltage for each source vector, as an array over frequency and source."""
-        m = self._system(freq_hz)
-        right = np.broadcast_to(np.asarray(sources, dtype=complex).T, (len(m), SIZE, len(sources)))
-        return np.linalg.solve(m, right)[:, OUT, :]
+        freq = np.atleast_1d(np.asarray(freq_hz, dtype=float))
+        right = np.asarray(sources, dtype=complex).T
+        output = np.empty((len(freq), len(sources)), dtype=complex)
+
+        # solve in blocks, so that a long record's frequency grid needs little memory
+        for start in range(0, len(freq), BLOCK):
+            m = self._system(freq[start:start + BLOCK])
+            solved = np.linalg.solve(m, np.broadcast_to(right, (len(m),) + right.shape))
+            output[start:start + BLOCK] = solved[:, OUT, :]
+        return output
 
     def response(self, freq_hz):
         """Differential transfer from the DAC EMF to the output."""
