@@ -139,7 +139,8 @@ def measure_filter(folder, env):
     response = vectors["response"]
     corner = measure.corner_frequency(freq, response)
     if abs(corner / found["f3db_hz"] - 1) > READING_TOLERANCE:
-        raise BenchError(f"-3 dB read as {corner:g} Hz from filter.raw and {found['f3db_hz']:g} Hz by ngspice")
+        raise BenchError(f"-3 dB read as {corner:g} Hz from filter.raw "
+                         f"and {found['f3db_hz']:g} Hz by ngspice")
     return freq, response, corner
 
 
@@ -204,7 +205,8 @@ def run():
     at_tone = measure.attenuation_db(freq, transistors, IMAGE_TONE_HZ)
     report("image_rej_db", measure.attenuation_db(freq, transistors, IMAGE_HZ) - at_tone)
     report("noise_1m_model_nv", model.input_noise([NOISE_HZ])[0] * 1e9)
-    report("noise_1m_resistors_nv", model.input_noise([NOISE_HZ], only=("rin", "rf", "r1", "r2", "r3"))[0] * 1e9)
+    resistors = ("rin", "rf", "r1", "r2", "r3")
+    report("noise_1m_resistors_nv", model.input_noise([NOISE_HZ], only=resistors)[0] * 1e9)
     report("noise_1m_otas_nv", model.input_noise([NOISE_HZ], only=("ota1", "ota2"))[0] * 1e9)
 
 

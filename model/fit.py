@@ -86,5 +86,6 @@ def fit_gain(freq_hz, loaded_gain, load, rout, band=FIT_HZ):
     error_db = float(np.max(np.abs(difference.real)) * 20 / np.log(10))
     error_deg = float(np.max(np.abs(np.degrees(np.angle(np.exp(1j * difference.imag))))))
     if error_db > MISFIT_LIMIT_DB or error_deg > MISFIT_LIMIT_DEG:
-        raise MeasurementError(f"two-pole fit misses the amplifier by {error_db:.2f} dB and {error_deg:.1f} deg")
+        raise MeasurementError(f"two-pole fit misses the amplifier by {error_db:.2f} dB "
+                               f"and {error_deg:.1f} deg")
     return float(gain), float(gbw), float(p2), error_db, error_deg

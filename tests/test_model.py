@@ -135,7 +135,8 @@ def test_model_resistor_noise():
 @pytest.mark.parametrize("name", ["ota1", "ota2"])
 def test_model_amplifier_noise(name):
     model = Filter(bare_parameters(), BARE)
-    assert model.input_noise([1e3], only=(name,))[0] * 1e9 == pytest.approx(2 * STRONG.noise_v * 1e9, rel=5e-3)
+    noise = model.input_noise([1e3], only=(name,))[0]
+    assert noise * 1e9 == pytest.approx(2 * STRONG.noise_v * 1e9, rel=5e-3)
 
 
 def test_model_corner_shift_of_real_amplifiers():
@@ -256,7 +257,8 @@ def test_figures_garbled_refused(text):
 
 def test_failed_run_refused(tmp_path):
     deck = tmp_path / "broken.sp"
-    deck.write_text("broken deck\nr1 a 0 1k\n.control\nac dec 10 1k 1meg\nmeas ac x find v(b) at=1k\n.endc\n.end\n")
+    deck.write_text("broken deck\nr1 a 0 1k\n.control\nac dec 10 1k 1meg\n"
+                    "meas ac x find v(b) at=1k\n.endc\n.end\n")
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path / "broken.log")
 
