@@ -709,11 +709,125 @@ known-answer tests of these measures are in ``tests/test_record.py``.
 A corner takes about 9 s for the three records on this machine, plus the model
 bench.
 
-The model has not been run through the record yet. The code was run once with
-``python -m model.record --butterworth`` on commit 95fee45, 2026-12-19, which
-puts an analytic third-order Butterworth at 4.24 MHz in place of the model.
-That stand-in has no OTAs, no DAC source and no load, and its figures below
-are not the filter's.
+Command: ``make record`` on commit cee5812, 2026-12-19, with the model bench
+run at each corner with ota2 extracted. ``make record-plot`` then drew
+``doc/record_spectrum.png`` (the 2 Mb/s GFSK record at tt and at ff_hot). For
+every record and corner, the worst image band is the lower sideband of the
+first image, next to 50 MHz, and the attenuation of each image band through
+the filter is within 0.4 dB of the model's attenuation at 50 MHz at that
+corner. The images at 100, 150 and 200 MHz lie at least 18.7 dB below it at
+the output. The error vector of the filter alone stays under 0.25 % everywhere,
+and is largest for the 2 Mb/s GFSK record at the slow corners, whose corner
+frequency lies closest to its 2 MHz band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Record
+     - Worst image band (MHz)
+     - Image at the output (dBc)
+     - Attenuation of that band (dB)
+     - EVM (%)
+   * - tt
+     - GFSK, 1 Mb/s
+     - 49 to 50
+     - -109.75
+     - 62.30
+     - 0.0206
+   * - tt
+     - GFSK, 2 Mb/s
+     - 48 to 50
+     - -103.53
+     - 62.15
+     - 0.1231
+   * - tt
+     - 8DPSK, 1 Msym/s
+     - 49.3 to 50
+     - -106.48
+     - 62.26
+     - 0.0244
+   * - ss_cold
+     - GFSK, 1 Mb/s
+     - 49 to 50
+     - -114.31
+     - 66.76
+     - 0.0263
+   * - ss_cold
+     - GFSK, 2 Mb/s
+     - 48 to 50
+     - -108.08
+     - 66.61
+     - 0.1840
+   * - ss_cold
+     - 8DPSK, 1 Msym/s
+     - 49.3 to 50
+     - -111.04
+     - 66.73
+     - 0.0267
+   * - ss_hot
+     - GFSK, 1 Mb/s
+     - 49 to 50
+     - -114.20
+     - 66.67
+     - 0.0333
+   * - ss_hot
+     - GFSK, 2 Mb/s
+     - 48 to 50
+     - -107.99
+     - 66.53
+     - 0.2231
+   * - ss_hot
+     - 8DPSK, 1 Msym/s
+     - 49.3 to 50
+     - -110.94
+     - 66.64
+     - 0.0360
+   * - ff_cold
+     - GFSK, 1 Mb/s
+     - 49 to 50
+     - -104.57
+     - 57.21
+     - 0.0126
+   * - ff_cold
+     - GFSK, 2 Mb/s
+     - 48 to 50
+     - -98.34
+     - 57.06
+     - 0.0671
+   * - ff_cold
+     - 8DPSK, 1 Msym/s
+     - 49.3 to 50
+     - -101.30
+     - 57.17
+     - 0.0160
+   * - ff_hot
+     - GFSK, 1 Mb/s
+     - 49 to 50
+     - -104.47
+     - 57.13
+     - 0.0183
+   * - ff_hot
+     - GFSK, 2 Mb/s
+     - 48 to 50
+     - -98.25
+     - 56.99
+     - 0.0907
+   * - ff_hot
+     - 8DPSK, 1 Msym/s
+     - 49.3 to 50
+     - -101.20
+     - 57.09
+     - 0.0242
+
+.. image:: record_spectrum.png
+   :alt: output spectrum of the 2 Mb/s GFSK record at tt and ff_hot
+
+Before the model was merged, the code was run once with ``python -m
+model.record --butterworth`` on commit 95fee45, which puts an analytic
+third-order Butterworth at 4.24 MHz in place of the model. That stand-in has
+no OTAs, no DAC source and no load, and its figures below are not the
+filter's.
 
 .. list-table::
    :header-rows: 1
