@@ -713,8 +713,8 @@ Command: ``make record`` on commit cee5812, 2026-12-19, with the model bench
 run at each corner with ota2 extracted. ``make record-plot`` then drew
 ``doc/record_spectrum.png`` (the 2 Mb/s GFSK record at tt and at ff_hot). For
 every record and corner, the worst image band is the lower sideband of the
-first image, next to 50 MHz, and the attenuation of each image band through
-the filter is within 0.4 dB of the model's attenuation at 50 MHz at that
+first image, next to 50 MHz, and its attenuation through the filter is
+within 0.4 dB of the model's attenuation at 50 MHz at that
 corner. The images at 100, 150 and 200 MHz lie at least 18.7 dB below it at
 the output. The error vector of the filter alone stays under 0.25 % everywhere,
 and is largest for the 2 Mb/s GFSK record at the slow corners, whose corner
