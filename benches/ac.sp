@@ -46,5 +46,10 @@ echo "phase_lf_deg = $&phase_lf"
 echo "atten_50m_db = $&atten_50m_db"
 echo "ota1_gain_db = $&ota1_gain"
 echo "ota2_gain_db = $&ota2_gain"
+
+* write the response for the datasheet's plots
+set wr_singlescale
+set wr_vecnames
+wrdata response.txt hdb hph
 .endc
 .end

@@ -27,5 +27,13 @@ let vn_in_1m_nv = inoise_spectrum*1e9
 let vn_out_1m_nv = onoise_spectrum*1e9
 echo "vn_in_1m_nv = $&vn_in_1m_nv"
 echo "vn_out_1m_nv = $&vn_out_1m_nv"
+
+* Sweep the spectrum for the datasheet's plots after the figures, so that they are not
+* touched. The single point above makes no integrated plot, so this spectrum is noise2.
+noise v(outp,outn) vd dec 20 10k 100meg
+setplot noise2
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
 .endc
 .end
