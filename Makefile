@@ -7,7 +7,8 @@ CONFIG := signoff/txfilter.toml
 BENCHES := ac noise offset loop startup tran hd3 headroom
 CORNER ?= tt
 
-.PHONY: all venv generated benches test check signoff clean noise-devices pairings cm-step dac-cm layout layout-png
+.PHONY: all venv generated benches test check signoff clean noise-devices pairings cm-step dac-cm layout layout-png \
+	swing datasheet plots
 
 all: venv generated benches
 
@@ -76,3 +77,25 @@ cm-step: generated layout
 # DAC common-mode range of the headroom rows
 dac-cm: layout
 	$(PYTHON) benches/dac_cm.py
+
+# largest output swing, one corner at a time
+SWING_CORNERS ?= tt ss_cold ff_hot
+
+swing: generated layout
+	@for corner in $(SWING_CORNERS); do \
+		echo "== swing at $$corner"; \
+		$(SIGNOFF) sim sweeps/swing.toml swing --corner $$corner --out build/swing/$$corner; status=$$?; \
+		grep -E "^(swing|gain_ss_db)" build/swing/$$corner/spec/swing/$$corner/run.log; \
+		[ $$status -eq 0 ] || exit $$status; \
+	done
+
+# datasheet row tables from a sign-off run
+RUN ?= build/signoff/txfilter
+
+datasheet:
+	$(PYTHON) doc/tables.py $(RUN)
+
+# datasheet plots, from their own runs of the ac and noise benches
+plots: venv generated layout layout-png
+	$(VENV)/bin/python doc/plots/response.py
+	$(VENV)/bin/python doc/plots/noise.py
