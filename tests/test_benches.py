@@ -182,3 +182,20 @@ def test_ota2_gain_known(bench):
 def test_ota2_gain_dead_output_fails(bench):
     with pytest.raises(BenchFailed):
         bench("ota2_gain", "ota_gain.sp", ota_gain=0)
+
+
+# swing bench
+def test_swing_cubic(bench):
+    cubic = -0.3
+    figures = bench("swing", "pole_filter.sp", **{**POLE, "cubic": cubic})
+    compressed = 10 ** (-1 / 20)
+    amplitude = math.sqrt((1 - compressed) / (0.75 * -cubic))
+    assert figures["gain_ss_db"] == pytest.approx(db(pole(1e6, 4e6)), abs=0.01)
+    assert figures["swing_mvpp"] == pytest.approx(2e3 * amplitude * compressed, rel=0.01)
+    assert figures["swing_emf_mvpp"] == pytest.approx(2e3 * amplitude / abs(pole(1e6, 4e6)), rel=0.01)
+
+
+@pytest.mark.parametrize("cubic", [0, -3])
+def test_swing_out_of_range_prints_nothing(bench, cubic):
+    figures = bench("swing", "pole_filter.sp", **{**POLE, "cubic": cubic})
+    assert "swing_mvpp" not in figures
