@@ -89,11 +89,12 @@ swing: generated layout
 		[ $$status -eq 0 ] || exit $$status; \
 	done
 
-# datasheet row tables from a sign-off run
+# datasheet row tables from a sign-off run, named by LABEL (for example its commit)
 RUN ?= build/signoff/txfilter
+LABEL ?=
 
 datasheet:
-	$(PYTHON) doc/tables.py $(RUN)
+	$(PYTHON) doc/tables.py $(RUN) $(if $(LABEL),--label "$(LABEL)")
 
 # datasheet plots, from their own runs of the ac and noise benches
 plots: venv generated layout layout-png

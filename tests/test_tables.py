@@ -38,7 +38,7 @@ def rows(text):
 
 
 def generated(tmp_path, **run):
-    text = tables.generate(make_run(tmp_path / "run", **run), CONFIG, "the case run")
+    text, _ = tables.generate(make_run(tmp_path / "run", **run), CONFIG, "the case run")
     print(text)
     return text
 
@@ -126,29 +126,59 @@ def test_missing_values_fail(tmp_path):
         tables.generate(run, CONFIG, "the case run")
 
 
-def test_command_exits_non_zero_on_truncation(tmp_path):
-    text = VALUES.read_text()
-    run = make_run(tmp_path / "run", values_text=text[:len(text) // 2])
-    output = tmp_path / "rows.md"
-    result = subprocess.run([sys.executable, str(ROOT / "doc" / "tables.py"), str(run),
-                             "--config", str(CONFIG.relative_to(ROOT)), "--output", str(output)],
-                            capture_output=True, text=True, cwd=ROOT)
-    print(result.stdout, result.stderr)
-    assert result.returncode != 0
-    assert "truncated" in result.stderr
-    assert not output.exists()
+DATASHEET = f"# Case\n\nBefore.\n\n{tables.BEGIN}\nold table\n{tables.END}\n\nAfter.\n"
 
 
-def test_command_writes_the_table(tmp_path):
-    run = make_run(tmp_path / "run")
+def run_command(tmp_path, run, datasheet_text=DATASHEET):
+    datasheet = tmp_path / "datasheet.md"
+    datasheet.write_text(datasheet_text)
     output = tmp_path / "rows.md"
     result = subprocess.run([sys.executable, str(ROOT / "doc" / "tables.py"), str(run),
                              "--config", str(CONFIG.relative_to(ROOT)), "--output", str(output),
-                             "--label", "the case run"],
+                             "--datasheet", str(datasheet), "--label", "the case run"],
                             capture_output=True, text=True, cwd=ROOT)
     print(result.stdout, result.stderr)
+    return result, output, datasheet
+
+
+def test_command_exits_non_zero_on_truncation(tmp_path):
+    text = VALUES.read_text()
+    run = make_run(tmp_path / "run", values_text=text[:len(text) // 2])
+    result, output, datasheet = run_command(tmp_path, run)
+    assert result.returncode != 0
+    assert "truncated" in result.stderr
+    assert not output.exists()
+    assert datasheet.read_text() == DATASHEET
+
+
+def test_command_writes_both_tables(tmp_path):
+    result, output, datasheet = run_command(tmp_path, make_run(tmp_path / "run"))
     assert result.returncode == 0
     assert "`low_last`" in output.read_text()
+    text = datasheet.read_text()
+    assert "old table" not in text
+    assert text.startswith("# Case\n\nBefore.\n\n" + tables.BEGIN)
+    assert text.endswith(tables.END + "\n\nAfter.\n")
+    summary = rows_by_about(text)
+    assert summary["Min row, worst at ff_cold"] == ["at least 10 dB", "13 dB", "11 dB", "ff_cold", "met"]
+    assert summary["Sigma row (sigma of 3 samples at each corner)"][1:4] == ["1.25 mV", "1.75 mV", "ff_cold"]
+    assert summary["Row that the run never reached"] == ["at most 5 %", "", "not measured", "", "not measured"]
+
+
+def test_command_needs_the_markers(tmp_path):
+    run = make_run(tmp_path / "run")
+    result, output, datasheet = run_command(tmp_path, run, datasheet_text="# Case\n\nNo block.\n")
+    assert result.returncode != 0
+    assert not output.exists()
+
+
+def rows_by_about(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("| ") and not line.startswith("| Row |") and not line.startswith("|---"):
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            found[cells[0]] = cells[1:]
+    return found
 
 
 def test_no_netlists_fails(tmp_path):

@@ -12,7 +12,7 @@ The worst figure of each row is the one nearest its limit over the corners (tt, 
 | `atten_50m` | attenuation at 50 MHz below the passband gain | at least 48 dB | 56.76 dB | ff_hot | transistors, ota2 extracted | met |
 | `noise_1m` | input-referred differential noise at 1 MHz, from .noise | at most 40 nV/rtHz | 34.67 nV/rtHz | ss_hot | transistors, ota2 extracted | met |
 | `noise_1m_low` | input-referred differential noise at 1 MHz, low-noise goal | at most 25 nV/rtHz | 34.67 nV/rtHz | ss_hot | transistors, ota2 extracted | goal, missed |
-| `offset_sigma` | differential output offset sigma, untrimmed (sigma of 30 samples) | at most 8 mV | 1.346 mV | ss_hot | transistors, ota2 extracted | met |
+| `offset_sigma` | differential output offset sigma, untrimmed (sigma of 30 samples at each corner) | at most 8 mV | 1.346 mV | ss_hot | transistors, ota2 extracted | met |
 | `pm_dm_ota1` | differential-mode loop phase margin, first OTA in the filter | at least 55 deg | 86.27 deg | ff_hot | transistors, ota2 extracted | met |
 | `pm_dm_ota2` | differential-mode loop phase margin, second OTA in the filter | at least 55 deg | 84.96 deg | ff_cold | transistors, ota2 extracted | met |
 | `pm_cm_ota1` | common-mode loop phase margin, first OTA | at least 50 deg | 57.03 deg | ff_cold | transistors, ota2 extracted | met |
@@ -65,10 +65,10 @@ The worst figure of each row is the one nearest its limit over the corners (tt, 
 | `op_cm2_hd3` | ota2 output common mode less VDD/2 at the operating point of the HD3 transient | -30 to 30 mV | -3.198 mV | ff_hot | transistors, ota2 extracted | met |
 | `op_tail1_hd3` | ota1 tail current at the operating point of the HD3 transient | 180 to 250 uA | 240.9 uA | ff_hot | transistors, ota2 extracted | met |
 | `op_tail2_hd3` | ota2 tail current at the operating point of the HD3 transient | 180 to 220 uA | 215 uA | ff_hot | transistors, ota2 extracted | met |
-| `op_cm1_offset` | ota1 output common mode less VDD/2 at the operating point of the offset bench (every one of 30 samples) | -30 to 30 mV | -16.75 mV | ss_cold, sample 29 | transistors, ota2 extracted | met |
-| `op_cm2_offset` | ota2 output common mode less VDD/2 at the operating point of the offset bench (every one of 30 samples) | -30 to 30 mV | 17.03 mV | ff_cold, sample 24 | transistors, ota2 extracted | met |
-| `op_tail1_offset` | ota1 tail current at the operating point of the offset bench (every one of 30 samples) | 180 to 250 uA | 245.8 uA | ff_hot, sample 7 | transistors, ota2 extracted | met |
-| `op_tail2_offset` | ota2 tail current at the operating point of the offset bench (every one of 30 samples) | 180 to 220 uA | 217.9 uA | ff_hot, sample 25 | transistors, ota2 extracted | met |
+| `op_cm1_offset` | ota1 output common mode less VDD/2 at the operating point of the offset bench (every one of 30 samples at each corner) | -30 to 30 mV | -16.75 mV | ss_cold, sample 29 | transistors, ota2 extracted | met |
+| `op_cm2_offset` | ota2 output common mode less VDD/2 at the operating point of the offset bench (every one of 30 samples at each corner) | -30 to 30 mV | 17.03 mV | ff_cold, sample 24 | transistors, ota2 extracted | met |
+| `op_tail1_offset` | ota1 tail current at the operating point of the offset bench (every one of 30 samples at each corner) | 180 to 250 uA | 245.8 uA | ff_hot, sample 7 | transistors, ota2 extracted | met |
+| `op_tail2_offset` | ota2 tail current at the operating point of the offset bench (every one of 30 samples at each corner) | 180 to 220 uA | 217.9 uA | ff_hot, sample 25 | transistors, ota2 extracted | met |
 
 ## Supply power by block
 
