@@ -202,7 +202,7 @@ def summary(specs, values, corners):
         result = judge(spec, values.get(spec["name"], []), corners)
         about = about_text(spec)
         first = about.split(" ", 1)[0]
-        if first.isalpha() and first.islower():
+        if first[:1].islower() and not any(character.isdigit() for character in first):
             about = about[0].upper() + about[1:]
         cells = [about, limit_text(spec, corners), result["typical"], result["figure"],
                  result["place"], result["status"]]
