@@ -408,3 +408,88 @@ follows the gate area of the bias devices and the second-stage sinks.
    * - cms
      - 56
      - 26 to vss
+
+Largest output swing
+--------------------
+
+Command: ``make swing``, which runs ``signoff sim sweeps/swing.toml swing
+--corner CORNER`` one corner at a time, with ota2 extracted, on the bench of
+commit cc40313 and the circuits of commit c224c2d, 2026-12-19 and 20. The
+bench plays the coherent 1 MHz DAC tone of the ``tran`` bench with the same
+time step and fourier settings, scaled from the 800 mVpp full scale upward
+in steps of 200 mVpp. Once the 1 MHz gain has fallen 1 dB below the
+small-signal gain of an AC analysis at 1 MHz, it halves the last step twice
+and interpolates the loss linearly inside the final 50 mVpp bracket. The
+DAC's full-scale limit does not apply to this measurement. The amplitudes
+are differential peak-to-peak values at the DAC EMF and at the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Small-signal gain at 1 MHz (dB)
+     - Loss at full scale (dB)
+     - EMF at 1 dB loss (mVpp)
+     - Output at 1 dB loss (mVpp)
+     - Transients
+   * - tt
+     - -0.04
+     - 0.007
+     - 1594
+     - 1415
+     - 7
+   * - ss_cold
+     - +0.05
+     - 0.004
+     - 1477
+     - 1324
+     - 7
+   * - ss_hot
+     - +0.05
+     - 0.007
+     - 1632
+     - 1463
+     - 8
+   * - ff_hot
+     - -0.16
+     - 0.014
+     - 1653
+     - 1447
+     - 8
+
+The ``swing`` row of the sweep (at least the 800 mVpp full scale) and its
+state rows were met at each of these corners. ss_hot was run in addition to
+the default corners of ``make swing`` (``SWING_CORNERS=ss_hot``), and ff_cold
+was not run. The
+smallest swing, 1324 mVpp at ss_cold, lies 4.4 dB above full scale. The
+gain loss rises steeply near the 1 dB point (from 0.35 to 1.02 dB between
+1400 and 1600 mVpp at tt), so each figure holds only to within its 50 mVpp
+bracket of EMF. The operating point came from ngspice's transient fallback at
+ss_hot, where the state rows held.
+
+Noise contributions at ss_hot with ota2 extracted
+-------------------------------------------------
+
+Command: ``make noise-devices``, corner ss_hot, on commit 776d2f1 (the
+circuits of commit c224c2d), 2026-12-20. The noise bench reads
+34.67 nV/rtHz at the input and 34.87 nV/rtHz at the output at 1 MHz, as in
+the clean-clone run. Summed in power at the output, the filter resistors give
+28.3 nV/rtHz, ota2 16.1 and ota1 12.6, and the bias tree under 0.01. The
+largest single sources are R2 (14.87 nV/rtHz from each side), then R3, R1 and
+Rf (6.60 to 6.90 each), Rin (6.32 each), ota1's input pair m1 and m2 (5.62
+each) and its loads m3 and m4 (5.33 each). The extraction splits ota2's
+devices into fingers, so ota2 is given as a block. ota2's share is
+16.1 nV/rtHz against 13.9 in the schematic run of commit 07e4b18 above, which
+came before ota2's bias change, and ota1's is 12.6 against 11.7, before
+ota1's redesign. The causes of the two rises were not separated.
+
+Runs behind the datasheet's plots
+---------------------------------
+
+Commands: ``doc/plots/response.py`` and ``doc/plots/noise.py`` (which
+``make plots`` now runs) on commit 41b31df, 2026-12-19. They run ``signoff
+sim signoff/txfilter.toml ac`` at the five sign-off corners and ``signoff sim
+signoff/txfilter.toml noise`` at tt and ss_hot, with ota2 extracted. The ``ac`` bench now writes its response and the ``noise`` bench a
+spectrum from 10 kHz to 100 MHz after its 1 MHz point. Every figure that the
+two benches print matched the clean-clone run of commit c224c2d to the
+printed digits, at every corner run.

@@ -4,6 +4,8 @@ inis-rauch is the transmit baseband reconstruction filter of a 2.4 GHz short-ran
 
 Each stage has its own two-stage Miller-compensated fully differential OTA with a resistive-sense CMFB. The input pairs are NMOS devices (L of 0.5 and 1 um) behind NMOS cascodes. The second stages are wide PMOS devices at L 0.2 um in weak inversion, whose low source-gate drop leaves the tail, the pair and the cascode at least 66 mV above saturation at every sign-off corner, 1.08 V and -40 or 85 C included. Each cascode gate sits one diode and one rppd drop above its tail, so the pair keeps its margin over temperature. Diode and cross-coupled PMOS loads on the first-stage outputs act in common mode only and keep each CMFB loop's plant stable. The nulling resistor in series with each Miller capacitor is a triode PMOS whose gate comes from a replica of the second stage, so that the compensation zero follows 1/gm of the output device over process, supply and temperature. ota2 is drawn, and every figure of the filter is simulated with ota2's extracted netlist.
 
+The [datasheet](doc/datasheet.md) describes the filter for its users: ports, source and load, every row with its worst corner and origin, the response and noise plots, the output swing and the device choices.
+
 ```
  DAC EMF --200 ohm--+-- Rin --+-- ota1 (Rf || Cf) --+-- R1 --X-- R2 --+-- ota2 (R3, C2, C1) --+-- outp/outn
  (50 MS/s, ZOH)     1 pF      |                     |         C1      |                       |   2 kohm || 2 pF
@@ -37,6 +39,8 @@ Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` r
 The project adds rows of its own, all met at every corner in the same run. The input-stage headroom rows hold the tails, the CMFB tails, the input pairs and the input cascodes of both OTAs above their saturation voltage by at least 50 mV. The smallest margins are 66.3 mV (ota2's tail, ss_cold), 68.6 mV (ota2's pair, ss_cold), 71.9 mV (ota1's pair, ss_hot), 75.3 mV (ota2's cascode, ss_hot) and 77.1 mV (ota1's cascode, ss_hot). Every headroom row also holds for a DAC common mode from 60 mV below to 70 mV above VDD/2 at every corner (`make dac-cm`, run records). The open-loop gain of each OTA, measured in place with its real load, is at least 51.1 dB (ota1) and 51.2 dB (ota2), both at ff_hot. The DAC-side 49 MHz image reads -33.84 dB at every corner, against the zero-order-hold value of -33.8 dB.
 
 Every bench that starts from an operating point prints the state it found, and the `op_*` rows hold it at every corner and, on the offset bench, in each of the 30 mismatch samples: both output common modes within 30 mV of VDD/2, ota1's tail current within 180 to 250 uA and ota2's within 180 to 220 uA. The benches start the operating point from a nodeset near the ss_cold state. In the same run it still came from ngspice's transient fallback in the tran and hd3 benches at ss_hot and in 7 of the 30 offset samples at ss_hot, where the state rows held.
+
+The [datasheet](doc/datasheet.md) lists every row with its worst figure, corner and origin, in a table that `make datasheet` generates from a sign-off run, and adds the response over the corners, the noise spectrum, the DAC common-mode range and the largest output swing.
 
 Every open item, with its best figure and reason, is listed in `signoff/pending`, which CI prints.
 
@@ -90,11 +94,13 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, KLay
 | `make` | installs the Python packages in `.venv`, draws ota2 and runs every bench at tt, printing its figures |
 | `make layout` | draws ota2 into `build/gds/ota2.gds` |
 | `make layout-png` | renders `doc/ota2_layout.png` from that GDS |
+| `make datasheet` | regenerates the datasheet's row tables from the sign-off run in `build/signoff/txfilter` (`RUN=` names another) |
+| `make plots` | reruns the ac and noise benches for the datasheet's plots and redraws them |
 | `make check` | draws ota2, regenerates the DAC tone sources, runs the tests, then `signoff run` on `signoff/ota2.toml` and on `signoff/txfilter.toml` |
 
 The last line of `signoff run` decides the state of the design. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`, and it is not a sign-off.
 
-Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-devices` lists the largest noise contributors at ss_hot, `make pairings` runs the corner pairings that the five sign-off corners leave out, `make cm-step` runs the common-mode current step, and `make dac-cm` finds the range of DAC common mode over which every headroom row holds at each corner.
+Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-devices` lists the largest noise contributors at ss_hot, `make pairings` runs the corner pairings that the five sign-off corners leave out, `make cm-step` runs the common-mode current step, `make dac-cm` finds the range of DAC common mode over which every headroom row holds at each corner, and `make swing` finds the largest output swing at tt, ss_cold and ff_hot.
 
 ## Repository
 
@@ -106,6 +112,6 @@ Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-d
 | `signoff/` | the sign-off configurations of the filter and of the drawn ota2, the locked limits and the pending list |
 | `sweeps/` | configurations for the recorded sweeps |
 | `tests/` | known-answer tests of the benches' measurements, their stand-in circuits and the planted faults |
-| `doc/` | the design review table, the failure notes and the run records |
+| `doc/` | the datasheet with its generated row tables and plots, the scripts that make them, the design review table, the failure notes and the run records |
 
 The filter has no logic, so it has no logic bench, synthesis flow or logic fault.
