@@ -142,7 +142,7 @@ The loss rises steeply near the 1 dB point, so each figure holds to within 50 mV
 
 ### Power
 
-The supply power is 2.95 mW at tt, idle, from the start-up testbench's transient (the `power` row). Its split by block is in the last table of [Sign-off rows](datasheet_rows.md). The rows for ota1 and ota2 are filled from the behavioural model's testbench, which is not part of the run above, so they read not measured there.
+The supply power is 2.95 mW at tt, idle, from the start-up testbench's transient (the `power` row of the clean-clone run on commit c224c2d). Its split by block is in the last table of [Sign-off rows](datasheet_rows.md). The rows for ota1 and ota2 are filled from the behavioural model's testbench, which is not part of the run above, so they read not measured there.
 
 ## Layout of ota2
 
@@ -240,8 +240,8 @@ A fixed nulling resistor sized at one corner leaves the zero away from the outpu
 
 The following items are open on the pending list (`signoff/pending`), with their reasons.
 
-- The noise goal of 25 nV/rtHz at 1 MHz (a stretch row) is missed at every corner. The filter resistors alone give about 28 nV/rtHz at ss_hot, so the goal needs lower resistor values.
+- The noise goal of 25 nV/rtHz at 1 MHz (a stretch row) is met only at ff_cold (23.5 nV/rtHz) and missed at the other four corners in the clean-clone run. The filter resistors alone give 28.3 nV/rtHz at the output at ss_hot, so the goal needs lower resistor values.
 - ota2's input cascode keeps only 42.1 mV above saturation at fs_hot (fast NMOS, slow PMOS, 1.08 V, 85 C), which is outside the sign-off corners, against 50 mV.
 - The behavioural model and its row `model_f3db` are not in the run behind this datasheet.
 
-The sign-off tool labels every row "on the schematic", although its netlists show that ota2 ran extracted in every testbench. At ss_hot the operating point of the tran and hd3 testbenches and of 7 of the 30 offset samples came from ngspice's transient fallback, and the `op_*` rows confirm the state that each run started from.
+The sign-off tool labels every row "on the schematic", although its netlists show that ota2 ran extracted in every testbench. In the clean-clone run, at ss_hot, the operating point of the tran and hd3 testbenches and of 7 of the 30 offset samples came from ngspice's transient fallback, and the `op_*` rows confirm the state that each run started from.
