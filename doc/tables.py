@@ -35,7 +35,7 @@ def read_config(path):
 
 
 def read_values(path):
-    """Entries of a run's values.csv as {row: [(corner, sample, value)]}."""
+    """Entries of a run's values.csv as {row: [(corner, sample, value, unit)]}, with None for no value."""
     try:
         text = path.read_text()
     except OSError as error:
