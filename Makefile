@@ -9,7 +9,7 @@ CORNER ?= tt
 RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: all venv generated benches test check signoff clean noise-devices pairings cm-step dac-cm layout layout-png \
-	record record-plot
+	record record-plot swing datasheet plots
 
 all: venv generated benches
 
@@ -92,3 +92,26 @@ record: venv generated layout
 
 record-plot: record
 	PYTHONPATH=. $(VENV)/bin/python doc/plots/record_spectrum.py doc/record_spectrum.png
+
+# largest output swing, one corner at a time
+SWING_CORNERS ?= tt ss_cold ff_hot
+
+swing: generated layout
+	@for corner in $(SWING_CORNERS); do \
+		echo "== swing at $$corner"; \
+		$(SIGNOFF) sim sweeps/swing.toml swing --corner $$corner --out build/swing/$$corner; status=$$?; \
+		grep -E "^(swing|gain_ss_db)" build/swing/$$corner/spec/swing/$$corner/run.log; \
+		[ $$status -eq 0 ] || exit $$status; \
+	done
+
+# datasheet row tables from a sign-off run, named by LABEL (for example its commit)
+RUN ?= build/signoff/txfilter
+LABEL ?=
+
+datasheet:
+	$(PYTHON) doc/tables.py $(RUN) $(if $(LABEL),--label "$(LABEL)")
+
+# datasheet plots, from their own runs of the ac and noise benches
+plots: venv generated layout layout-png
+	$(VENV)/bin/python doc/plots/response.py
+	$(VENV)/bin/python doc/plots/noise.py
