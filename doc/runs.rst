@@ -613,6 +613,10 @@ extracted. With C2 at 8 units a side, the model, which keeps the design's
 4 units, misses the transistors by 64 to 67 % at every corner, so the
 ``model_f3db`` row catches the fault everywhere. The ``f3db`` row of the
 ``ac`` bench would catch it only at tt, ss_cold and ss_hot.
+``signoff run signoff/txfilter.toml --only faults`` on commit 4b3b6d6 then
+planted the patch in its own copy of the project and ran the row at every
+corner: it failed at all five, from 63.76 to 66.64 %, and the faults check
+passed both of its items.
 
 .. list-table::
    :header-rows: 1

@@ -34,7 +34,7 @@ The filter runs from one supply of 1.08 to 1.32 V over -40 to 85 C, on sg13_lv M
 | ff_cold | fast | 1.32 | -40 | bcs |
 | ff_hot | fast | 1.32 | 85 | bcs |
 
-Pairings that these corners leave out (slow devices with bcs passives, sf and fs devices) are run by `make pairings` and recorded in the run records (`doc/runs.rst`). ota2's input cascode misses its 50 mV headroom at fs_hot there, and that item stays open on the pending list.
+Pairings that these corners leave out (slow devices with bcs passives, fast devices with wcs passives, sf and fs devices, fast devices at 1.08 V and slow devices at 1.32 V) are run by `make pairings` and recorded in the run records (`doc/runs.rst`). ota2's input cascode misses its 50 mV headroom at fs_hot there, and that item stays open on the pending list. At the supply and temperature crossings (commit 8373892) every row held. The closest figures were the OTA gains in place, 50.5 dB (ota1) and 50.7 dB (ota2), with fast devices at 1.08 V and 85 C.
 
 ## Source and load
 
@@ -142,7 +142,37 @@ The loss rises steeply near the 1 dB point, so each figure holds to within 50 mV
 
 ### Power
 
-The supply power is 2.95 mW at tt, idle, from the start-up testbench's transient (the `power` row of the clean-clone run on commit c224c2d). Its split by block is in the last table of [Sign-off rows](datasheet_rows.md). The rows for ota1 and ota2 are filled from the behavioural model's testbench, which is not part of the run above, so they read not measured there.
+The supply power is 2.95 mW at tt, idle, from the start-up testbench's transient (the `power` row of the clean-clone run on commit c224c2d). Its split by block is in the last table of [Sign-off rows](datasheet_rows.md), where the two OTAs come from the model testbench, which runs each OTA alone with its own supply. In the model testbench's runs on commit cbfc4eb, ota1 draws 1.27 mW and ota2 1.60 mW at tt, and the bias tree with the vcm divider 0.04 mW. ota2 draws the most at ff_hot (1.97 mW), where the second stage's current rises with the fast sinks.
+
+## Behavioural model
+
+The Python package `model/` describes the filter in its differential half circuit as nodal equations. Each OTA is an open-loop gain A0 with its unity-gain frequency and a second pole, behind an output resistance and with an input capacitance, and each resistor and capacitor is a value. It gives the passband gain error, the corner shift that the OTAs cause, the input-referred noise, and the stopband feedthrough at 50 MHz. You can call it as `Filter(parameters).response(freq_hz)`, which returns the differential transfer from the DAC EMF to the output.
+
+The model takes its parameters from block simulations at each corner. The `model` testbench of the sign-off configuration simulates the rppd unit, the input resistor and one MIM unit, and each OTA open loop with the filter's elements as its load, with ota2 extracted. It fits A0, GBW and p2 to each OTA's response, reads its output resistance, input capacitance, input noise and supply current, then runs the filter's own AC beside the model. The unit counts come from the design, so a netlist that departs from it (the planted fault doubles C2) shows up as a disagreement. The row `model_f3db` holds the magnitude of the difference between the two -3 dB frequencies.
+
+| Corner | -3 dB, transistors (MHz) | -3 dB, model (MHz) | Difference (%) | With ideal OTAs (MHz) | 50 MHz, transistors (dB) | 50 MHz, model (dB) | Noise, model (nV/rtHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 4.241 | 4.245 | 0.11 | 4.542 | 62.23 | 62.38 | 29.1 |
+| ss_cold | 3.602 | 3.615 | 0.34 | 3.793 | 67.91 | 66.94 | 26.2 |
+| ss_hot | 3.443 | 3.454 | 0.31 | 3.722 | 66.77 | 66.82 | 34.6 |
+| ff_cold | 5.335 | 5.334 | 0.007 | 5.641 | 57.08 | 57.21 | 23.5 |
+| ff_hot | 5.097 | 5.097 | 0.004 | 5.538 | 56.76 | 57.09 | 31.1 |
+
+These figures come from `signoff sim signoff/txfilter.toml model` at each corner on commit cbfc4eb, and the row's figures from the sign-off run are in [Sign-off rows](datasheet_rows.md). The OTAs' finite bandwidth lowers the corner by 4.7 to 8.0 % against ideal OTAs, which the capacitor predistortion offsets at tt. The model's passband gain lies within 0.18 dB of 0 dB at every corner. Its 50 MHz attenuation reads 1.0 dB low at ss_cold, where the two-pole form fits ota1 worst near 60 MHz. The fitted OTA parameters at each corner are in the run records.
+
+### Long modulated record
+
+`make record` runs three baseband records through the DAC's zero-order hold and the model at each corner: Bluetooth LE GFSK at 1 and 2 Mb/s (BT 0.5, index 0.5) and a BR/EDR 8DPSK record at 1 Msym/s (root raised cosine, roll-off 0.4). Each is 4 ms long at 50 MS/s, 1 dB below full scale, and its spectrum is averaged over 200 us Hann windows (7.5 kHz resolution). Each image band at 50, 100, 150 and 200 MHz, as wide as the wanted band, is compared with the wanted band at the output, and the error vector of the filter alone is taken over the wanted band after one best-fit gain and delay.
+
+| Record | Worst image at the output (dBc) | At | Its attenuation (dB) | Largest EVM (%) | At |
+|---|---|---|---|---|---|
+| GFSK, 1 Mb/s | -104.47 (49 to 50 MHz) | ff_hot | 57.13 | 0.033 | ss_hot |
+| GFSK, 2 Mb/s | -98.25 (48 to 50 MHz) | ff_hot | 56.99 | 0.223 | ss_hot |
+| 8DPSK, 1 Msym/s | -101.20 (49.3 to 50 MHz) | ff_hot | 57.09 | 0.036 | ss_hot |
+
+These figures come from `make record` on commit cee5812 with the model testbench run at each corner. The worst image is always the lower sideband of the first image, and the images at 100 MHz and above lie at least 18.7 dB below it at the output. The 2 Mb/s GFSK record has the largest error vector because its 2 MHz band reaches closest to the corner, which is lowest at ss_hot.
+
+![Spectrum of the 2 Mb/s GFSK record](record_spectrum.png)
 
 ## Layout of ota2
 
@@ -242,6 +272,5 @@ The following items are open on the pending list (`signoff/pending`), with their
 
 - The noise goal of 25 nV/rtHz at 1 MHz (a stretch row) is met only at ff_cold (23.5 nV/rtHz) and missed at the other four corners in the clean-clone run. The filter resistors alone give 28.3 nV/rtHz at the output at ss_hot, so the goal needs lower resistor values.
 - ota2's input cascode keeps only 42.1 mV above saturation at fs_hot (fast NMOS, slow PMOS, 1.08 V, 85 C), which is outside the sign-off corners, against 50 mV.
-- The behavioural model and its row `model_f3db` are not in the run behind this datasheet.
 
 The sign-off tool labels every row "on the schematic", although its netlists show that ota2 ran extracted in every testbench. In the clean-clone run, at ss_hot, the operating point of the tran and hd3 testbenches and of 7 of the 30 offset samples came from ngspice's transient fallback, and the `op_*` rows confirm the state that each run started from.
