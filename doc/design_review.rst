@@ -56,7 +56,8 @@ the first circuit added C1 to C4.
        4.24 MHz.
      - Row ``f3db`` at ss_hot and ff_cold: 3.44 and 5.34 MHz in the
        clean-clone run of commit c224c2d, 15 % and 11 % inside the
-       limits. The model's corner shift is not built yet.
+       limits. The model bench prints the corner shift against ideal
+       OTAs at every corner (4.7 to 8.0 % in the run records).
    * - DR5
      - With default settings fourier prints 10 harmonics and resamples on
        200 points, so the 49 MHz image is missing or reads far too high.
@@ -75,8 +76,8 @@ the first circuit added C1 to C4.
        crossover, and input devices large enough that flicker noise is
        small at 1 MHz.
      - Row ``noise_1m`` at every corner, and the per-device noise run at
-       ss_hot (``make noise-devices``) in the run records. The datasheet
-       that is to keep it is not written yet.
+       ss_hot (``make noise-devices``) in the run records and the
+       datasheet's noise section.
    * - DR7
      - The output impedance of ota2 feeds the stopband through, so the
        attenuation at 50 MHz is about 53 dB at ff_hot rather than 58.
@@ -85,13 +86,18 @@ the first circuit added C1 to C4.
        second-stage current.
      - Row ``atten_50m`` at ff_hot (56.8 dB in the clean-clone run of commit
        c224c2d), and the sweep of the left-out corner pairings (``make
-       pairings``, 57.4 dB at its worst) in the run records.
+       pairings``, 57.4 dB at its worst) in the run records. The model
+       carries ota2's output resistance and reads 57.1 dB at ff_hot.
    * - DR8
      - A signed model error fails the max-only ``model_f3db`` row whenever
        the model reads low.
      - moderate
      - The model bench prints the magnitude of its error.
-     - Not built yet, with the model (pending).
+     - ``signoff sim signoff/txfilter.toml model`` at each corner on
+       commit cbfc4eb: the model reads low at ff_cold (5.334 against
+       5.335 MHz) and the row is met with 0.007 %. The tests
+       ``test_error_is_magnitude`` feed it a model that reads low and one
+       that reads high.
    * - S1
      - The input-stage headroom was only printed, with no limit, and its
        budget used the room-temperature threshold. With the cold shift

@@ -191,7 +191,7 @@ def run():
 
     report("f3db_mhz", corner_hz / 1e6)
     report("f3db_model_mhz", model_corner / 1e6)
-    report("f3db_error_pct", abs(model_corner - corner_hz) / corner_hz * 100)
+    report("f3db_error_pct", measure.error_pct(model_corner, corner_hz))
     report("f3db_ideal_mhz", ideal_corner / 1e6)
     report("corner_shift_pct", (model_corner / ideal_corner - 1) * 100)
     report("corner_shift_nominal_pct", (model_corner / NOMINAL_CORNER_HZ - 1) * 100)

@@ -86,3 +86,13 @@ def attenuation_db(freq_hz, response, at_hz, reference_hz=REFERENCE_HZ):
     freq, values = _checked(freq_hz, response)
     reference = passband_gain_db(freq, values, reference_hz)
     return float(reference - _at(freq, values, at_hz)[0])
+
+
+def error_pct(value, reference):
+    """Magnitude of a figure's difference from its reference, in percent of the reference.
+
+    The row on it has a maximum only, so a signed error would fail whenever the value reads low.
+    """
+    if not (np.isfinite(value) and np.isfinite(reference)) or reference <= 0:
+        raise MeasurementError(f"no error between {value} and {reference}")
+    return float(abs(value - reference) / reference * 100)

@@ -59,6 +59,19 @@ def run_pole_deck(tmp_path, pole_hz, sign=1):
     return spice.read_raw(tmp_path / "pole.raw")
 
 
+# model error against the transistors
+@pytest.mark.parametrize("model_hz, transistor_hz", [(4.0e6, 4.2e6), (4.4e6, 4.2e6)])
+def test_error_is_magnitude(model_hz, transistor_hz):
+    print(f"model {model_hz:g} Hz against {transistor_hz:g} Hz")
+    assert measure.error_pct(model_hz, transistor_hz) == pytest.approx(4.7619, rel=1e-4)
+
+
+@pytest.mark.parametrize("model_hz, transistor_hz", [(4e6, 0.0), (float("nan"), 4e6)])
+def test_error_without_reference_refused(model_hz, transistor_hz):
+    with pytest.raises(measure.MeasurementError):
+        measure.error_pct(model_hz, transistor_hz)
+
+
 # -3 dB measurement
 @pytest.mark.parametrize("pole_hz", [3e6, 1.5e6])
 def test_corner_of_single_pole(pole_hz):
