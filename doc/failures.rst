@@ -224,7 +224,9 @@ Corner off 4.24 MHz at tt
 
 With the capacitors predistorted by 0.95, the real OTAs put tt at 4.26 MHz
 rather than at the plan's estimate. The factor is set once, in
-``cap_array``, and is now 0.955, which puts tt at 4.24 MHz.
+``cap_array``. It became 0.955 with the OTAs of the first cut, and 0.933
+after both OTAs were redesigned, which puts tt at 4.241 MHz with ota2
+extracted (clean-clone run of commit c224c2d).
 
 ota2's input cascode out of room at ss_hot
 ------------------------------------------

@@ -362,7 +362,9 @@ A development deck with the same source and load as the ``ac`` bench, which
 is not part of the project, was swept over the predistortion factor of
 ``cap_array`` at tt. A factor of 0.95 put tt at 4.26 MHz and 0.955 at
 4.24 MHz with the OTAs of the first cut. The sign-off run on commit 338ae0e
-reads 4.239 MHz at tt with 0.955.
+reads 4.239 MHz at tt with 0.955. After both OTAs were redesigned the factor
+became 0.933, and the clean-clone run of commit c224c2d reads 4.241 MHz at tt
+with ota2 extracted.
 
 DAC common-mode range
 ---------------------
