@@ -220,11 +220,19 @@ def inject(text, lines, label):
     return head + "\n".join(block) + tail
 
 
-def read_figures(log):
-    """Figures printed as name = number in a bench's log, or none if there is no log."""
+def read_figures(log, names):
+    """The named figures printed as name = number in a bench's log, or none if there is no log."""
     figures = {}
     if not log.is_file():
         return figures
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RunError(f"{log}: {match.group(1)} is not a number: {match.group(2)}") from None
+    return figures
     for line in log.read_text().splitlines():
         match = FIGURE.match(line.strip())
         if match:
@@ -239,7 +247,7 @@ def power_table(values, run):
     """Supply power by block at tt, the OTAs from the model bench and the total from the power row."""
     total = [entry[2] for entry in values.get("power", []) if entry[0] == "tt" and entry[2] is not None]
     total = total[0] if total else None
-    model = read_figures(run / "spec" / "model" / "tt" / "run.log")
+    model = read_figures(run / "spec" / "model" / "tt" / "run.log", ("ota1_power_mw", "ota2_power_mw"))
     ota1 = model.get("ota1_power_mw")
     ota2 = model.get("ota2_power_mw")
     rest = total - ota1 - ota2 if None not in (total, ota1, ota2) else None

@@ -92,6 +92,11 @@ def test_power_by_block(tmp_path):
     assert "| Total | 2.75 |" in text
 
 
+def test_power_garbled_fails(tmp_path):
+    with pytest.raises(tables.RunError):
+        generated(tmp_path, model_log="ota1_power_mw = 0.8x75\nota2_power_mw = 1.5\n")
+
+
 def test_power_without_model(tmp_path):
     text = generated(tmp_path)
     assert "| ota1 | not measured |" in text

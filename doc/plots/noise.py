@@ -1,7 +1,5 @@
 # This script generated doc/noise.png, the input-referred noise spectrum at tt and ss_hot
 import argparse
-import subprocess
-import sys
 from pathlib import Path
 
 import matplotlib
@@ -9,29 +7,14 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from bench_runs import read_columns, simulate  # noqa: E402
 
 CORNERS = ["tt", "ss_hot"]
 RUN = Path("build/plots/noise")
 
 
-def simulate():
-    # run the noise bench at both corners, one at a time
-    command = ["signoff", "sim", "signoff/txfilter.toml", "noise", "--corner", ",".join(CORNERS),
-               "-j", "1", "--out", str(RUN)]
-    print("noise: " + " ".join(command), flush=True)
-    result = subprocess.run(command)
-    if result.returncode != 0:
-        sys.exit(f"noise: signoff sim ended with {result.returncode}")
-
-
 def read_spectrum(corner):
-    path = RUN / "spec" / "noise" / corner / "noise_spectrum.txt"
-    if not path.is_file():
-        sys.exit(f"noise: no spectrum at {path}")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 50:
-        sys.exit(f"noise: {path} does not hold frequency and both densities")
-    print(f"noise: read {len(data)} points at {corner}")
+    data = read_columns("noise", RUN / "spec" / "noise" / corner / "noise_spectrum.txt", 3, 50)
     return data[:, 0], data[:, 1] * 1e9, data[:, 2] * 1e9
 
 
@@ -41,7 +24,7 @@ def main():
     parser.add_argument("--output", default="doc/noise.png")
     args = parser.parse_args()
     if not args.no_sim:
-        simulate()
+        simulate("noise", "noise", CORNERS, RUN)
 
     # draw both corners against the limit and the goal at 1 MHz
     figure, axes = plt.subplots(figsize=(8, 4.5), dpi=100)

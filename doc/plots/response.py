@@ -1,7 +1,5 @@
 # This script generated doc/response.png, the filter's response at the five sign-off corners
 import argparse
-import subprocess
-import sys
 from pathlib import Path
 
 import matplotlib
@@ -9,29 +7,14 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from bench_runs import read_columns, simulate  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 RUN = Path("build/plots/ac")
 
 
-def simulate():
-    # run the ac bench at every corner, one at a time
-    command = ["signoff", "sim", "signoff/txfilter.toml", "ac", "--corner", ",".join(CORNERS),
-               "-j", "1", "--out", str(RUN)]
-    print("response: " + " ".join(command), flush=True)
-    result = subprocess.run(command)
-    if result.returncode != 0:
-        sys.exit(f"response: signoff sim ended with {result.returncode}")
-
-
 def read_response(corner):
-    path = RUN / "spec" / "ac" / corner / "response.txt"
-    if not path.is_file():
-        sys.exit(f"response: no response at {path}")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 100:
-        sys.exit(f"response: {path} does not hold frequency, gain and phase")
-    print(f"response: read {len(data)} points at {corner}")
+    data = read_columns("response", RUN / "spec" / "ac" / corner / "response.txt", 3, 100)
     return data[:, 0], data[:, 1]
 
 
@@ -41,7 +24,7 @@ def main():
     parser.add_argument("--output", default="doc/response.png")
     args = parser.parse_args()
     if not args.no_sim:
-        simulate()
+        simulate("response", "ac", CORNERS, RUN)
 
     # draw every corner against the limits
     figure, axes = plt.subplots(figsize=(8, 4.5), dpi=100)
