@@ -247,7 +247,7 @@ def power_table(values, run):
     """Supply power by block at tt, the OTAs from the model bench and the total from the power row."""
     total = [entry[2] for entry in values.get("power", []) if entry[0] == "tt" and entry[2] is not None]
     total = total[0] if total else None
-    model = read_figures(run / "spec" / "model" / "tt" / "run.log", ("ota1_power_mw", "ota2_power_mw"))
+    model = read_figures(run / "spec" / "model" / "tt" / "command.log", ("ota1_power_mw", "ota2_power_mw"))
     ota1 = model.get("ota1_power_mw")
     ota2 = model.get("ota2_power_mw")
     rest = total - ota1 - ota2 if None not in (total, ota1, ota2) else None

@@ -23,7 +23,7 @@ def make_run(folder, values_text=None, model_log=None):
     (folder / "netlists" / "ota2.spice").write_text("")
     if model_log is not None:
         (folder / "spec" / "model" / "tt").mkdir(parents=True)
-        (folder / "spec" / "model" / "tt" / "run.log").write_text(model_log)
+        (folder / "spec" / "model" / "tt" / "command.log").write_text(model_log)
     return folder
 
 

@@ -16,7 +16,7 @@ The [datasheet](doc/datasheet.md) describes the filter for its users: ports, sou
 
 ## Results
 
-Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit c224c2d (2026-12-19). ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads. The sign-off prints each row as "on the schematic", although its netlists folder shows ota2's extracted netlist in every bench. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
+Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit 28fe626 (2026-12-20), which ended SIGNOFF PASS for both configurations. The circuits are those of the earlier clean-clone run of commit c224c2d, and the worst figure of every row and each row's figure at tt repeat that run's to the printed digits. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads. The sign-off prints each row as "on the schematic", although its netlists folder shows ota2's extracted netlist in every bench. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` r
 | Gain of a 1 MHz DAC tone | -0.5 to 0.5 dB at tt | -0.04 dB | | tt | met |
 | 49 MHz image below the tone | at least 48 dB | 64.0 dB | 57.7 dB | ff_hot | met |
 | HD3, 800 mVpp, 500 kHz | at most -55 dBc | -61.2 dBc | -58.6 dBc | ss_hot | met (stretch) |
-| Model against transistors, -3 dB | at most 5 % | | | | not built |
+| Model against transistors, -3 dB | at most 5 % | 0.11 % | 0.34 % | ss_cold | met |
 
 The project adds rows of its own, all met at every corner in the same run. The input-stage headroom rows hold the tails, the CMFB tails, the input pairs and the input cascodes of both OTAs above their saturation voltage by at least 50 mV. The smallest margins are 66.3 mV (ota2's tail, ss_cold), 68.6 mV (ota2's pair, ss_cold), 71.9 mV (ota1's pair, ss_hot), 75.3 mV (ota2's cascode, ss_hot) and 77.1 mV (ota1's cascode, ss_hot). Every headroom row also holds for a DAC common mode from 60 mV below to 70 mV above VDD/2 at every corner (`make dac-cm`, run records). The open-loop gain of each OTA, measured in place with its real load, is at least 51.1 dB (ota1) and 51.2 dB (ota2), both at ff_hot. The DAC-side 49 MHz image reads -33.84 dB at every corner, against the zero-order-hold value of -33.8 dB.
 
@@ -69,7 +69,7 @@ The input pair m1/m2 is laid out common-centroid (ABBA ABBA ABBA, five fingers a
 
 `signoff/ota2.toml` signs off ota2 alone: DRC in the kit's deck, LVS against `ip/ota2.sp`, and its open-loop gain with the biquad network and the mixer load around it (bench `ota2_gain`) at tt, ss_cold and ff_hot. In `signoff/txfilter.toml` every bench simulates ota2 from its extracted netlist, with wiring capacitance. The planted layout fault `ota2_pair_finger_crossed` wires one finger of m1 to the other input, which LVS must refuse.
 
-The figures below come from the same clean-clone run of commit c224c2d (`signoff run signoff/ota2.toml` and `signoff run signoff/txfilter.toml`), and the schematic column from `signoff sim signoff/txfilter.toml ac|loop --corner tt|ff_cold --schematic` on the same code.
+The figures below come from the clean-clone run of commit c224c2d (the run of commit 28fe626 repeats the area and the gains) (`signoff run signoff/ota2.toml` and `signoff run signoff/txfilter.toml`), and the schematic column from `signoff sim signoff/txfilter.toml ac|loop --corner tt|ff_cold --schematic` on the same code.
 
 | Figure | Schematic | ota2 extracted |
 |---|---|---|
