@@ -69,7 +69,7 @@ The input pair m1/m2 is laid out common-centroid (ABBA ABBA ABBA, five fingers a
 
 `signoff/ota2.toml` signs off ota2 alone: DRC in the kit's deck, LVS against `ip/ota2.sp`, and its open-loop gain with the biquad network and the mixer load around it (bench `ota2_gain`) at tt, ss_cold and ff_hot. In `signoff/txfilter.toml` every bench simulates ota2 from its extracted netlist, with wiring capacitance. The planted layout fault `ota2_pair_finger_crossed` wires one finger of m1 to the other input, which LVS must refuse.
 
-The figures below come from the clean-clone run of commit c224c2d (the run of commit 28fe626 repeats the area and the gains) (`signoff run signoff/ota2.toml` and `signoff run signoff/txfilter.toml`), and the schematic column from `signoff sim signoff/txfilter.toml ac|loop --corner tt|ff_cold --schematic` on the same code.
+The figures below come from the clean-clone run of commit c224c2d (`signoff run signoff/ota2.toml` and `signoff run signoff/txfilter.toml`), and the schematic column from `signoff sim signoff/txfilter.toml ac|loop --corner tt|ff_cold --schematic` on the same code. The run of commit 28fe626 repeats the area and the three gains.
 
 | Figure | Schematic | ota2 extracted |
 |---|---|---|
