@@ -456,3 +456,12 @@ singular matrix during dynamic gmin stepping and then converges, so the bench
 stopped on a good run. The check now fails on errors, aborted runs and
 iteration limits, and the bench checks the output common mode of both copies
 of each OTA against VDD/2 instead.
+
+Power by block read from a log the model bench does not write
+-------------------------------------------------------------
+
+The datasheet's table generator read the OTAs' power from ``run.log`` in the
+model bench's run folder, which a command bench does not have. Its figures
+are in ``command.log``, so the clean-clone run of commit 28fe626 first gave
+"not measured" for ota1 and ota2. The generator now reads ``command.log``,
+and a garbled power figure there makes it fail rather than read as missing.
