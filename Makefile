@@ -79,19 +79,13 @@ cm-step: generated layout
 dac-cm: layout
 	$(PYTHON) benches/dac_cm.py
 
-# long modulated record through the model at every corner
-# Each corner's parameters are copied out of the model bench's run folder at once, because the
-# bench's next run empties that folder.
-record: venv generated layout
-	@for corner in $(RECORD_CORNERS); do \
-		$(VENV)/bin/python -m model.record --collect $$corner > /dev/null 2>&1 || \
-			$(SIGNOFF) sim $(CONFIG) model --corner $$corner || exit 1; \
-		$(VENV)/bin/python -m model.record --collect $$corner || exit 1; \
-	done
-	$(VENV)/bin/python -m model.record $(RECORD_CORNERS)
+# long modulated record through the model at every corner, from the model bench of a sign-off run
+# (RUN, below) at the checkout's commit
+record: venv generated
+	$(VENV)/bin/python -m model.record --run $(RUN) $(RECORD_CORNERS)
 
 record-plot: record
-	PYTHONPATH=. $(VENV)/bin/python doc/plots/record_spectrum.py doc/record_spectrum.png
+	PYTHONPATH=. $(VENV)/bin/python doc/plots/record_spectrum.py doc/record_spectrum.png --run $(RUN)
 
 # largest output swing, one corner at a time
 SWING_CORNERS ?= tt ss_cold ff_hot

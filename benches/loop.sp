@@ -29,15 +29,22 @@ ic1 0 cmg1 dc 0 ac 0
 vc2 cmg2 cmo2 dc 0 ac 0
 ic2 0 cmg2 dc 0 ac 0
 
+* AC grounds for the load gates, switched in by raising them to 1 F
+* They open the CMFB for small signals while the input common-mode loop is measured, so that
+* its plant is the OTA without CMFB. They carry no current at the operating point.
+cg1 cmg1 0 1e-18
+cg2 cmg2 0 1e-18
+
 .control
 * state at the operating point
 op
 set core = xdut
 .include benches/op_state.inc
 
-foreach kind dm cm
+foreach kind dm icm cm
   foreach n 1 2
     strcmp notdm "$kind" "dm"
+    strcmp noticm "$kind" "icm"
 
     * voltage injection, then current injection
     if $notdm eq 0
@@ -55,6 +62,28 @@ foreach kind dm cm
       alter @ii{$n}p[acmag] = 0
       alter @ii{$n}n[acmag] = 0
     else
+    if $noticm eq 0
+      * input common mode, both legs in phase, CMFB opened
+      alter cg{$n} = 1
+      alter @vi{$n}n[acphase] = 0
+      alter @ii{$n}n[acphase] = 0
+      alter @vi{$n}p[acmag] = 0.5
+      alter @vi{$n}n[acmag] = 0.5
+      ac dec 50 10k 3g
+      let tv = -(v(s{$n}p) + v(s{$n}n))/(v(g{$n}p) + v(g{$n}n))
+      set voltplot = "$curplot"
+      alter @vi{$n}p[acmag] = 0
+      alter @vi{$n}n[acmag] = 0
+      alter @ii{$n}p[acmag] = 1
+      alter @ii{$n}n[acmag] = 1
+      ac dec 50 10k 3g
+      let iy = (i(vi{$n}p) + i(vi{$n}n))/2
+      alter @ii{$n}p[acmag] = 0
+      alter @ii{$n}n[acmag] = 0
+      alter @vi{$n}n[acphase] = 180
+      alter @ii{$n}n[acphase] = 180
+      alter cg{$n} = 1e-18
+    else
       alter @vc{$n}[acmag] = 1
       ac dec 50 10k 3g
       let tv = -v(cmo{$n})/v(cmg{$n})
@@ -65,15 +94,29 @@ foreach kind dm cm
       let iy = i(vc{$n})
       alter @ic{$n}[acmag] = 0
     end
+    end
 
     * combine the two injections
     let ti = iy/(1 - iy)
     let tv = {$voltplot}.tv
     let t = (tv*ti - 1)/(tv + ti + 2)
 
-    * crossover and margin; a failed meas keeps its old value, so each result is cleared first
+    * phase at 10 kHz
+    * A positive loop, or a plant with a right-half-plane pole, starts near 180 deg and reads
+    * above 180 deg of margin, so the start is printed and held near 0 deg by its own row.
     let tdb = db(t)
     let tph = cph(t)*180/pi
+    let ph_lf = tph[0]
+    echo "ph_lf_{$kind}{$n}_deg = $&ph_lf"
+
+    * largest gain of the input common-mode loop, which is positive
+    * Below 0 dB it cannot encircle -1, so the CMFB's plant has no right-half-plane pole.
+    if $noticm eq 0
+      let peak = vecmax(tdb)
+      echo "peak_icm{$n}_db = $&peak"
+    else
+
+    * crossover and margin; a failed meas keeps its old value, so each result is cleared first
     let fc = 0
     let phc = 0
     unlet phc
@@ -101,6 +144,7 @@ foreach kind dm cm
       echo "pm_{$kind}{$n}_single_deg = $&pmv"
     else
       echo "single injection of {$kind}{$n} never crosses 0 dB"
+    end
     end
   end
 end

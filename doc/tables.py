@@ -233,24 +233,15 @@ def read_figures(log, names):
             except ValueError:
                 raise RunError(f"{log}: {match.group(1)} is not a number: {match.group(2)}") from None
     return figures
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures
 
 
 def power_table(values, run):
-    """Supply power by block at tt, the OTAs from the model bench and the total from the power row."""
+    """Supply power by block at tt, each block from the model bench and the total from the power row."""
     total = [entry[2] for entry in values.get("power", []) if entry[0] == "tt" and entry[2] is not None]
     total = total[0] if total else None
-    model = read_figures(run / "spec" / "model" / "tt" / "command.log", ("ota1_power_mw", "ota2_power_mw"))
-    ota1 = model.get("ota1_power_mw")
-    ota2 = model.get("ota2_power_mw")
-    rest = total - ota1 - ota2 if None not in (total, ota1, ota2) else None
+    names = ("ota1_power_mw", "ota2_power_mw", "bias_power_mw")
+    model = read_figures(run / "spec" / "model" / "tt" / "command.log", names)
+    ota1, ota2, bias = (model.get(name) for name in names)
 
     def shown(value):
         return NOT_MEASURED if value is None else f"{value:.3g}"
@@ -259,7 +250,7 @@ def power_table(values, run):
             "|---|---|---|",
             f"| ota1 | {shown(ota1)} | model bench, `ota1_power_mw` |",
             f"| ota2 | {shown(ota2)} | model bench, `ota2_power_mw` |",
-            f"| bias_tree and the vcm divider | {shown(rest)} | total less both OTAs |",
+            f"| bias_tree and the vcm divider | {shown(bias)} | model bench, `bias_power_mw` |",
             f"| Total | {shown(total)} | row `power` (start-up bench) |"]
 
 

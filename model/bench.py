@@ -4,6 +4,7 @@ import csv
 import os
 import pathlib
 import re
+import subprocess
 import sys
 from types import SimpleNamespace
 
@@ -28,6 +29,9 @@ IMAGE_TONE_HZ = 1e6
 IMAGE_HZ = 49e6
 ATTENUATION_HZ = 50e6
 NOISE_HZ = 1e6
+
+# centres of the higher DAC images, where the record's bands rest on the model alone
+HIGH_IMAGES_HZ = (100e6, 150e6, 200e6)
 
 
 class BenchError(RuntimeError):
@@ -60,6 +64,19 @@ def check_extracted(netlist):
     if "extracted" not in title or not parasitics:
         raise BenchError(f"{netlist}: ota2 is not extracted")
     return len(parasitics)
+
+
+def source_commit():
+    """The checkout's commit, marked -dirty when tracked files differ from it."""
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+
+    try:
+        head = git("rev-parse", "HEAD")
+        changed = git("status", "--porcelain", "--untracked-files=no")
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise BenchError(f"cannot read the commit of {ROOT}: {error}") from error
+    return head + ("-dirty" if changed else "")
 
 
 def simulate(folder, name, text, names):
@@ -127,10 +144,12 @@ def measure_bias(folder, env, ib1_v, ib2_v):
 
 def measure_filter(folder, env):
     text = decks.response(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT)
-    names = ("op_cm1_mv", "op_cm2_mv", "f3db_hz")
+    names = ("op_cm1_mv", "op_cm2_mv", "op_dm1_mv", "op_dm2_mv", "f3db_hz")
     found = simulate(folder, "filter", text, names)
     check_operating_point("ota1 output common mode in the filter", found["op_cm1_mv"])
     check_operating_point("ota2 output common mode in the filter", found["op_cm2_mv"])
+    check_operating_point("ota1 differential output in the filter", found["op_dm1_mv"])
+    check_operating_point("ota2 differential output in the filter", found["op_dm2_mv"])
     report("filter_op_cm1_mv", found["op_cm1_mv"])
     report("filter_op_cm2_mv", found["op_cm2_mv"])
 
@@ -163,10 +182,12 @@ def run():
     progress(f"corner {corner}, {env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C")
     parasitics = check_extracted(env["SIGNOFF_NETLIST"])
     progress(f"ota2 is extracted, {parasitics} parasitic capacitors")
+    commit = source_commit()
+    progress(f"commit {commit}")
 
     # block simulations
     units = measure_units(folder, env)
-    values = dict(corner=corner, temperature_c=float(env["SIGNOFF_TEMP"]), vdd_v=float(env["SIGNOFF_VDD"]),
+    values = dict(corner=corner, commit=commit, temperature_c=float(env["SIGNOFF_TEMP"]), vdd_v=float(env["SIGNOFF_VDD"]),
                   resistor_unit_ohm=units["unit_ohm"], input_resistor_ohm=units["input_ohm"],
                   resistor_end_f=units["unit_end_f"], input_resistor_end_f=units["input_end_f"],
                   capacitor_unit_f=units["cap_f"])
@@ -199,6 +220,15 @@ def run():
     report("gain_db", measure.passband_gain_db(freq, transistors))
     report("atten_50m_model_db", model.attenuation_db(ATTENUATION_HZ))
     report("atten_50m_db", measure.attenuation_db(freq, transistors, ATTENUATION_HZ))
+    errors = []
+    for image_hz in HIGH_IMAGES_HZ:
+        label = f"atten_{image_hz / 1e6:g}m"
+        at_model = model.attenuation_db(image_hz)
+        at_transistors = measure.attenuation_db(freq, transistors, image_hz)
+        report(f"{label}_model_db", at_model)
+        report(f"{label}_db", at_transistors)
+        errors.append(abs(at_model - at_transistors))
+    report("atten_high_error_db", max(errors))
     image_freq = np.array([measure.REFERENCE_HZ, IMAGE_TONE_HZ, IMAGE_HZ])
     image = 20 * np.log10(np.abs(model.response(image_freq)))
     report("image_rej_model_db", image[1] - image[2])

@@ -177,7 +177,7 @@ op
 set core = xdut.xcore
 .include {root}/benches/op_state.inc
 
-ac dec 100 1k 200meg
+ac dec 100 1k 300meg
 let response = v(outp,outn)/v(emfp,emfn)
 set filetype=ascii
 write filter.raw response

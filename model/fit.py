@@ -13,10 +13,10 @@ FIT_HZ = (1e3, 60e6)
 # often puts p2 at its upper bound, where it acts only far above the fitted band.
 P2_MAX_HZ = 100e9
 
-# A misfit beyond these limits means broken data. The two-pole form has no zero, so it
-# misses the tracking zero by up to about 2 dB and 20 deg near 60 MHz on its own.
-MISFIT_LIMIT_DB = 6.0
-MISFIT_LIMIT_DEG = 45.0
+# A misfit beyond these limits means broken data or an amplifier that the two-pole form
+# no longer describes. The model bench prints each fit's misfit.
+MISFIT_LIMIT_DB = 2.5
+MISFIT_LIMIT_DEG = 25.0
 
 
 def _band(freq, low_hz, high_hz):

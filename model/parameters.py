@@ -23,6 +23,7 @@ class Amplifier:
 @dataclass
 class Parameters:
     corner: str
+    commit: str
     temperature_c: float
     vdd_v: float
     resistor_unit_ohm: float
@@ -64,9 +65,9 @@ def from_dict(data):
         if name in ("ota1", "ota2"):
             fields = _fields(Amplifier, value, name)
             values[name] = Amplifier(**{key: _number(f"{name}.{key}", item) for key, item in fields.items()})
-        elif name == "corner":
+        elif name in ("corner", "commit"):
             if not isinstance(value, str) or not value:
-                raise ValueError(f"parameter corner is not a name: {value!r}")
+                raise ValueError(f"parameter {name} is not a name: {value!r}")
         else:
             values[name] = _number(name, value)
     return Parameters(**values)

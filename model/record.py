@@ -1,10 +1,9 @@
 """Long modulated record"""
 import argparse
 import csv
-import glob
 import json
 import pathlib
-import shutil
+import subprocess
 import sys
 from dataclasses import dataclass, field
 
@@ -17,9 +16,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 IMAGES = 4
 BUTTERWORTH_HZ = 4.24e6
 OUTPUT = pathlib.Path("build/record")
-
-# The model bench leaves parameters.json in its run folder, which the next corner's run empties.
-PARAMETERS = "build/signoff/txfilter*/**/{corner}/parameters.json"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 @dataclass
@@ -139,19 +136,29 @@ def check_parameters(path):
     return path
 
 
-def collect(corner, root=pathlib.Path("."), output=OUTPUT):
-    """Copy the corner's newest parameters.json from the model bench's run into the output folder."""
-    found = [pathlib.Path(name) for name in glob.glob(str(root / PARAMETERS.format(corner=corner)),
-                                                      recursive=True)]
-    kept = root / output / corner / "parameters.json"
-    if found:
-        newest = max(found, key=lambda path: path.stat().st_mtime)
-        check_parameters(newest)
-        kept.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(newest, kept)
-    if not kept.exists():
-        raise FileNotFoundError(f"no parameters.json for {corner}: run the model bench at {corner}")
-    return check_parameters(kept)
+def head_commit(root=ROOT):
+    try:
+        return subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ValueError(f"cannot read the commit of {root}: {error}") from error
+
+
+def collect(corner, run, commit):
+    """The corner's parameters.json from the model bench's folder of the named run.
+
+    The file must be of that corner and carry exactly the commit given, so that a file of another
+    corner, an older circuit or a checkout with changes is refused.
+    """
+    path = pathlib.Path(run) / "spec" / "model" / corner / "parameters.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: run the model bench at {corner} into {run}")
+    content = json.loads(check_parameters(path).read_text())
+    if content.get("corner") != corner:
+        raise ValueError(f"{path}: parameters of corner {content.get('corner')!r}, not {corner}")
+    if content.get("commit") != commit:
+        raise ValueError(f"{path}: parameters of commit {content.get('commit')!r}, not {commit}")
+    return path
 
 
 class Cached:
@@ -168,8 +175,8 @@ class Cached:
         return self.grids[key]
 
 
-def model_response(corner):
-    path = collect(corner)
+def model_response(corner, run, commit):
+    path = collect(corner, run, commit)
     from model.filter import Filter
     from model.parameters import read
 
@@ -208,19 +215,11 @@ def main(argv=None):
     parser.add_argument("corners", nargs="*", help="corners whose model parameters are run")
     parser.add_argument("--butterworth", action="store_true",
                         help="run an analytic Butterworth stand-in instead of the model")
-    parser.add_argument("--collect", metavar="CORNER", help="only copy the corner's parameters.json")
+    parser.add_argument("--run", type=pathlib.Path, help="sign-off run whose model bench gives the parameters")
+    parser.add_argument("--commit", help="commit that the parameters must carry, HEAD if not given")
     parser.add_argument("--output", type=pathlib.Path, default=OUTPUT)
     parser.add_argument("--duration", type=float, default=signals.DURATION, help="record length in seconds")
     args = parser.parse_args(argv)
-
-    # Copy one corner's parameters
-    if args.collect:
-        try:
-            print(collect(args.collect, output=args.output))
-        except (FileNotFoundError, ValueError) as error:
-            print(f"record: {error}", file=sys.stderr)
-            return 1
-        return 0
 
     # Pick the responses
     if args.butterworth:
@@ -230,11 +229,12 @@ def main(argv=None):
         responses = {"butterworth": butterworth()}
         output = args.output / "butterworth"
     else:
-        if not args.corners:
-            parser.error("name the corners, or run the stand-in with --butterworth")
-        source = "model, parameters from the model bench at each corner"
+        if not args.corners or args.run is None:
+            parser.error("name the run and the corners, or run the stand-in with --butterworth")
         try:
-            responses = {corner: model_response(corner) for corner in args.corners}
+            commit = args.commit or head_commit()
+            source = f"model, parameters from the model bench of {args.run} at commit {commit}"
+            responses = {corner: model_response(corner, args.run, commit) for corner in args.corners}
         except ImportError as error:
             print(f"record: the model cannot be imported ({error})", file=sys.stderr)
             return 1

@@ -1,3 +1,4 @@
+import math
 import os
 import pathlib
 import re
@@ -28,6 +29,11 @@ STATE_INCLUDE = ".include benches/op_state.inc"
 # without them.
 SETUP = re.compile(r"^\.include benches/op_setup\w*\.inc\n", re.MULTILINE)
 REPLICA_TAIL = "@n.xreplica.xr0.nsg13_lv_nmos[ids]"
+
+# The stand-ins give each saturation voltage as a node vdss inside the device's instance,
+# and save every vector, because their saves would name the kit's devices.
+KIT_VDSS = re.compile(r"@n\.([\w.{}$]+)\.nsg13_lv_nmos\[vdss\]")
+SAVE = re.compile(r"^save .*\n", re.MULTILINE)
 
 
 def errors(log, bench):
@@ -66,6 +72,8 @@ def run_bench(bench, case, params, workdir, extra=""):
     body = body.replace(block.group(0), f".include {CASES / case}")
     body = body.replace(STATE_INCLUDE, state_lines())
     body = SETUP.sub("", body)
+    body = SAVE.sub("", body)
+    body = KIT_VDSS.sub(r"v(\1.vdss)", body)
     body = body.replace(".include benches/", f".include {ROOT / 'benches'}/")
     header = ".temp 27\n.param vdd=1.2\n" + "".join(f".param {k}={v}\n" for k, v in params.items())
     path = workdir / f"{bench}.sp"
@@ -76,16 +84,26 @@ def run_bench(bench, case, params, workdir, extra=""):
                             text=True, timeout=600, env={**os.environ, "HOME": str(workdir)})
     log = result.stdout + result.stderr
     (workdir / f"{bench}.log").write_text(log)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
     if result.returncode != 0 or errors(log, bench):
         raise BenchFailed(f"{bench} on {case}: exit {result.returncode}\n{log[-2000:]}")
+    return read_figures(result.stdout, f"{bench} on {case}")
+
+
+def read_figures(text, where):
+    """Figures printed as name = number; a garbled or infinite one fails the run."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match is None:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchFailed(f"{where}: {name} is not a number: {value}") from None
+        if not math.isfinite(number):
+            raise BenchFailed(f"{where}: {name} is not finite: {value}")
+        figures[name] = number
     return figures
 
 

@@ -5,10 +5,10 @@ import tomllib
 
 import pytest
 
-from conftest import BenchFailed
+from conftest import BenchFailed, read_figures
 
 BOLTZMANN = 1.380649e-23
-POLE = dict(pole_hz=4e6, ota1_gain=1000, ota2_gain=316.2278, offset_v=0, cubic=0, shift=0, sign=1,
+POLE = dict(pole_hz=4e6, ota1_gain=1000, ota2_gain=316.2278, offset_v=0, offset1_v=0, cubic=0, shift=0, sign=1,
             tail1_ua=200, tail2_ua=200)
 CONFIG = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "txfilter.toml"
 
@@ -21,6 +21,18 @@ def pole(f, pole_hz):
 
 def db(x):
     return 20 * math.log10(abs(x))
+
+
+# figures in a log
+def test_figures_read():
+    assert read_figures("gain_db = -0.25\nnoise  =  3\nf3db_mhz = 4.1e0\n", "case") == {
+        "gain_db": -0.25, "f3db_mhz": 4.1}
+
+
+@pytest.mark.parametrize("line", ["gain_db = 1.2.3", "gain_db = nan", "gain_db = -inf", "gain_db = 0x1"])
+def test_figures_garbled_fail(line):
+    with pytest.raises(BenchFailed):
+        read_figures(f"f3db_mhz = 4.1\n{line}\n", "case")
 
 
 # ac bench
@@ -64,23 +76,38 @@ def test_offset_sign(bench, offset_mv):
 
 
 # state at the operating point
-STATE = ("op_cm1_mv", "op_cm2_mv", "op_tail1_ua", "op_tail2_ua")
+STATE = ("op_cm1_mv", "op_cm2_mv", "op_dm1_mv", "op_dm2_mv", "op_tail1_ua", "op_tail2_ua")
 
 
-def held(figure, value):
-    """Whether every row on the offset bench's figure holds the value."""
-    rows = [row for row in tomllib.loads(CONFIG.read_text())["spec"] if row["figure"] == f"offset.{figure}"]
-    assert rows, f"no row on offset.{figure}"
+def held(figure, value, bench="offset"):
+    """Whether every row on the bench's figure holds the value."""
+    rows = [row for row in tomllib.loads(CONFIG.read_text())["spec"] if row["figure"] == f"{bench}.{figure}"]
+    assert rows, f"no row on {bench}.{figure}"
     return all(row.get("min", -math.inf) <= value <= row.get("max", math.inf) for row in rows)
 
 
 def test_state_known(bench):
-    figures = bench("offset", "pole_filter.sp", **{**POLE, "tail1_ua": 205, "tail2_ua": 195})
+    # ota2's output carries ota1's offset and its own
+    figures = bench("offset", "pole_filter.sp", **{**POLE, "tail1_ua": 205, "tail2_ua": 195, "offset1_v": 0.012,
+                                                     "offset_v": -0.005})
     assert figures["op_cm1_mv"] == pytest.approx(0, abs=0.01)
     assert figures["op_cm2_mv"] == pytest.approx(0, abs=0.01)
+    assert figures["op_dm1_mv"] == pytest.approx(12, abs=0.01)
+    assert figures["op_dm2_mv"] == pytest.approx(7, abs=0.01)
     assert figures["op_tail1_ua"] == pytest.approx(205, abs=0.01)
     assert figures["op_tail2_ua"] == pytest.approx(195, abs=0.01)
     for name in STATE:
+        assert held(name, figures[name]), name
+
+
+@pytest.mark.parametrize("offset1_mv, offset_mv", [(60, -100), (-60, 100)])
+def test_state_latched_caught(bench, offset1_mv, offset_mv):
+    figures = bench("offset", "pole_filter.sp", **{**POLE, "offset1_v": offset1_mv / 1e3, "offset_v": offset_mv / 1e3})
+    assert figures["op_dm1_mv"] == pytest.approx(offset1_mv, abs=0.01)
+    assert figures["op_dm2_mv"] == pytest.approx(offset1_mv + offset_mv, abs=0.01)
+    for name in ("op_dm1_mv", "op_dm2_mv"):
+        assert not held(name, figures[name]), name
+    for name in ("op_cm1_mv", "op_cm2_mv"):
         assert held(name, figures[name]), name
 
 
@@ -123,6 +150,19 @@ def test_hd3_cubic(bench):
     assert figures["hd3_dbc"] == pytest.approx(db(third / fundamental), abs=0.5)
 
 
+def test_hd3_headroom_over_the_tone(bench):
+    figures = bench("hd3", "pole_filter.sp", **POLE)
+
+    # The stand-in's drains swing by half of stage 1's peak, and each OTA's skew of 20 mV puts
+    # the worse pair on one side and the worse cascode on the other.
+    swing_mv = 500 * 0.4 * abs(pole(500e3, 4e6))
+    expected = {"tail1": 100, "cmtail1": 80, "pair1": 200 - swing_mv, "cascode1": 180 - swing_mv,
+                "tail2": 100, "cmtail2": 80, "pair2": 180 - swing_mv, "cascode2": 200 - swing_mv}
+    for name, value in expected.items():
+        print(f"{name}: {figures[f'{name}_tone_mv']:.2f} mV, expected {value:.2f} mV")
+        assert figures[f"{name}_tone_mv"] == pytest.approx(value, abs=3)
+
+
 # startup bench
 def settle_time(tau, slope=0.6e6, ramp=1e-6, window=0.01):
     lag = slope * tau * (1 - math.exp(-ramp / tau))
@@ -142,10 +182,18 @@ def test_startup_stuck_common_mode(bench):
 
 
 # loop bench
-def loop_margin(a0, p1, p2, rx, ry):
+LOOPS = dict(dm1_sign=1, icm1_gain=0.75)
+
+
+def loop_gain(a0, p1, p2, rx, ry):
     def gain(f):
         s = 2j * math.pi * f
         return a0 * rx / (rx + ry) / ((1 + s / (2 * math.pi * p1)) * (1 + s / (2 * math.pi * p2)))
+    return gain
+
+
+def loop_margin(a0, p1, p2, rx, ry):
+    gain = loop_gain(a0, p1, p2, rx, ry)
     low, high = 1e3, 1e10
     for _ in range(200):
         mid = math.sqrt(low * high)
@@ -154,17 +202,51 @@ def loop_margin(a0, p1, p2, rx, ry):
 
 
 def test_loop_known_margins(bench):
-    figures = bench("loop", "loop_core.sp")
+    figures = bench("loop", "loop_core.sp", **LOOPS)
     expected = {
-        "dm1": loop_margin(100, 1e6, 30e6, 1e3, 500),
-        "dm2": loop_margin(300, 0.5e6, 80e6, 2e3, 2e3),
-        "cm1": loop_margin(50, 2e6, 40e6, 5e3, 1e3),
-        "cm2": loop_margin(200, 0.3e6, 20e6, 200, 1e3),
+        "dm1": (100, 1e6, 30e6, 1e3, 500),
+        "dm2": (300, 0.5e6, 80e6, 2e3, 2e3),
+        "cm1": (50, 2e6, 40e6, 5e3, 1e3),
+        "cm2": (200, 0.3e6, 20e6, 200, 1e3),
     }
-    for name, (margin, crossover) in expected.items():
-        print(f"{name}: expected {margin:.2f} deg at {crossover / 1e6:.2f} MHz")
+    for name, loop in expected.items():
+        margin, crossover = loop_margin(*loop)
+        start = math.degrees(cmath.phase(loop_gain(*loop)(10e3)))
+        print(f"{name}: expected {margin:.2f} deg at {crossover / 1e6:.2f} MHz, {start:.2f} deg at 10 kHz")
         assert figures[f"pm_{name}_deg"] == pytest.approx(margin, abs=0.5)
         assert figures[f"fc_{name}_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+        assert figures[f"ph_lf_{name}_deg"] == pytest.approx(start, abs=0.2)
+        assert held(f"ph_lf_{name}_deg", figures[f"ph_lf_{name}_deg"], "loop"), name
+
+
+def test_loop_input_common_mode(bench):
+    figures = bench("loop", "loop_core.sp", **LOOPS)
+
+    # b rx/(rx + ry), in phase, so 180 deg at 10 kHz less one pole's lag
+    for name, gain, pole_hz in (("icm1", 0.75 * 1e3 / 1.5e3, 2e6), ("icm2", 0.8 * 2e3 / 4e3, 5e6)):
+        print(f"{name}: expected {20 * math.log10(gain):.2f} dB")
+        assert figures[f"peak_{name}_db"] == pytest.approx(20 * math.log10(gain), abs=0.05)
+        assert abs(figures[f"ph_lf_{name}_deg"]) == pytest.approx(180 - math.degrees(math.atan(10e3 / pole_hz)),
+                                                                  abs=0.2)
+        assert held(f"peak_{name}_db", figures[f"peak_{name}_db"], "loop"), name
+    assert "pm_icm1_deg" not in figures
+
+
+def test_loop_positive_input_common_mode_refused(bench):
+    figures = bench("loop", "loop_core.sp", **{**LOOPS, "icm1_gain": 3})
+    assert figures["peak_icm1_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert not held("peak_icm1_db", figures["peak_icm1_db"], "loop")
+
+
+def test_loop_positive_refused(bench):
+    figures = bench("loop", "loop_core.sp", **{**LOOPS, "dm1_sign": -1})
+
+    # The margin alone reads well above the row's 55 deg, which is the fault the start catches.
+    print(f"positive dm1 loop: {figures['pm_dm1_deg']:.1f} deg of margin, {figures['ph_lf_dm1_deg']:.1f} deg at 10 kHz")
+    assert figures["pm_dm1_deg"] > 180
+    assert abs(figures["ph_lf_dm1_deg"]) == pytest.approx(180 - 0.59, abs=0.2)
+    assert not held("ph_lf_dm1_deg", figures["ph_lf_dm1_deg"], "loop")
+    assert held("ph_lf_dm2_deg", figures["ph_lf_dm2_deg"], "loop")
 
 
 def test_loop_without_breaks_fails(bench):

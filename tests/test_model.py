@@ -196,6 +196,15 @@ def test_fit_reports_largest_misfit(low_db, high_db):
     assert error_db == pytest.approx(max(low_db, high_db), abs=0.1)
 
 
+@pytest.mark.parametrize("bump", [10 ** (4 / 20), np.exp(1j * np.radians(30))])
+def test_fit_refuses_misfit_beyond_limit(bump):
+    freq, load, loaded, impedance = amplifier_data(700, 60e6, 250e6, 130)
+    bumped = loaded.copy()
+    bumped[60] *= bump
+    with pytest.raises(measure.MeasurementError):
+        fit.fit_gain(freq, bumped, load, 130)
+
+
 def test_fit_refuses_inverted_amplifier():
     freq, load, loaded, _ = amplifier_data(700, 60e6, 250e6, 130)
     with pytest.raises(measure.MeasurementError):

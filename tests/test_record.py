@@ -1,4 +1,5 @@
 """Long record measures"""
+import json
 import pathlib
 import shutil
 import sys
@@ -71,6 +72,50 @@ def test_hold_image_sinc(tone_hz, edge_s):
         expected = 20 * np.log10(tone_hz / image_hz)
         print(f"image at {image_hz / 1e6:g} MHz of {tone_hz / 1e6:g} MHz: {reading:.3f} dB, sinc {expected:.3f} dB")
         assert reading == pytest.approx(expected, abs=0.1)
+
+
+# image bands of a record
+def tone(freq_hz, duration=1e-3):
+    """A complex tone inside a 1 MHz band, I and Q each a real tone."""
+    time = np.arange(round(duration * signals.DAC_RATE)) / signals.DAC_RATE
+    return signals.Signal("tone", "tone", 0.2 * np.cos(2 * np.pi * freq_hz * time),
+                          0.2 * np.sin(2 * np.pi * freq_hz * time), 1e6, 1)
+
+
+def by_name(result):
+    return {band.name: band for band in result.bands}
+
+
+def test_image_bands_hold_sinc():
+    bands = by_name(record.measure(tone(0.5e6), flat))
+    for name, image_hz in (("49-50", 49.5e6), ("50-51", 50.5e6), ("99-100", 99.5e6)):
+        expected = 20 * np.log10(abs(spectrum.hold_response(image_hz) / spectrum.hold_response(0.5e6)))
+        print(f"{name} MHz at the DAC: {bands[name].dac_dbc:.3f} dBc, hold's sinc ratio {expected:.3f} dB")
+        assert bands[name].dac_dbc == pytest.approx(expected, abs=0.02)
+        assert bands[name].attenuation_db == pytest.approx(0, abs=1e-6)
+
+
+def test_image_bands_butterworth():
+    response = record.butterworth()
+    bands = by_name(record.measure(tone(0.5e6), response))
+    level = 20 * np.log10(abs(response(np.array([0.5e6, 49.5e6]))))
+    sinc = 20 * np.log10(abs(spectrum.hold_response(49.5e6) / spectrum.hold_response(0.5e6)))
+    print(f"49-50 MHz: {bands['49-50'].attenuation_db:.3f} dB of attenuation, |H| {level[1]:.3f} dB")
+    assert bands["49-50"].attenuation_db == pytest.approx(-level[1], abs=0.02)
+    assert bands["49-50"].output_dbc == pytest.approx(sinc + level[1] - level[0], abs=0.02)
+
+
+@pytest.mark.parametrize("cut", ["below", "above"])
+def test_image_sidebands_told_apart(cut):
+    def step(freq_hz):
+        passed = freq_hz < 50e6 if cut == "above" else freq_hz >= 50e6
+        return np.where(passed, 1.0, 0.01)
+
+    bands = by_name(record.measure(tone(0.3e6), step))
+    lower, upper = bands["49-50"].attenuation_db, bands["50-51"].attenuation_db
+    print(f"response cut {cut} 50 MHz: lower sideband {lower:.2f} dB, upper {upper:.2f} dB")
+    expected = (0, 40) if cut == "above" else (40, 0)
+    assert (lower, upper) == pytest.approx(expected, abs=0.05)
 
 
 # error vector magnitude
@@ -162,36 +207,74 @@ def test_bad_parameters(case):
         record.check_parameters(CASES / case)
 
 
+COMMIT = "1111111111111111111111111111111111111111"
+
+
 def test_missing_parameters(tmp_path):
     with pytest.raises(FileNotFoundError):
-        record.collect("tt", root=tmp_path)
+        record.collect("tt", tmp_path / "run", COMMIT)
     with pytest.raises(ValueError):
         record.check_parameters(tmp_path / "parameters.json")
 
 
-def run_folder(root, corner):
-    folder = root / "build/signoff/txfilter.sim.model/spec/model" / corner
+def run_folder(run, corner):
+    folder = run / "spec" / "model" / corner
     folder.mkdir(parents=True)
     return folder / "parameters.json"
 
 
-def test_collect_copies_the_corner(tmp_path):
-    shutil.copyfile(CASES / "record_parameters_minimal.json", run_folder(tmp_path, "tt"))
-    kept = record.collect("tt", root=tmp_path)
-    assert kept == tmp_path / "build/record/tt/parameters.json"
-    assert kept.read_text() == (CASES / "record_parameters_minimal.json").read_text()
+def test_collect_reads_the_named_run(tmp_path):
+    run = tmp_path / "build/signoff/txfilter"
+    path = run_folder(run, "tt")
+    shutil.copyfile(CASES / "record_parameters_minimal.json", path)
+    assert record.collect("tt", run, COMMIT) == path
     with pytest.raises(FileNotFoundError):
-        record.collect("ss_hot", root=tmp_path)
+        record.collect("ss_hot", run, COMMIT)
 
-    # Empty the run folder and keep the copy
-    shutil.rmtree(tmp_path / "build/signoff")
-    assert record.collect("tt", root=tmp_path) == kept
+    # A file of another run is never taken, and nothing is kept once the run is gone
+    other = tmp_path / "build/signoff/txfilter.sim.model"
+    shutil.copyfile(CASES / "record_parameters_minimal.json", run_folder(other, "ss_hot"))
+    with pytest.raises(FileNotFoundError):
+        record.collect("ss_hot", run, COMMIT)
+    shutil.rmtree(run)
+    with pytest.raises(FileNotFoundError):
+        record.collect("tt", run, COMMIT)
+
+
+def test_collect_refuses_another_corner(tmp_path):
+    run = tmp_path / "run"
+    shutil.copyfile(CASES / "record_parameters_minimal.json", run_folder(run, "ss_hot"))
+    with pytest.raises(ValueError, match="corner"):
+        record.collect("ss_hot", run, COMMIT)
+
+
+@pytest.mark.parametrize("stamp", ["2222222222222222222222222222222222222222", COMMIT + "-dirty", None])
+def test_collect_refuses_a_stale_file(tmp_path, stamp):
+    run = tmp_path / "run"
+    data = json.loads((CASES / "record_parameters_minimal.json").read_text())
+    if stamp is None:
+        del data["commit"]
+    else:
+        data["commit"] = stamp
+    run_folder(run, "tt").write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="commit"):
+        record.collect("tt", run, COMMIT)
+
+
+def test_record_refuses_a_file_older_than_head(tmp_path, capsys):
+    run = tmp_path / "run"
+    shutil.copyfile(CASES / "record_parameters_minimal.json", run_folder(run, "tt"))
+    head = record.head_commit()
+    print(f"HEAD is {head}")
+    assert head != COMMIT
+    assert record.main(["--run", str(run), "--output", str(tmp_path / "record"), "tt"]) == 1
+    assert "commit" in capsys.readouterr().err
 
 
 def test_collect_refuses_a_truncated_run(tmp_path):
-    shutil.copyfile(CASES / "record_parameters_truncated.json", run_folder(tmp_path, "tt"))
+    shutil.copyfile(CASES / "record_parameters_truncated.json", run_folder(tmp_path / "run", "tt"))
     with pytest.raises(ValueError):
-        record.collect("tt", root=tmp_path)
+        record.collect("tt", tmp_path / "run", COMMIT)
 
 
 def test_bad_records():

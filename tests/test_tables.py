@@ -85,16 +85,18 @@ def test_first_line_names_the_run(tmp_path):
 
 
 def test_power_by_block(tmp_path):
-    text = generated(tmp_path, model_log="ota1_power_mw = 0.875\nota2_power_mw = 1.5\n")
+    text = generated(tmp_path, model_log="ota1_power_mw = 0.875\nota2_power_mw = 1.5\nbias_power_mw = 0.04\n")
     assert "| ota1 | 0.875 |" in text
     assert "| ota2 | 1.5 |" in text
-    assert "| bias_tree and the vcm divider | 0.375 |" in text
+    assert "| bias_tree and the vcm divider | 0.04 |" in text
     assert "| Total | 2.75 |" in text
 
 
 def test_power_garbled_fails(tmp_path):
     with pytest.raises(tables.RunError):
         generated(tmp_path, model_log="ota1_power_mw = 0.8x75\nota2_power_mw = 1.5\n")
+    with pytest.raises(tables.RunError):
+        generated(tmp_path / "bias", model_log="ota1_power_mw = 0.875\nota2_power_mw = 1.5\nbias_power_mw = 0.O4\n")
 
 
 def test_power_without_model(tmp_path):

@@ -26,6 +26,8 @@ def main():
     parser = argparse.ArgumentParser(description="Long record spectrum")
     parser.add_argument("output", type=pathlib.Path, nargs="?", default=pathlib.Path("doc/record_spectrum.png"))
     parser.add_argument("--signal", default="gfsk_2m", help="gfsk_1m, gfsk_2m or dpsk8")
+    parser.add_argument("--run", type=pathlib.Path, default=pathlib.Path("build/signoff/txfilter"),
+                        help="sign-off run whose model bench gives the parameters")
     parser.add_argument("--butterworth", action="store_true",
                         help="draw the analytic Butterworth stand-in instead of the model")
     args = parser.parse_args()
@@ -42,12 +44,13 @@ def main():
         traces = ["stand-in"]
         source = "analytic Butterworth stand-in, not the model"
     else:
-        responses = {corner: record.model_response(corner) for corner in record.CORNERS}
+        commit = record.head_commit()
+        responses = {corner: record.model_response(corner, args.run, commit) for corner in record.CORNERS}
         print("record_spectrum: finding the worst corner")
         results = {corner: record.measure(signal, response) for corner, response in responses.items()}
         worst = record.worst_corner(results)
         traces = ["tt"] if worst == "tt" else ["tt", worst]
-        source = "model"
+        source = f"model of commit {commit[:7]}"
 
     # Run the record at each drawn corner
     figure, axes = plt.subplots(figsize=(8, 4.5), dpi=100)

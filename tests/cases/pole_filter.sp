@@ -1,5 +1,5 @@
 * single-pole stand-in for the filter
-* Needs .param pole_hz, ota1_gain, ota2_gain, offset_v, cubic, shift, sign, tail1_ua, tail2_ua.
+* Needs .param pole_hz, ota1_gain, ota2_gain, offset_v, offset1_v, cubic, shift, sign, tail1_ua, tail2_ua.
 
 .subckt txfilter inp inn outp outn ibias vdd vss
 xcore inp inn outp outn ibias vdd vss g1p g1n g1p g1n g2p g2n g2p g2n cmo1 cmo1 cmo2 cmo2
@@ -13,9 +13,11 @@ xcore inp inn outp outn ibias vdd vss g1p g1n g1p g1n g2p g2n g2p g2n cmo1 cmo1 
 rbias ibias vss 40k
 rsupply vdd vss 1.2k
 
-* buffered input onto one RC pole a side
-eip dp vss inp vss 1
-ein dn vss inn vss 1
+* buffered input onto one RC pole a side, stage-1 offset ahead of the pole
+eip dp0 vss inp vss 1
+vop dp dp0 dc {offset1_v/2}
+ein dn0 vss inn vss 1
+von dn dn0 dc {-offset1_v/2}
 rpp dp a1p 1k
 cpp a1p vss {1/(6.283185307*1k*pole_hz)}
 rpn dn a1n 1k
@@ -33,13 +35,40 @@ eg2n g2n vss outp outn {-0.5/ota2_gain}
 rcm1 cmo1 vss 1k
 rcm2 cmo2 vss 1k
 
-* OTA tails at known currents
-xota1 vss ota_tail current={tail1_ua}
-xota2 vss ota_tail current={tail2_ua}
+* OTA tails at known currents, drains that follow stage 1 with a known skew
+xota1 vss a1p a1n ota_tail current={tail1_ua} skew=0.02
+xota2 vss a1p a1n ota_tail current={tail2_ua} skew=-0.02
 .ends pole_core
 
-* stand-in tail, read by the state include in place of the kit's m0
-.subckt ota_tail vss current=200
-im0 tail vss dc {current*1u}
+* stand-in OTA, read by the state include and the hd3 bench in place of the kit's devices
+* The tail sits at 1 mV per uA of its current. Each device-named instance carries its
+* saturation voltage as its node vdss.
+.subckt ota_tail vss sp sn current=200 skew=0
+im0 vss tail dc {current*1u}
 rm0 tail vss 1k
+vtailcm tailcm vss dc 0.2
+bd1 d1 vss v = 0.5 + {skew} + 0.5*v(sp, sn)
+bd2 d2 vss v = 0.5 - 0.5*v(sp, sn)
+vx1 x1 vss dc 0.8
+vx2 x2 vss dc 0.8
+xm0 vss saturation level=0.1
+xmc0 vss saturation level=0.12
+xm1 vss saturation level=0.1
+xm2 vss saturation level=0.1
+xm11 vss saturation level=0.1
+xm12 vss saturation level=0.1
 .ends ota_tail
+
+* stand-in ota2 replicas, with the saturation voltages of ota_tail
+.subckt ota2_replicas tail tailcm ib d1 x1 vcas inp
+rib ib 0 1meg
+rvcas vcas 0 1meg
+xr0 0 saturation level=0.1
+xrc0 0 saturation level=0.12
+xr1 0 saturation level=0.1
+xr11 0 saturation level=0.1
+.ends ota2_replicas
+
+.subckt saturation vss level=0.1
+vsat vdss vss dc {level}
+.ends saturation
