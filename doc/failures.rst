@@ -465,3 +465,49 @@ model bench's run folder, which a command bench does not have. Its figures
 are in ``command.log``, so the clean-clone run of commit 28fe626 first gave
 "not measured" for ota1 and ota2. The generator now reads ``command.log``,
 and a garbled power figure there makes it fail rather than read as missing.
+
+Phase margin read on a positive loop
+------------------------------------
+
+The loop bench took the margin as 180 deg plus the phase at the 0 dB
+crossover and never looked at the phase below it, so a return ratio that
+starts at 180 deg (a positive loop, or a plant with a right-half-plane pole)
+read above 180 deg and passed the min-only margin rows. The bench now prints
+each return ratio's phase at 10 kHz, held within 45 deg of 0 by rows of the
+project's own. It also breaks the input common-mode loop of each OTA (the
+input common mode moving the tail) with the CMFB opened for small signals and
+prints that loop's largest gain. A stand-in with a positive DM loop reads
+about 270 deg of margin and is refused by the new rows in the bench tests.
+The positive input common-mode loop of ota1 reads -1.0 dB at tt and -0.43 dB
+at ss_cold (`signoff sim signoff/txfilter.toml loop`, circuits of commit
+7cc3d79), so it stays below unity with little to spare.
+
+``continue`` in a nested ngspice loop
+-------------------------------------
+
+The first version of that bench skipped the rest of the input common-mode
+branch with ``continue`` inside ``foreach n`` inside ``foreach kind``. ngspice
+left the inner loop, so ota2's input common-mode loop was never printed and
+the stand-in test found the figure missing. The branch is now an ``if`` with
+an ``else``.
+
+Bias tree power taken as a difference
+-------------------------------------
+
+The power table in the datasheet's row tables gave the bias tree and the vcm
+divider as the start-up bench's total less the model bench's two OTAs,
+0.069 mW at tt, while the model bench measures the bias tree alone at
+0.04 mW. The two benches run the OTAs at slightly different points, so the
+difference carried their disagreement. The table now prints the model bench's
+``bias_power_mw``.
+
+Long record fed from another corner's parameters
+------------------------------------------------
+
+``make record`` took the newest ``parameters.json`` under any run folder by
+file time, never compared its corner field with the corner it stood for, and
+fell back to a kept copy when none was found. A tt file with a doubled
+capacitor placed under another run's ss_hot folder was used for ss_hot. The
+record now reads each corner only from the model bench's folder of the run
+that ``RUN`` names, refuses a file whose corner or commit differs, and keeps
+no copy. The model bench stamps the commit into the file.

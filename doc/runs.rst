@@ -651,15 +651,17 @@ passed both of its items.
 Long modulated record
 ---------------------
 
-Command: ``make record``, which is not part of CI. For each of the five
-sign-off corners it runs the model bench (``signoff sim signoff/txfilter.toml
-model --corner CORNER``) unless that corner's ``parameters.json`` is already
-collected, copies the file into ``build/record/CORNER/`` and then runs
-``python -m model.record`` on all five corners. The copy is needed because
-each run of the bench empties its own run folder. The summary is written to
-``build/record/summary.txt`` and the figures to ``build/record/figures.csv``.
-After a circuit change you delete ``build/record``, so that the parameters are
-fitted again.
+Command: ``make record RUN=build/signoff/txfilter``, which is not part of CI.
+It reads each corner's ``parameters.json`` from the model bench's folder of
+the sign-off run that ``RUN`` names (``RUN/spec/model/CORNER/``) and runs
+``python -m model.record`` on all five corners. A file whose corner field is
+not its folder's corner, or whose commit is not the checkout's HEAD (or the
+commit given with ``--commit``), is refused. The model bench stamps the commit
+into the file, with ``-dirty`` when tracked files differ from it, so you
+commit before the sign-off run whose parameters the record uses. Nothing is
+kept between runs. The summary, which names the run and the commit, is
+written to ``build/record/summary.txt`` and the figures to
+``build/record/figures.csv``.
 ``make record-plot`` draws ``doc/record_spectrum.png`` from the 2 Mb/s GFSK
 record at tt and at the corner with the worst image band.
 

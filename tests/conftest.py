@@ -60,11 +60,27 @@ def state_lines():
     return text
 
 
-def run_bench(bench, case, params, workdir, extra=""):
+def swap_pins(deck, first, second):
+    """The deck with two pins of the block swapped on its xdut line."""
+    lines = deck.splitlines(keepends=True)
+    found = [number for number, line in enumerate(lines) if line.lower().startswith("xdut ")]
+    if len(found) != 1:
+        raise BenchFailed(f"{len(found)} xdut lines where one is needed to swap pins")
+    words = lines[found[0]].split()
+    if words.count(first) != 1 or words.count(second) != 1:
+        raise BenchFailed(f"pins {first} and {second} are not both on the xdut line")
+    swapped = {first: second, second: first}
+    lines[found[0]] = " ".join(swapped.get(word, word) for word in words) + "\n"
+    return "".join(lines)
+
+
+def run_bench(bench, case, params, workdir, extra="", swap=None):
     """Run a bench deck with a stand-in for its block and return its figures."""
     if shutil.which("ngspice") is None:
         raise BenchFailed("ngspice is not installed")
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    if swap:
+        deck = swap_pins(deck, *swap)
     block = re.search(r"^\.include ip/\w+\.sp$", deck, re.M)
     if block is None:
         raise BenchFailed(f"{bench}: no block include to replace")
@@ -109,6 +125,6 @@ def read_figures(text, where):
 
 @pytest.fixture
 def bench(tmp_path):
-    def run(name, case, extra="", **params):
-        return run_bench(name, case, params, tmp_path, extra)
+    def run(name, case, extra="", swap=None, **params):
+        return run_bench(name, case, params, tmp_path, extra, swap)
     return run

@@ -8,7 +8,7 @@ import pytest
 from conftest import BenchFailed, read_figures
 
 BOLTZMANN = 1.380649e-23
-POLE = dict(pole_hz=4e6, ota1_gain=1000, ota2_gain=316.2278, offset_v=0, offset1_v=0, cubic=0, shift=0, sign=1,
+POLE = dict(pole_hz=4e6, ota1_gain=1000, ota2_gain=316.2278, offset_v=0, offset1_v=0, cubic=0, shift=0,
             tail1_ua=200, tail2_ua=200)
 CONFIG = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "txfilter.toml"
 
@@ -51,9 +51,12 @@ def test_ac_halved_pole(bench):
     assert figures["f3db_mhz"] == pytest.approx(2.0, rel=0.01)
 
 
-def test_ac_swapped_outputs(bench):
-    figures = bench("ac", "pole_filter.sp", **{**POLE, "sign": -1})
+@pytest.mark.parametrize("pins", [("outp", "outn"), ("inp", "inn")])
+def test_ac_swapped_pins(bench, pins):
+    figures = bench("ac", "pole_filter.sp", swap=pins, **POLE)
+    print(f"{pins[0]} and {pins[1]} swapped: {figures['phase_lf_deg']:.2f} deg at 10 kHz")
     assert abs(figures["phase_lf_deg"]) == pytest.approx(180, abs=1)
+    assert not held("phase_lf_deg", figures["phase_lf_deg"], "ac")
 
 
 def test_ac_no_corner_fails(bench):

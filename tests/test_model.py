@@ -47,14 +47,19 @@ def pole_corner(pole_hz, reference_hz=measure.REFERENCE_HZ):
     return pole_hz * math.sqrt(ratio)
 
 
-def run_pole_deck(tmp_path, pole_hz, sign=1):
+def run_pole_deck(tmp_path, pole_hz, swapped=False):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     text = (CASES / "model_pole.sp").read_text()
-    text = text.replace(".param pole_hz=3meg sign=1", f".param pole_hz={pole_hz} sign={sign}")
+    text = text.replace(".param pole_hz=3meg", f".param pole_hz={pole_hz}")
+    if swapped:
+        buffers = ("e1p outp 0 midp 0 1", "e1n outn 0 midn 0 1")
+        if not all(line in text for line in buffers):
+            pytest.fail("model_pole.sp has no output buffers to swap")
+        text = text.replace(buffers[0], "e1p outn 0 midp 0 1").replace(buffers[1], "e1n outp 0 midn 0 1")
     deck = tmp_path / "pole.sp"
     deck.write_text(text)
-    print(f"running the RC pole at {pole_hz:g} Hz, sign {sign}")
+    print(f"running the RC pole at {pole_hz:g} Hz, outputs {'swapped' if swapped else 'in order'}")
     spice.run(deck, tmp_path / "pole.log")
     return spice.read_raw(tmp_path / "pole.raw")
 
@@ -90,7 +95,7 @@ def test_corner_of_simulated_pole(tmp_path):
 
 
 def test_swapped_outputs_refused(tmp_path):
-    vectors = run_pole_deck(tmp_path, 3e6, sign=-1)
+    vectors = run_pole_deck(tmp_path, 3e6, swapped=True)
     freq = vectors["frequency"].real
     with pytest.raises(measure.PolarityError):
         measure.corner_frequency(freq, vectors["response"])

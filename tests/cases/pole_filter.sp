@@ -1,5 +1,5 @@
 * single-pole stand-in for the filter
-* Needs .param pole_hz, ota1_gain, ota2_gain, offset_v, offset1_v, cubic, shift, sign, tail1_ua, tail2_ua.
+* Needs .param pole_hz, ota1_gain, ota2_gain, offset_v, offset1_v, cubic, shift, tail1_ua, tail2_ua.
 
 .subckt txfilter inp inn outp outn ibias vdd vss
 xcore inp inn outp outn ibias vdd vss g1p g1n g1p g1n g2p g2n g2p g2n cmo1 cmo1 cmo2 cmo2
@@ -24,8 +24,8 @@ rpn dn a1n 1k
 cpn a1n vss {1/(6.283185307*1k*pole_hz)}
 
 * output with offset, cubic term and common-mode shift
-bop outp vss v = (v(a1p) + v(a1n))/2 + {shift}*v(vdd) + {sign}*0.5*(v(a1p,a1n) + {cubic}*v(a1p,a1n)*v(a1p,a1n)*v(a1p,a1n)) + {offset_v}/2
-bon outn vss v = (v(a1p) + v(a1n))/2 + {shift}*v(vdd) - {sign}*0.5*(v(a1p,a1n) + {cubic}*v(a1p,a1n)*v(a1p,a1n)*v(a1p,a1n)) - {offset_v}/2
+bop outp vss v = (v(a1p) + v(a1n))/2 + {shift}*v(vdd) + 0.5*(v(a1p,a1n) + {cubic}*v(a1p,a1n)*v(a1p,a1n)*v(a1p,a1n)) + {offset_v}/2
+bon outn vss v = (v(a1p) + v(a1n))/2 + {shift}*v(vdd) - 0.5*(v(a1p,a1n) + {cubic}*v(a1p,a1n)*v(a1p,a1n)*v(a1p,a1n)) - {offset_v}/2
 
 * OTA inputs at known fractions of their outputs
 eg1p g1p vss a1p a1n {0.5/ota1_gain}

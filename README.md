@@ -16,7 +16,7 @@ The [datasheet](doc/datasheet.md) describes the filter for its users: ports, sou
 
 ## Results
 
-Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit 28fe626 (2026-12-20), which ended SIGNOFF PASS for both configurations. The circuits are those of the earlier clean-clone run of commit c224c2d, and the worst figure of every row and each row's figure at tt repeat that run's to the printed digits. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads. The sign-off prints each row as "on the schematic", although its netlists folder shows ota2's extracted netlist in every bench. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
+Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit 28fe626 (2026-12-20), which ended SIGNOFF PASS for both configurations. The circuits are those of the earlier clean-clone run of commit c224c2d, and the worst figure of every transistor row and its figure at tt repeat that run's to the printed digits. That run had no model row, so the model row's figures come from the run of commit 28fe626 alone. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads. The sign-off prints each row as "on the schematic", although its netlists folder shows ota2's extracted netlist in every bench. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
