@@ -1,4 +1,4 @@
-hd3: third harmonic of a 500 kHz full-scale tone
+hd3: third harmonic and input-stage headroom of a 500 kHz full-scale tone
 .include ip/txfilter.sp
 .include benches/dac_load.inc
 .include benches/bias_feed.inc

@@ -477,7 +477,7 @@ each return ratio's phase at 10 kHz, held within 45 deg of 0 by rows of the
 project's own. It also breaks the input common-mode loop of each OTA (the
 input common mode moving the tail) with the CMFB opened for small signals and
 prints that loop's largest gain. A stand-in with a positive DM loop reads
-about 270 deg of margin and is refused by the new rows in the bench tests.
+about 218 deg of margin and is refused by the new rows in the bench tests.
 The positive input common-mode loop of ota1 reads -1.0 dB at tt and -0.43 dB
 at ss_cold (`signoff sim signoff/txfilter.toml loop`, circuits of commit
 7cc3d79), so it stays below unity with little to spare.
