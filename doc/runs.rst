@@ -605,6 +605,69 @@ source behind the output resistance, so A0 lies above the gain into the load
      - 5.73, 6.62
      - 1.51, 1.97, 0.05
 
+Model above the first image and its fit
+---------------------------------------
+
+Command: ``signoff sim signoff/txfilter.toml model --corner CORNER --out
+build/final/model_CORNER`` for each of the five corners, on commit e943863,
+2026-12-20, with ota2 extracted. The circuits are those of the table above.
+The attenuation is taken below the gain at 10 kHz, and the misfit is the
+largest difference between each OTA's two-pole fit and its simulated gain
+from 1 kHz to 60 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 MHz, transistors, model (dB)
+     - 150 MHz, transistors, model (dB)
+     - 200 MHz, transistors, model (dB)
+     - Largest difference (dB)
+     - Misfit, ota1 (dB, deg)
+     - Misfit, ota2 (dB, deg)
+   * - tt
+     - 74.01, 75.88
+     - 78.53, 82.44
+     - 82.40, 86.83
+     - 4.43
+     - 0.44, 2.4
+     - 0.89, 1.3
+   * - ss_cold
+     - 80.67, 81.03
+     - 84.70, 87.84
+     - 87.03, 92.31
+     - 5.28
+     - 1.81, 17.1
+     - 1.01, 2.6
+   * - ss_hot
+     - 76.87, 79.29
+     - 80.96, 85.36
+     - 85.37, 89.54
+     - 4.40
+     - 0.86, 5.9
+     - 1.35, 1.7
+   * - ff_cold
+     - 70.61, 71.78
+     - 76.06, 78.99
+     - 79.56, 83.77
+     - 4.20
+     - 0.22, 0.2
+     - 0.51, 0.7
+   * - ff_hot
+     - 68.40, 70.18
+     - 73.80, 76.78
+     - 78.85, 81.36
+     - 2.97
+     - 0.01, 0.3
+     - 0.75, 1.3
+
+The model reads more attenuation than the transistors at every one of these
+frequencies, by up to 5.28 dB at ss_cold and 200 MHz, because its OTAs keep
+the output resistance fitted up to 50 MHz while ota2's rises above it. The
+row ``model_atten_high`` holds the largest difference under 6 dB. The fit
+refuses a misfit beyond 2.5 dB or 25 deg, and ota1 at ss_cold, at 1.81 dB and
+17.1 deg, comes closest.
+
 Doubled C2 against the model
 ----------------------------
 

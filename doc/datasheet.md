@@ -96,6 +96,8 @@ Both OTAs are stable in differential and in common mode at every corner. The loo
 | ota1, common mode | 57.0 to 70.2 | 15.0 to 26.4 |
 | ota2, common mode | 61.3 to 70.2 | 15.5 to 27.0 |
 
+Every return ratio starts as a negative loop, with its phase at 10 kHz within 10.4 deg of 0 at every corner. The input common mode of each OTA is a further loop, because it moves the tail and the outputs return it through the resistors. That loop is positive, and with the CMFB opened for small signals its largest gain is -1.34 to -0.43 dB for ota1 (ss_cold closest to unity) and -6.55 to -3.49 dB for ota2, so the common-mode loops are closed around plants without a right-half-plane pole. These figures come from `signoff sim signoff/txfilter.toml loop` at each corner on commit e943863.
+
 ### Noise
 
 ![Noise spectrum at tt and ss_hot](noise.png)
@@ -125,7 +127,17 @@ The DAC's common mode sets the input common mode of ota1, and you should hold it
 | ff_cold | -100 to +100 | end of sweep | end of sweep |
 | ff_hot | -100 to +100 | end of sweep | end of sweep |
 
-Every headroom row holds for a DAC common mode from 60 mV below to 70 mV above VDD/2 at every corner. ota2 does not see the DAC common mode.
+Every headroom row holds for a DAC common mode from 60 mV below to 70 mV above VDD/2 at every corner. ota2 does not see the DAC common mode. These ranges come from operating points. A full-scale 500 kHz tone (the hd3 testbench) moves the cascodes most, and the smallest margins over that tone, with the DAC common mode at VDD/2, are these.
+
+| Corner | Tail, ota1, ota2 (mV) | CMFB tail, ota1, ota2 (mV) | Pair, ota1, ota2 (mV) | Cascode, ota1, ota2 (mV) |
+|---|---|---|---|---|
+| tt | 196.8, 170.9 | 196.2, 196.5 | 78.4, 80.8 | 153.2, 155.8 |
+| ss_cold | 78.6, 64.8 | 77.4, 87.1 | 94.4, 66.3 | 114.0, 141.6 |
+| ss_hot | 119.0, 84.8 | 113.3, 110.5 | 68.2, 71.7 | 50.2, 51.0 |
+| ff_cold | 272.7, 255.2 | 276.1, 279.1 | 90.0, 91.0 | 265.6, 268.2 |
+| ff_hot | 308.8, 273.2 | 308.6, 301.9 | 77.6, 96.0 | 192.4, 184.9 |
+
+They come from `signoff sim signoff/txfilter.toml hd3` at each corner on commit e943863 (the ss corners with the testbench of commit d5a81af, which differs only in its title line). At ss_hot the tone takes about 25 mV from the cascodes' idle margin and leaves them 0.2 and 1.0 mV above the 50 mV of their rows. The DAC common-mode range above therefore holds at idle only, and it has not been run with the tone.
 
 ### Output swing
 
@@ -170,7 +182,7 @@ These figures come from `signoff sim signoff/txfilter.toml model` at each corner
 | GFSK, 2 Mb/s | -98.25 (48 to 50 MHz) | ff_hot | 56.99 | 0.223 | ss_hot |
 | 8DPSK, 1 Msym/s | -101.20 (49.3 to 50 MHz) | ff_hot | 57.09 | 0.036 | ss_hot |
 
-These figures come from `make record` on commit cee5812 with the model testbench run at each corner. The worst image is always the lower sideband of the first image, and the images at 100 MHz and above lie at least 18.7 dB below it at the output. The 2 Mb/s GFSK record has the largest error vector because its 2 MHz band reaches closest to the corner, which is lowest at ss_hot.
+These figures come from `make record` on commit cee5812 with the model testbench run at each corner. The worst image is always the lower sideband of the first image, and the images at 100 MHz and above lie at least 18.7 dB below it at the output. Those higher images rest on the model alone, which reads 3.0 to 5.3 dB more attenuation at 100, 150 and 200 MHz than the transistors (`signoff sim signoff/txfilter.toml model` at each corner on commit e943863, run records), so they lie at least about 13 dB below the first image. The 2 Mb/s GFSK record has the largest error vector because its 2 MHz band reaches closest to the corner, which is lowest at ss_hot.
 
 ![Spectrum of the 2 Mb/s GFSK record](record_spectrum.png)
 
