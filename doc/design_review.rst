@@ -174,6 +174,69 @@ the first circuit added C1 to C4.
      - The comment was corrected (28 times mb after the redesign) and every
        size comment of ota1 and ota2 was read against its device line.
      - Reading, at each review.
+   * - F2
+     - The loop bench took the margin from the crossover alone, so a
+       return ratio starting at 180 deg (a positive loop, or a plant with a
+       right-half-plane pole) read above 180 deg and passed.
+     - serious
+     - The bench prints each return ratio's phase at 10 kHz, and breaks
+       each OTA's input common-mode loop with the CMFB opened for small
+       signals and prints its largest gain.
+     - Rows ``loop_start_dm_ota1/2``, ``loop_start_cm_ota1/2`` and
+       ``loop_input_cm_ota1/2`` at every corner. Tests
+       ``test_loop_known_margins``, ``test_loop_input_common_mode``,
+       ``test_loop_positive_refused`` and
+       ``test_loop_positive_input_common_mode_refused`` on a stand-in.
+   * - F3
+     - A state with ota1's outputs at opposite rails passed every state
+       row, which held common modes and tail currents only.
+     - serious
+     - Every bench that starts from an operating point also prints both
+       OTAs' differential outputs.
+     - Rows ``op_dm1_*`` and ``op_dm2_*`` at every corner and in the 30
+       offset samples. Tests ``test_state_known`` and
+       ``test_state_latched_caught``.
+   * - F5
+     - ``make record`` took the newest parameters file under any run
+       folder, never checked its corner and fell back to a kept copy.
+     - serious
+     - The record reads each corner from the model bench's folder of the
+       named run only, refuses another corner or another commit, and keeps
+       no copy. The model bench stamps the commit.
+     - Tests ``test_collect_reads_the_named_run``,
+       ``test_collect_refuses_another_corner``,
+       ``test_collect_refuses_a_stale_file`` and
+       ``test_record_refuses_a_file_older_than_head``.
+   * - F6
+     - The image bands above 60 MHz came from a model unchecked there, and
+       the band measurement had no known-answer test.
+     - moderate
+     - The model bench prints model and transistor attenuation at 100, 150
+       and 200 MHz.
+     - Row ``model_atten_high`` at every corner. Tests
+       ``test_image_bands_hold_sinc``, ``test_image_bands_butterworth`` and
+       ``test_image_sidebands_told_apart``.
+   * - F7
+     - The headroom rows read the idle operating point, while a full-scale
+       tone swings the cascodes.
+     - moderate
+     - The hd3 bench prints the smallest headroom of each device over its
+       tone (the worse side of each pair, ota2 through replicas). The
+       circuit part of the finding belongs to the OTAs.
+     - Rows ``headroom_tone_*`` at every corner. Test
+       ``test_hd3_headroom_over_the_tone``.
+   * - F8
+     - The power table printed a difference of two benches as the bias
+       tree's power, a test helper dropped garbled figures, the OTA fit
+       accepted 6 dB of misfit, the polarity test flipped a single-ended
+       source, the README overstated a repeated run, and the state rows
+       repeated a long text.
+     - minor
+     - Each was corrected, the fit's limits are 2.5 dB and 25 deg, and the
+       misfits are in the run records.
+     - Tests ``test_power_by_block``, ``test_figures_garbled_fail``,
+       ``test_fit_refuses_misfit_beyond_limit``, ``test_ac_swapped_pins``
+       and ``test_swapped_outputs_refused``.
 
 Findings not taken
 ------------------
