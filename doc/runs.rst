@@ -605,6 +605,69 @@ source behind the output resistance, so A0 lies above the gain into the load
      - 5.73, 6.62
      - 1.51, 1.97, 0.05
 
+Model above the first image and its fit
+---------------------------------------
+
+Command: ``signoff sim signoff/txfilter.toml model --corner CORNER --out
+build/final/model_CORNER`` for each of the five corners, on commit e943863,
+2026-12-20, with ota2 extracted. The circuits are those of the table above.
+The attenuation is taken below the gain at 10 kHz, and the misfit is the
+largest difference between each OTA's two-pole fit and its simulated gain
+from 1 kHz to 60 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 MHz, transistors, model (dB)
+     - 150 MHz, transistors, model (dB)
+     - 200 MHz, transistors, model (dB)
+     - Largest difference (dB)
+     - Misfit, ota1 (dB, deg)
+     - Misfit, ota2 (dB, deg)
+   * - tt
+     - 74.01, 75.88
+     - 78.53, 82.44
+     - 82.40, 86.83
+     - 4.43
+     - 0.44, 2.4
+     - 0.89, 1.3
+   * - ss_cold
+     - 80.67, 81.03
+     - 84.70, 87.84
+     - 87.03, 92.31
+     - 5.28
+     - 1.81, 17.1
+     - 1.01, 2.6
+   * - ss_hot
+     - 76.87, 79.29
+     - 80.96, 85.36
+     - 85.37, 89.54
+     - 4.40
+     - 0.86, 5.9
+     - 1.35, 1.7
+   * - ff_cold
+     - 70.61, 71.78
+     - 76.06, 78.99
+     - 79.56, 83.77
+     - 4.20
+     - 0.22, 0.2
+     - 0.51, 0.7
+   * - ff_hot
+     - 68.40, 70.18
+     - 73.80, 76.78
+     - 78.85, 81.36
+     - 2.97
+     - 0.01, 0.3
+     - 0.75, 1.3
+
+The model reads more attenuation than the transistors at every one of these
+frequencies, by up to 5.28 dB at ss_cold and 200 MHz, because its OTAs keep
+the output resistance fitted up to 50 MHz while ota2's rises above it. The
+row ``model_atten_high`` holds the largest difference under 6 dB. The fit
+refuses a misfit beyond 2.5 dB or 25 deg, and ota1 at ss_cold, at 1.81 dB and
+17.1 deg, comes closest.
+
 Doubled C2 against the model
 ----------------------------
 
@@ -651,15 +714,17 @@ passed both of its items.
 Long modulated record
 ---------------------
 
-Command: ``make record``, which is not part of CI. For each of the five
-sign-off corners it runs the model bench (``signoff sim signoff/txfilter.toml
-model --corner CORNER``) unless that corner's ``parameters.json`` is already
-collected, copies the file into ``build/record/CORNER/`` and then runs
-``python -m model.record`` on all five corners. The copy is needed because
-each run of the bench empties its own run folder. The summary is written to
-``build/record/summary.txt`` and the figures to ``build/record/figures.csv``.
-After a circuit change you delete ``build/record``, so that the parameters are
-fitted again.
+Command: ``make record RUN=build/signoff/txfilter``, which is not part of CI.
+It reads each corner's ``parameters.json`` from the model bench's folder of
+the sign-off run that ``RUN`` names (``RUN/spec/model/CORNER/``) and runs
+``python -m model.record`` on all five corners. A file whose corner field is
+not its folder's corner, or whose commit is not the checkout's HEAD (or the
+commit given with ``--commit``), is refused. The model bench stamps the commit
+into the file, with ``-dirty`` when tracked files differ from it, so you
+commit before the sign-off run whose parameters the record uses. Nothing is
+kept between runs. The summary, which names the run and the commit, is
+written to ``build/record/summary.txt`` and the figures to
+``build/record/figures.csv``.
 ``make record-plot`` draws ``doc/record_spectrum.png`` from the 2 Mb/s GFSK
 record at tt and at the corner with the worst image band.
 
