@@ -3,8 +3,12 @@ startup: supply and bias ramp from zero
 .include benches/dac_load.inc
 
 * supply, DAC common mode and bias ramp together in 1 us
+* dac_shift moves the DAC common mode off VDD/2, and dac_on holds the DAC at ground until
+* that time before its own 1 us ramp. Settling counts from the start of the DAC's ramp.
+.param dac_shift=0 dac_on=0
+.csparam dac_on={dac_on}
 vdd vdd 0 pwl(0 0 1u {vdd})
-vcm emfc 0 pwl(0 0 1u {vdd/2})
+vcm emfc 0 pwl(0 0 1u {vdd/2+dac_shift}) td={dac_on}
 vdp emfp emfc dc 0
 vdn emfn emfc dc 0
 ib 0 ibias pwl(0 0 1u 10u)
@@ -21,9 +25,11 @@ tran 2n $tstop 0 5n uic
 let cm1 = (v(xdut.xcore.a1p) + v(xdut.xcore.a1n))/2
 let cm2 = (v(outp) + v(outn))/2
 let vod = v(outp,outn)
+let vod1 = v(xdut.xcore.a1p) - v(xdut.xcore.a1n)
 meas tran cm1_end avg cm1 from=11u to=12u
 meas tran cm2_end avg cm2 from=11u to=12u
 meas tran vod_end avg vod from=11u to=12u
+meas tran vod1_end avg vod1 from=11u to=12u
 meas tran idd avg i(vdd) from=11u to=12u
 meas tran vdd_end avg v(vdd) from=11u to=12u
 let power_mw = -idd*vdd_end*1e3
@@ -41,7 +47,7 @@ let cm2_err = abs(cm2_end - vdd_end/2)
 let settle_us = 12
 if still < 0.5
   meas tran settle when unsettled=0.5 fall=last
-  let settle_us = settle*1e6
+  let settle_us = (settle - dac_on)*1e6
 end
 if cm1_err > 0.1*vdd_end
   let settle_us = 12
@@ -54,5 +60,11 @@ echo "settle_us = $&settle_us"
 echo "power_mw = $&power_mw"
 echo "cm1_end_v = $&cm1_end"
 echo "cm2_end_v = $&cm2_end"
+
+* differential outputs, which a latched OTA would hold near a rail
+let vod1_end_mv = vod1_end*1e3
+let vod2_end_mv = vod_end*1e3
+echo "vod1_end_mv = $&vod1_end_mv"
+echo "vod2_end_mv = $&vod2_end_mv"
 .endc
 .end

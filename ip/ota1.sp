@@ -4,11 +4,11 @@
 * bias reference
 * mq pulls mb's drain down toward the tail voltage, so that m0 copies mb at a similar VDS.
 * With mb as a plain diode the NMOS DIBL leaves the tail current 17 % low at ss_cold.
-xmb nb ib vss vss sg13_lv_nmos w=20u l=1u ng=4 m=1 ; 10 uA at 0.5 uA/sq, 5 um fingers like every copy
-xmq ib vcm nb vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1 ; narrow, holds the ss_cold tail within 4 % of tt
+xmb nb ib vss vss sg13_lv_nmos w=20u l=2u ng=4 m=1 ; 10 uA at 0.5 uA/sq, 5 um fingers like every copy
+xmq ib vcm nb vss sg13_lv_nmos w=24u l=0.5u ng=3 m=1 ; pair density at 10 uA, so nb sits at the tail voltage
 
 * input pair and tail
-xm0 tail ib vss vss sg13_lv_nmos w=380u l=1u ng=76 m=1 ; 19x mb, 211 uA at tt, vdss 98 mV at ss_cold
+xm0 tail ib vss vss sg13_lv_nmos w=370u l=2u ng=74 m=1 ; 18.5x mb, 186 to 215 uA over the corners
 xm1 d1 inp tail vss sg13_lv_nmos w=240u l=0.5u ng=24 m=1 ; gm/Id 25 for noise and tail headroom, WL 120 um2
 xm2 d2 inn tail vss sg13_lv_nmos w=240u l=0.5u ng=24 m=1 ; matches m1
 
@@ -19,30 +19,36 @@ xm2 d2 inn tail vss sg13_lv_nmos w=240u l=0.5u ng=24 m=1 ; matches m1
 * which rises with temperature like the pair's saturation voltage and ignores the rppd corner.
 xm11 x1 cg d1 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; wide for a low vdss, 0.22 V VDS at ss_hot
 xm12 x2 cg d2 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; matches m11
-xmk1 kp ib vss vss sg13_lv_nmos w=10u l=1u ng=2 m=1 ; mb/2, 6.7 uA at tt after DIBL
+xmk1 kp ib vss vss sg13_lv_nmos w=10u l=2u ng=2 m=1 ; mb/2, 6.7 uA at tt after DIBL
 xmk2 kp kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; diode
 xmk3 cg kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; into the stack, returns through the tail
 xmk4 cg cg ks vss sg13_lv_nmos w=3u l=1u ng=1 m=1 ; 5x m11 density
 xrk ks tail vss rppd w=0.5u l=27.5u b=0 m=1 ; 14 kohm
 
 * first-stage loads
-* m9, m10, m13 and m14 cancel for differential signals and load x1 and x2 only in common
-* mode. Without them the tail's DIBL closes a positive common-mode loop with a gain near 10
-* through Rf and Rin, because the input common mode follows the outputs. They have m5's
-* length and density, so that their current follows m5 over temperature and the CMFB stays
-* centred. At a longer length the output common mode moved by 30 mV between the corners.
+* m13 and m14 sum the currents set by x1 and x2, so a differential signal leaves the sum
+* unchanged, and m9 and m10 return that sum to x1 and x2 through two mirrors. The loads then
+* conduct in common mode only, and their differential conductance is gds9 alone, not a
+* difference of two transconductances that mismatch leaves uncancelled. In common mode they
+* hold the positive loop through the tail's DIBL (the input common mode follows the outputs
+* through Rf and Rin) below unity, so the CMFB sees a stable plant. The sense devices have
+* m5's length and density, so their current follows m5 over temperature and the CMFB stays
+* centred.
 xm3 x1 cmg vdd vdd sg13_lv_pmos w=80u l=1u ng=8 m=1 ; 2x mc3, 84 uA, gm3/gm1 0.35, WL 80 um2
 xm4 x2 cmg vdd vdd sg13_lv_pmos w=80u l=1u ng=8 m=1 ; matches m3
-xm9 x1 x1 vdd vdd sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; m5/37.5, 9 uA
-xm10 x2 x2 vdd vdd sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; matches m9
-xm13 x1 x2 vdd vdd sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; cross-coupled twin of m9
-xm14 x2 x1 vdd vdd sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; cross-coupled twin of m10
+xm13 sl x1 vdd vdd sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; m5/37.5, 9 uA
+xm14 sl x2 vdd vdd sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; matches m13
+xm15 sl sl vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; 21 uA, strong inversion lifts sl toward cl against DIBL
+xm16 cl sl vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; matches m15
+xm17 cl cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; 18 uA, VSD near that of m9
+xm9 x1 cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; copies m17, the share that m9 and m13 had
+xm10 x2 cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; matches m9
 
 * second stage
 xm5 outp x1 vdd vdd sg13_lv_pmos w=900u l=0.2u ng=100 m=1 ; gm/Id 23, VSG 0.39 V at ss_hot keeps x1 high
 xm6 outn x2 vdd vdd sg13_lv_pmos w=900u l=0.2u ng=100 m=1 ; matches m5
-xm7 outp ib vss vss sg13_lv_nmos w=560u l=1u ng=112 m=1 ; 28x mb, 377 uA at tt after DIBL
-xm8 outn ib vss vss sg13_lv_nmos w=560u l=1u ng=112 m=1 ; matches m7
+xm7 outp ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; 28x mb, 377 uA at tt after DIBL
+xm8 outn ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; matches m7
 
 * miller compensation with tracking zero
 * mz sees the VSG of its replica mr2, so Rz follows 1/gm5 (Rz gm5 is 1.8 to 4.5 over the
@@ -54,7 +60,7 @@ xcc1 cz1 outp cap_cmim w=63u l=63u ; 6.0 pF, 53 MHz crossover at tt, bottom plat
 xcc2 cz2 outn cap_cmim w=63u l=63u ; matches cc1
 xmr1 zr zr vdd vdd sg13_lv_pmos w=27u l=0.2u ng=3 m=1 ; m5/33 at 10 uA
 xmr2 zg zg zr zr sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; m5's length
-xmr3 zg ib vss vss sg13_lv_nmos w=20u l=1u ng=4 m=1 ; 1x mb, 10 uA
+xmr3 zg ib vss vss sg13_lv_nmos w=20u l=2u ng=4 m=1 ; 1x mb, 10 uA
 
 * common-mode feedback
 xrs1 outp cms vss rhigh w=1u l=35u b=0 m=1 ; 52 kohm, light load on the outputs
@@ -63,11 +69,21 @@ xcb1 cms outp cap_cmim w=28u l=28u ; 1.2 pF bypass, bottom plate on outp
 xcb2 cms outn cap_cmim w=28u l=28u ; matches cb1
 * The error amplifier runs at 80 uA so that the pole at cmo stays clear of the CM
 * crossover with the gate load of m3 and m4.
-xmc0 tailcm ib vss vss sg13_lv_nmos w=160u l=1u ng=32 m=1 ; 8x mb, 89 uA at tt after DIBL
+xmc0 tailcm ib vss vss sg13_lv_nmos w=160u l=2u ng=32 m=1 ; 8x mb, 89 uA at tt after DIBL
 xmc1 cmo cms tailcm vss sg13_lv_nmos w=80u l=0.5u ng=8 m=1 ; weak inversion for tailcm headroom at ss_cold
 xmc2 cmb vcm tailcm vss sg13_lv_nmos w=80u l=0.5u ng=8 m=1 ; matches mc1
-xmc3 cmo cmo vdd vdd sg13_lv_pmos w=40u l=1u ng=4 m=1 ; m3/2
-xmc4 cmb cmb vdd vdd sg13_lv_pmos w=40u l=1u ng=4 m=1 ; balances mc3
+xmc3 cmo cmo vdd vdd sg13_lv_pmos w=45u l=1u ng=5 m=1 ; m3/1.78, centres the error amplifier with m9 at 24 uA
+xmc4 cmb cmb vdd vdd sg13_lv_pmos w=45u l=1u ng=5 m=1 ; balances mc3
+
+* start-up
+* With both outputs near ground the input common mode starves the pair, the CMFB turns m3
+* off and nothing pulls x1 and x2 down, so the filter can rest there. m18 sees the output
+* common mode on cms, and below its threshold m19 lifts su and m20 and m21 pull x1 and x2
+* down until m5 and m6 lift the outputs. In normal operation su sits at a few mV.
+xm18 su cms vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 ; sinks about 10x m19 at cms 0.54 V, ss_cold
+xm19 su kp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1 ; mk2/4, 1.7 uA
+xm20 x1 su vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 ; tens of uA with su at VDD, off in normal operation
+xm21 x2 su vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 ; matches m20
 
 * estimated wire loads
 Cw_inp inp vss 15f
@@ -94,5 +110,8 @@ Cw_zg zg vss 3f
 Cw_cms cms vss 3f
 Cw_tailcm tailcm vss 3f
 Cw_cmb cmb vss 3f
+Cw_sl sl vss 3f
+Cw_cl cl vss 3f
+Cw_su su vss 2f
 
 .ends ota1

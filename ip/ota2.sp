@@ -31,14 +31,19 @@ xm3 x1 cmg vdd vdd sg13_lv_pmos w=64u l=0.7u ng=8 m=1 ; 3.4x mc3, 68 uA, low vds
 xm4 x2 cmg vdd vdd sg13_lv_pmos w=64u l=0.7u ng=8 m=1 ; matches m3
 
 * common-mode loads
-* m9, m10, m13 and m14 cancel for differential signals and load x1 and x2 only in common
-* mode. They hold the loop through the tail's output conductance (the input common mode
-* follows the outputs) below unity, so the CMFB loop sees a stable plant. Their L of m5
-* keeps their current a fixed share of m5's, so m3 needs the same current at every corner.
-xm9 x1 x1 vdd vdd sg13_lv_pmos w=60u l=0.2u ng=6 m=1 ; m5/32, 15 uA
-xm10 x2 x2 vdd vdd sg13_lv_pmos w=60u l=0.2u ng=6 m=1 ; matches m9
-xm13 x1 x2 vdd vdd sg13_lv_pmos w=60u l=0.2u ng=6 m=1 ; cross-coupled twin of m9
-xm14 x2 x1 vdd vdd sg13_lv_pmos w=60u l=0.2u ng=6 m=1 ; cross-coupled twin of m10
+* m13 and m14 sum the currents set by x1 and x2, and m9 and m10 return the sum through two
+* mirrors, so the loads conduct in common mode only and their differential conductance is
+* gds9 alone. They hold the loop through the tail's output conductance (the input common mode
+* follows the outputs) below unity, so the CMFB loop sees a stable plant. The sense devices
+* have m5's length, which keeps their current a fixed share of m5's, so m3 needs the same
+* current at every corner.
+xm13 sl x1 vdd vdd sg13_lv_pmos w=60u l=0.2u ng=6 m=1 ; m5/32, 15 uA
+xm14 sl x2 vdd vdd sg13_lv_pmos w=60u l=0.2u ng=6 m=1 ; matches m13
+xm15 sl sl vss vss sg13_lv_nmos w=6u l=2u ng=1 m=1 ; 37 uA, strong inversion lifts sl toward cl against DIBL
+xm16 cl sl vss vss sg13_lv_nmos w=6u l=2u ng=1 m=1 ; matches m15
+xm17 cl cl vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1 ; 30 uA, VSD near that of m9
+xm9 x1 cl vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1 ; copies m17, the share that m9 and m13 had
+xm10 x2 cl vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1 ; matches m9
 
 * second stage
 xm5 outp x1 vdd vdd sg13_lv_pmos w=1920u l=0.2u ng=192 m=1 ; weak inversion, low VSG keeps x1 up for the cascode
@@ -68,6 +73,15 @@ xcs2 cms outn cap_cmim w=26u l=26u m=1 ; matches cs1
 xmc0 tailcm ib vss vss sg13_lv_nmos w=16.8u l=5u ng=2 m=4 ; 4x mb, 40 uA
 xmc1 cmo cms tailcm vss sg13_lv_nmos w=100u l=1u ng=10 m=1 ; weak inversion keeps tailcm up
 xmc2 bal vcm tailcm vss sg13_lv_nmos w=100u l=1u ng=10 m=1 ; matches mc1
-xmc3 cmo cmo vdd vdd sg13_lv_pmos w=18.8u l=0.7u ng=2 m=1 ; m3/3.4
-xmc4 bal bal vdd vdd sg13_lv_pmos w=18.8u l=0.7u ng=2 m=1 ; matches mc3
+xmc3 cmo cmo vdd vdd sg13_lv_pmos w=21.4u l=0.7u ng=2 m=1 ; m3/3, centres the error amplifier with m9 at 37 uA
+xmc4 bal bal vdd vdd sg13_lv_pmos w=21.4u l=0.7u ng=2 m=1 ; matches mc3
+
+* start-up
+* With both outputs near ground the pair starves, the CMFB turns m3 off and nothing pulls
+* x1 and x2 down. m18 sees the output common mode on cms, and below its threshold m19 lifts
+* su and m20 and m21 pull x1 and x2 down until m5 and m6 lift the outputs.
+xm18 su cms vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 ; sinks far more than m19 in normal operation
+xm19 su zr vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 m=1 ; mr1/20, 0.5 uA
+xm20 x1 su vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 ; tens of uA with su at VDD, off in normal operation
+xm21 x2 su vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 ; matches m20
 .ends ota2
