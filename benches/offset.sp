@@ -5,10 +5,10 @@ offset: differential output offset
 
 vdd vdd 0 {vdd}
 
-* DAC at mid-scale on both sides
+* DAC at mid-scale on both sides, differential AC for the gains in place
 vcm emfc 0 {vdd/2}
-vdp emfp emfc dc 0
-vdn emfn emfc dc 0
+vdp emfp emfc dc 0 ac 0.5
+vdn emfn emfc dc 0 ac 0.5 180
 
 xdut inp inn outp outn ibias vdd 0 txfilter
 .include benches/op_setup.inc
@@ -22,5 +22,14 @@ let vos_out_mv = (v(outp) - v(outn))*1e3
 let cm_out_mv = (v(outp) + v(outn))*500
 echo "vos_out_mv = $&vos_out_mv"
 echo "cm_out_mv = $&cm_out_mv"
+
+* open-loop gain of each OTA in place at 1 kHz, as in the ac bench
+ac dec 10 1k 2k
+let a1db = db(v(xdut.xcore.a1p,xdut.xcore.a1n)/v(xdut.g1p,xdut.g1n))
+let a2db = db(v(outp,outn)/v(xdut.g2p,xdut.g2n))
+meas ac ota1_gain find a1db at=1k
+meas ac ota2_gain find a2db at=1k
+echo "ota1_gain_db = $&ota1_gain"
+echo "ota2_gain_db = $&ota2_gain"
 .endc
 .end

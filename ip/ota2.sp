@@ -24,7 +24,7 @@ xm12 x2 vcas d2 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; matches m11
 * passes the cmo/cmg break.
 xmk4 vcas vcas ks vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; moderate inversion at 5.7 uA
 xrk ks tail vss rppd w=0.5u l=29u b=0 m=1 ; 15 kohm
-xmk5 vcas zr vdd vdd sg13_lv_pmos w=24u l=0.2u ng=2 m=1 ; 6 uA from the mr1 mirror
+xmk5 vcas zr vdd vdd sg13_lv_pmos w=24u l=0.2u ng=4 m=1 ; 6 uA from the mr1 mirror, 6 um fingers for the well tap distance
 
 * loads
 xm3 x1 cmg vdd vdd sg13_lv_pmos w=64u l=0.7u ng=8 m=1 ; 3.4x mc3, 68 uA, low vdss at ff_hot

@@ -17,13 +17,16 @@ m2   n d2     inn  tail   vss  300  1    30  1
 m11  n x1     vcas d1     vss  240  1    24  1
 m12  n x2     vcas d2     vss  240  1    24  1
 mk4  n vcas   vcas ks     vss  4    2    1   1
-mk5  p vcas   zr   vdd    vdd  24   0.2  2   1
+mk5  p vcas   zr   vdd    vdd  24   0.2  4   1
 m3   p x1     cmg  vdd    vdd  64   0.7  8   1
 m4   p x2     cmg  vdd    vdd  64   0.7  8   1
-m9   p x1     x1   vdd    vdd  60   0.2  6   1
-m10  p x2     x2   vdd    vdd  60   0.2  6   1
-m13  p x1     x2   vdd    vdd  60   0.2  6   1
-m14  p x2     x1   vdd    vdd  60   0.2  6   1
+m13  p sl     x1   vdd    vdd  60   0.2  6   1
+m14  p sl     x2   vdd    vdd  60   0.2  6   1
+m15  n sl     sl   vss    vss  6    2    1   1
+m16  n cl     sl   vss    vss  6    2    1   1
+m17  p cl     cl   vdd    vdd  60   0.4  6   1
+m9   p x1     cl   vdd    vdd  60   0.4  6   1
+m10  p x2     cl   vdd    vdd  60   0.4  6   1
 m5   p outp   x1   vdd    vdd  1920 0.2  192 1
 m6   p outn   x2   vdd    vdd  1920 0.2  192 1
 m7   n outp   ib   vss    vss  10   2.5  2   58
@@ -36,8 +39,12 @@ mr3  n zg     ib   vss    vss  16.8 5    2   1
 mc0  n tailcm ib   vss    vss  16.8 5    2   4
 mc1  n cmo    cms  tailcm vss  100  1    10  1
 mc2  n bal    vcm  tailcm vss  100  1    10  1
-mc3  p cmo    cmo  vdd    vdd  18.8 0.7  2   1
-mc4  p bal    bal  vdd    vdd  18.8 0.7  2   1
+mc3  p cmo    cmo  vdd    vdd  21.4 0.7  2   1
+mc4  p bal    bal  vdd    vdd  21.4 0.7  2   1
+m18  n su     cms  vss    vss  2    1    1   1
+m19  p su     zr   vdd    vdd  2    0.2  1   1
+m20  n x1     su   vss    vss  1    1    1   1
+m21  n x2     su   vss    vss  1    1    1   1
 """
 
 # passives: name, type, plus, minus, w (um), l (um); a capacitor's plus is its top plate
@@ -110,11 +117,13 @@ ROWS = ([("n", [("vss", bias[:13])]), ("n", [("vss", bias[13:])])]
         + [("n", [("vss", r)]) for r in out_rows]
         + [("n", [("vss", [dummy("m1")] + pair + [dummy("m1")])]),
            ("n", [("vss", interleave("m11", "m12", 6)[0] + split("mk4", 1) + split("mq", 3)
-                   + interleave("mc1", "mc2", 5)[0])]),
-           ("p", [("vdd", pmos_rows[0] + interleave("m3", "m4", 4)[0] + interleave("mc3", "mc4", 2)[0])]),
-           ("p", [("vdd", pmos_rows[1] + mirror(["m9", "m13", "m10", "m14"], 3) + split("mr1", 4)
-                   + split("mk5", 2))]),
-           ("p", [("x1", split("mz1", 72)), ("x2", split("mz2", 72)), ("zr", split("mr2", 8))])])
+                   + interleave("mc1", "mc2", 5)[0] + interleave("m15", "m16", 1)[0]
+                   + split("m18", 1) + interleave("m20", "m21", 1)[0])]),
+           ("p", [("vdd", pmos_rows[0] + interleave("m3", "m4", 4)[0] + interleave("mc3", "mc4", 2)[0]
+                   + interleave("m13", "m14", 3)[0])]),
+           ("p", [("vdd", pmos_rows[1] + mirror(["m9", "m17", "m10"], 3) + split("mr1", 4) + split("mk5", 4))]),
+           ("p", [("x1", split("mz1", 72)), ("x2", split("mz2", 72)), ("zr", split("mr2", 8)),
+                  ("vdd", split("m19", 1))])])
 
 # layers
 L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), via1=(19, 0), m2=(10, 0), via2=(29, 0),
