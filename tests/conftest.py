@@ -68,6 +68,10 @@ def run_bench(bench, case, params, workdir, extra=""):
     body = SETUP.sub("", body)
     body = body.replace(".include benches/", f".include {ROOT / 'benches'}/")
     header = ".temp 27\n.param vdd=1.2\n" + "".join(f".param {k}={v}\n" for k, v in params.items())
+
+    # repeat the parameters at the end, where they override a deck's own defaults
+    overrides = "".join(f".param {k}={v}\n" for k, v in params.items())
+    body = re.sub(r"^\.end\s*$", lambda _: overrides + ".end", body, flags=re.M)
     path = workdir / f"{bench}.sp"
     path.write_text(title + "\n" + header + extra + body)
 

@@ -63,6 +63,13 @@ def test_offset_sign(bench, offset_mv):
     assert figures["vos_out_mv"] == pytest.approx(offset_mv, abs=0.01)
 
 
+@pytest.mark.parametrize("gain1, gain2", [(1000, 316.2278), (316.2278, 1000)])
+def test_offset_gains_in_place(bench, gain1, gain2):
+    figures = bench("offset", "pole_filter.sp", **{**POLE, "ota1_gain": gain1, "ota2_gain": gain2})
+    assert figures["ota1_gain_db"] == pytest.approx(db(gain1), abs=0.05)
+    assert figures["ota2_gain_db"] == pytest.approx(db(gain2), abs=0.05)
+
+
 # state at the operating point
 STATE = ("op_cm1_mv", "op_cm2_mv", "op_tail1_ua", "op_tail2_ua")
 
@@ -139,6 +146,30 @@ def test_startup_slowest_path(bench, first, out):
 def test_startup_stuck_common_mode(bench):
     figures = bench("startup", "pole_filter.sp", **{**POLE, "shift": 0.3})
     assert figures["settle_us"] == pytest.approx(12)
+
+
+def test_startup_late_dac(bench):
+    figures = bench("startup", "two_pole_startup.sp", tau_first=200e-9, tau_out=40e-9, dac_on=2e-6)
+    assert figures["settle_us"] == pytest.approx(settle_time(200e-9) * 1e6, abs=0.01)
+
+
+def test_startup_dac_shift(bench):
+    figures = bench("startup", "two_pole_startup.sp", tau_first=40e-9, tau_out=40e-9, dac_shift=0.05)
+    assert figures["cm1_end_v"] == pytest.approx(0.65, abs=0.001)
+    assert figures["cm2_end_v"] == pytest.approx(0.65, abs=0.001)
+
+
+@pytest.mark.parametrize("offset1_mv, offset2_mv", [(12.0, -25.0), (-25.0, 12.0)])
+def test_startup_differential_outputs(bench, offset1_mv, offset2_mv):
+    figures = bench("startup", "offset_startup.sp", tau=40e-9, offset1_v=offset1_mv / 1e3,
+                    offset2_v=offset2_mv / 1e3)
+    assert figures["vod1_end_mv"] == pytest.approx(offset1_mv, abs=0.01)
+    assert figures["vod2_end_mv"] == pytest.approx(offset2_mv, abs=0.01)
+
+
+def test_startup_without_ota1_outputs_fails(bench):
+    with pytest.raises(BenchFailed):
+        bench("startup", "outputs_only_startup.sp")
 
 
 # loop bench
