@@ -58,7 +58,7 @@ xmz1 cz1 zg x1 x1 sg13_lv_pmos w=288u l=0.2u ng=36 m=1 ; 12x mr2, 290 ohm at tt
 xmz2 cz2 zg x2 x2 sg13_lv_pmos w=288u l=0.2u ng=36 m=1 ; matches mz1
 xcc1 cz1 outp cap_cmim w=63u l=63u ; 6.0 pF, 53 MHz crossover at tt, bottom plate on outp
 xcc2 cz2 outn cap_cmim w=63u l=63u ; matches cc1
-xmr1 zr zr vdd vdd sg13_lv_pmos w=27u l=0.2u ng=3 m=1 ; m5/33 at 10 uA
+xmr1 zr zr vdd vdd sg13_lv_pmos w=21u l=0.2u ng=3 m=1 ; m5/43 at 10 uA, 1.3x m5 density makes up for m5 DIBL at ss_cold
 xmr2 zg zg zr zr sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; m5's length
 xmr3 zg ib vss vss sg13_lv_nmos w=20u l=2u ng=4 m=1 ; 1x mb, 10 uA
 
