@@ -19,7 +19,7 @@ xm2 d2 inn tail vss sg13_lv_nmos w=240u l=0.5u ng=24 m=1 ; matches m1
 * which rises with temperature like the pair's saturation voltage and ignores the rppd corner.
 xm11 x1 cg d1 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; wide for a low vdss, 0.22 V VDS at ss_hot
 xm12 x2 cg d2 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; matches m11
-xmk1 kp ib vss vss sg13_lv_nmos w=10u l=2u ng=2 m=1 ; mb/2, 6.7 uA at tt after DIBL
+xmk1 kp ib vss vss sg13_lv_nmos w=10.4u l=2u ng=2 m=1 ; 0.52x mb, sets the split between pair and cascode
 xmk2 kp kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; diode
 xmk3 cg kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; into the stack, returns through the tail
 xmk4 cg cg ks vss sg13_lv_nmos w=3u l=1u ng=1 m=1 ; 5x m11 density
