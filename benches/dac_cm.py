@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DAC common-mode range of the input-stage headroom"""
+"""DAC common-mode range of the input-stage headroom and of the start-up"""
 
 import argparse
 import csv
@@ -11,19 +11,31 @@ CONFIG = "sweeps/dac_cm.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SHIFTS_MV = list(range(-100, 101, 10))
 LIMIT_MV = 50.0
+BENCHES = ["headroom", "startup"]
+
+# rows of sweeps/dac_cm.toml: (min, max)
+LIMITS = {f"headroom_{part}_{ota}": (LIMIT_MV, None)
+          for part in ("tail", "cmtail", "pair", "cascode") for ota in ("ota1", "ota2")}
+LIMITS.update({"startup": (None, 5.0), "startup_vod1": (-30.0, 30.0), "startup_vod2": (-30.0, 30.0)})
 
 
 def run_corner(corner, out):
     shifts = ",".join(f"{mv / 1000:g}" for mv in SHIFTS_MV)
-    command = ["signoff", "sim", CONFIG, "headroom", "--corner", corner,
-               "--at", f"dac_shift={shifts}", "--out", str(out), "-j", "2"]
-    print(f"dac_cm: {corner}, {len(SHIFTS_MV)} shifts from {SHIFTS_MV[0]} to {SHIFTS_MV[-1]} mV", flush=True)
-    result = subprocess.run(command, capture_output=True, text=True)
+    margins = {}
+    for bench in BENCHES:
+        folder = out / bench
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner,
+                   "--at", f"dac_shift={shifts}", "--out", str(folder), "-j", "2"]
+        print(f"dac_cm: {bench} at {corner}, {len(SHIFTS_MV)} shifts from {SHIFTS_MV[0]} to {SHIFTS_MV[-1]} mV",
+              flush=True)
+        result = subprocess.run(command, capture_output=True, text=True)
 
-    # accept a missed row (exit 1) and stop on any other failure
-    if result.returncode not in (0, 1):
-        sys.exit(f"dac_cm: signoff failed at {corner}:\n{result.stdout}{result.stderr}")
-    return read_values(out / "spec" / "values.csv", corner)
+        # accept a missed row (exit 1) and stop on any other failure
+        if result.returncode not in (0, 1):
+            sys.exit(f"dac_cm: signoff failed on {bench} at {corner}:\n{result.stdout}{result.stderr}")
+        for shift_mv, values in read_values(folder / "spec" / "values.csv", corner).items():
+            margins.setdefault(shift_mv, {}).update(values)
+    return margins
 
 
 def read_values(path, corner):
@@ -41,7 +53,12 @@ def read_values(path, corner):
 
 
 def failing_rows(margins, rows):
-    return [row for row in rows if margins[row] < LIMIT_MV]
+    failing = []
+    for row in rows:
+        low, high = LIMITS[row]
+        if (low is not None and margins[row] < low) or (high is not None and margins[row] > high):
+            failing.append(row)
+    return failing
 
 
 def find_range(margins, rows):
@@ -74,23 +91,28 @@ def main():
         # check that every shift carries every row
         rows = sorted(margins.get(0, {}))
         missing = [mv for mv in SHIFTS_MV if mv not in margins or sorted(margins[mv]) != rows]
-        if missing or len(rows) != 8:
+        if missing or rows != sorted(LIMITS):
             sys.exit(f"dac_cm: {corner} lacks figures at {missing} mV")
         results[corner] = (margins, rows)
 
     # print the range of each corner, for every row and for each OTA alone
     print()
-    print(f"{'Corner':<8} {'Rows':<6} {'Low (mV)':>8}  {'Limited by':<24} {'High (mV)':>9}  Limited by")
+    print(f"{'Corner':<8} {'Rows':<7} {'Low (mV)':>8}  {'Limited by':<24} {'High (mV)':>9}  Limited by")
     for corner, (margins, rows) in results.items():
-        for group in ("all", "ota1", "ota2"):
-            chosen = rows if group == "all" else [row for row in rows if row.endswith("_" + group)]
+        for group in ("all", "ota1", "ota2", "startup"):
+            if group == "all":
+                chosen = rows
+            elif group == "startup":
+                chosen = [row for row in rows if row.startswith("startup")]
+            else:
+                chosen = [row for row in rows if row.endswith("_" + group)]
             ends = find_range(margins, chosen)
             if ends is None:
                 failing = ", ".join(failing_rows(margins[0], chosen))
-                print(f"{corner:<8} {group:<6} {'none':>8}  {'':<24} {'none':>9}  {failing} under {LIMIT_MV:g} mV at zero shift")
+                print(f"{corner:<8} {group:<7} {'none':>8}  {'':<24} {'none':>9}  {failing} out of limits at zero shift")
                 continue
             (low, low_row), (high, high_row) = ends
-            print(f"{corner:<8} {group:<6} {low:>8}  {low_row:<24} {high:>9}  {high_row}")
+            print(f"{corner:<8} {group:<7} {low:>8}  {low_row:<24} {high:>9}  {high_row}")
 
 
 if __name__ == "__main__":
