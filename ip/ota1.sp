@@ -2,10 +2,12 @@
 .subckt ota1 inp inn outp outn ib vcm cmo cmg vdd vss
 
 * bias reference
-* mq pulls mb's drain down toward the tail voltage, so that m0 copies mb at a similar VDS.
+* mq pulls mb's drain down to the tail voltage, so that m0 copies mb at the same VDS.
 * With mb as a plain diode the NMOS DIBL leaves the tail current 17 % low at ss_cold.
-xmb nb ib vss vss sg13_lv_nmos w=20u l=2u ng=4 m=1 ; 10 uA at 0.5 uA/sq, 5 um fingers like every copy
-xmq ib vcm nb vss sg13_lv_nmos w=24u l=0.5u ng=3 m=1 ; pair density at 10 uA, so nb sits at the tail voltage
+* At ff_hot the gate of mb sits 0.26 V below the tail, so mq cannot lift nb that far, and
+* every copy of mb is 2 um long to keep the DIBL that remains small.
+xmb nb ib vss vss sg13_lv_nmos w=20u l=2u ng=4 m=1 ; 10 uA at 1 uA/sq, 5 um fingers like every copy
+xmq ib vcm nb vss sg13_lv_nmos w=24u l=0.5u ng=3 m=1 ; pair density, nb within 8 mV of the tail at ss_cold
 
 * input pair and tail
 xm0 tail ib vss vss sg13_lv_nmos w=370u l=2u ng=74 m=1 ; 18.5x mb, 186 to 215 uA over the corners
@@ -19,7 +21,7 @@ xm2 d2 inn tail vss sg13_lv_nmos w=240u l=0.5u ng=24 m=1 ; matches m1
 * which rises with temperature like the pair's saturation voltage and ignores the rppd corner.
 xm11 x1 cg d1 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; wide for a low vdss, 0.22 V VDS at ss_hot
 xm12 x2 cg d2 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; matches m11
-xmk1 kp ib vss vss sg13_lv_nmos w=10.4u l=2u ng=2 m=1 ; 0.52x mb, sets the split between pair and cascode
+xmk1 kp ib vss vss sg13_lv_nmos w=10.4u l=2u ng=2 m=1 ; 0.52x mb, 6.3 uA, sets the split between pair and cascode
 xmk2 kp kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; diode
 xmk3 cg kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; into the stack, returns through the tail
 xmk4 cg cg ks vss sg13_lv_nmos w=3u l=1u ng=1 m=1 ; 5x m11 density
@@ -34,27 +36,27 @@ xrk ks tail vss rppd w=0.5u l=27.5u b=0 m=1 ; 14 kohm
 * through Rf and Rin) below unity, so the CMFB sees a stable plant. The sense devices have
 * m5's length and density, so their current follows m5 over temperature and the CMFB stays
 * centred.
-xm3 x1 cmg vdd vdd sg13_lv_pmos w=80u l=1u ng=8 m=1 ; 2x mc3, 84 uA, gm3/gm1 0.35, WL 80 um2
+xm3 x1 cmg vdd vdd sg13_lv_pmos w=80u l=1u ng=8 m=1 ; 1.78x mc3, 74 uA at tt, WL 80 um2
 xm4 x2 cmg vdd vdd sg13_lv_pmos w=80u l=1u ng=8 m=1 ; matches m3
-xm13 sl x1 vdd vdd sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; m5/37.5, 9 uA
+xm13 sl x1 vdd vdd sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; m5/37.5, 9.5 uA at tt
 xm14 sl x2 vdd vdd sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; matches m13
-xm15 sl sl vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; 21 uA, strong inversion lifts sl toward cl against DIBL
+xm15 sl sl vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; 19 uA, strong inversion lifts sl toward cl against DIBL
 xm16 cl sl vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; matches m15
-xm17 cl cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; 18 uA, VSD near that of m9
-xm9 x1 cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; copies m17, the share that m9 and m13 had
+xm17 cl cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; 20 uA, VSD near that of m9
+xm9 x1 cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; copies m17, L 0.5 um for a low gds at 0.29 V VSD, ff_hot
 xm10 x2 cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; matches m9
 
 * second stage
 xm5 outp x1 vdd vdd sg13_lv_pmos w=900u l=0.2u ng=100 m=1 ; gm/Id 23, VSG 0.39 V at ss_hot keeps x1 high
 xm6 outn x2 vdd vdd sg13_lv_pmos w=900u l=0.2u ng=100 m=1 ; matches m5
-xm7 outp ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; 28x mb, 377 uA at tt after DIBL
+xm7 outp ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; 28x mb, 327 to 353 uA over the corners
 xm8 outn ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; matches m7
 
 * miller compensation with tracking zero
-* mz sees the VSG of its replica mr2, so Rz follows 1/gm5 (Rz gm5 is 1.8 to 4.5 over the
+* mz sees the VSG of its replica mr2, so Rz follows 1/gm5 (Rz gm5 is 1.5 to 3.3 over the
 * corners). The wells of mz and mr2 sit on their sources because zg is only 0.12 V at ss_cold.
 * Cc is larger than the DM loop alone needs, to hold the CM margin at ff_cold.
-xmz1 cz1 zg x1 x1 sg13_lv_pmos w=288u l=0.2u ng=36 m=1 ; 12x mr2, 290 ohm at tt
+xmz1 cz1 zg x1 x1 sg13_lv_pmos w=288u l=0.2u ng=36 m=1 ; 12x mr2, 250 ohm at tt
 xmz2 cz2 zg x2 x2 sg13_lv_pmos w=288u l=0.2u ng=36 m=1 ; matches mz1
 xcc1 cz1 outp cap_cmim w=63u l=63u ; 6.0 pF, 53 MHz crossover at tt, bottom plate on outp
 xcc2 cz2 outn cap_cmim w=63u l=63u ; matches cc1
@@ -69,10 +71,10 @@ xcb1 cms outp cap_cmim w=28u l=28u ; 1.2 pF bypass, bottom plate on outp
 xcb2 cms outn cap_cmim w=28u l=28u ; matches cb1
 * The error amplifier runs at 80 uA so that the pole at cmo stays clear of the CM
 * crossover with the gate load of m3 and m4.
-xmc0 tailcm ib vss vss sg13_lv_nmos w=160u l=2u ng=32 m=1 ; 8x mb, 89 uA at tt after DIBL
+xmc0 tailcm ib vss vss sg13_lv_nmos w=160u l=2u ng=32 m=1 ; 8x mb, 84 uA at tt
 xmc1 cmo cms tailcm vss sg13_lv_nmos w=80u l=0.5u ng=8 m=1 ; weak inversion for tailcm headroom at ss_cold
 xmc2 cmb vcm tailcm vss sg13_lv_nmos w=80u l=0.5u ng=8 m=1 ; matches mc1
-xmc3 cmo cmo vdd vdd sg13_lv_pmos w=45u l=1u ng=5 m=1 ; m3/1.78, centres the error amplifier with m9 at 24 uA
+xmc3 cmo cmo vdd vdd sg13_lv_pmos w=45u l=1u ng=5 m=1 ; m3/1.78, centres the error amplifier with m9 at 20 uA
 xmc4 cmb cmb vdd vdd sg13_lv_pmos w=45u l=1u ng=5 m=1 ; balances mc3
 
 * start-up
@@ -80,7 +82,7 @@ xmc4 cmb cmb vdd vdd sg13_lv_pmos w=45u l=1u ng=5 m=1 ; balances mc3
 * off and nothing pulls x1 and x2 down, so the filter can rest there. m18 sees the output
 * common mode on cms, and below its threshold m19 lifts su and m20 and m21 pull x1 and x2
 * down until m5 and m6 lift the outputs. In normal operation su sits at a few mV.
-xm18 su cms vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 ; sinks about 10x m19 at cms 0.54 V, ss_cold
+xm18 su cms vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 ; far stronger than m19 at cms 0.54 V, ss_cold, su 7 mV at tt
 xm19 su kp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1 ; mk2/4, 1.7 uA
 xm20 x1 su vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 ; tens of uA with su at VDD, off in normal operation
 xm21 x2 su vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 ; matches m20

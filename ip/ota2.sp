@@ -27,7 +27,7 @@ xrk ks tail vss rppd w=0.5u l=29u b=0 m=1 ; 15 kohm
 xmk5 vcas zr vdd vdd sg13_lv_pmos w=24u l=0.2u ng=4 m=1 ; 6 uA from the mr1 mirror, 6 um fingers for the well tap distance
 
 * loads
-xm3 x1 cmg vdd vdd sg13_lv_pmos w=64u l=0.7u ng=8 m=1 ; 3.4x mc3, 68 uA, low vdss at ff_hot
+xm3 x1 cmg vdd vdd sg13_lv_pmos w=64u l=0.7u ng=8 m=1 ; 3x mc3, 62 uA at tt, low vdss at ff_hot
 xm4 x2 cmg vdd vdd sg13_lv_pmos w=64u l=0.7u ng=8 m=1 ; matches m3
 
 * common-mode loads
@@ -37,12 +37,12 @@ xm4 x2 cmg vdd vdd sg13_lv_pmos w=64u l=0.7u ng=8 m=1 ; matches m3
 * follows the outputs) below unity, so the CMFB loop sees a stable plant. The sense devices
 * have m5's length, which keeps their current a fixed share of m5's, so m3 needs the same
 * current at every corner.
-xm13 sl x1 vdd vdd sg13_lv_pmos w=60u l=0.2u ng=6 m=1 ; m5/32, 15 uA
+xm13 sl x1 vdd vdd sg13_lv_pmos w=60u l=0.2u ng=6 m=1 ; m5/32, 18 uA at tt
 xm14 sl x2 vdd vdd sg13_lv_pmos w=60u l=0.2u ng=6 m=1 ; matches m13
-xm15 sl sl vss vss sg13_lv_nmos w=6u l=2u ng=1 m=1 ; 37 uA, strong inversion lifts sl toward cl against DIBL
+xm15 sl sl vss vss sg13_lv_nmos w=6u l=2u ng=1 m=1 ; 36 uA at tt, strong inversion lifts sl toward cl against DIBL
 xm16 cl sl vss vss sg13_lv_nmos w=6u l=2u ng=1 m=1 ; matches m15
-xm17 cl cl vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1 ; 30 uA, VSD near that of m9
-xm9 x1 cl vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1 ; copies m17, the share that m9 and m13 had
+xm17 cl cl vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1 ; 38 uA at tt, VSD near that of m9
+xm9 x1 cl vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1 ; copies m17, L 0.4 um for a low gds at ff_hot
 xm10 x2 cl vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1 ; matches m9
 
 * second stage
