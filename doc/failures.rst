@@ -465,3 +465,76 @@ model bench's run folder, which a command bench does not have. Its figures
 are in ``command.log``, so the clean-clone run of commit 28fe626 first gave
 "not measured" for ota1 and ota2. The generator now reads ``command.log``,
 and a garbled power figure there makes it fail rather than read as missing.
+
+Gain of the OTAs spread by mismatch in the common-mode loads
+------------------------------------------------------------
+
+The diode loads m9/m10 and the cross-coupled loads m13/m14 cancelled for
+differential signals, so the differential conductance at x1 and x2 held the
+difference gm9 - gm13, which is 10 to 20 times gds. In the 30 mismatch samples
+at ff_hot the in-place gain spread from 49.65 to 52.66 dB (ota1) and from
+49.15 to 53.17 dB (ota2), and 6 samples missed 50 dB. In both OTAs m13 and m14
+now sense x1 and x2 into one node, so a differential signal leaves their sum
+unchanged, and two mirrors (m15/m16, then m17) return that sum to x1 and x2
+through m9 and m10. The common-mode conductance is the same as before, and the
+differential one is gds9 alone. With ``signoff sim signoff/txfilter.toml
+offset --corner ff_hot --samples 30`` (ota2 extracted) the gains now spread
+from 51.73 to 52.03 dB (ota1) and from 52.46 to 52.64 dB (ota2).
+
+Two first cuts of the new loads failed. With m15/m16 at L 0.5 um their drains
+sat 0.41 V apart, so DIBL made m9 carry 27 uA against a sensed 21 uA, and the
+output common modes moved to -14 mV (ota1) and -20 mV (ota2) at tt. m15/m16
+are now 2 um long and in strong inversion, which lifts sl to within 70 mV of
+cl at ss_cold, and mc3/mc4 were resized to centre the error amplifiers. With
+m9, m10 and m17 at L 0.2 um, m9 sat at 0.29 V VSD at ff_hot, and the gains fell
+to 50.3 dB (ota1) and 49.9 dB (ota2). They are now 0.5 um (ota1) and 0.4 um
+(ota2) long.
+
+Tail current of ota1 high at ff_hot with mq at the pair's density
+-----------------------------------------------------------------
+
+mq at the pair's current density held mb's drain within 8 mV of the tail at
+ss_cold, but at ff_hot the gate of mb sits at 0.18 V against a tail at 0.45 V.
+mq, whose drain is mb's gate, then ran at 3 mV VDS and could not lift nb, and
+the tail still read 238.7 uA. Every copy of mb in ota1 (m0, mk1, mr3, mc0 and
+the sinks m7/m8) is now 2 um long, which cuts the DIBL, and m0 is 18.5 times
+mb. The tail reads 186 to 215 uA over the corners and 182.3 to 218.0 uA in the
+mismatch samples at ss_cold and ff_hot. The longer mk1 carried 10 % less
+current, which moved 10 mV of margin from ota1's pair to its cascode and left
+the pair at 46.4 mV at ss_bcs_hot in ``make pairings``. mk1 is now 10.4 um
+wide.
+
+Dead state after power-up with the DAC common mode low
+------------------------------------------------------
+
+With the DAC common mode 70 mV below VDD/2, a power-up at ss_cold ended with
+both OTAs' outputs near ground. The pair of ota1 then sees an input common
+mode near 0.27 V and carries almost nothing, the CMFB turns m3 off, and
+nothing pulls x1 and x2 down, so m5 and m6 stay off. Each OTA now has a
+start-up path. m18 senses the output common mode on cms, and while it is low
+m19 lifts su and m20 and m21 pull x1 and x2 down. In normal
+operation su sits below 10 mV. With m20 and m21 removed from the run deck the
+new circuit still ends at 0.028 V and 0.001 V with 0.35 mW drawn, and with
+them it settles in 2.29 us. It also starts with the DAC common mode 200 mV
+below VDD/2 and with the DAC held at ground until after the supply ramp.
+
+Cascode bias of ota2 from a triode NMOS
+---------------------------------------
+
+To make the drop between ota2's tail and its cascode bias follow the NMOS
+rather than the sheet resistance, rk was replaced by an NMOS of 1 um by 1 um
+in triode with its gate on vcas. The drop then rose by about 28 mV from the
+cold to the hot corners, because the mobility falls with temperature, while
+the NMOS corner moved it by only 6 mV. The cascode read -4.6 mV at fs_hot and
+24 mV at ss_hot (``signoff sim`` of the headroom bench with ``--schematic``),
+so rk was put back. A drop that tracks the NMOS without that temperature
+coefficient, such as a current set by an NMOS VGS across an rppd of the same
+kind as rk, is not made yet.
+
+Latch-up spacing with the new loads in ota2's layout
+----------------------------------------------------
+
+The new loads added the tracks sl and cl to the second PMOS row of ota2, and
+the top of its active area came out more than 20 um from the well tap (LU.a).
+m13/m14 now sit in the first PMOS row, m19 has a well segment of its own in
+the third, and mk5 has 6 um fingers instead of 12 um.
