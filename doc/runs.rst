@@ -947,3 +947,110 @@ signoff/txfilter.toml noise`` at tt and ss_hot, with ota2 extracted. The ``ac`` 
 spectrum from 10 kHz to 100 MHz after its 1 MHz point. Every figure that the
 two benches print matched the clean-clone run of commit c224c2d to the
 printed digits, at every corner run.
+
+Common-mode loads, ota1's bias and start-up
+-------------------------------------------
+
+Commands: ``signoff sim signoff/txfilter.toml BENCH --corner CORNER`` for the
+benches ac, loop, headroom, noise and startup at the five sign-off corners,
+and ``signoff sim signoff/txfilter.toml offset --corner CORNER --samples 30``,
+with ota2 extracted, 2026-12-20. The circuits are those of commit 7676a2f
+(summed common-mode loads in both OTAs, a start-up path in both, ota1's bias
+mirrors at 2 um). Every row of ``signoff/txfilter.toml`` on these benches was
+met at every corner. The gains in the offset samples are the smallest and
+largest of the 30.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ota1 gain in place (dB)
+     - 57.31
+     - 62.22
+     - 55.74
+     - 59.36
+     - 51.85
+   * - ota2 gain in place (dB)
+     - 56.59
+     - 59.99
+     - 54.89
+     - 58.56
+     - 52.56
+   * - ota1 gain, 30 samples (dB)
+     - 57.24 to 57.44
+     - 62.15 to 62.33
+     - 55.66 to 55.83
+     - 59.26 to 59.51
+     - 51.73 to 52.04
+   * - ota2 gain, 30 samples (dB)
+     - 56.47 to 56.69
+     - 59.83 to 60.11
+     - 54.77 to 54.97
+     - 58.41 to 58.68
+     - 52.46 to 52.64
+   * - ota1 tail, 30 samples (uA)
+     - 191.2 to 197.4
+     - 182.3 to 189.9
+     - 186.3 to 191.4
+     - 198.0 to 206.1
+     - 212.3 to 218.0
+   * - Offset sigma (mV)
+     - 1.05
+     - 1.06
+     - 1.08
+     - 1.02
+     - 1.06
+   * - DM margin, ota1 / ota2 (deg)
+     - 90.1 / 91.4
+     - 101.6 / 88.7
+     - 92.6 / 96.0
+     - 87.1 / 85.1
+     - 84.6 / 93.7
+   * - CM margin, ota1 / ota2 (deg)
+     - 69.4 / 69.6
+     - 73.5 / 71.4
+     - 72.6 / 73.2
+     - 65.1 / 64.8
+     - 67.0 / 67.8
+   * - Noise at 1 MHz (nV/rtHz)
+     - 28.86
+     - 25.88
+     - 34.28
+     - 23.36
+     - 30.91
+   * - Start-up (us)
+     - 1.76
+     - 2.29
+     - 1.92
+     - 1.59
+     - 1.42
+   * - Start-up, DAC common mode -60 / +70 mV (us)
+     - 1.76 / 1.76
+     - 2.30 / 2.30
+     - 1.92 / 1.92
+     - 1.60 / 1.60
+     - 1.42 / 1.42
+   * - Start-up from the DAC's late ramp (us)
+     - 0.64
+     - 0.67
+     - 0.67
+     - 0.60
+     - 0.67
+   * - Power (mW)
+     - 2.96
+     - 2.50
+     - 2.59
+     - 3.38
+     - 3.58
+
+The smallest headroom margins are 65.9 mV (ota2's cascode, ss_hot),
+67.9 mV (ota1's pair, ss_hot), 69.5 mV (ota2's pair, ss_cold), 71.9 mV
+(ota2's tail, ss_cold), 75.2 mV (ota1's CMFB tail, ss_cold) and 81.7 mV
+(ota1's cascode, ss_hot). Both differential outputs at the end of every
+start-up run read below 1 uV, and both output common modes at the
+nominal operating point of every corner lie within 6.8 mV of VDD/2.

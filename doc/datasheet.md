@@ -180,7 +180,7 @@ ota2 is the drawn block. Its layout is 260.0 by 219.8 um (57,142 um2), clean in 
 
 ![ota2 layout](ota2_layout.png)
 
-The input pair is laid out common-centroid with a dummy at each end, and the loads, the second-stage devices and the CMFB pairs are interdigitated. The tracking-zero devices and their replica each sit in an n-well of their own, tied to their source. The other blocks are not drawn, and their wire loads are estimates in `ip/*.sp`.
+The input pair is laid out common-centroid with a dummy at each end, and the loads, the common-mode sense and load devices, the second-stage devices and the CMFB pairs are interdigitated. The tracking-zero devices and their replica each sit in an n-well of their own, tied to their source. The other blocks are not drawn, and their wire loads are estimates in `ip/*.sp`.
 
 ## Design choices for this kit
 
@@ -192,26 +192,32 @@ Widths are the total over all fingers, and every MOS device is an sg13_lv device
 
 | ota1 device | Type | W / L (um) | Fingers | m | Purpose and reason |
 |---|---|---|---|---|---|
-| mb | NMOS | 20 / 1 | 4 | 1 | bias reference for the 10 uA from bias_tree |
-| mq | NMOS | 5 / 0.5 | 1 | 1 | holds mb's drain near the tail voltage, so that m0 copies mb at a similar VDS |
-| m0 | NMOS | 380 / 1 | 76 | 1 | tail, 19 times mb, half density for a low saturation voltage at ss_cold |
+| mb | NMOS | 20 / 2 | 4 | 1 | bias reference for the 10 uA from bias_tree, L 2 um like every copy to keep the DIBL small |
+| mq | NMOS | 24 / 0.5 | 3 | 1 | at the pair's current density, holds mb's drain at the tail voltage, so that m0 copies mb at the same VDS |
+| m0 | NMOS | 370 / 2 | 74 | 1 | tail, 18.5 times mb, 186 to 215 uA over the corners |
 | m1, m2 | NMOS | 240 / 0.5 | 24 | 1 | input pair, high gm/ID for noise and tail headroom, 120 um2 each for offset |
 | m11, m12 | NMOS | 240 / 1 | 24 | 1 | input cascodes, wide for a low saturation voltage at 85 C |
-| mk1 | NMOS | 10 / 1 | 2 | 1 | cascode bias current, half of mb |
+| mk1 | NMOS | 10.4 / 2 | 2 | 1 | cascode bias current, 0.52 times mb, sets the split between pair and cascode |
 | mk2, mk3 | PMOS | 4 / 2 | 1 | 1 | mirror that feeds the cascode bias stack |
 | mk4 | NMOS | 3 / 1 | 1 | 1 | cascode bias diode at five times the density of m11 |
 | rk | rppd | 0.5 / 27.5 | | 1 | about 14 kohm in series with mk4, so that the cascode gate sits a diode and a resistor drop above the tail |
-| m3, m4 | PMOS | 80 / 1 | 8 | 1 | first-stage loads driven by the CMFB, twice mc3 |
-| m9, m10, m13, m14 | PMOS | 24 / 0.2 | 3 | 1 | diode and cross-coupled loads that act in common mode only |
+| m3, m4 | PMOS | 80 / 1 | 8 | 1 | first-stage loads driven by the CMFB, 1.78 times mc3 |
+| m13, m14 | PMOS | 24 / 0.2 | 3 | 1 | sense x1 and x2 into one node, at m5's density, so their sum ignores a differential signal |
+| m15, m16 | NMOS | 4 / 2 | 1 | 1 | mirror of the summed current, long and in strong inversion against DIBL |
+| m17 | PMOS | 24 / 0.5 | 3 | 1 | diode that m9 and m10 copy |
+| m9, m10 | PMOS | 24 / 0.5 | 3 | 1 | common-mode loads, return the summed current to x1 and x2 |
 | m5, m6 | PMOS | 900 / 0.2 | 100 | 1 | second stage in weak inversion |
-| m7, m8 | NMOS | 560 / 1 | 112 | 1 | second-stage current sinks, 28 times mb |
+| m7, m8 | NMOS | 560 / 2 | 112 | 1 | second-stage current sinks, 28 times mb, 327 to 353 uA over the corners |
 | mz1, mz2 | PMOS | 288 / 0.2 | 36 | 1 | triode nulling resistors, 12 times mr2 |
-| mr1 | PMOS | 27 / 0.2 | 3 | 1 | replica of m5 at 10 uA |
+| mr1 | PMOS | 21 / 0.2 | 3 | 1 | replica of m5 at 10 uA, 1.3 times m5's density so that mz gets mr2's drive at ss_cold |
 | mr2 | PMOS | 24 / 0.2 | 3 | 1 | replica of mz that sets its gate |
-| mr3 | NMOS | 20 / 1 | 4 | 1 | 10 uA into the replica |
-| mc0 | NMOS | 160 / 1 | 32 | 1 | CMFB tail, 8 times mb |
+| mr3 | NMOS | 20 / 2 | 4 | 1 | 10 uA into the replica |
+| mc0 | NMOS | 160 / 2 | 32 | 1 | CMFB tail, 8 times mb |
 | mc1, mc2 | NMOS | 80 / 0.5 | 8 | 1 | CMFB pair in weak inversion, for tail headroom at ss_cold |
-| mc3, mc4 | PMOS | 40 / 1 | 4 | 1 | CMFB diode loads, cmo drives m3 and m4 |
+| mc3, mc4 | PMOS | 45 / 1 | 5 | 1 | CMFB diode loads, cmo drives m3 and m4 |
+| m18 | NMOS | 2 / 1 | 1 | 1 | start-up sense of the output common mode on cms |
+| m19 | PMOS | 1 / 2 | 1 | 1 | start-up pull-up, a quarter of mk2 |
+| m20, m21 | NMOS | 1 / 1 | 1 | 1 | pull x1 and x2 down while the outputs sit near ground, off in normal operation |
 
 | ota2 device | Type | W / L (um) | Fingers | m | Purpose and reason |
 |---|---|---|---|---|---|
@@ -222,9 +228,12 @@ Widths are the total over all fingers, and every MOS device is an sg13_lv device
 | m11, m12 | NMOS | 240 / 1 | 24 | 1 | input cascodes, wide for a low saturation voltage at 85 C |
 | mk4 | NMOS | 4 / 2 | 1 | 1 | cascode bias diode, in series with rk |
 | rk | rppd | 0.5 / 29 | | 1 | about 15 kohm, whose drop does not move with temperature, so the pair keeps its margin from ss_cold to ss_hot |
-| mk5 | PMOS | 24 / 0.2 | 2 | 1 | cascode bias current, mirrored from the zero replica so that every common-mode path passes the CMFB break |
-| m3, m4 | PMOS | 64 / 0.7 | 8 | 1 | first-stage loads driven by the CMFB, 3.4 times mc3 |
-| m9, m10, m13, m14 | PMOS | 60 / 0.2 | 6 | 1 | diode and cross-coupled loads that act in common mode only |
+| mk5 | PMOS | 24 / 0.2 | 4 | 1 | cascode bias current, mirrored from the zero replica so that every common-mode path passes the CMFB break |
+| m3, m4 | PMOS | 64 / 0.7 | 8 | 1 | first-stage loads driven by the CMFB, 3 times mc3 |
+| m13, m14 | PMOS | 60 / 0.2 | 6 | 1 | sense x1 and x2 into one node, at m5's length, so their sum ignores a differential signal |
+| m15, m16 | NMOS | 6 / 2 | 1 | 1 | mirror of the summed current, long and in strong inversion against DIBL |
+| m17 | PMOS | 60 / 0.4 | 6 | 1 | diode that m9 and m10 copy |
+| m9, m10 | PMOS | 60 / 0.4 | 6 | 1 | common-mode loads, return the summed current to x1 and x2 |
 | m5, m6 | PMOS | 1920 / 0.2 | 192 | 1 | second stage in weak inversion, sized for the mixer load |
 | m7, m8 | NMOS | 10 / 2.5 | 2 | 58 | second-stage current sinks |
 | mz1, mz2 | PMOS | 360 / 0.3 | 72 | 1 | triode nulling resistors, 9 times mr2 |
@@ -233,7 +242,10 @@ Widths are the total over all fingers, and every MOS device is an sg13_lv device
 | mr3 | NMOS | 16.8 / 5 | 2 | 1 | 10 uA into the replica |
 | mc0 | NMOS | 16.8 / 5 | 2 | 4 | CMFB tail, 4 times mb |
 | mc1, mc2 | NMOS | 100 / 1 | 10 | 1 | CMFB pair in weak inversion |
-| mc3, mc4 | PMOS | 18.8 / 0.7 | 2 | 1 | CMFB diode loads |
+| mc3, mc4 | PMOS | 21.4 / 0.7 | 2 | 1 | CMFB diode loads |
+| m18 | NMOS | 2 / 1 | 1 | 1 | start-up sense of the output common mode on cms |
+| m19 | PMOS | 2 / 0.2 | 1 | 1 | start-up pull-up, a twentieth of mr1 |
+| m20, m21 | NMOS | 1 / 1 | 1 | 1 | pull x1 and x2 down while the outputs sit near ground, off in normal operation |
 
 bias_tree sinks the 10 uA from ibias in a self-cascode NMOS diode (mn0 40/1 um over mn2 4/8 um) and mirrors it through an identical pair into a PMOS diode mp0 (32/4 um), which sends 10 uA to each OTA through mp1 and mp2. The self-cascode keeps the mirror from gaining current through DIBL when its output sits far above the diode.
 
