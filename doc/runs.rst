@@ -1054,3 +1054,18 @@ The smallest headroom margins are 65.9 mV (ota2's cascode, ss_hot),
 (ota1's cascode, ss_hot). Both differential outputs at the end of every
 start-up run read below 1 uV, and both output common modes at the
 nominal operating point of every corner lie within 6.8 mV of VDD/2.
+
+The benches tran, hd3 and model, run the same way on the same circuits, met
+every row at every corner. The tone gain reads -0.033 dB at tt and -0.162 to
+0.058 dB over the corners, the image rejection at least 57.46 dB (ff_cold),
+HD3 at most -58.06 dBc (ss_hot), the model's error on the -3 dB frequency at
+most 0.26 % (ss_cold), and the transient agrees with the AC gain within
+0.005 dB at tt. The CM loop gain at 20 kHz, read from the loop bench's decks,
+has a phase between -3.2 and -0.1 deg at every corner, so neither CMFB plant
+holds a positive loop.
+
+``signoff sim sweeps/pairings.toml headroom`` at the twelve pairings other
+than tt, on the same circuits, met every headroom row except ota2's cascode
+at fs_hot, which keeps 34.0 mV with its pair at 74.0 mV. The next smallest
+margins are ota1's pair at ss_bcs_hot (52.8 mV), ota1's cascode at fs_hot
+(53.1 mV) and ota2's pair at ss_bcs_cold (55.0 mV).
