@@ -11,10 +11,7 @@ xdut g2p g2n outp outn ib vcm cmo cmg vdd 0 ota2
 vcmfb cmg cmo dc 0
 
 * biquad network around ota2, as in the filter
-* R1 is driven by ota1, whose output is an AC ground at VDD/2.
-.param unit_ff={0.933*1564}
-.param side_um={(sqrt(0.16*0.16+6*unit_ff)-0.16)/3}
-.param side={floor(side_um/0.005+0.5)*5n}
+* R1 is driven by ota1, whose output is an AC ground at VDD/2. Cf is shorted there.
 va1 a1 0 {vdd/2}
 xr1p a1 xp 0 rppd w=2u l=15.205u b=0 m=1
 xr1n a1 xn 0 rppd w=2u l=15.205u b=0 m=1
@@ -22,10 +19,8 @@ xr2p xp s2n 0 rppd w=2u l=15.205u b=0 m=1
 xr2n xn s2p 0 rppd w=2u l=15.205u b=0 m=1
 xr3p outp xp 0 rppd w=2u l=15.205u b=0 m=1
 xr3n outn xn 0 rppd w=2u l=15.205u b=0 m=1
-xc2p s2n outp cap_cmim w={side} l={side} m=4
-xc2n s2p outn cap_cmim w={side} l={side} m=4
-xc1a xp xn cap_cmim w={side} l={side} m=9
-xc1b xn xp cap_cmim w={side} l={side} m=9
+xcap a1 a1 a1 a1 s2n outp s2p outn xp xn trim4 trim3 trim2 trim1 trim0 vdd 0 cap_array
+.include benches/trim_code.inc
 
 * mixer input
 rload outp outn 2k

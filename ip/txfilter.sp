@@ -1,5 +1,5 @@
 * txfilter: third-order Butterworth low-pass
-.subckt txfilter_core inp inn outp outn ibias vdd vss g1p g1n s1p s1n g2p g2n s2p s2n
+.subckt txfilter_core inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss g1p g1n s1p s1n g2p g2n s2p s2n
 + cmo1 cmg1 cmo2 cmg2
 
 * bias and amplifiers
@@ -12,7 +12,7 @@ xres inp s1n inn s1p a1p s1n a1n s1p a1p xp a1n xn xp s2n xn s2p outp xp outn xn
 
 * capacitors
 * Cf and C2 keep their top plates on the virtual grounds.
-xcap s1n a1p s1p a1n s2n outp s2p outn xp xn cap_array
+xcap s1n a1p s1p a1n s2n outp s2p outn xp xn trim4 trim3 trim2 trim1 trim0 vdd vss cap_array
 
 * wire loads on long nets
 Cw_a1p a1p vss 40f
@@ -43,7 +43,7 @@ Cw_cmg2 cmg2 vss 2f
 .ends txfilter_core
 
 * closed filter
-.subckt txfilter inp inn outp outn ibias vdd vss
-xcore inp inn outp outn ibias vdd vss g1p g1n g1p g1n g2p g2n g2p g2n cmo1 cmo1 cmo2 cmo2
+.subckt txfilter inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss
+xcore inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss g1p g1n g1p g1n g2p g2n g2p g2n cmo1 cmo1 cmo2 cmo2
 + txfilter_core
 .ends txfilter

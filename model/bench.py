@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from . import decks, fit, measure, spice
+from . import decks, fit, measure, spice, trim
 from .design import DESIGN, NOMINAL_CORNER_HZ
 from .filter import Filter, Network
 from .parameters import Amplifier, Parameters, write
@@ -86,7 +86,7 @@ def measure_units(folder, env):
 
 
 def measure_amplifier(stage, folder, env, network):
-    text = decks.amplifier(stage, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    text = decks.amplifier(stage, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], DESIGN.untrimmed_code)
     names = ("out_cm_mv", "out_cm_b_mv", "in_cm_mv", "power_mw", "ib_v", "noise_nv")
     found = simulate(folder, f"ota{stage}", text, names)
     check_operating_point(f"ota{stage} output common mode", found["out_cm_mv"])
@@ -142,6 +142,17 @@ def measure_filter(folder, env):
         raise BenchError(f"-3 dB read as {corner:g} Hz from filter.raw "
                          f"and {found['f3db_hz']:g} Hz by ngspice")
     return freq, response, corner
+
+
+def measure_trim(folder, env):
+    """The transistors' -3 dB frequency at every trim code, and their best code."""
+    text = decks.trim_sweep(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT)
+    simulate(folder, "trim", text, ())
+    rows = trim.read_codes(folder / "trim_codes.txt")
+    for row in rows:
+        check_operating_point(f"ota1 output common mode at code {row['code']:.0f}", row["cm1_mv"])
+        check_operating_point(f"ota2 output common mode at code {row['code']:.0f}", row["cm2_mv"])
+    return [row["f3db_hz"] for row in rows]
 
 
 def write_responses(path, freq, transistors, model):
@@ -205,6 +216,18 @@ def run():
     at_tone = measure.attenuation_db(freq, transistors, IMAGE_TONE_HZ)
     report("image_rej_db", measure.attenuation_db(freq, transistors, IMAGE_HZ) - at_tone)
     report("noise_1m_model_nv", model.input_noise([NOISE_HZ])[0] * 1e9)
+    # best trim code of the model against the transistors'
+    progress("sweeping the trim codes")
+    transistor_corners = measure_trim(folder, env)
+    model_corners = [model.at_code(code).corner_frequency() for code in range(DESIGN.codes)]
+    transistor_best, transistor_error = trim.best_code(transistor_corners)
+    model_best, model_error = trim.best_code(model_corners)
+    report("best_code", transistor_best)
+    report("best_code_model", model_best)
+    report("best_code_diff", abs(model_best - transistor_best))
+    report("best_error_pct", transistor_error)
+    report("best_error_model_pct", model_error)
+
     resistors = ("rin", "rf", "r1", "r2", "r3")
     report("noise_1m_resistors_nv", model.input_noise([NOISE_HZ], only=resistors)[0] * 1e9)
     report("noise_1m_otas_nv", model.input_noise([NOISE_HZ], only=("ota1", "ota2"))[0] * 1e9)

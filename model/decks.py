@@ -4,11 +4,11 @@ OTA_LOADS = {
     # ota1 drives Rf and Cf into its virtual ground, and R1 into X, where R2 and R3 end on
     # the virtual ground and the output of ota2
     1: """xres{copy} g g g g {out}p g {out}n g {out}p x{copy}p {out}n x{copy}n x{copy}p g x{copy}n g g x{copy}p g x{copy}n 0 res_array
-xcap{copy} g {out}p g {out}n g g g g x{copy}p x{copy}n cap_array""",
+xcap{copy} g {out}p g {out}n g g g g x{copy}p x{copy}n t4 t3 t2 t1 t0 vtrim 0 cap_array""",
     # ota2 drives C2 into its virtual ground, the mixer, and R3 into X, where R1 and R2 end on
     # the output of ota1 and the virtual ground
     2: """xres{copy} g g g g g g g g g x{copy}p g x{copy}n x{copy}p g x{copy}n g {out}p x{copy}p {out}n x{copy}n 0 res_array
-xcap{copy} g g g g g {out}p g {out}n x{copy}p x{copy}n cap_array
+xcap{copy} g g g g g {out}p g {out}n x{copy}p x{copy}n t4 t3 t2 t1 t0 vtrim 0 cap_array
 rload{copy} {out}p {out}n 2k
 cload{copy} {out}p {out}n 2p""",
 }
@@ -17,6 +17,15 @@ OTA_WIRES = """cw{copy}1 {out}p 0 40f
 cw{copy}2 {out}n 0 40f
 cw{copy}3 x{copy}p 0 30f
 cw{copy}4 x{copy}n 0 30f"""
+
+
+def trim_sources(code):
+    """Trim pins held at one code, from a supply of their own so the amplifiers' power stays apart."""
+    lines = ["vtrim vtrim 0 {vdd}"]
+    for bit in range(4, -1, -1):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines.append(f"vt{bit} t{bit} 0 {level}")
+    return "\n".join(lines)
 
 
 def header(title, signoff_header, netlist):
@@ -64,7 +73,7 @@ echo "cap_f = $&cap_f"
 """
 
 
-def amplifier(stage, signoff_header, netlist):
+def amplifier(stage, signoff_header, netlist, code):
     """One amplifier in its load twice: driven at its gates, and driven by a current at its outputs."""
     copies = []
     for copy, out in (("a", "oa"), ("b", "ob")):
@@ -87,6 +96,9 @@ lf{copy}n {out}n g{copy}p 1e6""")
 vg g 0 {{vdd/2}}
 vvcm vcm 0 {{vdd/2}}
 vbias vbias 0 {{vdd}}
+
+* trim pins
+{trim_sources(code)}
 
 * copy a, driven at its gates for gain, input capacitance and noise
 {copies[0]}
@@ -169,7 +181,8 @@ vcm emfc 0 {{vdd/2}}
 vdp emfp emfc dc 0 ac 0.5
 vdn emfc emfn dc 0 ac 0.5
 
-xdut inp inn outp outn ibias vdd 0 txfilter
+xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
+.include {root}/benches/trim_code.inc
 .include {root}/benches/op_setup.inc
 
 .control
@@ -191,3 +204,12 @@ echo "f3db_hz = $&f3db"
 .endc
 .end
 """
+
+
+def trim_sweep(signoff_header, netlist, root):
+    """The trim bench's deck, on the corner's header and netlist, with paths from the root."""
+    text = (root / "benches" / "trim.sp").read_text()
+    body = text.split("\n", 1)[1]
+    for folder in ("ip", "benches"):
+        body = body.replace(f".include {folder}/", f".include {root}/{folder}/")
+    return header("model trim: the filter at every trim code", signoff_header, netlist) + body

@@ -1,19 +1,113 @@
 # Design values of the filter
 
 import math
+import pathlib
+import re
 from dataclasses import dataclass
 
 NOMINAL_CORNER_HZ = 4.24e6
 
+CAP_ARRAY = pathlib.Path(__file__).resolve().parent.parent / "ip" / "cap_array.sp"
+
+# banks of cap_array and their switched bits
+BANKS = {"feedback": "cap_cf_bank", "biquad_feedback": "cap_c2_bank", "biquad_shunt": "cap_c1_bank"}
+BITS = 5
+
+
+def _subcircuits(text):
+    """Body lines of each subcircuit, by name, with the header's continuation lines."""
+    found = {}
+    pattern = r"^\.subckt\s+(\w+)((?:[^\n]*)(?:\n\+[^\n]*)*)\n(.*?)^\.ends\b"
+    for name, header, body in re.findall(pattern, text, re.M | re.S):
+        lines = [line.split(";")[0].split() for line in body.splitlines()]
+        found[name.lower()] = (header, [words for words in lines if words and not words[0].startswith("*")])
+    return found
+
+
+def _units(name, subcircuits, depth=0):
+    """Number of cap_cmim units under one instance of a subcircuit."""
+    if name == "cap_cmim":
+        return 1
+    if name not in subcircuits or depth > 20:
+        raise ValueError(f"{CAP_ARRAY.name}: no unit tree {name}")
+    total = 0
+    for words in subcircuits[name][1]:
+        cell = next((word.lower() for word in words[1:] if "=" not in word and
+                     (word.lower() == "cap_cmim" or word.lower() in subcircuits)), None)
+        if cell is None:
+            raise ValueError(f"{CAP_ARRAY.name}: {name}: no cell in {' '.join(words)}")
+        total += _units(cell, subcircuits, depth + 1)
+    return total
+
+
+def _bank(name, subcircuits):
+    """Units of the fixed part and of each bit of one bank."""
+    if name not in subcircuits:
+        raise ValueError(f"{CAP_ARRAY.name}: no {name}")
+    fixed, bits = 0, [0] * BITS
+    for words in subcircuits[name][1]:
+        cell = next((word.lower() for word in words[1:] if word.lower().startswith("cap_units")), None)
+        if cell is None:
+            continue
+        instance = words[0].lower()
+        match = re.fullmatch(r"xb(\d)(_\w+)?", instance)
+        if instance.startswith("xfixed"):
+            fixed += _units(cell, subcircuits)
+        elif match and int(match.group(1)) < BITS:
+            bits[int(match.group(1))] += _units(cell, subcircuits)
+        else:
+            raise ValueError(f"{CAP_ARRAY.name}: {name}: unit group {instance} is neither fixed nor a bit")
+    return fixed, bits
+
+
+def read_cap_array(path=CAP_ARRAY):
+    """Unit size, predistortion and trim steps as cap_array sets them."""
+    text = pathlib.Path(path).read_text()
+    subcircuits = _subcircuits(text)
+    if "cap_array" not in subcircuits:
+        raise ValueError(f"{path}: no cap_array")
+    match = re.search(r"\bpredistortion=([0-9.]+)", subcircuits["cap_array"][0])
+    unit = re.search(r"^\.param unit_ff=\{predistortion\*([0-9.]+)/([0-9.]+)\}", text, re.M)
+    if match is None or unit is None:
+        raise ValueError(f"{path}: predistortion or unit_ff not found")
+    values = {"predistortion": float(match.group(1)),
+              "unit_area_ff": float(unit.group(1)) / float(unit.group(2))}
+    biquad_nominal_units = float(unit.group(2))
+
+    # each bank: a fixed part of whole LSBs and a binary bank, all on one LSB count
+    fixed_lsbs = set()
+    for key, name in BANKS.items():
+        fixed, bits = _bank(name, subcircuits)
+        lsb = bits[0]
+        if lsb <= 0 or any(bits[k] != lsb * 2 ** k for k in range(BITS)) or fixed % lsb:
+            raise ValueError(f"{path}: {name} is not a binary bank on whole LSBs: fixed {fixed}, bits {bits}")
+        values[f"{key}_lsb_units"] = lsb
+        fixed_lsbs.add(fixed // lsb)
+    if len(fixed_lsbs) != 1:
+        raise ValueError(f"{path}: the banks have different fixed parts, {sorted(fixed_lsbs)} LSB")
+    values["fixed_lsbs"] = fixed_lsbs.pop()
+
+    # the untrimmed code gives C2 its nominal unit count
+    untrimmed = biquad_nominal_units / values["biquad_feedback_lsb_units"] - values["fixed_lsbs"]
+    if untrimmed != int(untrimmed) or not 0 <= untrimmed < 2 ** BITS:
+        raise ValueError(f"{path}: the nominal C2 of {biquad_nominal_units:g} units is no code")
+    values["untrimmed_code"] = int(untrimmed)
+    return values
+
+
+CAP_VALUES = read_cap_array()
+
 
 @dataclass(frozen=True)
 class Design:
-    # element counts and unit geometry, as in res_array and cap_array
-    feedback_units: int = 12
-    biquad_feedback_units: int = 4
-    biquad_shunt_half_units: int = 9
-    predistortion: float = 0.933
-    unit_area_ff: float = 1564.0
+    # unit geometry and trim steps, read from cap_array; resistors as in res_array
+    feedback_lsb_units: int = CAP_VALUES["feedback_lsb_units"]
+    biquad_feedback_lsb_units: int = CAP_VALUES["biquad_feedback_lsb_units"]
+    biquad_shunt_lsb_units: int = CAP_VALUES["biquad_shunt_lsb_units"]
+    fixed_lsbs: int = CAP_VALUES["fixed_lsbs"]
+    untrimmed_code: int = CAP_VALUES["untrimmed_code"]
+    predistortion: float = CAP_VALUES["predistortion"]
+    unit_area_ff: float = CAP_VALUES["unit_area_ff"]
     resistor_width_um: float = 2.0
     resistor_length_um: float = 15.205
     input_resistor_length_um: float = 13.66
@@ -33,9 +127,36 @@ class Design:
     wire_output_f: float = 40e-15
 
     @property
-    def shunt_units(self):
-        """C1 units across X+ and X-, both halves."""
-        return 2 * self.biquad_shunt_half_units
+    def codes(self):
+        return 2 ** BITS
+
+    def _code(self, code):
+        code = self.untrimmed_code if code is None else code
+        if code != int(code) or not 0 <= code < self.codes:
+            raise ValueError(f"trim code {code} out of range")
+        return int(code)
+
+    def on_lsbs(self, code=None):
+        """LSBs connected at a code, fixed part included."""
+        return self.fixed_lsbs + self._code(code)
+
+    def off_lsbs(self, code=None):
+        """LSBs of the bank switched off at a code."""
+        return self.codes - 1 - self._code(code)
+
+    def scale(self, code=None):
+        """Capacitance at a code against the untrimmed code."""
+        return self.on_lsbs(code) / self.on_lsbs(self.untrimmed_code)
+
+    def feedback_units(self, code=None):
+        return self.on_lsbs(code) * self.feedback_lsb_units
+
+    def biquad_feedback_units(self, code=None):
+        return self.on_lsbs(code) * self.biquad_feedback_lsb_units
+
+    def shunt_units(self, code=None):
+        """C1 units across X+ and X-."""
+        return self.on_lsbs(code) * self.biquad_shunt_lsb_units
 
     @property
     def capacitor_side_um(self):

@@ -33,7 +33,7 @@ def inverse_gain(amplifier, s):
 class Network:
     """Resistors and capacitors of the filter, with the DAC source, the load and the wire loads."""
 
-    def __init__(self, units, design=DESIGN):
+    def __init__(self, units, design=DESIGN, code=None):
         d = design
         unit = units.capacitor_unit_f
         end = units.resistor_end_f
@@ -44,17 +44,22 @@ class Network:
         self.rf = self.r1 = self.r2 = self.r3 = units.resistor_unit_ohm
         self.r_load = d.load_resistance_ohm / 2
 
-        # capacitors; C1 and the load lie across the two sides, so they count twice
-        self.cf = d.feedback_units * unit
-        self.c2 = d.biquad_feedback_units * unit
-        self.c1 = d.shunt_units * unit
+        # capacitors at the trim code; C1 and the load lie across the two sides, so they count twice
+        self.cf = d.feedback_units(code) * unit
+        self.c2 = d.biquad_feedback_units(code) * unit
+        self.c1 = d.shunt_units(code) * unit
+
+        # Cf and C2 bits that are off hang on the virtual grounds with their switched plates at
+        # vss, while an off C1 bit hangs on neither X node
+        off_cf = d.off_lsbs(code) * d.feedback_lsb_units * unit
+        off_c2 = d.off_lsbs(code) * d.biquad_feedback_lsb_units * unit
 
         # capacitance from each node to ground, with the resistor ends
         self.c_input = d.dac_capacitance_f + d.wire_input_f + units.input_resistor_end_f
-        self.c_s1 = d.wire_ota1_input_f + units.input_resistor_end_f + end
+        self.c_s1 = d.wire_ota1_input_f + units.input_resistor_end_f + end + off_cf
         self.c_a1 = d.wire_ota1_output_f + 2 * end
         self.c_x = d.wire_middle_f + 2 * self.c1 + 3 * end
-        self.c_s2 = d.wire_ota2_input_f + end
+        self.c_s2 = d.wire_ota2_input_f + end + off_c2
         self.c_out = d.wire_output_f + 2 * d.load_capacitance_f + end
 
     # open-loop test circuits of the amplifiers, as the model bench simulates them
@@ -74,11 +79,12 @@ class Network:
 class Filter:
     """The filter in its differential half circuit, from the DAC EMF to the output."""
 
-    def __init__(self, parameters, design=DESIGN, ideal=False):
+    def __init__(self, parameters, design=DESIGN, ideal=False, code=None):
         self.parameters = parameters
         self.design = design
         self.ideal = ideal
-        self.network = Network(parameters, design)
+        self.code = code
+        self.network = Network(parameters, design, code)
 
         # amplifiers, or none for ideal ones
         self.ota1 = None if ideal else parameters.ota1
@@ -90,7 +96,11 @@ class Filter:
 
     def ideal_amplifiers(self):
         """The same resistors and capacitors with ideal amplifiers."""
-        return Filter(self.parameters, self.design, ideal=True)
+        return Filter(self.parameters, self.design, ideal=True, code=self.code)
+
+    def at_code(self, code):
+        """The same filter at another trim code."""
+        return Filter(self.parameters, self.design, ideal=self.ideal, code=code)
 
     def _system(self, freq_hz):
         s = 2j * np.pi * np.atleast_1d(np.asarray(freq_hz, dtype=float))

@@ -11,7 +11,7 @@ import pytest
 
 from conftest import CASES
 from model import bench, fit, measure, spice
-from model.design import Design
+from model.design import DESIGN, Design
 from model.filter import BOLTZMANN, Filter, Network
 from model.parameters import Amplifier, read, write
 
@@ -23,7 +23,8 @@ def butterworth_corner(f0, order):
 
 BARE = Design(dac_capacitance_f=0, wire_input_f=0, wire_ota1_input_f=0, wire_ota1_output_f=0,
               wire_middle_f=0, wire_ota2_input_f=0, wire_output_f=0, load_capacitance_f=0)
-UNIT_F = 1.564e-12
+# the cap_array unit, 1/108 of C2
+UNIT_F = 6.256e-12 / 108
 STRONG = Amplifier(gain=1e7, gbw_hz=1e13, p2_hz=1e14, rout_ohm=1e-3, cin_f=1e-18, noise_v=4e-9)
 
 
@@ -120,7 +121,7 @@ def test_response_out_of_order_refused():
 # model against known answers
 def test_model_is_butterworth_with_ideal_amplifiers():
     model = Filter(bare_parameters(), BARE, ideal=True)
-    f0 = 1 / (2 * math.pi * 12 * 2000 * UNIT_F)
+    f0 = 1 / (2 * math.pi * DESIGN.feedback_units() * 2000 * UNIT_F)
     assert model.corner_frequency() == pytest.approx(butterworth_corner(f0, 3), rel=5e-4)
     assert model.gain_error_db() == pytest.approx(0, abs=1e-9)
     assert model.attenuation_db(50e6) == pytest.approx(10 * math.log10(1 + (50e6 / f0) ** 6), abs=0.01)
@@ -323,7 +324,7 @@ def test_bench_reads_stand_in_amplifier(tmp_path, stage):
     header.write_text("* stand-in corner\n.temp 27\n.param vdd=1.2\n")
     environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(CASES / "model_standin_cells.spice")}
     units = parameters(resistor_unit_ohm=2000.0, input_resistor_ohm=1800.0, resistor_end_f=1e-21,
-                       input_resistor_end_f=1e-21, capacitor_unit_f=1.459e-12)
+                       input_resistor_end_f=1e-21, capacitor_unit_f=1.459e-12 / 27)
     amplifier, found = bench.measure_amplifier(stage, tmp_path, environment, Network(units))
     four_kt = 4 * BOLTZMANN * 300.15
     assert amplifier.gain == pytest.approx(1000, rel=5e-3)

@@ -1,7 +1,7 @@
 * stand-in core with four known loops
 * Each loop: forward side loaded by rx, gain -a0 through two poles, returned through ry.
 
-.subckt txfilter_core inp inn outp outn ibias vdd vss g1p g1n s1p s1n g2p g2n s2p s2n
+.subckt txfilter_core inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss g1p g1n s1p s1n g2p g2n s2p s2n
 + cmo1 cmg1 cmo2 cmg2
 rin1 inp vss 1k
 rin2 inn vss 1k

@@ -36,12 +36,16 @@ r3_p r3_p_a r3_p_b 2k noisy=0
 r3_n r3_n_a r3_n_b 2k noisy=0
 .ends res_array
 
-* filter capacitors from a 1.459 pF unit
+* filter capacitors at code 13 from a 54.04 fF unit, with the off bits of Cf and C2 on the top plates
 .subckt cap_array cf_p_top cf_p_bottom cf_n_top cf_n_bottom c2_p_top c2_p_bottom c2_n_top c2_n_bottom c1_a c1_b
-ccf_p cf_p_top cf_p_bottom {12*1.459p}
-ccf_n cf_n_top cf_n_bottom {12*1.459p}
-cc2_p c2_p_top c2_p_bottom {4*1.459p}
-cc2_n c2_n_top c2_n_bottom {4*1.459p}
-cc1_a c1_a c1_b {9*1.459p}
-cc1_b c1_b c1_a {9*1.459p}
++ trim4 trim3 trim2 trim1 trim0 vdd vss
+ccf_p cf_p_top cf_p_bottom {324*54.04f}
+ccf_n cf_n_top cf_n_bottom {324*54.04f}
+cc2_p c2_p_top c2_p_bottom {108*54.04f}
+cc2_n c2_n_top c2_n_bottom {108*54.04f}
+cc1 c1_a c1_b {486*54.04f}
+cfoff_p cf_p_top vss {108*54.04f}
+cfoff_n cf_n_top vss {108*54.04f}
+c2off_p c2_p_top vss {36*54.04f}
+c2off_n c2_n_top vss {36*54.04f}
 .ends cap_array

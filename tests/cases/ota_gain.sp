@@ -16,3 +16,11 @@ r1 a b 2k
 .subckt cap_cmim top bottom w=10u l=10u m=1
 c1 top bottom {m*1.5e-3*(w*1e6)*(l*1e6)*1e-12}
 .ends cap_cmim
+
+* capacitors of the biquad at the untrimmed code, ideal
+.subckt cap_array cf_p_top cf_p_bottom cf_n_top cf_n_bottom c2_p_top c2_p_bottom c2_n_top c2_n_bottom c1_a c1_b
++ trim4 trim3 trim2 trim1 trim0 vdd vss
+c2p c2_p_top c2_p_bottom 5.84p
+c2n c2_n_top c2_n_bottom 5.84p
+c1 c1_a c1_b 26.3p
+.ends cap_array

@@ -1,0 +1,132 @@
+# Trim sweep measurements
+
+import math
+import os
+import pathlib
+import sys
+
+from .design import DESIGN, NOMINAL_CORNER_HZ
+
+CODES = 32
+
+# codes either side of the best one whose stopband is held
+NEIGHBOURS = 3
+
+# operating point limit, as the op rows of the filter benches
+OP_LIMIT_MV = 30
+
+
+class TrimError(ValueError):
+    pass
+
+
+def read_codes(path):
+    """Rows of the trim deck's file, one per code in code order, each checked."""
+    rows = {}
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise TrimError(f"{path}: {error.strerror}") from error
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) % 2 or words[0] != "code":
+            raise TrimError(f"{path}:{number}: not a code line: {line!r}")
+        try:
+            values = {key: float(value) for key, value in zip(words[::2], words[1::2])}
+        except ValueError as error:
+            raise TrimError(f"{path}:{number}: {error}") from error
+        missing = {"code", "f3db_hz", "atten_db", "cm1_mv", "cm2_mv"} - set(values)
+        if missing:
+            raise TrimError(f"{path}:{number}: missing {sorted(missing)}")
+        if not all(math.isfinite(value) for value in values.values()):
+            raise TrimError(f"{path}:{number}: a value is not finite")
+        code = values["code"]
+        if code != int(code) or not 0 <= code < CODES:
+            raise TrimError(f"{path}:{number}: code {code} out of range")
+        if int(code) in rows:
+            raise TrimError(f"{path}:{number}: code {int(code)} twice")
+        if values["f3db_hz"] <= 0:
+            raise TrimError(f"{path}:{number}: the -3 dB point of code {int(code)} was not found")
+        rows[int(code)] = values
+    missing = sorted(set(range(CODES)) - set(rows))
+    if missing:
+        raise TrimError(f"{path}: codes {missing} missing")
+    return [rows[code] for code in range(CODES)]
+
+
+def best_code(corners_hz, target_hz=NOMINAL_CORNER_HZ):
+    """Code whose -3 dB frequency lies nearest the target, and its error in percent."""
+    if len(corners_hz) == 0:
+        raise TrimError("no codes")
+    errors = [abs(value / target_hz - 1) * 100 for value in corners_hz]
+    code = min(range(len(errors)), key=errors.__getitem__)
+    return code, errors[code]
+
+
+def steps_pct(corners_hz):
+    """Fall of the -3 dB frequency from each code to the next, in percent of the lower code's."""
+    if len(corners_hz) < 2:
+        raise TrimError("a step needs two codes")
+    return [(1 - after / before) * 100 for before, after in zip(corners_hz, corners_hz[1:])]
+
+
+def monotonic(corners_hz):
+    """Whether the -3 dB frequency falls with every code step."""
+    return all(step > 0 for step in steps_pct(corners_hz))
+
+
+def smallest_near(values, code, neighbours=NEIGHBOURS):
+    """Smallest value over the codes within the given distance of one code."""
+    if not 0 <= code < len(values):
+        raise TrimError(f"code {code} out of range")
+    return min(values[max(0, code - neighbours):code + neighbours + 1])
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    if len(values) == 0:
+        raise TrimError("no values")
+    return max(values, key=abs)
+
+
+def figures(rows, target_hz=NOMINAL_CORNER_HZ, untrimmed=None):
+    untrimmed = DESIGN.untrimmed_code if untrimmed is None else untrimmed
+    corners = [row["f3db_hz"] for row in rows]
+    code, error = best_code(corners, target_hz)
+    steps = steps_pct(corners)
+    return {
+        "f3db_untrimmed_mhz": corners[untrimmed] / 1e6,
+        "best_code": code,
+        "best_error_pct": error,
+        "best_f3db_mhz": corners[code] / 1e6,
+        "step_max_pct": max(steps),
+        "step_min_pct": min(steps),
+        "monotonic": int(monotonic(corners)),
+        "atten_50m_near_best_db": smallest_near([row["atten_db"] for row in rows], code),
+        "op_cm1_mv": worst_signed([row["cm1_mv"] for row in rows]),
+        "op_cm2_mv": worst_signed([row["cm2_mv"] for row in rows]),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("trim: SIGNOFF_DIR unset, not run by signoff", file=sys.stderr)
+        return 1
+    try:
+        rows = read_codes(pathlib.Path(folder) / "trim_codes.txt")
+        for code, row in enumerate(rows):
+            print(f"trim: code {code}, {row['f3db_hz'] / 1e6:.4f} MHz, {row['atten_db']:.2f} dB at 50 MHz")
+        found = figures(rows)
+    except TrimError as error:
+        print(f"trim: failed, {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,122 @@
+import pytest
+
+from model import trim
+from model.design import CAP_ARRAY, DESIGN, read_cap_array
+
+
+# a trim sweep whose corner scales as 54/(41 + code), 0.4 % above target at code 13
+def corner_hz(code):
+    return 4.24e6 * 1.004 * 54 / (41 + code)
+
+
+def write_codes(path, codes=range(32), corner=corner_hz, extra=""):
+    lines = [f"code {k} f3db_hz {corner(k):.6e} atten_db {60 - k / 4:.4f} cm1_mv {-2 + k / 10:.3f} cm2_mv 1.5"
+             for k in codes]
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_known_sweep(tmp_path):
+    rows = trim.read_codes(write_codes(tmp_path / "codes.txt"))
+    found = trim.figures(rows, untrimmed=13)
+    print(found)
+    assert found["best_code"] == 13
+    assert found["best_error_pct"] == pytest.approx(0.4, abs=1e-4)
+    assert found["f3db_untrimmed_mhz"] == pytest.approx(4.24 * 1.004, rel=1e-6)
+    assert found["step_max_pct"] == pytest.approx(100 / 42, rel=1e-4)
+    assert found["step_min_pct"] == pytest.approx(100 / 72, rel=1e-4)
+    assert found["monotonic"] == 1
+    assert found["atten_50m_near_best_db"] == pytest.approx(56.0)
+    assert found["op_cm1_mv"] == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_code_either_side(reverse):
+    # 4.20 MHz is 0.94 % low and 4.30 MHz 1.42 % high, whichever code holds it
+    corners = [4.30e6, 4.20e6] if not reverse else [4.20e6, 4.30e6]
+    code, error = trim.best_code(corners)
+    print(f"corners {corners}: code {code}, {error:.3f} %")
+    assert corners[code] == 4.20e6
+    assert error == pytest.approx(0.9434, abs=1e-3)
+
+
+@pytest.mark.parametrize("values, expected", [([60, 50, 55, 58], 50), ([58, 55, 50, 60], 50)])
+def test_smallest_near_both_orders(values, expected):
+    assert trim.smallest_near(values, 1, neighbours=3) == expected
+
+
+def test_smallest_near_keeps_to_the_window():
+    # the 40 dB at code 0 lies four codes from code 4
+    assert trim.smallest_near([40, 60, 61, 62, 63, 64], 4, neighbours=3) == 60
+
+
+@pytest.mark.parametrize("values, expected", [([-5, 3, 4], -5), ([5, -3, 4], 5)])
+def test_worst_signed(values, expected):
+    assert trim.worst_signed(values) == expected
+
+
+def test_rising_step_is_not_monotonic():
+    corners = [corner_hz(k) for k in range(32)]
+    corners[16] = corners[14]
+    steps = trim.steps_pct(corners)
+    print(f"step 15 to 16: {steps[15]:.3f} %")
+    assert not trim.monotonic(corners)
+    assert min(steps) < 0
+
+
+def test_flat_step_is_not_monotonic():
+    corners = [5e6, 4.9e6, 4.9e6, 4.8e6]
+    assert not trim.monotonic(corners)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(trim.TrimError):
+        trim.read_codes(tmp_path / "absent.txt")
+
+
+def test_missing_code_fails(tmp_path):
+    path = write_codes(tmp_path / "codes.txt", codes=[k for k in range(32) if k != 7])
+    with pytest.raises(trim.TrimError, match="7"):
+        trim.read_codes(path)
+
+
+def test_failed_measure_fails(tmp_path):
+    # the deck writes -1 where its measure found no -3 dB point
+    path = write_codes(tmp_path / "codes.txt", corner=lambda k: -1 if k == 20 else corner_hz(k))
+    with pytest.raises(trim.TrimError, match="20"):
+        trim.read_codes(path)
+
+
+@pytest.mark.parametrize("extra", ["code 31 f3db_hz 4e6 atten_db 50 cm1_mv 0 cm2_mv 0\n",
+                                   "code 5 f3db_hz nan atten_db 50 cm1_mv 0 cm2_mv 0\n",
+                                   "trim code 3: 4e6 Hz\n",
+                                   "code 40 f3db_hz 4e6 atten_db 50 cm1_mv 0 cm2_mv 0\n"])
+def test_garbled_line_fails(tmp_path, extra):
+    path = write_codes(tmp_path / "codes.txt", extra=extra)
+    with pytest.raises(trim.TrimError):
+        trim.read_codes(path)
+
+
+# cap_array as the model reads it
+def test_cap_array_steps():
+    values = read_cap_array()
+    print(values)
+    assert values["fixed_lsbs"] == 41
+    assert values["untrimmed_code"] == 13
+    assert (values["feedback_lsb_units"], values["biquad_feedback_lsb_units"],
+            values["biquad_shunt_lsb_units"]) == (6, 2, 9)
+    assert DESIGN.scale(0) == pytest.approx(0.7593, abs=1e-4)
+    assert DESIGN.scale(31) == pytest.approx(1.3333, abs=1e-4)
+
+
+def test_cap_array_doubled_bit_refused(tmp_path):
+    text = CAP_ARRAY.read_text().replace("xb4 top p4 cap_units32", "xb4 top p4 cap_units64")
+    path = tmp_path / "cap_array.sp"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="binary"):
+        read_cap_array(path)
+
+
+def test_trim_include_matches_untrimmed_code():
+    text = (CAP_ARRAY.parent.parent / "benches" / "trim_code.inc").read_text()
+    assert f".param code={DESIGN.untrimmed_code}\n" in text
