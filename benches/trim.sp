@@ -14,30 +14,38 @@ xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/trim_code.inc
 .include benches/op_setup.inc
 
+* keep each ac run's operating point
+.option keepopinfo
+
 .control
-* one line per code for the post script
-* A failed meas keeps its old value, so each result is set to -1 first and a code whose
-* measure missed is written with -1, which the post script refuses.
+* one line per code for model.trim
+* Each ac run makes its own operating point, which keepopinfo keeps in the plot before it. A
+* failed meas keeps its old value, so each -3 dB result is set to -1 first and a code whose
+* measure missed is written with -1, which model.trim refuses.
 shell rm -f trim_codes.txt
 let k = 0
 while k < 32
   alterparam code = $&k
   reset
-  op
-  let cm1_mv = ((v(xdut.xcore.a1p) + v(xdut.xcore.a1n))/2 - v(vdd)/2)*1e3
-  let cm2_mv = ((v(outp) + v(outn))/2 - v(vdd)/2)*1e3
+  ac dec 100 10k 60meg
+  set acplot = "$curplot"
+  setplot previous
+  set opplot = "$curplot"
+  setplot $acplot
+  let cm1_mv = (({$opplot}.v(xdut.xcore.a1p) + {$opplot}.v(xdut.xcore.a1n))/2 - {$opplot}.v(vdd)/2)*1e3
+  let cm2_mv = (({$opplot}.v(outp) + {$opplot}.v(outn))/2 - {$opplot}.v(vdd)/2)*1e3
 
-  * reference and 50 MHz, then a fine sweep around the corner
-  ac lin 2 10k 50meg
+  * passband at 10 kHz, -3 dB point and 50 MHz
   let hdb = db(v(outp,outn)/v(emfp,emfn))
   let gain_lf = hdb[0]
-  let atten_db = hdb[0] - hdb[1]
-  ac dec 400 2meg 9meg
-  let hnorm = db(v(outp,outn)/v(emfp,emfn)) - gain_lf
+  let hnorm = hdb - gain_lf
   let f3db = -1
   meas ac f3db when hnorm=-3 fall=1
+  let h50 = 1
+  meas ac h50 find hnorm at=50meg
+  let atten_db = -h50
   echo "code $&k f3db_hz $&f3db atten_db $&atten_db cm1_mv $&cm1_mv cm2_mv $&cm2_mv" >> trim_codes.txt
-  echo "trim code $&k: $&f3db Hz"
+  echo "trim code $&k: $&f3db Hz, $&atten_db dB at 50 MHz"
   let k = k + 1
 end
 .endc

@@ -146,9 +146,8 @@ def measure_filter(folder, env):
 
 def measure_trim(folder, env):
     """The transistors' -3 dB frequency at every trim code, and their best code."""
-    text = decks.trim_sweep(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT)
-    simulate(folder, "trim", text, ())
-    rows = trim.read_codes(folder / "trim_codes.txt")
+    progress("sweeping the trim codes")
+    rows = trim.sweep(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT)
     for row in rows:
         check_operating_point(f"ota1 output common mode at code {row['code']:.0f}", row["cm1_mv"])
         check_operating_point(f"ota2 output common mode at code {row['code']:.0f}", row["cm2_mv"])
@@ -217,7 +216,6 @@ def run():
     report("image_rej_db", measure.attenuation_db(freq, transistors, IMAGE_HZ) - at_tone)
     report("noise_1m_model_nv", model.input_noise([NOISE_HZ])[0] * 1e9)
     # best trim code of the model against the transistors'
-    progress("sweeping the trim codes")
     transistor_corners = measure_trim(folder, env)
     model_corners = [model.at_code(code).corner_frequency() for code in range(DESIGN.codes)]
     transistor_best, transistor_error = trim.best_code(transistor_corners)

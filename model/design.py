@@ -61,7 +61,7 @@ def _bank(name, subcircuits):
 
 
 def read_cap_array(path=CAP_ARRAY):
-    """Unit size, predistortion and trim steps as cap_array sets them."""
+    """Unit size, predistortion and trim steps as cap_array sets them, with each bank's LSB."""
     text = pathlib.Path(path).read_text()
     subcircuits = _subcircuits(text)
     if "cap_array" not in subcircuits:
@@ -72,9 +72,8 @@ def read_cap_array(path=CAP_ARRAY):
         raise ValueError(f"{path}: predistortion or unit_ff not found")
     values = {"predistortion": float(match.group(1)),
               "unit_area_ff": float(unit.group(1)) / float(unit.group(2))}
-    biquad_nominal_units = float(unit.group(2))
 
-    # each bank: a fixed part of whole LSBs and a binary bank, all on one LSB count
+    # each bank: a fixed part of whole LSBs and a binary bank, all with one fixed LSB count
     fixed_lsbs = set()
     for key, name in BANKS.items():
         fixed, bits = _bank(name, subcircuits)
@@ -86,28 +85,30 @@ def read_cap_array(path=CAP_ARRAY):
     if len(fixed_lsbs) != 1:
         raise ValueError(f"{path}: the banks have different fixed parts, {sorted(fixed_lsbs)} LSB")
     values["fixed_lsbs"] = fixed_lsbs.pop()
-
-    # the untrimmed code gives C2 its nominal unit count
-    untrimmed = biquad_nominal_units / values["biquad_feedback_lsb_units"] - values["fixed_lsbs"]
-    if untrimmed != int(untrimmed) or not 0 <= untrimmed < 2 ** BITS:
-        raise ValueError(f"{path}: the nominal C2 of {biquad_nominal_units:g} units is no code")
-    values["untrimmed_code"] = int(untrimmed)
     return values
 
 
 CAP_VALUES = read_cap_array()
 
 
+# code of the untrimmed filter, as the benches tie it
+UNTRIMMED_CODE = 13
+
+
 @dataclass(frozen=True)
 class Design:
-    # unit geometry and trim steps, read from cap_array; resistors as in res_array
-    feedback_lsb_units: int = CAP_VALUES["feedback_lsb_units"]
-    biquad_feedback_lsb_units: int = CAP_VALUES["biquad_feedback_lsb_units"]
-    biquad_shunt_lsb_units: int = CAP_VALUES["biquad_shunt_lsb_units"]
+    # units of each capacitor at the untrimmed code
+    feedback_units: int = 324
+    biquad_feedback_units: int = 108
+    shunt_units: int = 486
+
+    # unit size and trim steps, read from cap_array
     fixed_lsbs: int = CAP_VALUES["fixed_lsbs"]
-    untrimmed_code: int = CAP_VALUES["untrimmed_code"]
+    untrimmed_code: int = UNTRIMMED_CODE
     predistortion: float = CAP_VALUES["predistortion"]
     unit_area_ff: float = CAP_VALUES["unit_area_ff"]
+
+    # resistors as in res_array
     resistor_width_um: float = 2.0
     resistor_length_um: float = 15.205
     input_resistor_length_um: float = 13.66
@@ -148,15 +149,9 @@ class Design:
         """Capacitance at a code against the untrimmed code."""
         return self.on_lsbs(code) / self.on_lsbs(self.untrimmed_code)
 
-    def feedback_units(self, code=None):
-        return self.on_lsbs(code) * self.feedback_lsb_units
-
-    def biquad_feedback_units(self, code=None):
-        return self.on_lsbs(code) * self.biquad_feedback_lsb_units
-
-    def shunt_units(self, code=None):
-        """C1 units across X+ and X-."""
-        return self.on_lsbs(code) * self.biquad_shunt_lsb_units
+    def off_scale(self, code=None):
+        """Capacitance switched off at a code against the untrimmed capacitance."""
+        return self.off_lsbs(code) / self.on_lsbs(self.untrimmed_code)
 
     @property
     def capacitor_side_um(self):

@@ -45,14 +45,14 @@ class Network:
         self.r_load = d.load_resistance_ohm / 2
 
         # capacitors at the trim code; C1 and the load lie across the two sides, so they count twice
-        self.cf = d.feedback_units(code) * unit
-        self.c2 = d.biquad_feedback_units(code) * unit
-        self.c1 = d.shunt_units(code) * unit
+        self.cf = d.feedback_units * d.scale(code) * unit
+        self.c2 = d.biquad_feedback_units * d.scale(code) * unit
+        self.c1 = d.shunt_units * d.scale(code) * unit
 
         # Cf and C2 bits that are off hang on the virtual grounds with their switched plates at
         # vss, while an off C1 bit hangs on neither X node
-        off_cf = d.off_lsbs(code) * d.feedback_lsb_units * unit
-        off_c2 = d.off_lsbs(code) * d.biquad_feedback_lsb_units * unit
+        off_cf = d.feedback_units * d.off_scale(code) * unit
+        off_c2 = d.biquad_feedback_units * d.off_scale(code) * unit
 
         # capacitance from each node to ground, with the resistor ends
         self.c_input = d.dac_capacitance_f + d.wire_input_f + units.input_resistor_end_f

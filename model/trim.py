@@ -3,9 +3,14 @@
 import math
 import os
 import pathlib
+import re
 import sys
 
+from . import decks, spice
 from .design import DESIGN, NOMINAL_CORNER_HZ
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
 CODES = 32
 
@@ -110,17 +115,68 @@ def figures(rows, target_hz=NOMINAL_CORNER_HZ, untrimmed=None):
     }
 
 
+def nodesets(text):
+    """Nodesets from a printed operating point, less the trim nets, which follow the code."""
+    lines = []
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(?:v\()?([\w.#]+?)\)? = (\S+)\s*", line)
+        if match is None:
+            continue
+        name, value = match.groups()
+        if "#" in name or ".xcap." in name or name.startswith(("trim", "xreplica")):
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise TrimError(f"operating point of {name} is not a number: {value!r}") from None
+        if not math.isfinite(number):
+            raise TrimError(f"operating point of {name} is not finite")
+        lines.append(f".nodeset v({name})={number:.6g}")
+    if len(lines) < 20:
+        raise TrimError(f"only {len(lines)} nodes in the operating point")
+    return "\n".join(lines) + "\n"
+
+
+def sweep(folder, signoff_header, netlist, root=ROOT):
+    """Run the trim deck at every code and return its rows.
+
+    The first operating point starts from op_setup.inc and may need source stepping or the
+    transient fallback. Its node voltages then seed every code's operating point, which
+    converges directly from there in about 4 s instead of 20 to 60 s.
+    """
+    folder = pathlib.Path(folder)
+    text = decks.trim_sweep(signoff_header, netlist, root)
+    setup = f".include {root}/benches/op_setup.inc\n"
+    if setup not in text or ".control\n" not in text:
+        raise TrimError("benches/trim.sp: no op_setup.inc include or no control section")
+
+    # operating point at the untrimmed code
+    head = text[:text.index(".control\n")]
+    deck = folder / "trim_op.sp"
+    deck.write_text(head + ".control\nop\nprint all > trim_op.txt\n.endc\n.end\n")
+    print(f"trim: running {deck.name}", flush=True)
+    spice.run(deck, folder / "trim_op.log")
+    (folder / "trim_nodesets.inc").write_text(nodesets((folder / "trim_op.txt").read_text()))
+
+    # every code
+    deck = folder / "trim_sweep.sp"
+    deck.write_text(text.replace(setup, ".include trim_nodesets.inc\n"))
+    print(f"trim: running {deck.name}", flush=True)
+    spice.run(deck, folder / "trim_sweep.log")
+    return read_codes(folder / "trim_codes.txt")
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("trim: SIGNOFF_DIR unset, not run by signoff", file=sys.stderr)
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        print(f"trim: not run by signoff, {', '.join(missing)} unset", file=sys.stderr)
         return 1
     try:
-        rows = read_codes(pathlib.Path(folder) / "trim_codes.txt")
+        rows = sweep(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         for code, row in enumerate(rows):
             print(f"trim: code {code}, {row['f3db_hz'] / 1e6:.4f} MHz, {row['atten_db']:.2f} dB at 50 MHz")
         found = figures(rows)
-    except TrimError as error:
+    except (TrimError, spice.SimulationError) as error:
         print(f"trim: failed, {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

@@ -121,7 +121,7 @@ def test_response_out_of_order_refused():
 # model against known answers
 def test_model_is_butterworth_with_ideal_amplifiers():
     model = Filter(bare_parameters(), BARE, ideal=True)
-    f0 = 1 / (2 * math.pi * DESIGN.feedback_units() * 2000 * UNIT_F)
+    f0 = 1 / (2 * math.pi * DESIGN.feedback_units * 2000 * UNIT_F)
     assert model.corner_frequency() == pytest.approx(butterworth_corner(f0, 3), rel=5e-4)
     assert model.gain_error_db() == pytest.approx(0, abs=1e-9)
     assert model.attenuation_db(50e6) == pytest.approx(10 * math.log10(1 + (50e6 / f0) ** 6), abs=0.01)

@@ -102,11 +102,17 @@ def test_cap_array_steps():
     values = read_cap_array()
     print(values)
     assert values["fixed_lsbs"] == 41
-    assert values["untrimmed_code"] == 13
-    assert (values["feedback_lsb_units"], values["biquad_feedback_lsb_units"],
-            values["biquad_shunt_lsb_units"]) == (6, 2, 9)
     assert DESIGN.scale(0) == pytest.approx(0.7593, abs=1e-4)
     assert DESIGN.scale(31) == pytest.approx(1.3333, abs=1e-4)
+    assert DESIGN.off_scale(13) == pytest.approx(18 / 54)
+
+
+def test_model_units_match_cap_array():
+    values = read_cap_array()
+    on = DESIGN.fixed_lsbs + DESIGN.untrimmed_code
+    assert values["feedback_lsb_units"] * on == DESIGN.feedback_units
+    assert values["biquad_feedback_lsb_units"] * on == DESIGN.biquad_feedback_units
+    assert values["biquad_shunt_lsb_units"] * on == DESIGN.shunt_units
 
 
 def test_cap_array_doubled_bit_refused(tmp_path):
