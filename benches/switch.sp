@@ -17,6 +17,13 @@ xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 * lone switch pairs for the length check, 10 mV across, source 70 mV above VDD/2
 vls ls 0 {vdd/2 + 0.07}
 vld ld ls 0.01
+
+* the chosen pair alone, swept over the output swing
+vpmid pmid 0 {vdd/2}
+vps ps pmid 0
+vpd pd ps 0.01
+xpn pd vdd ps 0 sg13_lv_nmos w=10u l=0.5u ng=1 m=1
+xpp pd 0 ps vdd sg13_lv_pmos w=10u l=0.2u ng=1 m=1
 xln013 ld vdd ls 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=1
 xlp013 ld 0 ls vdd sg13_lv_pmos w=10u l=0.13u ng=1 m=1
 xln02 ld vdd ls 0 sg13_lv_nmos w=10u l=0.2u ng=1 m=1
@@ -80,5 +87,13 @@ echo "ron_c_max_ns = $&ron_c_max_ns"
 * common mode at the virtual grounds, which the DAC lifts
 let vg1_mv = ((v(xdut.g1p) + v(xdut.g1n))/2 - v(vdd)/2)*1e3
 echo "vground1_mv = $&vg1_mv"
+
+* on-resistance per um of width of the chosen pair, from 200 mV below to 200 mV above VDD/2
+dc vps -0.2 0.2 0.025
+let rw = 0.1/abs(i(vpd))
+let rwmax = vecmax(rw)
+let rw0 = rw[8]
+echo "chosen pair: ron*w $&rw0 ohm um at VDD/2, at most $&rwmax ohm um over the swing"
+print rw
 .endc
 .end

@@ -465,3 +465,21 @@ model bench's run folder, which a command bench does not have. Its figures
 are in ``command.log``, so the clean-clone run of commit 28fe626 first gave
 "not measured" for ota1 and ota2. The generator now reads ``command.log``,
 and a garbled power figure there makes it fail rather than read as missing.
+
+Operating points of the trimmed filter fell to source stepping
+--------------------------------------------------------------
+
+With the trim banks in cap_array, dynamic and true gmin stepping failed at
+tt at every code tried, and ngspice reached each operating point only by
+source stepping or its transient fallback, in 20 to 60 s. The ac analysis
+makes its own operating point, so the first trim sweep took about a minute
+a code. Replacing switches by 1 ohm resistors pinned the failure on the C1
+switches at both ends of each bit, and neither the pull-downs, the switch
+width, abstol, gmin nor the iteration limit changed it. The nodesets of
+op_setup.inc belong to earlier OTAs (ota1's second-stage gates at 0.60 V
+against 0.81 V now), and with every OTA node seeded from a converged run the
+operating point converges directly in about 4 s at any code. Gmin stepping is
+now skipped in sign-off and in the pairings sweep, which brings the operating
+point to about 16 s by source stepping, and the trim sweep seeds all 32 codes
+from its own first operating point. The inner values of op_setup.inc are
+still those of the earlier OTAs.

@@ -41,6 +41,14 @@ xa plus minus cap_units64 side={side}
 xb plus minus cap_units64 side={side}
 .ends cap_units128
 
+* trim switches
+* Each switch is an NMOS and a PMOS in parallel. At ss_cold (1.08 V, -40 C) the NMOS
+* threshold with body effect is 0.40 V at l 0.5 um but 0.54 V at the minimum length, which
+* would not turn on at all 70 mV above VDD/2, and the PMOS threshold is 0.55 V. Neither
+* device alone conducts over the whole output swing there. The widths hold on-resistance
+* times the bit's capacitance near 0.25 ns at VDD/2, so that it stays under 0.5 ns where
+* both devices are weakest, about 100 mV above VDD/2.
+
 * Cf bank, one side: fixed 41 LSB, bits of 1 to 16 LSB, LSB 6 units
 * The switches sit at the bottom plates on the OTA output. An off bit then hangs on the
 * virtual ground as a capacitor to vss, which only lowers the feedback factor, while the
@@ -56,8 +64,8 @@ xfixed_f top bottom cap_units2 side={side}
 * bit 0
 xb0_a top p0 cap_units4 side={side}
 xb0_b top p0 cap_units2 side={side}
-xs0n p0 on0 bottom vss sg13_lv_nmos w=14u l=0.5u ng=2 m=1 ; 1.25 kohm with the PMOS at ss_cold, 0.41 ns with 0.32 pF
-xs0p p0 off0 bottom vdd sg13_lv_pmos w=14u l=0.2u ng=2 m=1 ; as wide as the NMOS, carries the upper half of the swing
+xs0n p0 on0 bottom vss sg13_lv_nmos w=14u l=0.5u ng=2 m=1 ; 630 ohm with the PMOS at ss_cold, 0.22 ns with its 0.36 pF
+xs0p p0 off0 bottom vdd sg13_lv_pmos w=14u l=0.2u ng=2 m=1 ; as wide as the NMOS, carries the upper part of the swing
 xd0 p0 off0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; holds the off plates at vss
 
 * bit 1
@@ -98,7 +106,7 @@ xfixed_c top bottom cap_units2 side={side}
 
 * bit 0
 xb0 top p0 cap_units2 side={side}
-xs0n p0 on0 bottom vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1 ; 3.5 kohm with the PMOS at ss_cold, 0.38 ns with 0.11 pF
+xs0n p0 on0 bottom vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1 ; 2.0 kohm with the PMOS at ss_cold, 0.23 ns with its 0.12 pF
 xs0p p0 off0 bottom vdd sg13_lv_pmos w=5u l=0.2u ng=1 m=1 ; as wide as the NMOS
 xd0 p0 off0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; holds the off plates at vss
 
@@ -146,7 +154,7 @@ xfixed_i b a cap_units8 side={side}
 xb0_a pa0 pb0 cap_units4 side={side}
 xb0_b pa0 pb0 cap_units1 side={side}
 xb0_c pb0 pa0 cap_units4 side={side}
-xsa0n a on0 pa0 vss sg13_lv_nmos w=40u l=0.5u ng=8 m=1 ; 440 ohm with the PMOS at ss_cold, two in series 0.43 ns with 0.49 pF
+xsa0n a on0 pa0 vss sg13_lv_nmos w=40u l=0.5u ng=8 m=1 ; 240 ohm with the PMOS at ss_cold, two in series 0.26 ns with its 0.53 pF
 xsa0p a off0 pa0 vdd sg13_lv_pmos w=40u l=0.2u ng=8 m=1 ; as wide as the NMOS
 xsb0n b on0 pb0 vss sg13_lv_nmos w=40u l=0.5u ng=8 m=1 ; as xsa0n
 xsb0p b off0 pb0 vdd sg13_lv_pmos w=40u l=0.2u ng=8 m=1 ; as xsa0p

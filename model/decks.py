@@ -212,4 +212,4 @@ def trim_sweep(signoff_header, netlist, root):
     body = text.split("\n", 1)[1]
     for folder in ("ip", "benches"):
         body = body.replace(f".include {folder}/", f".include {root}/{folder}/")
-    return header("model trim: the filter at every trim code", signoff_header, netlist) + body
+    return header("trim: the filter at every trim code", signoff_header, netlist) + body

@@ -126,3 +126,29 @@ def test_cap_array_doubled_bit_refused(tmp_path):
 def test_trim_include_matches_untrimmed_code():
     text = (CAP_ARRAY.parent.parent / "benches" / "trim_code.inc").read_text()
     assert f".param code={DESIGN.untrimmed_code}\n" in text
+
+
+# nodesets that seed every code from the first operating point
+OPERATING_POINT = "\n".join(
+    [f"xdut.xcore.xota1.n{k} = {0.5 + k / 100:.6e}" for k in range(25)]
+    + ["v(outp) = 6.010000e-01", "vdd#branch = -2.4e-03", "trim4 = 0.000000e+00",
+       "xdut.xcore.xcap.xcf_p.p4 = 6.0e-01", "xreplica.rx1 = 8.3e-01"])
+
+
+def test_nodesets_known():
+    lines = trim.nodesets(OPERATING_POINT).splitlines()
+    print(lines[:3])
+    assert len(lines) == 26
+    assert ".nodeset v(xdut.xcore.xota1.n3)=0.53" in lines
+    assert ".nodeset v(outp)=0.601" in lines
+    assert not any("xcap" in line or "trim" in line or "branch" in line or "xreplica" in line for line in lines)
+
+
+def test_nodesets_garbled_value_fails():
+    with pytest.raises(trim.TrimError):
+        trim.nodesets(OPERATING_POINT + "\nxdut.xcore.xota2.x1 = nan")
+
+
+def test_nodesets_too_few_nodes_fail():
+    with pytest.raises(trim.TrimError):
+        trim.nodesets("outp = 6.0e-01\noutn = 6.0e-01\n")

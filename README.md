@@ -51,6 +51,7 @@ Every open item, with its best figure and reason, is listed in `signoff/pending`
 | inp, inn | input | differential input from the DAC, common mode VDD/2 |
 | outp, outn | output | differential output to the mixer, common mode VDD/2 |
 | ibias | input | 10 uA bias current into an NMOS diode |
+| trim4 to trim0 | input | capacitor trim code, static CMOS levels, code 13 untrimmed |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 You instantiate `txfilter` from `ip/txfilter.sp` together with the leaf blocks in `ip/`. `txfilter_core` is the same circuit with its loop breaks brought out for the stability bench.

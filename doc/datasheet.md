@@ -15,6 +15,7 @@ You instantiate `txfilter` from `ip/txfilter.sp` together with the leaf blocks i
 | inp, inn | input | differential input from the DAC, common mode VDD/2 |
 | outp, outn | output | differential output to the mixer, common mode VDD/2 |
 | ibias | input | 10 uA bias current, sunk into an NMOS diode |
+| trim4 to trim0 | input | capacitor trim code, static CMOS levels, MSB first; 13 is the untrimmed state |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | substrate and ground |
 
@@ -244,15 +245,17 @@ bias_tree sinks the 10 uA from ibias in a self-cascode NMOS diode (mn0 40/1 um o
 | Filter resistors (Rf, R1, R2, R3) | rppd, w 2 um, l 15.205 um | 2.0 kohm, one unit each side | set by the noise budget, w 2 um halves the mismatch of a 1 um unit |
 | Input resistor Rin | rppd, w 2 um, l 13.66 um | 1.8 kohm | with the DAC's 200 ohm it gives 2.0 kohm and 0 dB |
 | End dummies | rppd unit | two | keep the edge etch off the outer resistors |
-| Cf | cap_cmim, 12 units a side | 17.5 pF | integrator capacitor of stage 1 |
-| C2 | cap_cmim, 4 units a side | 5.84 pF | feedback capacitor of the biquad |
-| C1 | cap_cmim, two halves of 9 units across X+ and X- | 26.3 pF | the halves face opposite ways, so both nodes see the same bottom-plate parasitic |
+| Cf | cap_cmim, 246 fixed units and a bank of 6 to 96 units a side | 17.5 pF at code 13 | integrator capacitor of stage 1 |
+| C2 | cap_cmim, 82 fixed units and a bank of 2 to 32 units a side | 5.84 pF at code 13 | feedback capacitor of the biquad |
+| C1 | cap_cmim, 369 fixed units and a bank of 9 to 144 units across X+ and X- | 26.3 pF at code 13 | half the units of each group face each way, so both nodes see the same bottom-plate parasitic |
+| Trim switches, Cf and C2 | NMOS l 0.5 um with PMOS l 0.2 um, 14 and 5 um a side for the LSB, binary above | Ron times bit capacitance under 0.5 ns | at the bottom plates on the OTA outputs |
+| Trim switches, C1 | the same pair, 40 um for the LSB, at both ends of each bit | two in series under 0.5 ns | an off bit hangs on neither X node |
 | vcm divider | rhigh, w 0.5 um, l 40 um, two | about 130 kohm each | mid-supply reference at a few uA |
 | vcm bypass | cap_cmim, 50 by 50 um | about 3.8 pF | bypasses the divider's noise |
 | CMFB sense, ota1 | rhigh, w 1 um, l 35 um, with 28 by 28 um cap_cmim bypass | about 52 kohm and 1.2 pF | light load on the outputs |
 | CMFB sense, ota2 | rppd, w 1 um, l 150 um, with 26 by 26 um cap_cmim bypass | about 39 kohm and 1 pF | the bypass swamps the CMFB pair's gate |
 
-The capacitor unit is a quarter of C2 at 4.24 MHz with 2 kohm, scaled by the predistortion of 0.933 that `cap_array` applies to every capacitor (about 1.46 pF, 31.1 um square). The predistortion offsets the corner lost to the OTAs' finite loop bandwidth and was tuned from the whole filter at tt with ota2 extracted. Cf and C2 keep their bottom plates on the OTA outputs, because the bottom plate carries the larger parasitic to substrate, and on the virtual ground it would lower the feedback factor and raise the noise gain. The values in this table are design values from `ip/*.sp`, not measurements.
+The capacitor unit is 1/108 of C2 at 4.24 MHz with 2 kohm, scaled by the predistortion of 0.933 that `cap_array` applies to every capacitor (about 54 fF, 5.95 um square). Each capacitor is a fixed part of 41 LSB and a binary bank of 1 to 16 LSB, with an LSB of 6, 2 and 9 units for Cf, C2 and C1, so code k gives (41 + k)/54 of the nominal value: 0.759 at code 0, 1.000 at code 13 and 1.333 at code 31, in steps of 1.85 %. Every unit is its own instance, so mismatch draws one value per unit. The predistortion offsets the corner lost to the OTAs' finite loop bandwidth and was tuned from the whole filter at tt with ota2 extracted. Cf and C2 keep their bottom plates on the OTA outputs, because the bottom plate carries the larger parasitic to substrate, and on the virtual ground it would lower the feedback factor and raise the noise gain. The values in this table are design values from `ip/*.sp`, not measurements.
 
 The rppd sheet and the MIM density each move by about 10 % at the kit's res and cap corners, so the RC product alone spans about 0.81 to 1.21 of nominal. That sets most of the spread of the -3 dB frequency, 3.44 to 5.34 MHz over the five corners in the clean-clone run.
 
