@@ -12,6 +12,10 @@ vdn emfc emfn dc 0 ac 0.5
 
 xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/trim_code.inc
+
+* starting point
+* model.trim runs this deck twice: once for the operating point at code 13 from op_setup.inc,
+* then for every code with that operating point as nodesets in place of op_setup.inc.
 .include benches/op_setup.inc
 
 * keep each ac run's operating point

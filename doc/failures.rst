@@ -478,8 +478,10 @@ switches at both ends of each bit, and neither the pull-downs, the switch
 width, abstol, gmin nor the iteration limit changed it. The nodesets of
 op_setup.inc belong to earlier OTAs (ota1's second-stage gates at 0.60 V
 against 0.81 V now), and with every OTA node seeded from a converged run the
-operating point converges directly in about 4 s at any code. Gmin stepping is
-now skipped in sign-off and in the pairings sweep, which brings the operating
-point to about 16 s by source stepping, and the trim sweep seeds all 32 codes
-from its own first operating point. The inner values of op_setup.inc are
-still those of the earlier OTAs.
+operating point converges directly in about 4 s at any code. The trim sweep
+now seeds all 32 codes from its own first operating point. Skipping gmin
+stepping altogether (gminsteps=0) brought the other benches to source
+stepping in about 16 s, but sent the model bench's amplifier decks, whose DC
+feedback runs through 1 MH inductors, to a transient operating point that
+did not finish, so it was dropped. The inner values of op_setup.inc are still
+those of the earlier OTAs.

@@ -947,3 +947,280 @@ signoff/txfilter.toml noise`` at tt and ss_hot, with ota2 extracted. The ``ac`` 
 spectrum from 10 kHz to 100 MHz after its 1 MHz point. Every figure that the
 two benches print matched the clean-clone run of commit c224c2d to the
 printed digits, at every corner run.
+
+Capacitor trim at the sign-off corners
+--------------------------------------
+
+Command: ``signoff sim signoff/txfilter.toml trim --corner CORNER`` at each
+sign-off corner, with ota2 extracted, on commit bdc4013, 2026-12-20. The
+bench steps all 32 codes in one ngspice run, and each code's -3 dB frequency
+is read from an ac analysis with 100 points a decade. The error is taken
+against 4.24 MHz, and a step is the fall of the -3 dB frequency from one code
+to the next in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 13 (MHz)
+     - Best code
+     - At best (MHz)
+     - Error (%)
+     - Steps (%)
+     - Falls every step
+     - 50 MHz, best +-3 (dB)
+   * - tt
+     - 4.262
+     - 13
+     - 4.262
+     - 0.53
+     - 1.38 to 2.44
+     - yes
+     - 63.6
+   * - ss_cold
+     - 3.621
+     - 5
+     - 4.261
+     - 0.49
+     - 1.38 to 2.45
+     - yes
+     - 66.0
+   * - ss_hot
+     - 3.467
+     - 3
+     - 4.250
+     - 0.24
+     - 1.37 to 2.38
+     - yes
+     - 65.7
+   * - ff_cold
+     - 5.341
+     - 27
+     - 4.227
+     - 0.31
+     - 1.41 to 2.50
+     - yes
+     - 62.0
+   * - ff_hot
+     - 5.098
+     - 24
+     - 4.242
+     - 0.05
+     - 1.37 to 2.40
+     - yes
+     - 60.9
+
+Code 13 lies 0.53 % above 4.24 MHz at tt, within half a step, so the
+predistortion of 0.933 was kept. The switches and the off bits on the
+virtual grounds raised the untrimmed corner by about 0.5 % at every corner
+(ss_hot 3.467 MHz against 3.443 MHz in the clean-clone run of commit 28fe626). The output common modes
+of both OTAs stayed within 6.4 mV of VDD/2 at every code and corner.
+
+Loop margins at the extreme trim codes
+--------------------------------------
+
+Command: ``signoff sim signoff/txfilter.toml loop --corner CORNER --at code=N``
+for codes 0, 13 and 31 at each sign-off corner, with ota2 extracted, on
+commit bdc4013, 2026-12-20 (tt at codes 0 and 13 on commit 8bdf7b5, whose
+circuits are the same). Code 0 leaves 31 LSB of Cf and C2 off on the virtual
+grounds, which lowers the differential feedback factor and the crossover, and
+code 31 connects every bit. The margins in degrees are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - ota1 DM
+     - ota2 DM
+     - ota1 CM
+     - ota2 CM
+   * - tt
+     - 0
+     - 98.6
+     - 105.3
+     - 61.9
+     - 67.0
+   * - tt
+     - 13
+     - 93.5
+     - 97.2
+     - 61.3
+     - 66.6
+   * - tt
+     - 31
+     - 84.8
+     - 84.6
+     - 61.0
+     - 66.6
+   * - ss_cold
+     - 0
+     - 113.8
+     - 104.3
+     - 69.5
+     - 68.6
+   * - ss_cold
+     - 13
+     - 107.5
+     - 95.0
+     - 69.2
+     - 68.2
+   * - ss_cold
+     - 31
+     - 99.3
+     - 82.5
+     - 68.6
+     - 68.0
+   * - ss_hot
+     - 0
+     - 102.2
+     - 109.7
+     - 66.7
+     - 71.0
+   * - ss_hot
+     - 13
+     - 97.2
+     - 101.6
+     - 66.2
+     - 70.5
+   * - ss_hot
+     - 31
+     - 89.9
+     - 89.6
+     - 65.7
+     - 70.3
+   * - ff_cold
+     - 0
+     - 95.8
+     - 100.0
+     - 56.2
+     - 61.9
+   * - ff_cold
+     - 13
+     - 89.4
+     - 91.2
+     - 55.7
+     - 61.6
+   * - ff_cold
+     - 31
+     - 79.0
+     - 77.7
+     - 55.2
+     - 61.6
+   * - ff_hot
+     - 0
+     - 92.6
+     - 108.1
+     - 58.1
+     - 65.4
+   * - ff_hot
+     - 13
+     - 86.8
+     - 99.0
+     - 57.4
+     - 65.0
+   * - ff_hot
+     - 31
+     - 75.7
+     - 85.9
+     - 57.0
+     - 65.0
+
+The smallest margins are 75.7 deg in differential mode (ota1 at ff_hot,
+code 31) and 55.2 deg in common mode (ota1 at ff_cold, code 31), against 55
+and 50 deg. The common-mode margin of ota1 at ff_cold was 57.0 deg before the
+trim (clean-clone run of commit 28fe626), and the switches take 0.8 to 1.8 deg
+of it over the codes.
+
+Trim switch check at the cold slow corners
+------------------------------------------
+
+Commands: ``signoff sim signoff/txfilter.toml switch --corner ss_cold`` and
+``signoff sim sweeps/pairings.toml switch --corner ss_bcs_cold`` (ss devices,
+1.08 V, -40 C, res and cap wcs and bcs), with ota2 extracted, on commit
+4824084 with the swing sweep of the ``switch`` bench added, 2026-12-20. The
+bench lifts the DAC common mode 70 mV above VDD/2. Lone devices 10 um wide
+sit with their source 70 mV above VDD/2, their gate at the rail and 10 mV
+across them. The MOS figures are the same at both corners, because the two
+differ only in the passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Length (um)
+     - NMOS threshold (V)
+     - NMOS Ron x W (kohm um)
+     - PMOS threshold (V)
+     - PMOS Ron x W (kohm um)
+   * - 0.13
+     - 0.539
+     - 1012
+     - 0.598
+     - 54.8
+   * - 0.2
+     - 0.483
+     - 122
+     - 0.547
+     - 39.9
+   * - 0.3
+     - 0.438
+     - 38.1
+     - 0.525
+     - 42.3
+   * - 0.5
+     - 0.399
+     - 23.9
+     - 0.510
+     - 54.4
+   * - 1.0
+     - 0.363
+     - 25.5
+     - 0.499
+     - 90.3
+
+The gate drive is 0.47 V for each device at that point. A minimum-length
+NMOS (threshold 0.54 V with body effect) stays off, and the kit's reverse
+short-channel effect lowers the NMOS threshold toward longer devices, so the
+NMOS is 0.5 um long, where its on-resistance per width is lowest. The PMOS is
+best at 0.2 um. Neither device alone conducts over the output swing, so each
+switch is an NMOS and a PMOS in parallel of equal width. The pair's
+on-resistance times width is 8.5 kohm um at VDD/2 and at most 15.5 kohm um
+over the swing of 200 mV either side (at 125 mV above VDD/2).
+
+In the filter, at code 31, the switches of Cf and C2 sit at the OTA outputs
+and those of C1 at the X nodes, all at VDD/2 whatever the DAC common mode,
+which lifts only the stage-1 virtual grounds (by 34 mV). On-resistance times
+the capacitance of its bit is the same for every bit of a bank, because the
+widths follow the bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank
+     - LSB switch (ohm)
+     - Ron x C at ss_cold (ns)
+     - Ron x C at ss_bcs_cold (ns)
+   * - Cf
+     - 627
+     - 0.223
+     - 0.184
+   * - C2
+     - 1972
+     - 0.234
+     - 0.192
+   * - C1 (two in series)
+     - 243 each
+     - 0.260
+     - 0.213
+
+The largest, 0.26 ns for C1 at ss_cold, rises to about 0.47 ns at the weakest
+point of the swing, still under the 0.5 ns budget.
+
+The switches of Cf and C2 are placed at the bottom plates, on the OTA
+outputs. An off bit then hangs on the virtual ground as a capacitor to vss,
+which lowers the differential feedback factor (the crossover falls, the
+margin rises), while the switch channels and junctions load the output, which
+the OTA drives easily. Switches at the virtual grounds would instead put the
+off bits (up to 10 pF on ota1) on the OTA outputs as a load to ground, and
+the common-mode loop of ota1 had only 57 deg at ff_cold before the trim. That
+placement was not simulated.

@@ -215,7 +215,11 @@ def run():
     at_tone = measure.attenuation_db(freq, transistors, IMAGE_TONE_HZ)
     report("image_rej_db", measure.attenuation_db(freq, transistors, IMAGE_HZ) - at_tone)
     report("noise_1m_model_nv", model.input_noise([NOISE_HZ])[0] * 1e9)
-    # best trim code of the model against the transistors'
+    resistors = ("rin", "rf", "r1", "r2", "r3")
+    report("noise_1m_resistors_nv", model.input_noise([NOISE_HZ], only=resistors)[0] * 1e9)
+    report("noise_1m_otas_nv", model.input_noise([NOISE_HZ], only=("ota1", "ota2"))[0] * 1e9)
+
+    # best trim code of the model against the transistors
     transistor_corners = measure_trim(folder, env)
     model_corners = [model.at_code(code).corner_frequency() for code in range(DESIGN.codes)]
     transistor_best, transistor_error = trim.best_code(transistor_corners)
@@ -225,10 +229,6 @@ def run():
     report("best_code_diff", abs(model_best - transistor_best))
     report("best_error_pct", transistor_error)
     report("best_error_model_pct", model_error)
-
-    resistors = ("rin", "rf", "r1", "r2", "r3")
-    report("noise_1m_resistors_nv", model.input_noise([NOISE_HZ], only=resistors)[0] * 1e9)
-    report("noise_1m_otas_nv", model.input_noise([NOISE_HZ], only=("ota1", "ota2"))[0] * 1e9)
 
 
 def main():
