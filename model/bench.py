@@ -85,6 +85,24 @@ def measure_units(folder, env):
     return found
 
 
+PARASITICS = ("cf_top", "cf_bottom", "c2_top", "c2_bottom", "c1_side")
+
+
+def measure_parasitics(folder, env):
+    """Each plate's capacitance to ground in cap_array at every code, by code."""
+    text = decks.cap_parasitics(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    simulate(folder, "parasitics", text, ())
+    rows = trim.read_code_lines(folder / "parasitics.txt", PARASITICS)
+    for row in rows:
+        negative = [name for name in PARASITICS if row[name] < 0]
+        if negative:
+            raise BenchError(f"negative plate capacitance {', '.join(negative)} at code {row['code']:.0f}")
+    untrimmed = rows[DESIGN.untrimmed_code]
+    for name in PARASITICS:
+        report(f"{name}_pf", untrimmed[name] * 1e12)
+    return {code: {name: row[name] for name in PARASITICS} for code, row in enumerate(rows)}
+
+
 def measure_amplifier(stage, folder, env, network):
     text = decks.amplifier(stage, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], DESIGN.untrimmed_code)
     names = ("out_cm_mv", "out_cm_b_mv", "in_cm_mv", "power_mw", "ib_v", "noise_nv")
@@ -180,7 +198,8 @@ def run():
                   resistor_unit_ohm=units["unit_ohm"], input_resistor_ohm=units["input_ohm"],
                   resistor_end_f=units["unit_end_f"], input_resistor_end_f=units["input_end_f"],
                   capacitor_unit_f=units["cap_f"])
-    network = Network(SimpleNamespace(**values))
+    plates = measure_parasitics(folder, env)
+    network = Network(SimpleNamespace(**values), parasitics=plates[DESIGN.untrimmed_code])
     ota1, found1 = measure_amplifier(1, folder, env, network)
     ota2, found2 = measure_amplifier(2, folder, env, network)
     bias_power = measure_bias(folder, env, found1["ib_v"], found2["ib_v"])
@@ -193,7 +212,7 @@ def run():
 
     # the model at this corner
     progress("evaluating the model")
-    model = Filter(parameters)
+    model = Filter(parameters, parasitics=plates)
     model_corner = model.corner_frequency()
     ideal_corner = model.ideal_amplifiers().corner_frequency()
     predicted = model.response(freq)

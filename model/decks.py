@@ -213,3 +213,52 @@ def trim_sweep(signoff_header, netlist, root):
     for folder in ("ip", "benches"):
         body = body.replace(f".include {folder}/", f".include {root}/{folder}/")
     return header("trim: the filter at every trim code", signoff_header, netlist) + body
+
+
+def cap_parasitics(signoff_header, netlist):
+    """cap_array alone at every trim code, each plate's capacitance to ground at 1 MHz.
+
+    Copy a drives the bottom plates of Cf and C2 and one side of C1 with the other plates at AC
+    ground, and copy b drives the top plates. Every plate sits at VDD/2 as in the filter.
+    """
+    plates = []
+    for copy, driven in (("a", ("fb", "cb", "ka")), ("b", ("ft", "ct"))):
+        for plate in ("ft", "fb", "gt", "gb", "ct", "cb", "dt", "db", "ka", "kb"):
+            level = "ac 1" if plate in driven else ""
+            plates.append(f"v{plate}{copy} {plate}{copy} 0 dc {{vdd/2}} {level}".rstrip())
+        plates.append(f"x{copy} ft{copy} fb{copy} gt{copy} gb{copy} ct{copy} cb{copy} dt{copy} db{copy} "
+                      f"ka{copy} kb{copy} trim4 trim3 trim2 trim1 trim0 vdd 0 cap_array")
+    body = "\n".join(plates)
+    return header("model cap_array: plate capacitance to ground at every trim code", signoff_header, netlist) + f"""
+vdd vdd 0 {{vdd}}
+.param code=13
+etrim4 trim4 0 vdd 0 {{floor(code/16) - 2*floor(code/32)}}
+etrim3 trim3 0 vdd 0 {{floor(code/8) - 2*floor(code/16)}}
+etrim2 trim2 0 vdd 0 {{floor(code/4) - 2*floor(code/8)}}
+etrim1 trim1 0 vdd 0 {{floor(code/2) - 2*floor(code/4)}}
+etrim0 trim0 0 vdd 0 {{code - 2*floor(code/2)}}
+
+{body}
+
+.control
+shell rm -f parasitics.txt
+let k = 0
+while k < 32
+  alterparam code = $&k
+  reset
+  ac lin 1 1meg 1meg
+  let omega = 2*pi*frequency
+  let cf = imag(i(vfta))/omega
+  let cf_bottom = imag(-i(vfba))/omega - cf
+  let cf_top = imag(-i(vftb))/omega - cf
+  let c2 = imag(i(vcta))/omega
+  let c2_bottom = imag(-i(vcba))/omega - c2
+  let c2_top = imag(-i(vctb))/omega - c2
+  let c1 = imag(i(vkba))/omega
+  let c1_side = imag(-i(vkaa))/omega - c1
+  echo "code $&k cf $&cf cf_top $&cf_top cf_bottom $&cf_bottom c2 $&c2 c2_top $&c2_top c2_bottom $&c2_bottom c1 $&c1 c1_side $&c1_side" >> parasitics.txt
+  let k = k + 1
+end
+.endc
+.end
+"""

@@ -33,7 +33,7 @@ def inverse_gain(amplifier, s):
 class Network:
     """Resistors and capacitors of the filter, with the DAC source, the load and the wire loads."""
 
-    def __init__(self, units, design=DESIGN, code=None):
+    def __init__(self, units, design=DESIGN, code=None, parasitics=None):
         d = design
         unit = units.capacitor_unit_f
         end = units.resistor_end_f
@@ -49,18 +49,22 @@ class Network:
         self.c2 = d.biquad_feedback_units * d.scale(code) * unit
         self.c1 = d.shunt_units * d.scale(code) * unit
 
-        # Cf and C2 bits that are off hang on the virtual grounds with their switched plates at
-        # vss, while an off C1 bit hangs on neither X node
-        off_cf = d.feedback_units * d.off_scale(code) * unit
-        off_c2 = d.biquad_feedback_units * d.off_scale(code) * unit
+        # plates to ground: measured from cap_array at the code where given, or else only the
+        # Cf and C2 bits that are off, which hang on the virtual grounds with their switched
+        # plates at vss (an off C1 bit hangs on neither X node)
+        if parasitics is None:
+            parasitics = {"cf_top": d.feedback_units * d.off_scale(code) * unit,
+                          "c2_top": d.biquad_feedback_units * d.off_scale(code) * unit,
+                          "cf_bottom": 0.0, "c2_bottom": 0.0, "c1_side": 0.0}
+        self.parasitics = parasitics
 
         # capacitance from each node to ground, with the resistor ends
         self.c_input = d.dac_capacitance_f + d.wire_input_f + units.input_resistor_end_f
-        self.c_s1 = d.wire_ota1_input_f + units.input_resistor_end_f + end + off_cf
-        self.c_a1 = d.wire_ota1_output_f + 2 * end
-        self.c_x = d.wire_middle_f + 2 * self.c1 + 3 * end
-        self.c_s2 = d.wire_ota2_input_f + end + off_c2
-        self.c_out = d.wire_output_f + 2 * d.load_capacitance_f + end
+        self.c_s1 = d.wire_ota1_input_f + units.input_resistor_end_f + end + parasitics["cf_top"]
+        self.c_a1 = d.wire_ota1_output_f + 2 * end + parasitics["cf_bottom"]
+        self.c_x = d.wire_middle_f + 2 * self.c1 + 3 * end + parasitics["c1_side"]
+        self.c_s2 = d.wire_ota2_input_f + end + parasitics["c2_top"]
+        self.c_out = d.wire_output_f + 2 * d.load_capacitance_f + end + parasitics["c2_bottom"]
 
     # open-loop test circuits of the amplifiers, as the model bench simulates them
     def load_admittance(self, stage, freq_hz):
@@ -79,12 +83,15 @@ class Network:
 class Filter:
     """The filter in its differential half circuit, from the DAC EMF to the output."""
 
-    def __init__(self, parameters, design=DESIGN, ideal=False, code=None):
+    def __init__(self, parameters, design=DESIGN, ideal=False, code=None, parasitics=None):
+        """parasitics: the plates' capacitance to ground by code, as the model bench measures it."""
         self.parameters = parameters
         self.design = design
         self.ideal = ideal
         self.code = code
-        self.network = Network(parameters, design, code)
+        self.parasitics = parasitics
+        at_code = None if parasitics is None else parasitics[design.untrimmed_code if code is None else code]
+        self.network = Network(parameters, design, code, at_code)
 
         # amplifiers, or none for ideal ones
         self.ota1 = None if ideal else parameters.ota1
@@ -96,11 +103,11 @@ class Filter:
 
     def ideal_amplifiers(self):
         """The same resistors and capacitors with ideal amplifiers."""
-        return Filter(self.parameters, self.design, ideal=True, code=self.code)
+        return Filter(self.parameters, self.design, ideal=True, code=self.code, parasitics=self.parasitics)
 
     def at_code(self, code):
         """The same filter at another trim code."""
-        return Filter(self.parameters, self.design, ideal=self.ideal, code=code)
+        return Filter(self.parameters, self.design, ideal=self.ideal, code=code, parasitics=self.parasitics)
 
     def _system(self, freq_hz):
         s = 2j * np.pi * np.atleast_1d(np.asarray(freq_hz, dtype=float))

@@ -25,8 +25,11 @@ class TrimError(ValueError):
     pass
 
 
-def read_codes(path):
-    """Rows of the trim deck's file, one per code in code order, each checked."""
+CODE_FIGURES = ("f3db_hz", "atten_db", "cm1_mv", "cm2_mv")
+
+
+def read_code_lines(path, names):
+    """Lines of 'code K name value ...', one per code in code order, each with every name."""
     rows = {}
     try:
         text = pathlib.Path(path).read_text()
@@ -42,7 +45,7 @@ def read_codes(path):
             values = {key: float(value) for key, value in zip(words[::2], words[1::2])}
         except ValueError as error:
             raise TrimError(f"{path}:{number}: {error}") from error
-        missing = {"code", "f3db_hz", "atten_db", "cm1_mv", "cm2_mv"} - set(values)
+        missing = set(names) - set(values)
         if missing:
             raise TrimError(f"{path}:{number}: missing {sorted(missing)}")
         if not all(math.isfinite(value) for value in values.values()):
@@ -52,13 +55,20 @@ def read_codes(path):
             raise TrimError(f"{path}:{number}: code {code} out of range")
         if int(code) in rows:
             raise TrimError(f"{path}:{number}: code {int(code)} twice")
-        if values["f3db_hz"] <= 0:
-            raise TrimError(f"{path}:{number}: the -3 dB point of code {int(code)} was not found")
         rows[int(code)] = values
     missing = sorted(set(range(CODES)) - set(rows))
     if missing:
         raise TrimError(f"{path}: codes {missing} missing")
     return [rows[code] for code in range(CODES)]
+
+
+def read_codes(path):
+    """Rows of the trim deck's file, one per code in code order, each checked."""
+    rows = read_code_lines(path, CODE_FIGURES)
+    for row in rows:
+        if row["f3db_hz"] <= 0:
+            raise TrimError(f"{path}: the -3 dB point of code {row['code']:.0f} was not found")
+    return rows
 
 
 def best_code(corners_hz, target_hz=NOMINAL_CORNER_HZ):

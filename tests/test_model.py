@@ -343,3 +343,36 @@ def test_bench_outside_signoff_refused():
     print(result.stderr.strip())
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+# measured plate capacitance to ground
+ZERO_PLATES = {"cf_top": 0.0, "cf_bottom": 0.0, "c2_top": 0.0, "c2_bottom": 0.0, "c1_side": 0.0}
+
+
+def test_side_capacitance_counts_as_half_in_c1():
+    # 2 pF from each X node to ground is 1 pF more across X+ and X- for a differential signal
+    plates = {code: dict(ZERO_PLATES, c1_side=2e-12) for code in range(32)}
+    measured = Filter(bare_parameters(), BARE, ideal=True, parasitics=plates)
+    wider = Filter(bare_parameters(), dataclasses.replace(BARE, shunt_units=BARE.shunt_units + 1e-12 / UNIT_F),
+                   ideal=True)
+    print(f"{measured.corner_frequency():.1f} Hz against {wider.corner_frequency():.1f} Hz")
+    assert measured.corner_frequency() == pytest.approx(wider.corner_frequency(), rel=1e-6)
+    plain = Filter(bare_parameters(), BARE, ideal=True)
+    assert abs(measured.response([4e6])[0]) != pytest.approx(abs(plain.response([4e6])[0]), rel=1e-3)
+
+
+def test_virtual_ground_plates_need_finite_gain():
+    # with ideal amplifiers a capacitor on a virtual ground carries no current
+    plates = {code: dict(ZERO_PLATES, cf_top=10e-12, c2_top=3e-12) for code in range(32)}
+    measured = Filter(bare_parameters(), BARE, ideal=True, parasitics=plates)
+    plain = Filter(bare_parameters(), BARE, ideal=True, parasitics={code: ZERO_PLATES for code in range(32)})
+    assert measured.corner_frequency() == pytest.approx(plain.corner_frequency(), rel=1e-6)
+
+
+def test_plates_follow_the_code():
+    plates = {code: dict(ZERO_PLATES, c1_side=code * 0.2e-12) for code in range(32)}
+    model = Filter(bare_parameters(), BARE, ideal=True, parasitics=plates)
+    plain = Filter(bare_parameters(), BARE, ideal=True, parasitics={code: ZERO_PLATES for code in range(32)})
+    rise = model.at_code(31).network.c_x - model.at_code(0).network.c_x
+    plain_rise = plain.at_code(31).network.c_x - plain.at_code(0).network.c_x
+    assert rise - plain_rise == pytest.approx(6.2e-12)

@@ -152,3 +152,10 @@ def test_nodesets_garbled_value_fails():
 def test_nodesets_too_few_nodes_fail():
     with pytest.raises(trim.TrimError):
         trim.nodesets("outp = 6.0e-01\noutn = 6.0e-01\n")
+
+
+def test_code_lines_missing_name_fails(tmp_path):
+    path = tmp_path / "parasitics.txt"
+    path.write_text("".join(f"code {k} cf_top 1e-12 cf_bottom 1e-13\n" for k in range(32)))
+    with pytest.raises(trim.TrimError, match="c1_side"):
+        trim.read_code_lines(path, ("cf_top", "cf_bottom", "c1_side"))

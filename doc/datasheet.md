@@ -97,6 +97,22 @@ Both OTAs are stable in differential and in common mode at every corner. The loo
 | ota1, common mode | 57.0 to 70.2 | 15.0 to 26.4 |
 | ota2, common mode | 61.3 to 70.2 | 15.5 to 27.0 |
 
+### Capacitor trim
+
+You set the -3 dB frequency with the five trim pins, a static CMOS code from trim4 (MSB) to trim0. Every filter capacitor (Cf, C2 and C1) follows the same code, so the corner moves without changing Q. Code k connects (41 + k)/54 of the nominal capacitance, 0.759 at code 0 to 1.333 at code 31 in steps of 1.85 %, and code 13 is the untrimmed state that the specification's rows are judged at. The -3 dB frequency falls with every code step. The code is not stored in the filter, so you must hold the pins at the rails.
+
+The trim bench (`signoff sim signoff/txfilter.toml trim`) steps all 32 codes at a corner. On commit bdc4013 it gives the following, with ota2 extracted.
+
+| Corner | Untrimmed (MHz) | Best code | At best code (MHz) | Error (%) | Step (%) | Worst 50 MHz attenuation within 3 codes of the best (dB) |
+|---|---|---|---|---|---|---|
+| tt | 4.262 | 13 | 4.262 | 0.53 | 1.38 to 2.44 | 63.6 |
+| ss_cold | 3.621 | 5 | 4.261 | 0.49 | 1.38 to 2.45 | 66.0 |
+| ss_hot | 3.467 | 3 | 4.250 | 0.24 | 1.37 to 2.38 | 65.7 |
+| ff_cold | 5.341 | 27 | 4.227 | 0.31 | 1.41 to 2.50 | 62.0 |
+| ff_hot | 5.098 | 24 | 4.242 | 0.05 | 1.37 to 2.40 | 60.9 |
+
+The loop margins hold at codes 0 and 31 as well: at least 75.7 deg in differential mode and 55.2 deg in common mode over the five corners (`doc/runs.rst`, "Loop margins at the extreme trim codes").
+
 ### Noise
 
 ![Noise spectrum at tt and ss_hot](noise.png)
