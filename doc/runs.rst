@@ -1224,3 +1224,137 @@ the OTA drives easily. Switches at the virtual grounds would instead put the
 off bits (up to 10 pF on ota1) on the OTA outputs as a load to ground, and
 the common-mode loop of ota1 had only 57 deg at ff_cold before the trim. That
 placement was not simulated.
+
+Capacitor trim at the corner pairings
+-------------------------------------
+
+Command: ``signoff sim sweeps/pairings.toml trim --corner CORNER`` at each
+pairing of ``sweeps/pairings.toml`` other than tt (``make pairings`` runs the
+same bench), with ota2 extracted, 2026-12-20, on the circuits and trim bench of
+commit bdc4013, which are unchanged through commit 93375e7. The error is
+against 4.24 MHz at the best code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pairing
+     - Code 13 (MHz)
+     - Best code
+     - At best (MHz)
+     - Error (%)
+     - Falls every step
+     - 50 MHz, best +-3 (dB)
+   * - ss_bcs_hot
+     - 5.050
+     - 24
+     - 4.215
+     - 0.59
+     - yes
+     - 61.4
+   * - ss_bcs_cold
+     - 5.307
+     - 27
+     - 4.215
+     - 0.59
+     - yes
+     - 62.9
+   * - ff_wcs_hot
+     - 3.490
+     - 4
+     - 4.192
+     - 1.13
+     - yes
+     - 65.9
+   * - ff_wcs_cold
+     - 3.640
+     - 6
+     - 4.198
+     - 1.00
+     - yes
+     - 65.8
+   * - sf_hot
+     - 4.154
+     - 12
+     - 4.232
+     - 0.18
+     - yes
+     - 63.1
+   * - sf_cold
+     - 4.350
+     - 14
+     - 4.269
+     - 0.69
+     - yes
+     - 63.8
+   * - fs_hot
+     - 4.157
+     - 12
+     - 4.235
+     - 0.11
+     - yes
+     - 63.5
+   * - fs_cold
+     - 4.349
+     - 14
+     - 4.269
+     - 0.68
+     - yes
+     - 64.3
+   * - ff_lowv_hot
+     - 5.072
+     - 24
+     - 4.228
+     - 0.29
+     - yes
+     - 60.9
+   * - ff_lowv_cold
+     - 5.321
+     - 27
+     - 4.218
+     - 0.53
+     - yes
+     - 62.2
+   * - ss_highv_hot
+     - 3.482
+     - 3
+     - 4.279
+     - 0.92
+     - yes
+     - 65.9
+   * - ss_highv_cold
+     - 3.631
+     - 5
+     - 4.279
+     - 0.91
+     - yes
+     - 66.0
+
+The largest error at the best code is 1.13 % at ff_wcs_hot (fast devices with
+wcs passives, 1.32 V, 85 C), within the 1.5 % budget but above the 1 % goal.
+Every step was between 1.36 % and 2.49 %, and the output common modes stayed
+within 6.5 mV of VDD/2 at every code.
+
+Noise with the trim switches
+----------------------------
+
+Command: ``signoff sim signoff/txfilter.toml noise --corner CORNER`` at the
+five sign-off corners, code 13, with ota2 extracted, on commit bdc4013,
+2026-12-20. The input-referred noise at 1 MHz is 29.34 nV/rtHz at tt, 26.42 at
+ss_cold, 35.07 at ss_hot, 23.62 at ff_cold and 31.56 at ff_hot, against
+40 nV/rtHz. Before the trim the clean-clone run of commit 28fe626 read 34.67
+at ss_hot, so the switches' channels and the off bits on the virtual grounds
+add about 0.4 nV/rtHz there. The operating points of these runs went through
+source stepping or the transient fallback, and the op rows held at every
+corner.
+
+Planted fault: Cf MSB switch stuck off
+--------------------------------------
+
+Command: ``signoff sim signoff/txfilter.toml trim --corner CORNER`` in a copy
+of the project with ``tests/faults/cap_array_cf_msb_stuck_off.patch``
+applied, at tt and ss_hot, with ota2 extracted, on commit 93375e7,
+2026-12-20. The whole ``signoff run --only faults`` was not run. At tt the
+-3 dB frequency rose from 4.109 MHz at code 15 to 4.329 MHz at code 16, a step
+of -5.38 %, and at ss_hot the smallest step was -5.55 %, so ``trim_monotonic``
+read 0 at both corners and failed, while ``trim_error`` still passed (0.20 %
+at tt, at code 17).
