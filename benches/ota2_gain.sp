@@ -1,5 +1,6 @@
 ota2_gain: open-loop gain of ota2 with the biquad around it
 .include ip/ota2.sp
+.include ip/cap_array.sp
 
 vdd vdd 0 {vdd}
 

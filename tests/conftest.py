@@ -64,6 +64,7 @@ def run_bench(bench, case, params, workdir, extra=""):
         raise BenchFailed(f"{bench}: no block include to replace")
     title, body = deck.split("\n", 1)
     body = body.replace(block.group(0), f".include {CASES / case}")
+    body = re.sub(r"^\.include ip/\w+\.sp\n", "", body, flags=re.M)
     body = body.replace(STATE_INCLUDE, state_lines())
     body = SETUP.sub("", body)
     body = body.replace(".include benches/", f".include {ROOT / 'benches'}/")

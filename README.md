@@ -42,6 +42,8 @@ Every bench that starts from an operating point prints the state it found, and t
 
 The [datasheet](doc/datasheet.md) lists every row with its worst figure, corner and origin, in a table that `make datasheet` generates from a sign-off run, and adds the response over the corners, the noise spectrum, the DAC common-mode range and the largest output swing.
 
+The filter capacitors are trimmed by a 5-bit code on pins trim4 to trim0 (code 13 untrimmed), which scales Cf, C2 and C1 together from 0.76 to 1.33 of nominal in steps of 1.85 %. The trim bench steps all 32 codes at a corner, and its rows of the project hold the error at the best code within 1.5 % of 4.24 MHz, a -3 dB frequency that falls with every code, and 48 dB at 50 MHz within three codes of the best. They held at the five corners and at the pairings of `make pairings` in the runs of `doc/runs.rst`, with at most 0.53 % at the sign-off corners and 1.13 % at ff_wcs_hot, but not yet in a clean-clone sign-off run. The datasheet describes the trim.
+
 Every open item, with its best figure and reason, is listed in `signoff/pending`, which CI prints.
 
 ## Ports
@@ -101,7 +103,7 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, KLay
 
 The last line of `signoff run` decides the state of the design. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`, and it is not a sign-off.
 
-Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-devices` lists the largest noise contributors at ss_hot, `make pairings` runs the corner pairings and the supply and temperature crossings that the five sign-off corners leave out, `make cm-step` runs the common-mode current step, `make dac-cm` finds the range of DAC common mode over which every headroom row holds at each corner, `make swing` finds the largest output swing at tt, ss_cold and ff_hot, and `make record` runs the long GFSK and 8DPSK records through the model at every corner and reports the image bands and the error vector magnitude (`make record-plot` draws their spectrum).
+Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-devices` lists the largest noise contributors at ss_hot, `make pairings` runs the corner pairings and the supply and temperature crossings that the five sign-off corners leave out, the trim bench included, `make cm-step` runs the common-mode current step, `make dac-cm` finds the range of DAC common mode over which every headroom row holds at each corner, `make swing` finds the largest output swing at tt, ss_cold and ff_hot, and `make record` runs the long GFSK and 8DPSK records through the model at every corner and reports the image bands and the error vector magnitude (`make record-plot` draws their spectrum).
 
 ## Repository
 
