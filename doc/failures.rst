@@ -583,3 +583,22 @@ The new loads added the tracks sl and cl to the second PMOS row of ota2, and
 the top of its active area came out more than 20 um from the well tap (LU.a).
 m13/m14 now sit in the first PMOS row, m19 has a well segment of its own in
 the third, and mk5 has 6 um fingers instead of 12 um.
+Operating points of the trimmed filter fell to source stepping
+--------------------------------------------------------------
+
+With the trim banks in cap_array, dynamic and true gmin stepping failed at
+tt at every code tried, and ngspice reached each operating point only by
+source stepping or its transient fallback, in 20 to 60 s. The ac analysis
+makes its own operating point, so the first trim sweep took about a minute
+a code. Replacing switches by 1 ohm resistors pinned the failure on the C1
+switches at both ends of each bit, and neither the pull-downs, the switch
+width, abstol, gmin nor the iteration limit changed it. The nodesets of
+op_setup.inc belong to earlier OTAs (ota1's second-stage gates at 0.60 V
+against 0.81 V now), and with every OTA node seeded from a converged run the
+operating point converges directly in about 4 s at any code. The trim sweep
+now seeds all 32 codes from its own first operating point. Skipping gmin
+stepping altogether (gminsteps=0) brought the other benches to source
+stepping in about 16 s, but sent the model bench's amplifier decks, whose DC
+feedback runs through 1 MH inductors, to a transient operating point that
+did not finish, so it was dropped. The inner values of op_setup.inc are still
+those of the earlier OTAs.

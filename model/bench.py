@@ -10,7 +10,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from . import decks, fit, measure, spice
+from . import decks, fit, measure, spice, trim
 from .design import DESIGN, NOMINAL_CORNER_HZ
 from .filter import Filter, Network
 from .parameters import Amplifier, Parameters, write
@@ -102,8 +102,26 @@ def measure_units(folder, env):
     return found
 
 
+PARASITICS = ("cf_top", "cf_bottom", "c2_top", "c2_bottom", "c1_side")
+
+
+def measure_parasitics(folder, env):
+    """Each plate's capacitance to ground in cap_array at every code, by code."""
+    text = decks.cap_parasitics(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    simulate(folder, "parasitics", text, ())
+    rows = trim.read_code_lines(folder / "parasitics.txt", PARASITICS)
+    for row in rows:
+        negative = [name for name in PARASITICS if row[name] < 0]
+        if negative:
+            raise BenchError(f"negative plate capacitance {', '.join(negative)} at code {row['code']:.0f}")
+    untrimmed = rows[DESIGN.untrimmed_code]
+    for name in PARASITICS:
+        report(f"{name}_pf", untrimmed[name] * 1e12)
+    return {code: {name: row[name] for name in PARASITICS} for code, row in enumerate(rows)}
+
+
 def measure_amplifier(stage, folder, env, network):
-    text = decks.amplifier(stage, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    text = decks.amplifier(stage, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], DESIGN.untrimmed_code)
     names = ("out_cm_mv", "out_cm_b_mv", "in_cm_mv", "power_mw", "ib_v", "noise_nv")
     found = simulate(folder, f"ota{stage}", text, names)
     check_operating_point(f"ota{stage} output common mode", found["out_cm_mv"])
@@ -163,6 +181,16 @@ def measure_filter(folder, env):
     return freq, response, corner
 
 
+def measure_trim(folder, env):
+    """The transistors' -3 dB frequency at every trim code, and their best code."""
+    progress("sweeping the trim codes")
+    rows = trim.sweep(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT)
+    for row in rows:
+        check_operating_point(f"ota1 output common mode at code {row['code']:.0f}", row["cm1_mv"])
+        check_operating_point(f"ota2 output common mode at code {row['code']:.0f}", row["cm2_mv"])
+    return [row["f3db_hz"] for row in rows]
+
+
 def write_responses(path, freq, transistors, model):
     with open(path, "w", newline="") as file:
         writer = csv.writer(file)
@@ -191,7 +219,8 @@ def run():
                   resistor_unit_ohm=units["unit_ohm"], input_resistor_ohm=units["input_ohm"],
                   resistor_end_f=units["unit_end_f"], input_resistor_end_f=units["input_end_f"],
                   capacitor_unit_f=units["cap_f"])
-    network = Network(SimpleNamespace(**values))
+    plates = measure_parasitics(folder, env)
+    network = Network(SimpleNamespace(**values), parasitics=plates[DESIGN.untrimmed_code])
     ota1, found1 = measure_amplifier(1, folder, env, network)
     ota2, found2 = measure_amplifier(2, folder, env, network)
     bias_power = measure_bias(folder, env, found1["ib_v"], found2["ib_v"])
@@ -204,7 +233,7 @@ def run():
 
     # the model at this corner
     progress("evaluating the model")
-    model = Filter(parameters)
+    model = Filter(parameters, parasitics=plates)
     model_corner = model.corner_frequency()
     ideal_corner = model.ideal_amplifiers().corner_frequency()
     predicted = model.response(freq)
@@ -238,6 +267,17 @@ def run():
     resistors = ("rin", "rf", "r1", "r2", "r3")
     report("noise_1m_resistors_nv", model.input_noise([NOISE_HZ], only=resistors)[0] * 1e9)
     report("noise_1m_otas_nv", model.input_noise([NOISE_HZ], only=("ota1", "ota2"))[0] * 1e9)
+
+    # best trim code of the model against the transistors
+    transistor_corners = measure_trim(folder, env)
+    model_corners = [model.at_code(code).corner_frequency() for code in range(DESIGN.codes)]
+    transistor_best, transistor_error = trim.best_code(transistor_corners)
+    model_best, model_error = trim.best_code(model_corners)
+    report("best_code", transistor_best)
+    report("best_code_model", model_best)
+    report("best_code_diff", abs(model_best - transistor_best))
+    report("best_error_pct", transistor_error)
+    report("best_error_model_pct", model_error)
 
 
 def main():
