@@ -136,7 +136,7 @@ the first circuit added C1 to C4.
        cascode keeps only 42.1 mV, which stays open on the pending list.
      - Rows ``headroom_*`` (bench ``headroom``) at every corner, with ota2
        extracted. ``make dac-cm`` records the DAC common-mode range per
-       corner (-60 to +70 mV at every corner) and ``make pairings`` the
+       corner (-50 to +80 mV at every corner) and ``make pairings`` the
        left-out pairings, both in the run records.
    * - C2
      - ota2's cascode bias device mk3 took its gate from cmo, ahead of the

@@ -502,7 +502,9 @@ mb. The tail reads 186 to 215 uA over the corners and 182.3 to 218.0 uA in the
 mismatch samples at ss_cold and ff_hot. The longer mk1 carried 10 % less
 current, which moved 10 mV of margin from ota1's pair to its cascode and left
 the pair at 46.4 mV at ss_bcs_hot in ``make pairings``. mk1 is now 10.4 um
-wide.
+wide. The 2 um tail also has a saturation voltage 7 mV higher at ss_cold,
+so the DAC common-mode range of ``make dac-cm`` there ends at -50 mV
+instead of -60 mV.
 
 Dead state after power-up with the DAC common mode low
 ------------------------------------------------------

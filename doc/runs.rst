@@ -369,20 +369,22 @@ with ota2 extracted.
 DAC common-mode range
 ---------------------
 
-Command: ``make dac-cm`` (bench ``headroom`` of ``sweeps/dac_cm.toml``, with
-ota2 extracted), on commit 545b8a5, 2026-12-19, at all five corners. The DAC
-common mode is moved from -100 to +100 mV around VDD/2 in 10 mV steps, and each range is the widest run
-of steps around zero over which every headroom row keeps 50 mV. A DAC shift of
-dV moves the input common mode of ota1 by dV/2, so the tail of ota1 loses room
-when the DAC common mode falls and its cascode when it rises. ota2 does not
-see the DAC common mode, and its rows hold over the whole sweep at every
-corner.
+Command: ``make dac-cm`` (benches ``headroom`` and ``startup`` of
+``sweeps/dac_cm.toml``, with ota2 extracted), on commit 88936a9 (the circuits
+of commit 7676a2f), 2026-12-20, at all five corners. The DAC common mode is
+moved from -100 to +100 mV around VDD/2 in 10 mV steps, and each range is the
+widest run of steps around zero over which every headroom row keeps 50 mV and
+the start-up from a supply ramp settles within 5 us with both differential
+outputs within 30 mV. A DAC shift of dV moves the input common mode of ota1
+by dV/2, so the tail of ota1 loses room when the DAC common mode falls and its
+cascode when it rises. ota2 does not see the DAC common mode, and its rows
+hold over the whole sweep at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Every headroom row (mV)
+     - Every row (mV)
      - Low end limited by
      - High end limited by
    * - tt
@@ -390,13 +392,13 @@ corner.
      - end of sweep
      - end of sweep
    * - ss_cold
-     - -60 to +100
-     - ota1 tail, 47.1 mV at -70 mV
+     - -50 to +100
+     - ota1 tail, 49.0 mV at -60 mV
      - end of sweep
    * - ss_hot
-     - -100 to +70
+     - -100 to +80
      - end of sweep
-     - ota1 cascode, 46.5 mV at +80 mV
+     - ota1 cascode, 47.0 mV at +90 mV
    * - ff_cold
      - -100 to +100
      - end of sweep
@@ -406,8 +408,12 @@ corner.
      - end of sweep
      - end of sweep
 
-Every headroom row holds for a DAC common mode from 60 mV below to 70 mV above
-VDD/2 at every corner.
+Every headroom row holds for a DAC common mode from 50 mV below to 80 mV above
+VDD/2 at every corner. The start-up settles within 2.30 us (ss_cold) at every
+step of every corner, and both differential outputs end below 4 uV. The
+earlier run on commit 545b8a5, before ota1's bias mirrors were lengthened,
+gave -60 to +70 mV from the headroom rows alone, with ota1's tail at 47.1 mV
+at -70 mV (ss_cold) and its cascode at 46.5 mV at +80 mV (ss_hot).
 
 Planted fault
 -------------

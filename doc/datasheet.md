@@ -115,17 +115,17 @@ The largest single sources are R2 (14.9 nV/rtHz from each side), then R3, R1 and
 
 ### Input common-mode range
 
-The DAC's common mode sets the input common mode of ota1, and you should hold it near VDD/2. `make dac-cm` (on commit 545b8a5, whose circuits are those of commit c224c2d, with ota2 extracted) moves it from 100 mV below to 100 mV above VDD/2 in 10 mV steps and finds the range over which every headroom row keeps its 50 mV.
+The DAC's common mode sets the input common mode of ota1, and you should hold it near VDD/2. `make dac-cm` (on commit 88936a9, whose circuits are those of commit 7676a2f, with ota2 extracted) moves it from 100 mV below to 100 mV above VDD/2 in 10 mV steps and finds the range over which every headroom row keeps its 50 mV and the filter starts from a supply ramp within 5 us with both differential outputs within 30 mV.
 
 | Corner | Range around VDD/2 (mV) | Low end limited by | High end limited by |
 |---|---|---|---|
 | tt | -100 to +100 | end of sweep | end of sweep |
-| ss_cold | -60 to +100 | ota1 tail, 47.1 mV at -70 mV | end of sweep |
-| ss_hot | -100 to +70 | end of sweep | ota1 cascode, 46.5 mV at +80 mV |
+| ss_cold | -50 to +100 | ota1 tail, 49.0 mV at -60 mV | end of sweep |
+| ss_hot | -100 to +80 | end of sweep | ota1 cascode, 47.0 mV at +90 mV |
 | ff_cold | -100 to +100 | end of sweep | end of sweep |
 | ff_hot | -100 to +100 | end of sweep | end of sweep |
 
-Every headroom row holds for a DAC common mode from 60 mV below to 70 mV above VDD/2 at every corner. ota2 does not see the DAC common mode.
+Every headroom row holds for a DAC common mode from 50 mV below to 80 mV above VDD/2 at every corner. The filter starts over the whole sweep at every corner, within 2.30 us. ota2 does not see the DAC common mode.
 
 ### Output swing
 
