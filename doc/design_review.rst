@@ -133,7 +133,8 @@ the first circuit added C1 to C4.
        density, widens its cascode and sets its split in the same way. Every
        headroom row keeps at least 66 mV at every sign-off corner in the
        clean-clone run of commit c224c2d. At the fs_hot pairing ota2's
-       cascode keeps only 42.1 mV, which stays open on the pending list.
+       cascode keeps only 34.0 mV with the circuits of commit 7676a2f
+       (42.1 mV before), which stays open on the pending list.
      - Rows ``headroom_*`` (bench ``headroom``) at every corner, with ota2
        extracted. ``make dac-cm`` records the DAC common-mode range per
        corner (-50 to +80 mV at every corner) and ``make pairings`` the
