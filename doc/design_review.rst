@@ -175,6 +175,23 @@ the first circuit added C1 to C4.
      - The comment was corrected (28 times mb after the redesign) and every
        size comment of ota1 and ota2 was read against its device line.
      - Reading, at each review.
+   * - F1
+     - The diode and cross-coupled common-mode loads cancelled for
+       differential signals, so the differential conductance at x1 and x2
+       held gm9 - gm13. In 30 mismatch samples at ff_hot the gain in place
+       spread from 49.65 to 52.66 dB (ota1) and 49.15 to 53.17 dB (ota2),
+       and 6 samples missed 50 dB.
+     - serious
+     - In both OTAs m13 and m14 sense x1 and x2 into one node, and two
+       mirrors return the summed current to x1 and x2 through m9 and m10.
+       The loads act in common mode only, and their differential
+       conductance is gds9 alone. The worst sample now reads 51.73 dB
+       (ota1, ff_hot) in ``signoff sim signoff/txfilter.toml offset
+       --samples 30`` on commit 7676a2f.
+     - Rows ``ota1_gain_offset`` and ``ota2_gain_offset`` (bench
+       ``offset``) in all 30 samples at every corner, and the rows
+       ``ota1_gain``, ``ota2_gain`` and ``pm_cm_ota1/2``. Test
+       ``test_offset_gains_in_place``.
    * - F2
      - The loop bench took the margin from the crossover alone, so a
        return ratio starting at 180 deg (a positive loop, or a plant with a
@@ -197,6 +214,15 @@ the first circuit added C1 to C4.
      - Rows ``op_dm1_*`` and ``op_dm2_*`` at every corner and in the 30
        offset samples. Tests ``test_state_known`` and
        ``test_state_latched_caught``.
+   * - F4
+     - ota1's mq ran at 4.9 times the pair's current density, so its bias
+       reference sat far from the tail's drain voltage and the tail read
+       240.9 uA at ff_hot.
+     - serious
+     - mq runs at the pair's density, and every copy of mb in ota1 (tail,
+       sinks, CMFB tail, cascode and zero bias) is 2 um long, which cuts
+       the DIBL. The ``op_tail1_*`` rows are back to 180 to 220 uA.
+     - Rows ``op_tail1_*`` at every corner and in the 30 offset samples.
    * - F5
      - ``make record`` took the newest parameters file under any run
        folder, never checked its corner and fell back to a kept copy.
@@ -222,10 +248,15 @@ the first circuit added C1 to C4.
        tone swings the cascodes.
      - moderate
      - The hd3 bench prints the smallest headroom of each device over its
-       tone (the worse side of each pair, ota2 through replicas). The
-       circuit part of the finding belongs to the OTAs.
+       tone (the worse side of each pair, ota2 through replicas). ota1's
+       mr1 was narrowed, so that mz gets its replica's drive at ss_cold,
+       and the Rz times gm5 comments give the figures of the runs (1.5 to
+       3.3 in ota1, 5.4 to 5.9 in ota2). ota2's cascode at the fs_hot
+       pairing is not mended: it keeps 34.0 mV on commit 7676a2f after a
+       triode NMOS in place of rk failed, and stays on the pending list.
      - Rows ``headroom_tone_*`` at every corner. Test
-       ``test_hd3_headroom_over_the_tone``.
+       ``test_hd3_headroom_over_the_tone``. ``make pairings`` in the run
+       records.
    * - F8
      - The power table printed a difference of two benches as the bias
        tree's power, a test helper dropped garbled figures, the OTA fit
@@ -238,6 +269,21 @@ the first circuit added C1 to C4.
      - Tests ``test_power_by_block``, ``test_figures_garbled_fail``,
        ``test_fit_refuses_misfit_beyond_limit``, ``test_ac_swapped_pins``
        and ``test_swapped_outputs_refused``.
+   * - F9
+     - At ss_cold a power-up with the DAC common mode 70 mV below VDD/2
+       ended with both OTAs' outputs near ground, a second stable state.
+     - serious
+     - Each OTA has a start-up path. m18 senses the output common mode on
+       cms, and while it sits near ground m20 and m21 pull x1 and x2 down
+       until the second stage lifts the outputs. In normal operation the
+       path is off.
+     - Rows ``startup_dac_cm`` (DAC common mode 100 mV either side of
+       VDD/2), ``startup_dac_late`` (DAC held at ground through the supply
+       ramp) and ``startup_vod1/2`` at every corner. ``make dac-cm`` takes
+       the DAC common-mode range from power-up runs as well as operating
+       points. Tests ``test_startup_late_dac``,
+       ``test_startup_dac_shift``, ``test_startup_differential_outputs``
+       and those of ``tests/test_dac_cm.py``.
 
 Findings not taken
 ------------------
