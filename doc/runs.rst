@@ -1358,3 +1358,68 @@ applied, at tt and ss_hot, with ota2 extracted, on commit 93375e7,
 of -5.38 %, and at ss_hot the smallest step was -5.55 %, so ``trim_monotonic``
 read 0 at both corners and failed, while ``trim_error`` still passed (0.20 %
 at tt, at code 17).
+
+Model bench with the trim
+-------------------------
+
+Command: ``signoff sim signoff/txfilter.toml model --corner CORNER`` at the
+five sign-off corners, with ota2 extracted, on commit 93375e7, 2026-12-20.
+The model bench now measures each plate's capacitance to ground in cap_array
+at every code (the off bits on the virtual grounds, the switch channels and
+junctions), runs the transistors' trim sweep, and finds the model's own best
+code from its -3 dB frequency at every code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (MHz)
+     - Model (MHz)
+     - Error (%)
+     - C1 plate to ground (pF)
+     - Best code
+     - Model's best code
+   * - tt
+     - 4.262
+     - 4.282
+     - 0.45
+     - 5.34
+     - 13
+     - 14
+   * - ss_cold
+     - 3.621
+     - 3.648
+     - 0.74
+     - 4.60
+     - 5
+     - 6
+   * - ss_hot
+     - 3.467
+     - 3.496
+     - 0.83
+     - 4.89
+     - 3
+     - 4
+   * - ff_cold
+     - 5.341
+     - 5.354
+     - 0.25
+     - 5.72
+     - 27
+     - 27
+   * - ff_hot
+     - 5.097
+     - 5.126
+     - 0.57
+     - 5.70
+     - 24
+     - 24
+
+The C1 switches put about 5 pF on each X node at code 13 (10.9 pF at code 31
+at tt), mostly the channels of the on switches. Before the model counted
+them, it read the -3 dB frequency 1.49 % high at ss_hot, in a run made before
+the plate measurement was added. It still reads 0.25 to 0.83 % high,
+against 0.11 to 0.34 % before the trim, and so picks the code above the
+transistors' at tt, ss_cold and ss_hot, where the transistors' best code lies
+near the middle of its step. The ``model_best_code`` row (at most one code
+apart) holds at every corner, but with no margin at three of them.

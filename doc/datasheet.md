@@ -177,6 +177,8 @@ The model takes its parameters from block simulations at each corner. The `model
 
 These figures come from `signoff sim signoff/txfilter.toml model` at each corner on commit cbfc4eb, and the row's figures from the sign-off run are in [Sign-off rows](datasheet_rows.md). The OTAs' finite bandwidth lowers the corner by 4.7 to 8.0 % against ideal OTAs, which the capacitor predistortion offsets at tt. The model's passband gain lies within 0.18 dB of 0 dB at every corner. Its 50 MHz attenuation reads 1.0 dB low at ss_cold, where the two-pole form fits ota1 worst near 60 MHz. The fitted OTA parameters at each corner are in the run records.
 
+With the trim in place, the bench also measures each cap_array plate's capacitance to ground at every code and takes the model's best trim code from its own -3 dB frequency at each code. The row `model_best_code` holds it within one code of the transistors' best code. On commit 93375e7 the model reads the -3 dB frequency 0.25 to 0.83 % high over the five corners, and its best code matches the transistors' at ff_cold and ff_hot and lies one code above at tt, ss_cold and ss_hot (run records, "Model bench with the trim"). The table above predates the trim.
+
 ### Long modulated record
 
 `make record` runs three baseband records through the DAC's zero-order hold and the model at each corner: Bluetooth LE GFSK at 1 and 2 Mb/s (BT 0.5, index 0.5) and a BR/EDR 8DPSK record at 1 Msym/s (root raised cosine, roll-off 0.4). Each is 4 ms long at 50 MS/s, 1 dB below full scale, and its spectrum is averaged over 200 us Hann windows (7.5 kHz resolution). Each image band at 50, 100, 150 and 200 MHz, as wide as the wanted band, is compared with the wanted band at the output, and the error vector of the filter alone is taken over the wanted band after one best-fit gain and delay.
