@@ -1423,3 +1423,15 @@ against 0.11 to 0.34 % before the trim, and so picks the code above the
 transistors' at tt, ss_cold and ss_hot, where the transistors' best code lies
 near the middle of its step. The ``model_best_code`` row (at most one code
 apart) holds at every corner, but with no margin at three of them.
+
+Offset with one mismatch draw per capacitor unit
+------------------------------------------------
+
+Command: ``signoff sim signoff/txfilter.toml offset -j 1 --corner ss_hot
+--samples 30``, code 13, with ota2 extracted, on commit 9579b6c, 2026-12-20.
+Every cap_array unit is now its own instance and draws its own mismatch. The
+output offset sigma over the 30 samples is 1.35 mV against 8 mV, as in the
+clean-clone run of commit 28fe626 (1.35 mV). The output common modes of ota1
+and ota2 stayed within -15.5 to 8.2 mV and -11.7 to 11.0 mV of VDD/2, and the
+tail currents within 204.7 to 213.6 uA and 197.7 to 203.3 uA, so every op row
+held in every sample. The other corners were not run with samples.
