@@ -1428,10 +1428,48 @@ Offset with one mismatch draw per capacitor unit
 ------------------------------------------------
 
 Command: ``signoff sim signoff/txfilter.toml offset -j 1 --corner ss_hot
---samples 30``, code 13, with ota2 extracted, on commit 9579b6c, 2026-12-20.
+--samples 30``, code 13, with ota2 extracted, on commit 93375e7, 2026-12-20.
 Every cap_array unit is now its own instance and draws its own mismatch. The
 output offset sigma over the 30 samples is 1.35 mV against 8 mV, as in the
 clean-clone run of commit 28fe626 (1.35 mV). The output common modes of ota1
 and ota2 stayed within -15.5 to 8.2 mV and -11.7 to 11.0 mV of VDD/2, and the
 tail currents within 204.7 to 213.6 uA and 197.7 to 203.3 uA, so every op row
 held in every sample. The other corners were not run with samples.
+
+Transient rows at code 13 with the trim
+---------------------------------------
+
+Commands: ``signoff sim signoff/txfilter.toml startup|tran|hd3 --corner
+CORNER``, code 13, with ota2 extracted, 2026-12-20, on commit 8fc10f6 (the
+circuits of bdc4013), and ``signoff sim signoff/ota2.toml gain --corner tt``.
+The trim pins follow the supply ramp of the start-up bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corners run
+     - Figures
+   * - startup
+     - all five
+     - 1.75 us (tt), 2.24 (ss_cold), 1.90 (ss_hot), 1.58 (ff_cold), 1.39 (ff_hot)
+   * - power
+     - tt
+     - 2.946 mW, as before the trim
+   * - tone_gain
+     - tt, ff_hot
+     - +0.030 dB (tt), -0.110 dB (ff_hot)
+   * - image_rejection
+     - tt, ff_hot
+     - 64.9 dB (tt), 59.4 dB (ff_hot)
+   * - hd3
+     - tt, ss_hot
+     - -60.9 dBc (tt), -58.1 dBc (ss_hot)
+   * - ota2 gain, ``signoff/ota2.toml``
+     - tt
+     - 55.8 dB
+
+HD3 at ss_hot rose from -58.6 dBc in the clean-clone run of commit 28fe626 to
+-58.1 dBc, because the on-resistance of the output-side switches of Cf and C2
+moves with the output swing. The tran and hd3 benches were not run at the
+other corners.
