@@ -1546,3 +1546,118 @@ applied, at tt and ss_hot, with ota2 extracted, on commit 93375e7,
 of -5.38 %, and at ss_hot the smallest step was -5.55 %, so ``trim_monotonic``
 read 0 at both corners and failed, while ``trim_error`` still passed (0.20 %
 at tt, at code 17).
+
+Model bench with the trim
+-------------------------
+
+Command: ``signoff sim signoff/txfilter.toml model --corner CORNER`` at the
+five sign-off corners, with ota2 extracted, on commit 93375e7, 2026-12-20.
+The model bench now measures each plate's capacitance to ground in cap_array
+at every code (the off bits on the virtual grounds, the switch channels and
+junctions), runs the transistors' trim sweep, and finds the model's own best
+code from its -3 dB frequency at every code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (MHz)
+     - Model (MHz)
+     - Error (%)
+     - C1 plate to ground (pF)
+     - Best code
+     - Model's best code
+   * - tt
+     - 4.262
+     - 4.282
+     - 0.45
+     - 5.34
+     - 13
+     - 14
+   * - ss_cold
+     - 3.621
+     - 3.648
+     - 0.74
+     - 4.60
+     - 5
+     - 6
+   * - ss_hot
+     - 3.467
+     - 3.496
+     - 0.83
+     - 4.89
+     - 3
+     - 4
+   * - ff_cold
+     - 5.341
+     - 5.354
+     - 0.25
+     - 5.72
+     - 27
+     - 27
+   * - ff_hot
+     - 5.097
+     - 5.126
+     - 0.57
+     - 5.70
+     - 24
+     - 24
+
+The C1 switches put about 5 pF on each X node at code 13 (10.9 pF at code 31
+at tt), mostly the channels of the on switches. Before the model counted
+them, it read the -3 dB frequency 1.49 % high at ss_hot, in a run made before
+the plate measurement was added. It still reads 0.25 to 0.83 % high,
+against 0.11 to 0.34 % before the trim, and so picks the code above the
+transistors' at tt, ss_cold and ss_hot, where the transistors' best code lies
+near the middle of its step. The ``model_best_code`` row (at most one code
+apart) holds at every corner, but with no margin at three of them.
+
+Offset with one mismatch draw per capacitor unit
+------------------------------------------------
+
+Command: ``signoff sim signoff/txfilter.toml offset -j 1 --corner ss_hot
+--samples 30``, code 13, with ota2 extracted, on commit 93375e7, 2026-12-20.
+Every cap_array unit is now its own instance and draws its own mismatch. The
+output offset sigma over the 30 samples is 1.35 mV against 8 mV, as in the
+clean-clone run of commit 28fe626 (1.35 mV). The output common modes of ota1
+and ota2 stayed within -15.5 to 8.2 mV and -11.7 to 11.0 mV of VDD/2, and the
+tail currents within 204.7 to 213.6 uA and 197.7 to 203.3 uA, so every op row
+held in every sample. The other corners were not run with samples.
+
+Transient rows at code 13 with the trim
+---------------------------------------
+
+Commands: ``signoff sim signoff/txfilter.toml startup|tran|hd3 --corner
+CORNER``, code 13, with ota2 extracted, 2026-12-20, on commit 8fc10f6 (the
+circuits of bdc4013), and ``signoff sim signoff/ota2.toml gain --corner tt``.
+The trim pins follow the supply ramp of the start-up bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corners run
+     - Figures
+   * - startup
+     - all five
+     - 1.75 us (tt), 2.24 (ss_cold), 1.90 (ss_hot), 1.58 (ff_cold), 1.39 (ff_hot)
+   * - power
+     - tt
+     - 2.946 mW, as before the trim
+   * - tone_gain
+     - tt, ff_hot
+     - +0.030 dB (tt), -0.110 dB (ff_hot)
+   * - image_rejection
+     - tt, ff_hot
+     - 64.9 dB (tt), 59.4 dB (ff_hot)
+   * - hd3
+     - tt, ss_hot
+     - -60.9 dBc (tt), -58.1 dBc (ss_hot)
+   * - ota2 gain, ``signoff/ota2.toml``
+     - tt
+     - 55.8 dB
+
+HD3 at ss_hot rose from -58.6 dBc in the clean-clone run of commit 28fe626 to
+-58.1 dBc, because the on-resistance of the output-side switches of Cf and C2
+moves with the output swing. The tran and hd3 benches were not run at the
+other corners.
