@@ -5,8 +5,11 @@ The plan was reviewed before any circuit was drawn, by reading and hand
 calculation against the requirements and the locked limits. Each finding
 below was shown with a failing case. The plan was changed for each, and no
 requirement was eased. The last column names the test or run that covers the
-finding now. A second review of the plan added the case S1, and a review of
-the first circuit added C1 to C4.
+finding now. A second review of the plan added the case S1, a review of
+the first circuit added C1 to C4, a review of the signed-off filter added F1
+to F9, and a review of the plan for trim, the I/Q pair and power-down added
+E1 to E5. E3 and E5 concern the trim and are listed here. E1, E2 and E4
+concern the I/Q pair and the calibration, and are listed with them.
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +287,39 @@ the first circuit added C1 to C4.
        points. Tests ``test_startup_late_dac``,
        ``test_startup_dac_shift``, ``test_startup_differential_outputs``
        and those of ``tests/test_dac_cm.py``.
+   * - E3
+     - The first trim plan set 0.76 at code 0, 1.00 at code 16 and 1.30 at
+       code 31, which contradict each other. With a 1.5 % LSB ff_cold could
+       not be trimmed closer than 3.7 %, and with 2 % code 0 put ff_hot
+       near 7.2 MHz at about 48 dB of attenuation.
+     - serious
+     - Every filter capacitor is a fixed part of 41 LSB plus a 1 to 16 LSB
+       binary bank, so code k gives (41 + k)/54 of nominal: 0.759 at code
+       0, 1.000 at code 13 (untrimmed) and 1.333 at code 31, in steps of
+       1.852 %. The best code must come within 1.5 % of 4.24 MHz, and the
+       stopband row is judged at the codes within 3 of each corner's best.
+     - Rows ``trim_error``, ``trim_monotonic`` and ``trim_atten_50m``
+       (bench ``trim``) at every corner, and the trim bench at the twelve
+       left-out pairings in the run records (worst best-code error
+       1.13 % at ff_wcs_hot). Fault ``cap_array_cf_msb_stuck_off`` is
+       caught by ``trim_monotonic``.
+   * - E5
+     - Switches sized from the long-channel threshold would not turn on
+       at ss_cold with their source near VDD/2 and the DAC common mode
+       70 mV high, and one switch per C1 unit leaves an off unit hanging on
+       the other X node, which raises Q to about 1.07.
+     - moderate
+     - Each switch is an NMOS at L 0.5 um (threshold 0.40 V with body
+       effect at ss_cold, against 0.54 V at the minimum length) in
+       parallel with a PMOS, sized for on-resistance times the bit's
+       capacitance near 0.25 ns. Cf and C2 are switched at their bottom
+       plates on the OTA outputs, every C1 unit is switched at both ends,
+       and every off plate is pulled to vss.
+     - Row ``trim_switch_ron_c`` (bench ``switch``, at most 0.5 ns) at
+       every corner, the switch check at ss_bcs_cold in the run records,
+       and the rows ``pm_dm_ota1_trim``, ``pm_dm_ota2_trim``,
+       ``pm_cm_ota1_trim`` and ``pm_cm_ota2_trim`` (bench ``loop`` at codes
+       0 and 31) at every corner.
 
 Findings not taken
 ------------------
