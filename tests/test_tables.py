@@ -11,11 +11,15 @@ import tables  # noqa: E402
 
 CONFIG = CASES / "tables.toml"
 VALUES = CASES / "tables_values.csv"
+TRIM_LOG = CASES / "tables_trim.log"
 
 
-def make_run(folder, values_text=None, model_log=None):
+def make_run(folder, values_text=None, model_log=None, trim_log=None):
     """A run folder with the case's values, ota2 extracted and the rest as schematics."""
     (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "trim" / "tt").mkdir(parents=True)
+    (folder / "spec" / "trim" / "tt" / "command.log").write_text(TRIM_LOG.read_text() if trim_log is None
+                                                                else trim_log)
     (folder / "spec" / "values.csv").write_text(VALUES.read_text() if values_text is None else values_text)
     (folder / "netlists").mkdir()
     for cell in ("bias_tree", "ota1"):
@@ -193,3 +197,35 @@ def test_no_netlists_fails(tmp_path):
     shutil.rmtree(run / "netlists")
     with pytest.raises(tables.RunError):
         tables.generate(run, CONFIG, "the case run")
+
+
+# trim table
+def test_trim_table_known(tmp_path):
+    print("tables: trim codes of a filter whose corner follows 1/C")
+    lines = tables.trim_table(make_run(tmp_path / "run"))
+    assert len(lines) == 2 + 32
+    assert lines[2] == "| 0 | 0.759 | 5.584 | 55.0 |"
+    assert lines[2 + 13] == "| 13 | 1.000 | 4.240 | 58.2 |"
+    assert lines[-1] == "| 31 | 1.333 | 3.180 | 62.8 |"
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "nan", "twice"])
+def test_trim_table_damaged_fails(tmp_path, damage):
+    print(f"tables: trim log with a {damage} code")
+    text = TRIM_LOG.read_text()
+    line = "trim: code 7, 4.7700 MHz, 56.75 dB at 50 MHz"
+    assert line in text
+    text = {"missing": text.replace(line + "\n", ""),
+            "garbled": text.replace(line, "trim: code 7, 4.77OO MHz, 56.75 dB at 50 MHz"),
+            "nan": text.replace(line, "trim: code 7, nan MHz, 56.75 dB at 50 MHz"),
+            "twice": text + line + "\n"}[damage]
+    with pytest.raises(tables.RunError):
+        tables.trim_table(make_run(tmp_path / "run", trim_log=text))
+
+
+def test_trim_table_without_log_fails(tmp_path):
+    print("tables: run without a trim log")
+    run = make_run(tmp_path / "run")
+    (run / "spec" / "trim" / "tt" / "command.log").unlink()
+    with pytest.raises(tables.RunError):
+        tables.trim_table(run)
