@@ -113,6 +113,8 @@ The trim bench (`signoff sim signoff/txfilter.toml trim`) steps all 32 codes at 
 | ff_cold | 5.341 | 27 | 4.227 | 0.31 | 1.41 to 2.50 | 62.0 |
 | ff_hot | 5.098 | 24 | 4.242 | 0.05 | 1.37 to 2.40 | 60.9 |
 
+Each bit is switched by an NMOS and a PMOS in parallel, driven by the code and its complement. At ss_cold (1.08 V, -40 C) a switch whose source sits 70 mV above VDD/2 has too little gate drive for a minimum-length NMOS, whose threshold with body effect is 0.54 V. At L 0.5 um the kit's reverse short-channel effect brings it to 0.40 V, so the NMOS is 0.5 um long. The PMOS (threshold about 0.55 V) carries the upper part of the swing. The widths hold on-resistance times the bit's capacitance under 0.5 ns at every corner (row `trim_switch_ron_c`, bench `switch`). The Cf and C2 switches sit at the bottom plates on the OTA outputs, so an off bit hangs on the virtual ground only as a capacitance to vss, while the channels load the outputs, which the OTAs drive easily. Every C1 unit is switched at both ends, so an off unit hangs on neither X node and Q stays at 1, and every off plate is pulled to vss rather than to the shared vcm. The -3 dB frequency of every code at tt is tabled in the [row tables](datasheet_rows.md).
+
 The loop margins hold at codes 0 and 31 as well: at least 75.7 deg in differential mode and 55.2 deg in common mode over the five corners (`doc/runs.rst`, "Loop margins at the extreme trim codes").
 
 ### Noise
