@@ -31,25 +31,6 @@
 .nodeset v(xdut.xcore.xota2.z1)=0.615 v(xdut.xcore.xota2.z2)=0.615
 .nodeset v(xdut.xcore.xota2.vcas)=0.719 v(xdut.xcore.xota2.bal)=0.535 v(xdut.cmo2)={0.49*vdd}
 
-* trim switches at the code of trim_code.inc
-* The gate nets sit at the rails and the switched plates at VDD/2 when on and at vss when
-* off. Without these, the operating point at most codes needed ngspice's transient fallback.
-.nodeset v(xdut.xcore.xcap.on4)={vdd*(floor(code/16) - 2*floor(code/32))} v(xdut.xcore.xcap.off4)={vdd*(1 - (floor(code/16) - 2*floor(code/32)))}
-.nodeset v(xdut.xcore.xcap.xcf_p.p4)={vdd/2*(floor(code/16) - 2*floor(code/32))} v(xdut.xcore.xcap.xcf_n.p4)={vdd/2*(floor(code/16) - 2*floor(code/32))} v(xdut.xcore.xcap.xc2_p.p4)={vdd/2*(floor(code/16) - 2*floor(code/32))} v(xdut.xcore.xcap.xc2_n.p4)={vdd/2*(floor(code/16) - 2*floor(code/32))}
-.nodeset v(xdut.xcore.xcap.xc1.pa4)={vdd/2*(floor(code/16) - 2*floor(code/32))} v(xdut.xcore.xcap.xc1.pb4)={vdd/2*(floor(code/16) - 2*floor(code/32))}
-.nodeset v(xdut.xcore.xcap.on3)={vdd*(floor(code/8) - 2*floor(code/16))} v(xdut.xcore.xcap.off3)={vdd*(1 - (floor(code/8) - 2*floor(code/16)))}
-.nodeset v(xdut.xcore.xcap.xcf_p.p3)={vdd/2*(floor(code/8) - 2*floor(code/16))} v(xdut.xcore.xcap.xcf_n.p3)={vdd/2*(floor(code/8) - 2*floor(code/16))} v(xdut.xcore.xcap.xc2_p.p3)={vdd/2*(floor(code/8) - 2*floor(code/16))} v(xdut.xcore.xcap.xc2_n.p3)={vdd/2*(floor(code/8) - 2*floor(code/16))}
-.nodeset v(xdut.xcore.xcap.xc1.pa3)={vdd/2*(floor(code/8) - 2*floor(code/16))} v(xdut.xcore.xcap.xc1.pb3)={vdd/2*(floor(code/8) - 2*floor(code/16))}
-.nodeset v(xdut.xcore.xcap.on2)={vdd*(floor(code/4) - 2*floor(code/8))} v(xdut.xcore.xcap.off2)={vdd*(1 - (floor(code/4) - 2*floor(code/8)))}
-.nodeset v(xdut.xcore.xcap.xcf_p.p2)={vdd/2*(floor(code/4) - 2*floor(code/8))} v(xdut.xcore.xcap.xcf_n.p2)={vdd/2*(floor(code/4) - 2*floor(code/8))} v(xdut.xcore.xcap.xc2_p.p2)={vdd/2*(floor(code/4) - 2*floor(code/8))} v(xdut.xcore.xcap.xc2_n.p2)={vdd/2*(floor(code/4) - 2*floor(code/8))}
-.nodeset v(xdut.xcore.xcap.xc1.pa2)={vdd/2*(floor(code/4) - 2*floor(code/8))} v(xdut.xcore.xcap.xc1.pb2)={vdd/2*(floor(code/4) - 2*floor(code/8))}
-.nodeset v(xdut.xcore.xcap.on1)={vdd*(floor(code/2) - 2*floor(code/4))} v(xdut.xcore.xcap.off1)={vdd*(1 - (floor(code/2) - 2*floor(code/4)))}
-.nodeset v(xdut.xcore.xcap.xcf_p.p1)={vdd/2*(floor(code/2) - 2*floor(code/4))} v(xdut.xcore.xcap.xcf_n.p1)={vdd/2*(floor(code/2) - 2*floor(code/4))} v(xdut.xcore.xcap.xc2_p.p1)={vdd/2*(floor(code/2) - 2*floor(code/4))} v(xdut.xcore.xcap.xc2_n.p1)={vdd/2*(floor(code/2) - 2*floor(code/4))}
-.nodeset v(xdut.xcore.xcap.xc1.pa1)={vdd/2*(floor(code/2) - 2*floor(code/4))} v(xdut.xcore.xcap.xc1.pb1)={vdd/2*(floor(code/2) - 2*floor(code/4))}
-.nodeset v(xdut.xcore.xcap.on0)={vdd*(code - 2*floor(code/2))} v(xdut.xcore.xcap.off0)={vdd*(1 - (code - 2*floor(code/2)))}
-.nodeset v(xdut.xcore.xcap.xcf_p.p0)={vdd/2*(code - 2*floor(code/2))} v(xdut.xcore.xcap.xcf_n.p0)={vdd/2*(code - 2*floor(code/2))} v(xdut.xcore.xcap.xc2_p.p0)={vdd/2*(code - 2*floor(code/2))} v(xdut.xcore.xcap.xc2_n.p0)={vdd/2*(code - 2*floor(code/2))}
-.nodeset v(xdut.xcore.xcap.xc1.pa0)={vdd/2*(code - 2*floor(code/2))} v(xdut.xcore.xcap.xc1.pb0)={vdd/2*(code - 2*floor(code/2))}
-
 * ota2 copies for its tail current and saturation voltages
 .include benches/ota2_replicas.inc
 xreplica xdut.xcore.xota2.tail xdut.xcore.xota2.tailcm xdut.xcore.ib2 xdut.xcore.xota2.d1

@@ -485,3 +485,13 @@ stepping in about 16 s, but sent the model bench's amplifier decks, whose DC
 feedback runs through 1 MH inductors, to a transient operating point that
 did not finish, so it was dropped. The inner values of op_setup.inc are still
 those of the earlier OTAs.
+
+Nodesets on the trim nets
+-------------------------
+
+The first cut of the benches' starting point set every trim gate net to its
+rail and every switched plate to VDD/2 or vss by the code. At tt the ac
+bench's operating point then failed source stepping as well and came from the
+transient fallback, while without those nodesets source stepping converged,
+and at ss_hot both took gmin stepping. The -3 dB frequency was the same to
+the printed digits. The nodesets were removed.
