@@ -17,13 +17,6 @@ xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 * lone switch pairs for the length check, 10 mV across, source 70 mV above VDD/2
 vls ls 0 {vdd/2 + 0.07}
 vld ld ls 0.01
-
-* the chosen pair alone, swept over the output swing
-vpmid pmid 0 {vdd/2}
-vps ps pmid 0
-vpd pd ps 0.01
-xpn pd vdd ps 0 sg13_lv_nmos w=10u l=0.5u ng=1 m=1
-xpp pd 0 ps vdd sg13_lv_pmos w=10u l=0.2u ng=1 m=1
 xln013 ld vdd ls 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=1
 xlp013 ld 0 ls vdd sg13_lv_pmos w=10u l=0.13u ng=1 m=1
 xln02 ld vdd ls 0 sg13_lv_nmos w=10u l=0.2u ng=1 m=1
@@ -34,6 +27,13 @@ xln05 ld vdd ls 0 sg13_lv_nmos w=10u l=0.5u ng=1 m=1
 xlp05 ld 0 ls vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1
 xln1 ld vdd ls 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
 xlp1 ld 0 ls vdd sg13_lv_pmos w=10u l=1u ng=1 m=1
+
+* the chosen pair alone, swept over the output swing
+vpmid pmid 0 {vdd/2}
+vps ps pmid 0
+vpd pd ps 0.01
+xpn pd vdd ps 0 sg13_lv_nmos w=10u l=0.5u ng=1 m=1
+xpp pd 0 ps vdd sg13_lv_pmos w=10u l=0.2u ng=1 m=1
 
 .control
 * every bit on
