@@ -1217,7 +1217,8 @@ The largest, 0.26 ns for C1 at ss_cold, rises to about 0.47 ns at the weakest
 point of the swing, still under the 0.5 ns budget. The row
 ``trim_switch_ron_c`` (the largest of the three banks) reads 0.114 ns at tt,
 0.242 at ss_hot, 0.055 at ff_cold and 0.075 at ff_hot (``signoff sim
-signoff/txfilter.toml switch`` on commits 9579b6c and df35935, same circuits).
+signoff/txfilter.toml switch`` on commit 4824084 at ff_hot and df35935 at the
+others, same circuits).
 
 The switches of Cf and C2 are placed at the bottom plates, on the OTA
 outputs. An off bit then hangs on the virtual ground as a capacitor to vss,
