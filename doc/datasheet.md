@@ -203,7 +203,7 @@ With the trim in place, the bench also measures each cap_array plate's capacitan
 | GFSK, 2 Mb/s | -98.25 (48 to 50 MHz) | ff_hot | 56.99 | 0.223 | ss_hot |
 | 8DPSK, 1 Msym/s | -101.20 (49.3 to 50 MHz) | ff_hot | 57.09 | 0.036 | ss_hot |
 
-These figures come from `make record` on commit cee5812 with the model testbench run at each corner. The worst image is always the lower sideband of the first image, and the images at 100 MHz and above lie at least 18.7 dB below it at the output. Those higher images rest on the model alone, which reads 3.0 to 5.3 dB more attenuation at 100, 150 and 200 MHz than the transistors (`signoff sim signoff/txfilter.toml model` at each corner on commit e943863, run records), so they lie at least about 13 dB below the first image. The 2 Mb/s GFSK record has the largest error vector because its 2 MHz band reaches closest to the corner, which is lowest at ss_hot.
+These figures come from `make record` on commit cee5812 with the model testbench run at each corner. The worst image is always the lower sideband of the first image, and the images at 100 MHz and above lie at least 18.7 dB below it at the output. Those higher images rest on the model alone, and the record's figures for them are the model's only. With the trim switches the model reads 5.8 to 9.4 dB more attenuation at 100, 150 and 200 MHz than the transistors (model testbench in the sign-off run of commit 8582a3c), beyond the 6 dB of its row, which stays open. With that error the higher images still lie at least about 9 dB below the first image, so the first image sets the worst case, but you should not take the higher bands' figures as measured. The 2 Mb/s GFSK record has the largest error vector because its 2 MHz band reaches closest to the corner, which is lowest at ss_hot.
 
 ![Spectrum of the 2 Mb/s GFSK record](record_spectrum.png)
 
