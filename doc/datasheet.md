@@ -103,19 +103,19 @@ Every return ratio starts as a negative loop, with its phase at 10 kHz within 10
 
 You set the -3 dB frequency with the five trim pins, a static CMOS code from trim4 (MSB) to trim0. Every filter capacitor (Cf, C2 and C1) follows the same code, so the corner moves without changing Q. Code k connects (41 + k)/54 of the nominal capacitance, 0.759 at code 0 to 1.333 at code 31 in steps of 1.85 %, and code 13 is the untrimmed state that the specification's rows are judged at. The -3 dB frequency falls with every code step. The code is not stored in the filter, so you must hold the pins at the rails.
 
-The trim bench (`signoff sim signoff/txfilter.toml trim`) steps all 32 codes at a corner. On commit bdc4013 it gives the following, with ota2 extracted.
+The trim bench (`signoff sim signoff/txfilter.toml trim`) steps all 32 codes at a corner. In the sign-off run of commit 8582a3c it gives the following, with ota2 extracted.
 
 | Corner | Untrimmed (MHz) | Best code | At best code (MHz) | Error (%) | Step (%) | Worst 50 MHz attenuation within 3 codes of the best (dB) |
 |---|---|---|---|---|---|---|
-| tt | 4.262 | 13 | 4.262 | 0.53 | 1.38 to 2.44 | 63.6 |
-| ss_cold | 3.621 | 5 | 4.261 | 0.49 | 1.38 to 2.45 | 66.0 |
-| ss_hot | 3.467 | 3 | 4.250 | 0.24 | 1.37 to 2.38 | 65.7 |
-| ff_cold | 5.341 | 27 | 4.227 | 0.31 | 1.41 to 2.50 | 62.0 |
-| ff_hot | 5.098 | 24 | 4.242 | 0.05 | 1.37 to 2.40 | 60.9 |
+| tt | 4.263 | 13 | 4.263 | 0.55 | 1.38 to 2.44 | 63.2 |
+| ss_cold | 3.622 | 5 | 4.264 | 0.56 | 1.38 to 2.46 | 65.6 |
+| ss_hot | 3.467 | 3 | 4.253 | 0.30 | 1.37 to 2.39 | 65.3 |
+| ff_cold | 5.342 | 27 | 4.227 | 0.31 | 1.41 to 2.50 | 61.5 |
+| ff_hot | 5.096 | 24 | 4.241 | 0.01 | 1.37 to 2.40 | 60.4 |
 
 Each bit is switched by an NMOS and a PMOS in parallel, driven by the code and its complement. At ss_cold (1.08 V, -40 C) a switch whose source sits 70 mV above VDD/2 has too little gate drive for a minimum-length NMOS, whose threshold with body effect is 0.54 V. At L 0.5 um the kit's reverse short-channel effect brings it to 0.40 V, so the NMOS is 0.5 um long. The PMOS (threshold about 0.55 V) carries the upper part of the swing. The widths hold on-resistance times the bit's capacitance under 0.5 ns at every corner (row `trim_switch_ron_c`, bench `switch`). The Cf and C2 switches sit at the bottom plates on the OTA outputs, so an off bit hangs on the virtual ground only as a capacitance to vss, while the channels load the outputs, which the OTAs drive easily. Every C1 unit is switched at both ends, so an off unit hangs on neither X node and Q stays at 1, and every off plate is pulled to vss rather than to the shared vcm. The -3 dB frequency of every code at tt is tabled in the [row tables](datasheet_rows.md).
 
-The loop margins hold at codes 0 and 31 as well: at least 75.7 deg in differential mode and 55.2 deg in common mode over the five corners (`doc/runs.rst`, "Loop margins at the extreme trim codes").
+The loop margins hold at codes 0 and 31 as well: at least 74.2 deg in differential mode (ota1, code 31, ff_hot) and 63.8 deg in common mode (ota1, code 31, ff_cold) over the five corners, in the sign-off run of commit 8582a3c (rows `pm_*_trim`).
 
 ### Noise
 
