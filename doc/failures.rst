@@ -614,3 +614,34 @@ bench's operating point then failed source stepping as well and came from the
 transient fallback, while without those nodesets source stepping converged,
 and at ss_hot both took gmin stepping. The -3 dB frequency was the same to
 the printed digits. The nodesets were removed.
+
+Off trim bits behind weak pull-downs
+------------------------------------
+
+Every off plate of the trim banks was held at vss by a minimum NMOS (0.5 by
+0.13 um, about 1.5 kohm). With the MSB of Cf (5.2 pF) that is a time constant
+of 7.8 ns, so above about 20 MHz an off bit hung on the virtual ground as a
+resistor to vss rather than a capacitor. The stopband let more through than
+the model, which takes the plates' capacitance at 1 MHz, and the row
+``model_atten_high`` failed at four corners in the sign-off run of commit
+8582a3c (9.4 dB at ss_cold, against 5.3 dB before the trim). The pull-downs
+now double in width with their bit, which holds each near 0.5 ns. In
+``signoff sim signoff/txfilter.toml model --corner ss_cold`` the error fell to
+3.8 dB and the transistors' attenuation at 200 MHz rose from 88.5 to 94.1 dB,
+and the loop margins at ff_cold and ff_hot and the noise at ss_hot stayed met.
+
+ota2's cascode under a full-scale tone at ss_hot
+------------------------------------------------
+
+With the tone headroom rows in place, the sign-off run of commit 8582a3c found
+ota2's input cascode 42.0 mV above saturation at ss_hot over the full-scale
+500 kHz tone (66.4 mV idle), because the tone swings x1 by about 24 mV and the
+summed common-mode loads had taken about 9 mV from the idle margin. The pair
+kept 73.4 mV there. rk sets the split between pair and cascode, and its drop
+follows the sheet resistance, so shortening it moves the same millivolts from
+the pair at every corner. At 26.5 um (``signoff sim`` of hd3 at ss_hot and of
+the pairings' headroom bench) the cascode kept 49.9 mV and the pair 49.3 mV at
+ss_bcs_cold. At 25.5 um the cascode keeps 53.0 mV at ss_hot, the pair 57.7 mV
+over the tone at ss_cold, and every sign-off headroom row is met, but ota2's
+pair keeps 47.0 mV at the ss_bcs_cold pairing, which stays open with the
+fs_hot cascode (now 48.0 mV).

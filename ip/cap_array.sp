@@ -48,6 +48,9 @@ xb plus minus cap_units64 side={side}
 * device alone conducts over the whole output swing there. The widths hold on-resistance
 * times the bit's capacitance near 0.25 ns at VDD/2, so that it stays under 0.5 ns where
 * both devices are weakest, about 100 mV above VDD/2.
+* The pull-downs of the off plates grow with their bit, to about 0.5 ns with its capacitance.
+* A minimum pull-down on every bit left the MSB's off plate behind 7.8 ns, so above 50 MHz
+* an off bit hung on the virtual ground as a resistor and let the stopband through.
 
 * Cf bank, one side: fixed 41 LSB, bits of 1 to 16 LSB, LSB 6 units
 * The switches sit at the bottom plates on the OTA output. An off bit then hangs on the
@@ -66,35 +69,35 @@ xb0_a top p0 cap_units4 side={side}
 xb0_b top p0 cap_units2 side={side}
 xs0n p0 on0 bottom vss sg13_lv_nmos w=14u l=0.5u ng=2 m=1 ; 630 ohm with the PMOS at ss_cold, 0.22 ns with its 0.36 pF
 xs0p p0 off0 bottom vdd sg13_lv_pmos w=14u l=0.2u ng=2 m=1 ; as wide as the NMOS, carries the upper part of the swing
-xd0 p0 off0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; holds the off plates at vss
+xd0 p0 off0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; holds the off plates at vss, width doubles with the bit
 
 * bit 1
 xb1_a top p1 cap_units8 side={side}
 xb1_b top p1 cap_units4 side={side}
 xs1n p1 on1 bottom vss sg13_lv_nmos w=28u l=0.5u ng=4 m=1 ; 2x bit 0
 xs1p p1 off1 bottom vdd sg13_lv_pmos w=28u l=0.2u ng=4 m=1 ; 2x bit 0
-xd1 p1 off1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xd0
+xd1 p1 off1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
 
 * bit 2
 xb2_a top p2 cap_units16 side={side}
 xb2_b top p2 cap_units8 side={side}
 xs2n p2 on2 bottom vss sg13_lv_nmos w=56u l=0.5u ng=8 m=1 ; 4x bit 0
 xs2p p2 off2 bottom vdd sg13_lv_pmos w=56u l=0.2u ng=8 m=1 ; 4x bit 0
-xd2 p2 off2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xd0
+xd2 p2 off2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
 
 * bit 3
 xb3_a top p3 cap_units32 side={side}
 xb3_b top p3 cap_units16 side={side}
 xs3n p3 on3 bottom vss sg13_lv_nmos w=112u l=0.5u ng=16 m=1 ; 8x bit 0
 xs3p p3 off3 bottom vdd sg13_lv_pmos w=112u l=0.2u ng=16 m=1 ; 8x bit 0
-xd3 p3 off3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xd0
+xd3 p3 off3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
 
 * bit 4
 xb4_a top p4 cap_units64 side={side}
 xb4_b top p4 cap_units32 side={side}
 xs4n p4 on4 bottom vss sg13_lv_nmos w=224u l=0.5u ng=32 m=1 ; 16x bit 0
 xs4p p4 off4 bottom vdd sg13_lv_pmos w=224u l=0.2u ng=32 m=1 ; 16x bit 0
-xd4 p4 off4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xd0
+xd4 p4 off4 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
 .ends cap_cf_bank
 
 * C2 bank, one side: fixed 41 LSB, bits of 1 to 16 LSB, LSB 2 units
@@ -108,31 +111,31 @@ xfixed_c top bottom cap_units2 side={side}
 xb0 top p0 cap_units2 side={side}
 xs0n p0 on0 bottom vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1 ; 2.0 kohm with the PMOS at ss_cold, 0.23 ns with its 0.12 pF
 xs0p p0 off0 bottom vdd sg13_lv_pmos w=5u l=0.2u ng=1 m=1 ; as wide as the NMOS
-xd0 p0 off0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; holds the off plates at vss
+xd0 p0 off0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; holds the off plates at vss, width doubles with the bit
 
 * bit 1
 xb1 top p1 cap_units4 side={side}
 xs1n p1 on1 bottom vss sg13_lv_nmos w=10u l=0.5u ng=2 m=1 ; 2x bit 0
 xs1p p1 off1 bottom vdd sg13_lv_pmos w=10u l=0.2u ng=2 m=1 ; 2x bit 0
-xd1 p1 off1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xd0
+xd1 p1 off1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
 
 * bit 2
 xb2 top p2 cap_units8 side={side}
 xs2n p2 on2 bottom vss sg13_lv_nmos w=20u l=0.5u ng=4 m=1 ; 4x bit 0
 xs2p p2 off2 bottom vdd sg13_lv_pmos w=20u l=0.2u ng=4 m=1 ; 4x bit 0
-xd2 p2 off2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xd0
+xd2 p2 off2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
 
 * bit 3
 xb3 top p3 cap_units16 side={side}
 xs3n p3 on3 bottom vss sg13_lv_nmos w=40u l=0.5u ng=8 m=1 ; 8x bit 0
 xs3p p3 off3 bottom vdd sg13_lv_pmos w=40u l=0.2u ng=8 m=1 ; 8x bit 0
-xd3 p3 off3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xd0
+xd3 p3 off3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
 
 * bit 4
 xb4 top p4 cap_units32 side={side}
 xs4n p4 on4 bottom vss sg13_lv_nmos w=80u l=0.5u ng=16 m=1 ; 16x bit 0
 xs4p p4 off4 bottom vdd sg13_lv_pmos w=80u l=0.2u ng=16 m=1 ; 16x bit 0
-xd4 p4 off4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xd0
+xd4 p4 off4 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
 .ends cap_c2_bank
 
 * C1 bank across X+ and X-: fixed 41 LSB, bits of 1 to 16 LSB, LSB 9 units
@@ -158,8 +161,8 @@ xsa0n a on0 pa0 vss sg13_lv_nmos w=40u l=0.5u ng=8 m=1 ; 240 ohm with the PMOS a
 xsa0p a off0 pa0 vdd sg13_lv_pmos w=40u l=0.2u ng=8 m=1 ; as wide as the NMOS
 xsb0n b on0 pb0 vss sg13_lv_nmos w=40u l=0.5u ng=8 m=1 ; as xsa0n
 xsb0p b off0 pb0 vdd sg13_lv_pmos w=40u l=0.2u ng=8 m=1 ; as xsa0p
-xda0 pa0 off0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; holds the off plates at vss
-xdb0 pb0 off0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xda0
+xda0 pa0 off0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; holds the off plates at vss, width doubles with the bit
+xdb0 pb0 off0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xda0
 
 * bit 1
 xb1_a pa1 pb1 cap_units8 side={side}
@@ -170,8 +173,8 @@ xsa1n a on1 pa1 vss sg13_lv_nmos w=80u l=0.5u ng=16 m=1 ; 2x bit 0
 xsa1p a off1 pa1 vdd sg13_lv_pmos w=80u l=0.2u ng=16 m=1 ; 2x bit 0
 xsb1n b on1 pb1 vss sg13_lv_nmos w=80u l=0.5u ng=16 m=1 ; 2x bit 0
 xsb1p b off1 pb1 vdd sg13_lv_pmos w=80u l=0.2u ng=16 m=1 ; 2x bit 0
-xda1 pa1 off1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xda0
-xdb1 pb1 off1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xda0
+xda1 pa1 off1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; as xda0, scaled to the bit
+xdb1 pb1 off1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; as xda0, scaled to the bit
 
 * bit 2
 xb2_a pa2 pb2 cap_units16 side={side}
@@ -182,8 +185,8 @@ xsa2n a on2 pa2 vss sg13_lv_nmos w=160u l=0.5u ng=32 m=1 ; 4x bit 0
 xsa2p a off2 pa2 vdd sg13_lv_pmos w=160u l=0.2u ng=32 m=1 ; 4x bit 0
 xsb2n b on2 pb2 vss sg13_lv_nmos w=160u l=0.5u ng=32 m=1 ; 4x bit 0
 xsb2p b off2 pb2 vdd sg13_lv_pmos w=160u l=0.2u ng=32 m=1 ; 4x bit 0
-xda2 pa2 off2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xda0
-xdb2 pb2 off2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xda0
+xda2 pa2 off2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; as xda0, scaled to the bit
+xdb2 pb2 off2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; as xda0, scaled to the bit
 
 * bit 3
 xb3_a pa3 pb3 cap_units32 side={side}
@@ -194,8 +197,8 @@ xsa3n a on3 pa3 vss sg13_lv_nmos w=320u l=0.5u ng=64 m=1 ; 8x bit 0
 xsa3p a off3 pa3 vdd sg13_lv_pmos w=320u l=0.2u ng=64 m=1 ; 8x bit 0
 xsb3n b on3 pb3 vss sg13_lv_nmos w=320u l=0.5u ng=64 m=1 ; 8x bit 0
 xsb3p b off3 pb3 vdd sg13_lv_pmos w=320u l=0.2u ng=64 m=1 ; 8x bit 0
-xda3 pa3 off3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xda0
-xdb3 pb3 off3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xda0
+xda3 pa3 off3 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1 ; as xda0, scaled to the bit
+xdb3 pb3 off3 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1 ; as xda0, scaled to the bit
 
 * bit 4
 xb4_a pa4 pb4 cap_units64 side={side}
@@ -206,8 +209,8 @@ xsa4n a on4 pa4 vss sg13_lv_nmos w=640u l=0.5u ng=128 m=1 ; 16x bit 0
 xsa4p a off4 pa4 vdd sg13_lv_pmos w=640u l=0.2u ng=128 m=1 ; 16x bit 0
 xsb4n b on4 pb4 vss sg13_lv_nmos w=640u l=0.5u ng=128 m=1 ; 16x bit 0
 xsb4p b off4 pb4 vdd sg13_lv_pmos w=640u l=0.2u ng=128 m=1 ; 16x bit 0
-xda4 pa4 off4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xda0
-xdb4 pb4 off4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xda0
+xda4 pa4 off4 vss vss sg13_lv_nmos w=16u l=0.13u ng=2 m=1 ; as xda0, scaled to the bit
+xdb4 pb4 off4 vss vss sg13_lv_nmos w=16u l=0.13u ng=2 m=1 ; as xda0, scaled to the bit
 .ends cap_c1_bank
 
 * filter capacitors with their trim

@@ -23,7 +23,7 @@ xm12 x2 vcas d2 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; matches m11
 * mk5 mirrors the zero replica rather than a CMFB node, so that every common-mode path
 * passes the cmo/cmg break.
 xmk4 vcas vcas ks vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; moderate inversion at 5.7 uA
-xrk ks tail vss rppd w=0.5u l=29u b=0 m=1 ; 15 kohm
+xrk ks tail vss rppd w=0.5u l=25.5u b=0 m=1 ; 13.2 kohm, leaves the cascode 53 mV over a full-scale tone at ss_hot
 xmk5 vcas zr vdd vdd sg13_lv_pmos w=24u l=0.2u ng=4 m=1 ; 6 uA from the mr1 mirror, 6 um fingers for the well tap distance
 
 * loads

@@ -51,7 +51,7 @@ m21  n x2     su   vss    vss  1    1    1   1
 PASSIVES = """
 rs1  rppd outp cms  1   150
 rs2  rppd outn cms  1   150
-rk   rppd ks   tail 0.5 29
+rk   rppd ks   tail 0.5 25.5
 cc1  cmim z1   outp 51 51
 cc2  cmim z2   outn 51 51
 cs1  cmim cms  outp 26 26
