@@ -136,8 +136,8 @@ concern the I/Q pair and the calibration, and are listed with them.
        density, widens its cascode and sets its split in the same way. Every
        headroom row keeps at least 66 mV at every sign-off corner in the
        clean-clone run of commit c224c2d. At the fs_hot pairing ota2's
-       cascode keeps only 34.0 mV with the circuits of commit 7676a2f
-       (42.1 mV before), which stays open on the pending list.
+       cascode keeps only 48.0 mV after the changes of F1 and F7, which
+       stays open on the pending list.
      - Rows ``headroom_*`` (bench ``headroom``) at every corner, with ota2
        extracted. ``make dac-cm`` records the DAC common-mode range per
        corner (-50 to +80 mV at every corner) and ``make pairings`` the
@@ -254,9 +254,12 @@ concern the I/Q pair and the calibration, and are listed with them.
        tone (the worse side of each pair, ota2 through replicas). ota1's
        mr1 was narrowed, so that mz gets its replica's drive at ss_cold,
        and the Rz times gm5 comments give the figures of the runs (1.5 to
-       3.3 in ota1, 5.4 to 5.9 in ota2). ota2's cascode at the fs_hot
-       pairing is not mended: it keeps 34.0 mV on commit 7676a2f after a
-       triode NMOS in place of rk failed, and stays on the pending list.
+       3.3 in ota1, 5.4 to 5.9 in ota2). ota2's rk was shortened to
+       25.5 um, so that its cascode keeps 53.0 mV over the tone at ss_hot.
+       The fs_hot pairing is not mended: ota2's cascode keeps 48.0 mV there
+       and its pair 47.0 mV at ss_bcs_cold, because rk's drop follows the
+       sheet resistance (a triode NMOS in its place failed). Both stay on
+       the pending list.
      - Rows ``headroom_tone_*`` at every corner. Test
        ``test_hd3_headroom_over_the_tone``. ``make pairings`` in the run
        records.

@@ -72,21 +72,21 @@ The input pair m1/m2 is laid out common-centroid (ABBA ABBA ABBA, five fingers a
 
 `signoff/ota2.toml` signs off ota2 alone: DRC in the kit's deck, LVS against `ip/ota2.sp`, and its open-loop gain with the biquad network and the mixer load around it (bench `ota2_gain`) at tt, ss_cold and ff_hot. In `signoff/txfilter.toml` every bench simulates ota2 from its extracted netlist, with wiring capacitance. The planted layout fault `ota2_pair_finger_crossed` wires one finger of m1 to the other input, which LVS must refuse.
 
-The figures below come from the clean-clone run of commit c224c2d (`signoff run signoff/ota2.toml` and `signoff run signoff/txfilter.toml`), and the schematic column from `signoff sim signoff/txfilter.toml ac|loop --corner tt|ff_cold --schematic` on the same code. The run of commit 28fe626 repeats the area and the three gains.
+The area, wiring capacitance and gains below come from `signoff run signoff/ota2.toml` in the clean-clone CI run of commit 04f2b7e (2026-12-20). The other rows compare `signoff sim signoff/txfilter.toml ac --corner tt` and `signoff sim signoff/txfilter.toml loop --corner tt,ff_cold --at code=13`, each run once with `--schematic` and once with ota2 extracted, on the same circuits.
 
 | Figure | Schematic | ota2 extracted |
 |---|---|---|
-| Area | | 57,142 um2 (260.0 x 219.8 um) |
+| Area | | 62,270 um2 (273.2 x 227.9 um) |
 | DRC in the kit's deck, LVS against `ip/ota2.sp` | | clean, match |
-| Wiring capacitance | | 3.19 pF |
-| Open-loop gain (bench `ota2_gain`), tt, ss_cold, ff_hot | | 55.8, 58.4, 52.5 dB |
-| -3 dB frequency, tt | 4.236 MHz | 4.241 MHz |
-| Attenuation at 50 MHz, tt | 62.29 dB | 62.23 dB |
-| ota2 gain in place, tt | 54.64 dB | 54.64 dB |
-| DM phase margin of ota2, tt | 92.7 deg at 52.5 MHz | 91.3 deg at 52.1 MHz |
-| CM phase margin of ota2, tt | 67.2 deg at 20.4 MHz | 66.3 deg at 19.9 MHz |
-| DM phase margin of ota2, ff_cold | 86.3 deg at 72.3 MHz | 85.0 deg at 71.9 MHz |
-| CM phase margin of ota2, ff_cold | 61.9 deg at 27.7 MHz | 61.3 deg at 27.0 MHz |
+| Wiring capacitance | | 3.36 pF |
+| Open-loop gain (bench `ota2_gain`), tt, ss_cold, ff_hot | | 57.8, 61.1, 53.9 dB |
+| -3 dB frequency, tt | 4.269 MHz | 4.274 MHz |
+| Attenuation at 50 MHz, tt | 63.52 dB | 63.46 dB |
+| ota2 gain in place, tt | 56.60 dB | 56.60 dB |
+| DM phase margin of ota2, tt | 93.8 deg at 40.0 MHz | 92.7 deg at 39.8 MHz |
+| CM phase margin of ota2, tt | 71.0 deg at 17.8 MHz | 70.2 deg at 17.3 MHz |
+| DM phase margin of ota2, ff_cold | 88.2 deg at 55.6 MHz | 87.1 deg at 55.5 MHz |
+| CM phase margin of ota2, ff_cold | 66.3 deg at 24.0 MHz | 65.7 deg at 23.3 MHz |
 
 ## Using the project
 
@@ -94,7 +94,7 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, KLay
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages in `.venv`, draws ota2 and runs every bench at tt, printing its figures |
+| `make` | installs the Python packages in `.venv`, draws ota2 and runs every bench at tt in parallel (`CORNER=` names another corner), printing its figures; the mismatch samples are left to `make check` |
 | `make layout` | draws ota2 into `build/gds/ota2.gds` |
 | `make layout-png` | renders `doc/ota2_layout.png` from that GDS |
 | `make datasheet` | regenerates the datasheet's row tables from the sign-off run in `build/signoff/txfilter` (`RUN=` names another) |
