@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model.design import DESIGN  # noqa: E402
 HEADER = ["row", "where", "value", "unit", "netlist"]
-PLACE = re.compile(r"^(\w+)(?:, (\w+) of (\d+) samples| sample (\d+))?$")
+PLACE = re.compile(r"^(\w+)((?: \w+=[^\s,]+)*)(?:, (\w+) of (\d+) samples| sample (\d+))?$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 TRIM_LINE = re.compile(r"^trim: code (\d+), (\S+) MHz, (\S+) dB at 50 MHz$")
 NOT_MEASURED = "not measured"
@@ -38,7 +38,7 @@ def read_config(path):
 
 
 def read_values(path):
-    """Entries of a run's values.csv as {row: [(corner, sample, value, unit)]}, with None for no value."""
+    """Entries of a run's values.csv as {row: [(corner, sample, value, unit, condition)]}, with None for no value."""
     try:
         text = path.read_text()
     except OSError as error:
@@ -58,7 +58,7 @@ def read_values(path):
         place = PLACE.match(where)
         if not row or place is None:
             raise RunError(f"{path}:{number}: cannot read the row {row!r} at {where!r}")
-        corner, _, _, sample = place.groups()
+        corner, condition, _, _, sample = place.groups()
         if value.strip():
             try:
                 value = float(value)
@@ -68,7 +68,7 @@ def read_values(path):
                 raise RunError(f"{path}:{number}: {value!r} is not a finite number")
         else:
             value = None
-        entries.setdefault(row, []).append((corner, int(sample) if sample else None, value, unit))
+        entries.setdefault(row, []).append((corner, int(sample) if sample else None, value, unit, condition.strip()))
     return entries
 
 
@@ -77,11 +77,14 @@ def check_entries(spec, entries, corners):
     name = spec["name"]
     wanted = spec.get("corners", corners)
     per_corner = spec["samples"] if "samples" in spec and "statistic" not in spec else 1
-    for corner, _, _, unit in entries:
+    for corner, _, _, unit, _ in entries:
         if corner not in wanted:
             raise RunError(f"row {name}: entry at {corner}, which is not among its corners")
         if unit != spec.get("unit", unit):
             raise RunError(f"row {name}: unit {unit!r} where the row has {spec['unit']!r}")
+    # a row with 'at' runs every combination of its values at each corner
+    for values in spec.get("at", {}).values():
+        per_corner *= len(values) if isinstance(values, list) else 1
     if entries and len(entries) != len(wanted) * per_corner:
         raise RunError(f"row {name}: {len(entries)} entries where {len(wanted) * per_corner} are due, "
                        "so the run is incomplete")
@@ -132,7 +135,9 @@ def statistic_text(spec):
 
 
 def place_text(entry, spec):
-    corner, sample, _, _ = entry
+    corner, sample, _, _, condition = entry
+    if condition:
+        corner = f"{corner} {condition}"
     if sample is not None:
         return f"{corner}, sample {sample}"
     return corner
@@ -165,8 +170,8 @@ def judge(spec, entries, corners):
     check_entries(spec, entries, corners)
     pick, missing = worst(spec, entries)
     unit = spec.get("unit", "")
-    typical = [entry for entry in entries if entry[0] == "tt" and entry[1] is None and entry[2] is not None]
-    result = {"typical": f"{number(typical[0][2])} {unit}".strip() if typical else ""}
+    typical, _ = worst(spec, [entry for entry in entries if entry[0] == "tt" and entry[1] is None])
+    result = {"typical": f"{number(typical[2])} {unit}".strip() if typical else ""}
     if pick is None:
         result.update(figure=NOT_MEASURED, place="", status=NOT_MEASURED)
         return result

@@ -57,6 +57,7 @@ def generated(tmp_path, **run):
     ("window_high", "5.7 MHz", "ff_cold"),
     ("every_sample", "-17 mV", "ss_hot, sample 1"),
     ("spread", "1.75 mV", "ff_cold"),
+    ("shifted", "2.6 us", "ss_hot dac_shift=0.1"),
 ])
 def test_worst_pick(tmp_path, row, figure, place):
     cells = rows(generated(tmp_path))[row]
@@ -229,3 +230,10 @@ def test_trim_table_without_log_fails(tmp_path):
     (run / "spec" / "trim" / "tt" / "command.log").unlink()
     with pytest.raises(tables.RunError):
         tables.trim_table(run)
+
+
+def test_condition_missing_fails(tmp_path):
+    print("tables: a row run at two parameter values with one value missing")
+    text = VALUES.read_text().replace("shifted,ff_cold dac_shift=0.1,1.1,us,schematic\n", "")
+    with pytest.raises(tables.RunError):
+        tables.generate(make_run(tmp_path / "run", values_text=text), CONFIG, "a test")

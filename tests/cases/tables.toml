@@ -16,3 +16,11 @@ figure = "ac.partial"
 min = 50
 unit = "mV"
 about = "own row with one corner unmeasured"
+
+[[spec]]
+name = "shifted"
+figure = "startup.settle_us"
+max = 5
+unit = "us"
+at = {dac_shift = [-0.1, 0.1]}
+about = "own row at two values of a deck parameter"
