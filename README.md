@@ -16,33 +16,51 @@ The [datasheet](doc/datasheet.md) describes the filter for its users: ports, sou
 
 ## Results
 
-Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit 28fe626 (2026-12-20), which ended SIGNOFF PASS for both configurations. The circuits are those of the earlier clean-clone run of commit c224c2d, and the worst figure of every transistor row and its figure at tt repeat that run's to the printed digits. That run had no model row, so the model row's figures come from the run of commit 28fe626 alone. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads. The sign-off prints each row as "on the schematic", although its netlists folder shows ota2's extracted netlist in every bench. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
+Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit 04f2b7e (2026-12-20). Every one of its 100 row items was met, and `signoff/ota2.toml` ended SIGNOFF PASS. That run's fault check could not apply the two cap_array fault patches, which were written before the last change to the off-plate pull-downs, so it ended SIGNOFF FAIL. The patches were regenerated in the next commit, which changes no circuit, and the verdict of its own clean-clone run is given in the closing record of this work. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads, at the untrimmed code 13. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
-| -3 dB frequency | 3 to 6 MHz | 4.24 MHz | 3.44 MHz | ss_hot | met |
-| Attenuation at 50 MHz | at least 48 dB | 62.2 dB | 56.8 dB | ff_hot | met |
-| Input-referred noise at 1 MHz | at most 40 nV/rtHz | 29.1 | 34.7 | ss_hot | met |
-| Input-referred noise at 1 MHz, goal | at most 25 nV/rtHz | 29.1 | 34.7 | ss_hot | missed (stretch) |
-| Output offset sigma, 30 samples | at most 8 mV | 1.32 mV | 1.35 mV | ss_hot | met |
-| DM phase margin, ota1 | at least 55 deg | 94.5 | 86.3 | ff_hot | met |
-| DM phase margin, ota2 | at least 55 deg | 91.3 | 85.0 | ff_cold | met |
-| CM phase margin, ota1 | at least 50 deg | 62.5 | 57.0 | ff_cold | met |
-| CM phase margin, ota2 | at least 50 deg | 66.3 | 61.3 | ff_cold | met |
-| Start-up from a 1 us supply ramp | at most 5 us | 1.74 us | 2.25 us | ss_cold | met |
-| Supply power | at most 4 mW at tt | 2.95 mW | | tt | met |
-| Gain of a 1 MHz DAC tone | -0.5 to 0.5 dB at tt | -0.04 dB | | tt | met |
-| 49 MHz image below the tone | at least 48 dB | 64.0 dB | 57.7 dB | ff_hot | met |
-| HD3, 800 mVpp, 500 kHz | at most -55 dBc | -61.2 dBc | -58.6 dBc | ss_hot | met (stretch) |
-| Model against transistors, -3 dB | at most 5 % | 0.11 % | 0.34 % | ss_cold | met |
+| -3 dB frequency | 3 to 6 MHz | 4.27 MHz | 3.48 MHz | ss_hot | met |
+| Attenuation at 50 MHz | at least 48 dB | 63.5 dB | 58.1 dB | ff_cold | met |
+| Input-referred noise at 1 MHz | at most 40 nV/rtHz | 29.1 | 34.6 | ss_hot | met |
+| Input-referred noise at 1 MHz, goal | at most 25 nV/rtHz | 29.1 | 34.6 | ss_hot | missed (stretch) |
+| Output offset sigma, 30 samples | at most 8 mV | 1.03 mV | 1.08 mV | ff_hot | met |
+| DM phase margin, ota1 | at least 55 deg | 81.0 | 77.0 | ff_hot | met |
+| DM phase margin, ota2 | at least 55 deg | 92.7 | 87.1 | ff_cold | met |
+| CM phase margin, ota1 | at least 50 deg | 67.1 | 62.9 | ff_cold | met |
+| CM phase margin, ota2 | at least 50 deg | 70.2 | 65.7 | ff_cold | met |
+| Start-up from a 1 us supply ramp | at most 5 us | 1.76 us | 2.30 us | ss_cold | met |
+| Supply power | at most 4 mW at tt | 2.96 mW | | tt | met |
+| Gain of a 1 MHz DAC tone | -0.5 to 0.5 dB at tt | +0.04 dB | | tt | met |
+| 49 MHz image below the tone | at least 48 dB | 64.3 dB | 58.1 dB | ff_cold | met |
+| HD3, 800 mVpp, 500 kHz | at most -55 dBc | -60.3 dBc | -57.6 dBc | ss_hot | met (stretch) |
+| Model against transistors, -3 dB | at most 5 % | 0.20 % | 0.48 % | ss_cold | met |
 
-The project adds rows of its own, all met at every corner in the same run. The input-stage headroom rows hold the tails, the CMFB tails, the input pairs and the input cascodes of both OTAs above their saturation voltage by at least 50 mV. The smallest margins are 66.3 mV (ota2's tail, ss_cold), 68.6 mV (ota2's pair, ss_cold), 71.9 mV (ota1's pair, ss_hot), 75.3 mV (ota2's cascode, ss_hot) and 77.1 mV (ota1's cascode, ss_hot). Every headroom row also holds for a DAC common mode from 50 mV below to 80 mV above VDD/2 at every corner, and the filter starts from a supply ramp over 100 mV either side (`make dac-cm`, run records). The open-loop gain of each OTA, measured in place with its real load, is at least 51.1 dB (ota1) and 51.2 dB (ota2), both at ff_hot. The DAC-side 49 MHz image reads -33.84 dB at every corner, against the zero-order-hold value of -33.8 dB.
+The project adds rows of its own, all met at every corner in the same run:
 
-Every bench that starts from an operating point prints the state it found, and the `op_*` rows hold it at every corner and, on the offset bench, in each of the 30 mismatch samples: both output common modes within 30 mV of VDD/2, ota1's tail current within 180 to 250 uA and ota2's within 180 to 220 uA. The benches start the operating point from a nodeset near the ss_cold state. In the same run it still came from ngspice's transient fallback in the tran and hd3 benches at ss_hot and in 7 of the 30 offset samples at ss_hot, where the state rows held.
+| Rows | Worst figure | At |
+|---|---|---|
+| Headroom of tails, CMFB tails, pairs and cascodes, idle, at least 50 mV | 59.9 mV (ota2's pair) | ss_cold |
+| The same over a full-scale 500 kHz tone (hd3 bench), at least 50 mV | 53.0 mV (ota2's cascode) | ss_hot |
+| Open-loop gain of each OTA in place, at least 50 dB | 52.0 dB (ota1) | ff_hot |
+| The same in each of 30 mismatch samples (offset bench) | 51.9 dB (ota1) | ff_hot |
+| Phase of each return ratio at 10 kHz, within 45 deg of 0 | -15.5 deg (ota1, DM) | ss_cold |
+| Largest gain of the input common-mode loop with the CMFB open, at most 0 dB | -2.2 dB (ota1) | ss_cold |
+| Start-up with the DAC common mode 100 mV either side of VDD/2, at most 5 us | 2.30 us | ss_cold |
+| Start-up with the DAC at ground through the supply ramp, from its switch-on | 0.68 us | ss_cold |
+| Differential outputs of both OTAs at every operating point and after start-up, within 30 mV | 25.3 mV (ota1, tran bench, whose operating point holds the DAC's first sample) | ss_hot |
+| Tail currents at every operating point and in 30 samples, 180 to 220 uA | 218.0 uA (ota1, offset sample) | ff_hot |
+| Trim error at the best code, within 1.5 % of 4.24 MHz | 1.08 % | ss_hot |
+| Trim code order, -3 dB frequency falls with every step | monotonic | every corner |
+| 50 MHz attenuation within 3 codes of the best, at least 48 dB | 60.0 dB | ff_hot |
+| Switch on-resistance times bit capacitance, at most 0.5 ns | 0.27 ns | ss_cold |
+| Phase margins at trim codes 0 and 31, DM 55 deg, CM 50 deg | 74.2 deg (ota1 DM), 63.3 deg (ota1 CM) | ff_hot, ff_cold |
+| Model's best trim code against the transistors', within one code | 1 code | tt |
+| Model against transistors in attenuation at 100 to 200 MHz, at most 6 dB | 3.8 dB | ss_cold |
 
-The [datasheet](doc/datasheet.md) lists every row with its worst figure, corner and origin, in a table that `make datasheet` generates from a sign-off run, and adds the response over the corners, the noise spectrum, the DAC common-mode range and the largest output swing.
+Every headroom row also holds for a DAC common mode from 50 mV below to 80 mV above VDD/2 at every corner, and the filter starts from a supply ramp over 100 mV either side (`make dac-cm`, run records). The DAC-side 49 MHz image reads -33.84 dB at every corner, against the zero-order-hold value of -33.8 dB.
 
-The filter capacitors are trimmed by a 5-bit code on pins trim4 to trim0 (code 13 untrimmed), which scales Cf, C2 and C1 together from 0.76 to 1.33 of nominal in steps of 1.85 %. The trim bench steps all 32 codes at a corner, and its rows of the project hold the error at the best code within 1.5 % of 4.24 MHz, a -3 dB frequency that falls with every code, and 48 dB at 50 MHz within three codes of the best. They held at the five corners and at the pairings of `make pairings` in the runs of `doc/runs.rst`, with at most 0.53 % at the sign-off corners and 1.13 % at ff_wcs_hot, but not yet in a clean-clone sign-off run. The datasheet describes the trim.
+The filter capacitors are trimmed by a 5-bit code on pins trim4 to trim0 (code 13 untrimmed), which scales Cf, C2 and C1 together from 0.76 to 1.33 of nominal in steps of 1.85 %. The best codes in that run are 13 (tt), 5 (ss_cold), 3 (ss_hot), 27 (ff_cold) and 24 (ff_hot). The switches are NMOS (L 0.5 um, for its lower threshold with body effect at ss_cold) and PMOS devices in parallel, at the bottom plates of Cf and C2 on the OTA outputs and at both ends of every C1 unit, and every off plate is pulled to vss. The [datasheet](doc/datasheet.md) gives the trim by corner and the switch choice, and its [row tables](doc/datasheet_rows.md) list the -3 dB frequency of every code at tt.
 
 Every open item, with its best figure and reason, is listed in `signoff/pending`, which CI prints.
 
