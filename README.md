@@ -16,7 +16,7 @@ The [datasheet](doc/datasheet.md) describes the filter for its users: ports, sou
 
 ## Results
 
-Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit 04f2b7e (2026-12-20). Every one of its 100 row items was met, and `signoff/ota2.toml` ended SIGNOFF PASS. That run's fault check could not apply the two cap_array fault patches, which were written before the last change to the off-plate pull-downs, so it ended SIGNOFF FAIL. The patches were regenerated in the next commit, which changes no circuit, and the verdict of its own clean-clone run is given in the closing record of this work. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads, at the untrimmed code 13. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
+Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit 3cfc272 (2026-12-20), which ended SIGNOFF PASS for both configurations: all 100 row items met at every corner and all three planted faults caught. Its figures repeat, to the printed digits, those of the clean-clone run of commit 04f2b7e, whose circuits are the same. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads, at the untrimmed code 13. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The input pair m1/m2 is laid out common-centroid (ABBA ABBA ABBA, five fingers a
 
 `signoff/ota2.toml` signs off ota2 alone: DRC in the kit's deck, LVS against `ip/ota2.sp`, and its open-loop gain with the biquad network and the mixer load around it (bench `ota2_gain`) at tt, ss_cold and ff_hot. In `signoff/txfilter.toml` every bench simulates ota2 from its extracted netlist, with wiring capacitance. The planted layout fault `ota2_pair_finger_crossed` wires one finger of m1 to the other input, which LVS must refuse.
 
-The area, wiring capacitance and gains below come from `signoff run signoff/ota2.toml` in the clean-clone CI run of commit 04f2b7e (2026-12-20). The other rows compare `signoff sim signoff/txfilter.toml ac --corner tt` and `signoff sim signoff/txfilter.toml loop --corner tt,ff_cold --at code=13`, each run once with `--schematic` and once with ota2 extracted, on the same circuits.
+The area, wiring capacitance and gains below come from `signoff run signoff/ota2.toml` in the clean-clone CI runs of commits 04f2b7e and 3cfc272 (2026-12-20). The other rows compare `signoff sim signoff/txfilter.toml ac --corner tt` and `signoff sim signoff/txfilter.toml loop --corner tt,ff_cold --at code=13`, each run once with `--schematic` and once with ota2 extracted, on the same circuits.
 
 | Figure | Schematic | ota2 extracted |
 |---|---|---|
