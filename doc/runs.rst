@@ -1665,3 +1665,17 @@ HD3 at ss_hot rose from -58.6 dBc in the clean-clone run of commit 28fe626 to
 -58.1 dBc, because the on-resistance of the output-side switches of Cf and C2
 moves with the output swing. The tran and hd3 benches were not run at the
 other corners.
+
+Power-up at the extreme trim codes with the DAC off-centre
+----------------------------------------------------------
+
+Commands: ``signoff sim signoff/txfilter.toml startup --corner ss_cold --at
+code=31 --at dac_shift=-0.1`` and ``signoff sim signoff/txfilter.toml startup
+--corner ff_cold --at code=0 --at dac_on=4e-6``, with ota2 extracted, on commit
+763224f. These combine a trim code at either end with a DAC common mode 100 mV
+below VDD/2, or with the DAC at ground until 4 us, which no row runs together.
+At ss_cold and code 31 the filter settles in 2.29 us with the DAC 100 mV low
+and 0.72 us after a late DAC. At ff_cold and code 0 it settles 0.60 us after
+the DAC is switched on at 4 us, and within 0.65 us with the DAC 100 mV either
+side. Every run ends with both output common modes near VDD/2 and both
+differential outputs under 1 uV.
