@@ -5,8 +5,9 @@ hd3: third harmonic and input-stage headroom of a 500 kHz full-scale tone
 
 vdd vdd 0 {vdd}
 
-* DAC at full scale, coherent 500 kHz tone
-vcm emfc 0 {vdd/2}
+* DAC at full scale, coherent 500 kHz tone, common mode moved by dac_shift
+.param dac_shift=0
+vcm emfc 0 {vdd/2+dac_shift}
 .include benches/dac_500k.inc
 
 xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
