@@ -24,9 +24,12 @@ ac lin 1 1meg 1meg
 let gain_ac = db(v(outp,outn)/v(emfp,emfn))
 
 * fourier must reach harmonic 51 on a fine grid
+* It reads the last period, after a microsecond in which the filter settles from the DAC's
+* first sample, which the operating point already holds.
 set nfreqs = 60
 set fourgridsize = 8000
-tran 0.5n 4u 0 0.5n
+save outp outn emfp emfn
+tran 0.5n 2u 0 0.5n
 fourier 1meg v(outp,outn) v(emfp,emfn)
 
 * gains and image levels referred to the EMF

@@ -33,6 +33,9 @@ NOISE_HZ = 1e6
 # centres of the higher DAC images, where the record's bands rest on the model alone
 HIGH_IMAGES_HZ = (100e6, 150e6, 200e6)
 
+# codes either side of the model's best code where the transistors' best code is sought first
+TRIM_WINDOW = 2
+
 
 class BenchError(RuntimeError):
     pass
@@ -181,14 +184,38 @@ def measure_filter(folder, env):
     return freq, response, corner
 
 
-def measure_trim(folder, env):
-    """The transistors' -3 dB frequency at every trim code, and their best code."""
-    progress("sweeping the trim codes")
-    rows = trim.sweep(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT)
-    for row in rows:
-        check_operating_point(f"ota1 output common mode at code {row['code']:.0f}", row["cm1_mv"])
-        check_operating_point(f"ota2 output common mode at code {row['code']:.0f}", row["cm2_mv"])
-    return [row["f3db_hz"] for row in rows]
+def measure_trim(folder, env, start_code):
+    """The transistors' -3 dB frequency at the codes around their best one, by code.
+
+    The search starts from a window around the model's best code and widens it while the best
+    code lies at an edge. The -3 dB frequency falls with every code (the trim bench's monotonic
+    row, checked here within the window too), so the error against the target has one minimum
+    and the best code inside the window is the best of all 32. That saves the full sweep,
+    which the trim bench runs.
+    """
+    last_code = DESIGN.codes - 1
+    corners = {}
+    runs = [(max(0, start_code - TRIM_WINDOW), min(last_code, start_code + TRIM_WINDOW))]
+    while runs:
+        first, last = runs.pop()
+        progress(f"sweeping the trim codes {first} to {last}")
+        rows = trim.sweep(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT, range(first, last + 1))
+        for row in rows:
+            check_operating_point(f"ota1 output common mode at code {row['code']:.0f}", row["cm1_mv"])
+            check_operating_point(f"ota2 output common mode at code {row['code']:.0f}", row["cm2_mv"])
+            corners[int(row["code"])] = row["f3db_hz"]
+
+        # widen toward the side where the best code sits at the edge
+        codes = sorted(corners)
+        index, _ = trim.best_code([corners[code] for code in codes])
+        if index == 0 and codes[0] > 0:
+            runs.append((max(0, codes[0] - TRIM_WINDOW), codes[0] - 1))
+        elif index == len(codes) - 1 and codes[-1] < last_code:
+            runs.append((codes[-1] + 1, min(last_code, codes[-1] + TRIM_WINDOW)))
+    codes = sorted(corners)
+    if not trim.monotonic([corners[code] for code in codes]):
+        raise BenchError(f"the -3 dB frequency does not fall with every code from {codes[0]} to {codes[-1]}")
+    return corners
 
 
 def write_responses(path, freq, transistors, model):
@@ -269,10 +296,12 @@ def run():
     report("noise_1m_otas_nv", model.input_noise([NOISE_HZ], only=("ota1", "ota2"))[0] * 1e9)
 
     # best trim code of the model against the transistors
-    transistor_corners = measure_trim(folder, env)
     model_corners = [model.at_code(code).corner_frequency() for code in range(DESIGN.codes)]
-    transistor_best, transistor_error = trim.best_code(transistor_corners)
     model_best, model_error = trim.best_code(model_corners)
+    transistor_corners = measure_trim(folder, env, model_best)
+    codes = sorted(transistor_corners)
+    index, transistor_error = trim.best_code([transistor_corners[code] for code in codes])
+    transistor_best = codes[index]
     report("best_code", transistor_best)
     report("best_code_model", model_best)
     report("best_code_diff", abs(model_best - transistor_best))

@@ -28,8 +28,9 @@ class TrimError(ValueError):
 CODE_FIGURES = ("f3db_hz", "atten_db", "cm1_mv", "cm2_mv")
 
 
-def read_code_lines(path, names):
-    """Lines of 'code K name value ...', one per code in code order, each with every name."""
+def read_code_lines(path, names, codes=range(CODES)):
+    """Lines of 'code K name value ...', one per code of codes in code order, each with every name."""
+    codes = list(codes)
     rows = {}
     try:
         text = pathlib.Path(path).read_text()
@@ -51,20 +52,20 @@ def read_code_lines(path, names):
         if not all(math.isfinite(value) for value in values.values()):
             raise TrimError(f"{path}:{number}: a value is not finite")
         code = values["code"]
-        if code != int(code) or not 0 <= code < CODES:
+        if code != int(code) or int(code) not in codes:
             raise TrimError(f"{path}:{number}: code {code} out of range")
         if int(code) in rows:
             raise TrimError(f"{path}:{number}: code {int(code)} twice")
         rows[int(code)] = values
-    missing = sorted(set(range(CODES)) - set(rows))
+    missing = sorted(set(codes) - set(rows))
     if missing:
         raise TrimError(f"{path}: codes {missing} missing")
-    return [rows[code] for code in range(CODES)]
+    return [rows[code] for code in sorted(codes)]
 
 
-def read_codes(path):
+def read_codes(path, codes=range(CODES)):
     """Rows of the trim deck's file, one per code in code order, each checked."""
-    rows = read_code_lines(path, CODE_FIGURES)
+    rows = read_code_lines(path, CODE_FIGURES, codes)
     for row in rows:
         if row["f3db_hz"] <= 0:
             raise TrimError(f"{path}: the -3 dB point of code {row['code']:.0f} was not found")
@@ -147,18 +148,26 @@ def nodesets(text):
     return "\n".join(lines) + "\n"
 
 
-def sweep(folder, signoff_header, netlist, root=ROOT):
-    """Run the trim deck at every code and return its rows.
+# the code loop of benches/trim.sp, which a sweep over fewer codes rewrites
+LOOP = "let k = 0\nwhile k < 32\n"
+
+
+def sweep(folder, signoff_header, netlist, root=ROOT, codes=range(CODES)):
+    """Run the trim deck at the given run of codes (every code by default) and return its rows.
 
     The first operating point starts from op_setup.inc and may need source stepping or the
     transient fallback. Its node voltages then seed every code's operating point, which
     converges directly from there in about 4 s instead of 20 to 60 s.
     """
     folder = pathlib.Path(folder)
+    codes = list(codes)
+    if not codes or codes != list(range(codes[0], codes[-1] + 1)) or not 0 <= codes[0] <= codes[-1] < CODES:
+        raise TrimError(f"codes {codes} are not a run within 0 to {CODES - 1}")
     text = decks.trim_sweep(signoff_header, netlist, root)
     setup = f".include {root}/benches/op_setup.inc\n"
-    if setup not in text or ".control\n" not in text:
-        raise TrimError("benches/trim.sp: no op_setup.inc include or no control section")
+    if setup not in text or ".control\n" not in text or LOOP not in text:
+        raise TrimError("benches/trim.sp: no op_setup.inc include, control section or code loop")
+    text = text.replace(LOOP, f"let k = {codes[0]}\nwhile k < {codes[-1] + 1}\n")
 
     # operating point at the untrimmed code
     head = text[:text.index(".control\n")]
@@ -168,12 +177,12 @@ def sweep(folder, signoff_header, netlist, root=ROOT):
     spice.run(deck, folder / "trim_op.log")
     (folder / "trim_nodesets.inc").write_text(nodesets((folder / "trim_op.txt").read_text()))
 
-    # every code
+    # each code
     deck = folder / "trim_sweep.sp"
     deck.write_text(text.replace(setup, ".include trim_nodesets.inc\n"))
-    print(f"trim: running {deck.name}", flush=True)
+    print(f"trim: running {deck.name}, codes {codes[0]} to {codes[-1]}", flush=True)
     spice.run(deck, folder / "trim_sweep.log")
-    return read_codes(folder / "trim_codes.txt")
+    return read_codes(folder / "trim_codes.txt", codes)
 
 
 def main():

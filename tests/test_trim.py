@@ -159,3 +159,41 @@ def test_code_lines_missing_name_fails(tmp_path):
     path.write_text("".join(f"code {k} cf_top 1e-12 cf_bottom 1e-13\n" for k in range(32)))
     with pytest.raises(trim.TrimError, match="c1_side"):
         trim.read_code_lines(path, ("cf_top", "cf_bottom", "c1_side"))
+
+
+# model bench: the transistors' best code, sought outward from the model's
+def fake_sweep(corner, calls):
+    def sweep(folder, header, netlist, root, codes):
+        calls.append(list(codes))
+        return [{"code": k, "f3db_hz": corner(k), "atten_db": 60.0, "cm1_mv": 0.0, "cm2_mv": 0.0} for k in codes]
+    return sweep
+
+
+@pytest.mark.parametrize("start", [0, 5, 13, 20, 31])
+@pytest.mark.parametrize("scale", [1.004, 0.80, 1.25])
+def test_model_bench_best_code_from_any_start(monkeypatch, start, scale):
+    from model import bench
+
+    def corner(k):
+        return 4.24e6 * scale * 54 / (41 + k)
+
+    calls = []
+    monkeypatch.setattr(trim, "sweep", fake_sweep(corner, calls))
+    found = bench.measure_trim("unused", {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, start)
+    codes = sorted(found)
+    index, error = trim.best_code([found[k] for k in codes])
+    expected, expected_error = trim.best_code([corner(k) for k in range(32)])
+    print(f"scale {scale}, start {start}: codes {codes[0]} to {codes[-1]} in {len(calls)} runs, best {codes[index]}")
+    assert codes[index] == expected
+    assert error == pytest.approx(expected_error)
+
+
+def test_model_bench_refuses_a_rising_step(monkeypatch):
+    from model import bench
+
+    def corner(k):
+        return 4.24e6 * 54 / (41 + k) * (1.05 if k == 14 else 1.0)
+
+    monkeypatch.setattr(trim, "sweep", fake_sweep(corner, []))
+    with pytest.raises(bench.BenchError):
+        bench.measure_trim("unused", {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, 13)
