@@ -11,22 +11,30 @@ CONFIG = "sweeps/dac_cm.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SHIFTS_MV = list(range(-100, 101, 10))
 LIMIT_MV = 50.0
-BENCHES = ["headroom", "startup"]
+
+# shifts of each bench, the tone on a coarser grid because each of its runs takes minutes
+BENCHES = {"headroom": SHIFTS_MV, "startup": SHIFTS_MV, "hd3": list(range(-100, 101, 20))}
 
 # rows of sweeps/dac_cm.toml: (min, max)
-LIMITS = {f"headroom_{part}_{ota}": (LIMIT_MV, None)
-          for part in ("tail", "cmtail", "pair", "cascode") for ota in ("ota1", "ota2")}
+PARTS = ("tail", "cmtail", "pair", "cascode")
+LIMITS = {f"headroom_{part}_{ota}": (LIMIT_MV, None) for part in PARTS for ota in ("ota1", "ota2")}
+LIMITS.update({f"headroom_tone_{part}_{ota}": (LIMIT_MV, None) for part in PARTS for ota in ("ota1", "ota2")})
 LIMITS.update({"startup": (None, 5.0), "startup_vod1": (-30.0, 30.0), "startup_vod2": (-30.0, 30.0)})
 
+# rows of each bench, which every one of its shifts must carry
+ROWS = {"headroom": sorted(row for row in LIMITS if row.startswith("headroom_") and "_tone_" not in row),
+        "hd3": sorted(row for row in LIMITS if row.startswith("headroom_tone_")),
+        "startup": sorted(row for row in LIMITS if row.startswith("startup"))}
 
-def run_corner(corner, out):
-    shifts = ",".join(f"{mv / 1000:g}" for mv in SHIFTS_MV)
+
+def run_corner(corner, out, jobs):
     margins = {}
-    for bench in BENCHES:
+    for bench, grid in BENCHES.items():
+        shifts = ",".join(f"{mv / 1000:g}" for mv in grid)
         folder = out / bench
         command = ["signoff", "sim", CONFIG, bench, "--corner", corner,
-                   "--at", f"dac_shift={shifts}", "--out", str(folder), "-j", "2"]
-        print(f"dac_cm: {bench} at {corner}, {len(SHIFTS_MV)} shifts from {SHIFTS_MV[0]} to {SHIFTS_MV[-1]} mV",
+                   "--at", f"dac_shift={shifts}", "--out", str(folder), "-j", str(jobs)]
+        print(f"dac_cm: {bench} at {corner}, {len(grid)} shifts from {grid[0]} to {grid[-1]} mV",
               flush=True)
         result = subprocess.run(command, capture_output=True, text=True)
 
@@ -61,20 +69,30 @@ def failing_rows(margins, rows):
     return failing
 
 
-def find_range(margins, rows):
-    # walk out from zero shift until a row drops under its limit
-    if failing_rows(margins[0], rows):
+def row_range(margins, row):
+    """Shifts either side of zero up to which one row holds, on the grid that carries it."""
+    grid = sorted(mv for mv in margins if row in margins[mv])
+    if 0 not in grid or failing_rows(margins[0], [row]):
         return None
     ends = []
     for step in (-1, 1):
-        index = SHIFTS_MV.index(0)
-        while 0 <= index + step < len(SHIFTS_MV) and not failing_rows(margins[SHIFTS_MV[index + step]], rows):
+        index = grid.index(0)
+        while 0 <= index + step < len(grid) and not failing_rows(margins[grid[index + step]], [row]):
             index += step
-        if 0 <= index + step < len(SHIFTS_MV):
-            limited_by = ", ".join(failing_rows(margins[SHIFTS_MV[index + step]], rows))
-        else:
-            limited_by = "end of sweep"
-        ends.append((SHIFTS_MV[index], limited_by))
+        ends.append((grid[index], 0 <= index + step < len(grid)))
+    return ends
+
+
+def find_range(margins, rows):
+    """The shifts up to which every row holds, each end with the rows that cut it there."""
+    ranges = {row: row_range(margins, row) for row in rows}
+    if any(found is None for found in ranges.values()):
+        return None
+    ends = []
+    for side, pick in ((0, max), (1, min)):
+        end = pick(ranges[row][side][0] for row in rows)
+        cut = [row for row in rows if ranges[row][side] == (end, True)]
+        ends.append((end, ", ".join(cut) if cut else "end of sweep"))
     return ends
 
 
@@ -82,28 +100,31 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", choices=CORNERS, help="one corner (repeatable), default all five")
     parser.add_argument("--out", default="build/dac_cm", help="folder for the runs")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="runs at once for each bench")
     args = parser.parse_args()
 
     results = {}
     for corner in args.corner or CORNERS:
-        margins = run_corner(corner, Path(args.out) / corner)
+        margins = run_corner(corner, Path(args.out) / corner, args.jobs)
 
-        # check that every shift carries every row
-        rows = sorted(margins.get(0, {}))
-        missing = [mv for mv in SHIFTS_MV if mv not in margins or sorted(margins[mv]) != rows]
-        if missing or rows != sorted(LIMITS):
-            sys.exit(f"dac_cm: {corner} lacks figures at {missing} mV")
-        results[corner] = (margins, rows)
+        # check that every shift of each bench carries each of its rows
+        missing = [f"{bench} at {mv} mV" for bench, grid in BENCHES.items() for mv in grid
+                   if not set(ROWS[bench]) <= set(margins.get(mv, {}))]
+        if missing:
+            sys.exit(f"dac_cm: {corner} lacks figures of {', '.join(missing)}")
+        results[corner] = (margins, sorted(LIMITS))
 
     # print the range of each corner, for every row and for each OTA alone
     print()
     print(f"{'Corner':<8} {'Rows':<7} {'Low (mV)':>8}  {'Limited by':<24} {'High (mV)':>9}  Limited by")
     for corner, (margins, rows) in results.items():
-        for group in ("all", "ota1", "ota2", "startup"):
+        for group in ("all", "ota1", "ota2", "tone", "startup"):
             if group == "all":
                 chosen = rows
             elif group == "startup":
-                chosen = [row for row in rows if row.startswith("startup")]
+                chosen = ROWS["startup"]
+            elif group == "tone":
+                chosen = ROWS["hd3"]
             else:
                 chosen = [row for row in rows if row.endswith("_" + group)]
             ends = find_range(margins, chosen)

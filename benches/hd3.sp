@@ -42,7 +42,7 @@ save @n.xsidep.xr11.nsg13_lv_nmos[vdss] @n.xsiden.xr11.nsg13_lv_nmos[vdss]
 
 set nfreqs = 10
 set fourgridsize = 8000
-tran 0.5n 6u 0 1n
+tran 0.5n 4u 0 1n
 fourier 500k v(outp,outn)
 let hd3_dbc = db(fourier11[1][3]/fourier11[1][1])
 let vout_pp_mv = 2e3*fourier11[1][1]

@@ -37,6 +37,18 @@ def test_range_swapped_ends():
     assert dac_cm.find_range(margins, ROWS) == [(-80, "headroom_tail_ota1"), (20, "startup_vod1")]
 
 
+def test_range_with_the_tone_on_its_own_grid():
+    print("finding a range cut by a tone row known every 20 mV")
+    margins = sweep({("headroom_cascode_ota1", 60): 40.0})
+    tone = "headroom_tone_cascode_ota1"
+    for mv in dac_cm.SHIFTS_MV:
+        if mv not in dac_cm.BENCHES["hd3"]:
+            del margins[mv][tone]
+        elif mv >= 40:
+            margins[mv][tone] = 30.0
+    assert dac_cm.find_range(margins, ROWS) == [(-100, "end of sweep"), (20, tone)]
+
+
 def test_garbled_place_fails(tmp_path):
     print("reading a values file with a place that is not a shift")
     values = tmp_path / "values.csv"
