@@ -17,8 +17,14 @@ cib ibias 0 1p
 
 xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/trim_code.inc
+.include benches/ota2_tail.inc
 
 .control
+* tail currents as well as every node
+* The resistors alone hold every node at the DAC's common mode with both OTAs off, so only the
+* tails tell a live filter from a dead one.
+set core = xdut.xcore
+save all @n.{$core}.xota1.xm0.nsg13_lv_nmos[ids] @n.xreplica.xr0.nsg13_lv_nmos[ids]
 set tstop = 12u
 tran 2n $tstop 0 5n uic
 
@@ -33,6 +39,8 @@ meas tran vod_end avg vod from=11u to=12u
 meas tran vod1_end avg vod1 from=11u to=12u
 meas tran idd avg i(vdd) from=11u to=12u
 meas tran vdd_end avg v(vdd) from=11u to=12u
+meas tran tail1_end avg @n.{$core}.xota1.xm0.nsg13_lv_nmos[ids] from=11u to=12u
+meas tran tail2_end avg @n.xreplica.xr0.nsg13_lv_nmos[ids] from=11u to=12u
 let power_mw = -idd*vdd_end*1e3
 
 * settled: common modes within 10 mV, differential within 5 mV of their end values
@@ -57,10 +65,32 @@ if cm2_err > 0.1*vdd_end
   let settle_us = 12
 end
 
+* a filter whose tails are off or starved has not started, whatever its nodes show
+let tail_low = 180e-6
+let tail_high = 220e-6
+if tail1_end < tail_low
+  let settle_us = 12
+end
+if tail1_end > tail_high
+  let settle_us = 12
+end
+if tail2_end < tail_low
+  let settle_us = 12
+end
+if tail2_end > tail_high
+  let settle_us = 12
+end
+
 echo "settle_us = $&settle_us"
 echo "power_mw = $&power_mw"
 echo "cm1_end_v = $&cm1_end"
 echo "cm2_end_v = $&cm2_end"
+
+* tail currents at the end
+let tail1_end_ua = tail1_end*1e6
+let tail2_end_ua = tail2_end*1e6
+echo "tail1_end_ua = $&tail1_end_ua"
+echo "tail2_end_ua = $&tail2_end_ua"
 
 * differential outputs, which a latched OTA would hold near a rail
 let vod1_end_mv = vod1_end*1e3

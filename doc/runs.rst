@@ -1679,3 +1679,56 @@ and 0.72 us after a late DAC. At ff_cold and code 0 it settles 0.60 us after
 the DAC is switched on at 4 us, and within 0.65 us with the DAC 100 mV either
 side. Every run ends with both output common modes near VDD/2 and both
 differential outputs under 1 uV.
+
+Power with one OTA off
+----------------------
+
+Commands: the start-up bench, copied with a 1 ohm short from ota1's or ota2's
+bias input (``ib1`` or ``ib2``) to ground, through ``signoff sim`` at tt,
+ss_cold, ff_cold and ff_hot, with ota2 extracted, on commit 80800de. The
+short turns one OTA off and leaves the other and the bias tree running. These
+runs set the floors of the ``power_alive_*`` rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Both OTAs on (mW)
+     - ota1 off (mW)
+     - ota2 off (mW)
+   * - tt
+     - 2.96
+     - 1.75
+     - 1.26
+   * - ss_cold
+     - 2.50
+     - 1.39
+     - 1.14
+   * - ff_cold
+     - 3.38
+     - 1.98
+     - 1.45
+   * - ff_hot
+     - 3.62
+     - 2.21
+     - 1.53
+
+In every run with one OTA off, its tail reads under 4 uA at the end of the
+start-up run, and the bench reads the run as unsettled (12 us). At ss_hot the
+filter draws 2.59 mW with both OTAs on (start-up bench, same commit). The
+floors are 2.0 mW at 1.08 V, 2.3 mW at 1.2 V and 2.7 mW at 1.32 V.
+
+Tone transients cut to what fourier reads
+-----------------------------------------
+
+Commands: ``signoff sim signoff/txfilter.toml tran --corner tt`` on commit
+c3c2162, and ``signoff sim signoff/txfilter.toml hd3 --corner ss_hot --at
+dac_shift=-0.05,0.05`` on the same circuits. The tran bench now runs 2 us in
+place of 4 us, and the hd3 bench 4 us in place of 6 us, because fourier reads
+only the last period and the filter settles from the DAC's first sample,
+which the operating point holds, within the first microsecond. At tt the tone
+gain reads +0.042 dB, the image rejection 64.32 dB, the DAC-side image
+-33.84 dB and the tone gain against AC 0.0045 dB, the figures of the 4 us run
+of the clean-clone run of commit 3cfc272 to their printed digits. ota1's
+cascode keeps 34.5 mV over the 4 us tone at ss_hot with the DAC common mode
+50 mV high, the figure that the review found over 6 us.

@@ -27,13 +27,14 @@ STATE_INCLUDE = ".include benches/op_state.inc"
 
 # The stand-ins lack most nodes of the starting point and the ota2 replicas, and converge
 # without them.
-SETUP = re.compile(r"^\.include benches/op_setup\w*\.inc\n", re.MULTILINE)
+SETUP = re.compile(r"^\.include benches/(op_setup\w*|ota2_tail)\.inc\n", re.MULTILINE)
 REPLICA_TAIL = "@n.xreplica.xr0.nsg13_lv_nmos[ids]"
 
 # The stand-ins give each saturation voltage as a node vdss inside the device's instance,
-# and save every vector, because their saves would name the kit's devices.
+# and save every vector, because their saves would name the kit's devices. A save of every
+# vector and the tails is kept, with the tails read from the stand-ins' sources.
 KIT_VDSS = re.compile(r"@n\.([\w.{}$]+)\.nsg13_lv_nmos\[vdss\]")
-SAVE = re.compile(r"^save .*\n", re.MULTILINE)
+SAVE = re.compile(r"^save (?!all ).*\n", re.MULTILINE)
 
 
 def errors(log, bench):
@@ -88,6 +89,8 @@ def run_bench(bench, case, params, workdir, extra="", swap=None):
     body = body.replace(block.group(0), f".include {CASES / case}")
     body = re.sub(r"^\.include ip/\w+\.sp\n", "", body, flags=re.M)
     body = body.replace(STATE_INCLUDE, state_lines())
+    body = KIT_TAIL.sub(r"@i.\1.im0[current]", body)
+    body = body.replace(REPLICA_TAIL, "@i.{$core}.xota2.im0[current]")
     body = SETUP.sub("", body)
     body = SAVE.sub("", body)
     body = KIT_VDSS.sub(r"v(\1.vdss)", body)

@@ -215,6 +215,36 @@ def test_startup_without_ota1_outputs_fails(bench):
         bench("startup", "outputs_only_startup.sp")
 
 
+@pytest.mark.parametrize("tail1_ua, tail2_ua", [(205.0, 185.0), (185.0, 205.0)])
+def test_startup_tails_read(bench, tail1_ua, tail2_ua):
+    figures = bench("startup", "two_pole_startup.sp", tau_first=40e-9, tau_out=40e-9, tail1_ua=tail1_ua,
+                    tail2_ua=tail2_ua)
+    assert figures["tail1_end_ua"] == pytest.approx(tail1_ua, abs=0.01)
+    assert figures["tail2_end_ua"] == pytest.approx(tail2_ua, abs=0.01)
+    assert figures["settle_us"] < 5
+
+
+@pytest.mark.parametrize("tail1_ua, tail2_ua", [(0.0, 200.0), (200.0, 0.0), (250.0, 200.0)])
+def test_startup_one_tail_off_fails(bench, tail1_ua, tail2_ua):
+    figures = bench("startup", "two_pole_startup.sp", tau_first=40e-9, tau_out=40e-9, tail1_ua=tail1_ua,
+                    tail2_ua=tail2_ua)
+    print(f"tails {tail1_ua} and {tail2_ua} uA: settle_us {figures['settle_us']}")
+    assert figures["settle_us"] == pytest.approx(12)
+    assert not held("settle_us", figures["settle_us"], "startup")
+    assert not (held("tail1_end_ua", figures["tail1_end_ua"], "startup")
+                and held("tail2_end_ua", figures["tail2_end_ua"], "startup"))
+
+
+def test_startup_amplifiers_off_fails(bench):
+    # The resistors alone settle every node at the DAC's common mode with nothing drawn.
+    figures = bench("startup", "passive_startup.sp")
+    print(f"passive stand-in: {figures}")
+    assert figures["cm1_end_v"] == pytest.approx(0.6, abs=0.001)
+    assert abs(figures["vod1_end_mv"]) < 0.01
+    for name in ("settle_us", "tail1_end_ua", "tail2_end_ua", "power_mw"):
+        assert not held(name, figures[name], "startup"), f"{name} = {figures[name]} passes its rows"
+
+
 # loop bench
 LOOPS = dict(dm1_sign=1, icm1_gain=0.75)
 

@@ -1,6 +1,8 @@
 * stand-in with separate stage-1 and output time constants
 * Needs .param tau_first, tau_out.
 
+.param tail1_ua=200 tail2_ua=200
+
 .subckt txfilter inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss
 xcore inp inn outp outn ibias vdd vss startup_core
 .ends txfilter
@@ -22,4 +24,13 @@ ron dn on 1k
 con on vss {tau_out/1k}
 eop outp vss op vss 1
 eon outn vss on vss 1
+
+* OTA tails at known currents, read by the start-up bench in place of the kit's devices
+xota1 vss ota_tail current={tail1_ua}
+xota2 vss ota_tail current={tail2_ua}
 .ends startup_core
+
+.subckt ota_tail vss current=200
+im0 vss tail dc {current*1u}
+rm0 tail vss 1k
+.ends ota_tail
