@@ -10,8 +10,9 @@ vcm emfc 0 {vdd/2}
 vdp emfp emfc dc 0
 vdn emfn emfc dc 0
 
-xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 g1p g1n g1p g1n g2p g2n g2p g2n cmo1 cmo1 cmo2 cmo2 txfilter_core
+xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 g1p g1n g1p g1n g2p g2n g2p g2n cmo1 cmo1 cmo2 cmo2 txfilter_core
 .include benches/trim_code.inc
+.include benches/pd_pin.inc
 .include benches/op_setup_core.inc
 
 * 0.5 uA steps into the CMFB diode nodes, ota1 at 1 us and ota2 at 3 us

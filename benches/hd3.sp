@@ -10,8 +10,9 @@ vdd vdd 0 {vdd}
 vcm emfc 0 {vdd/2+dac_shift}
 .include benches/dac_500k.inc
 
-xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
+xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/trim_code.inc
+.include benches/pd_pin.inc
 .include benches/op_setup.inc
 
 * ota2 copies of both sides, for the saturation voltages over the tone

@@ -11,8 +11,9 @@ vd vd 0 dc 0 ac 1
 edp emfp emfc vd 0 0.5
 edn emfn emfc vd 0 -0.5
 
-xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
+xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/trim_code.inc
+.include benches/pd_pin.inc
 .include benches/op_setup.inc
 
 .control

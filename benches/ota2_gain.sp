@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 iib vdd ib dc 10u
 vvcm vcm 0 {vdd/2}
 
-xdut g2p g2n outp outn ib vcm cmo cmg vdd 0 ota2
+xdut g2p g2n outp outn ib vcm cmo cmg pd vdd 0 ota2
 vcmfb cmg cmo dc 0
 
 * biquad network around ota2, as in the filter
@@ -20,8 +20,9 @@ xr2p xp s2n 0 rppd w=2u l=15.205u b=0 m=1
 xr2n xn s2p 0 rppd w=2u l=15.205u b=0 m=1
 xr3p outp xp 0 rppd w=2u l=15.205u b=0 m=1
 xr3n outn xn 0 rppd w=2u l=15.205u b=0 m=1
-xcap a1 a1 a1 a1 s2n outp s2p outn xp xn trim4 trim3 trim2 trim1 trim0 vdd 0 cap_array
+xcap a1 a1 a1 a1 s2n outp s2p outn xp xn trim4 trim3 trim2 trim1 trim0 pd vdd 0 cap_array
 .include benches/trim_code.inc
+.include benches/pd_pin.inc
 
 * mixer input
 rload outp outn 2k

@@ -15,8 +15,9 @@ ib 0 ibias pwl(0 0 1u 10u)
 rib ibias 0 10meg
 cib ibias 0 1p
 
-xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
+xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/trim_code.inc
+.include benches/pd_pin.inc
 
 .control
 set tstop = 12u

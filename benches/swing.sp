@@ -16,8 +16,9 @@ vcm emfc 0 {vdd/2}
 escalep emfp emfc tonep 0 1
 escalen emfn emfc tonen 0 1
 
-xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
+xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/trim_code.inc
+.include benches/pd_pin.inc
 .include benches/op_setup.inc
 
 .control

@@ -10,8 +10,9 @@ vcm emfc 0 {vdd/2 + 0.07}
 vdp emfp emfc dc 0
 vdn emfn emfc dc 0
 
-xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
+xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/trim_code.inc
+.include benches/pd_pin.inc
 .include benches/op_setup.inc
 
 * lone switch pairs for the length check, 10 mV across, source 70 mV above VDD/2

@@ -9,8 +9,9 @@ vdd vdd 0 {vdd}
 vcm emfc 0 {vdd/2}
 .include benches/dac_1m.inc
 
-xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
+xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/trim_code.inc
+.include benches/pd_pin.inc
 .include benches/op_setup.inc
 
 .control

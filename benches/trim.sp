@@ -10,8 +10,9 @@ vcm emfc 0 {vdd/2}
 vdp emfp emfc dc 0 ac 0.5
 vdn emfc emfn dc 0 ac 0.5
 
-xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
+xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/trim_code.inc
+.include benches/pd_pin.inc
 
 * starting point
 * model.trim runs this deck twice: once for the operating point at code 13 from op_setup.inc,

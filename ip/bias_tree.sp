@@ -1,5 +1,5 @@
 * bias_tree: reference mirrors and mid-supply
-.subckt bias_tree ibias ib1 ib2 vcm vdd vss
+.subckt bias_tree ibias ib1 ib2 vcm pd vdd vss
 
 * input diode and nmos mirror
 * Both NMOS devices are self-cascode pairs, because a plain long-channel mirror gains
@@ -15,9 +15,18 @@ xmp1 ib1 pb vdd vdd sg13_lv_pmos w=32u l=4u ng=4 m=1 ; 1x mp0, 10 uA to ota1
 xmp2 ib2 pb vdd vdd sg13_lv_pmos w=32u l=4u ng=4 m=1 ; 1x mp0, 10 uA to ota2
 
 * mid-supply reference
-xr1 vdd vcm vss rhigh w=0.5u l=40u b=0 m=1 ; 130 kohm, 4.6 uA at tt
+xr1 vtop vcm vss rhigh w=0.5u l=40u b=0 m=1 ; 130 kohm, 4.6 uA at tt
 xr2 vcm vss vss rhigh w=0.5u l=40u b=0 m=1 ; matches r1
 xcv vcm vss cap_cmim w=50u l=50u ; 3.8 pF, 650 kHz corner with the divider
+
+* power-down
+* The divider is cut at its top, so vcm can be held at vss without drawing current.
+xpd_inv_n pdb pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; static inverter, long for low leakage
+xpd_inv_p pdb pd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; static
+xpd_cut vtop pd vdd vdd sg13_lv_pmos w=10u l=0.2u ng=1 m=1 ; about 0.3 kohm against r1's 130 kohm, moves vcm under 1 mV
+xpd_vcm vcm pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; discharges xcv in about 0.1 us
+xpd_ibias ibias pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; holds the diode gates off, sinks 10 uA if the reference is left on
+xpd_pb pb pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; holds the pmos mirror gates off
 
 * estimated wire loads
 Cw_ibias ibias vss 10f
@@ -27,5 +36,6 @@ Cw_vcm vcm vss 20f
 Cw_pb pb vss 5f
 Cw_ns0 ns0 vss 2f
 Cw_ns1 ns1 vss 2f
+Cw_pdb pdb vss 2f
 
 .ends bias_tree

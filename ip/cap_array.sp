@@ -215,7 +215,7 @@ xdb4 pb4 off4 vss vss sg13_lv_nmos w=16u l=0.13u ng=2 m=1 ; as xda0, scaled to t
 
 * filter capacitors with their trim
 .subckt cap_array cf_p_top cf_p_bottom cf_n_top cf_n_bottom c2_p_top c2_p_bottom c2_n_top c2_n_bottom c1_a c1_b
-+ trim4 trim3 trim2 trim1 trim0 vdd vss predistortion=0.933
++ trim4 trim3 trim2 trim1 trim0 pd vdd vss predistortion=0.933
 
 * Predistortion scales every capacitor, so it is set here only. It offsets the corner
 * lost to the finite OTA bandwidth and is tuned from the whole filter at tt.
@@ -232,24 +232,34 @@ xdb4 pb4 off4 vss vss sg13_lv_nmos w=16u l=0.13u ng=2 m=1 ; as xda0, scaled to t
 
 * code buffers
 * Each bit drives the NMOS switch gates true and the PMOS switch and pull-down gates inverted.
-xi0n off0 trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; static, speed does not matter
+* In power-down every bit reads 0, because the on NMOS switches over plates held at vss leak
+* 3.6 uA through their gates at ff_hot and code 13.
+xpd_inv_n pdb pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; static inverter, long for low leakage
+xpd_inv_p pdb pd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; static
+xpd_foot bits_low pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; shared foot of the five first inverters, static
+xi0n off0 trim0 bits_low vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; static, speed does not matter
 xi0p off0 trim0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; static
+xpd_bit0 off0 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; holds the bit off in power-down
 xj0n on0 off0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; static
 xj0p on0 off0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; static
-xi1n off1 trim1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xi0n
+xi1n off1 trim1 bits_low vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xi0n
 xi1p off1 trim1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xi0p
+xpd_bit1 off1 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xpd_bit0
 xj1n on1 off1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xj0n
 xj1p on1 off1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xj0p
-xi2n off2 trim2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xi0n
+xi2n off2 trim2 bits_low vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xi0n
 xi2p off2 trim2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xi0p
+xpd_bit2 off2 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xpd_bit0
 xj2n on2 off2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xj0n
 xj2p on2 off2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xj0p
-xi3n off3 trim3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xi0n
+xi3n off3 trim3 bits_low vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xi0n
 xi3p off3 trim3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xi0p
+xpd_bit3 off3 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xpd_bit0
 xj3n on3 off3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xj0n
 xj3p on3 off3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xj0p
-xi4n off4 trim4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xi0n
+xi4n off4 trim4 bits_low vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xi0n
 xi4p off4 trim4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xi0p
+xpd_bit4 off4 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xpd_bit0
 xj4n on4 off4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xj0n
 xj4p on4 off4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xj0p
 

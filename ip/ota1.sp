@@ -1,5 +1,5 @@
 * ota1: stage-1 OTA with CMFB
-.subckt ota1 inp inn outp outn ib vcm cmo cmg vdd vss
+.subckt ota1 inp inn outp outn ib vcm cmo cmg pd vdd vss
 
 * bias reference
 * mq pulls mb's drain down to the tail voltage, so that m0 copies mb at the same VDS.
@@ -87,6 +87,27 @@ xm19 su kp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1 ; mk2/4, 1.7 uA
 xm20 x1 su vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 ; tens of uA with su at VDD, off in normal operation
 xm21 x2 su vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 ; matches m20
 
+* power-down
+* Every bias and gate node is tied to the rail that turns its devices off. With the
+* references cut and the gates left floating, the start-up path would see the outputs low
+* and drive m5 and m6 on against the output clamps.
+xpd_inv_n pdb pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; static inverter, long for low leakage
+xpd_inv_p pdb pd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; static
+xpd_ib ib pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; static ties hold only leakage, so minimum size
+xpd_cg cg pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_su su pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib, outvotes m19
+xpd_sl sl pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_x1 x1 pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib, about 1 fF on x1
+xpd_x2 x2 pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; matches xpd_x1
+xpd_kp kp pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_zg zg pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_cl cl pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_cmo cmo pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_cmg cmg pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_cmb cmb pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_outp outp pd vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=1 ; takes up to 190 uA from a DAC left at its common mode, about 0.15 kohm
+xpd_outn outn pd vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=1 ; matches xpd_outp
+
 * estimated wire loads
 Cw_inp inp vss 15f
 Cw_inn inn vss 15f
@@ -115,5 +136,6 @@ Cw_cmb cmb vss 3f
 Cw_sl sl vss 3f
 Cw_cl cl vss 3f
 Cw_su su vss 2f
+Cw_pdb pdb vss 2f
 
 .ends ota1

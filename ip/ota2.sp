@@ -1,5 +1,5 @@
 * ota2: stage-2 OTA with CMFB
-.subckt ota2 inp inn outp outn ib vcm cmo cmg vdd vss
+.subckt ota2 inp inn outp outn ib vcm cmo cmg pd vdd vss
 
 * bias reference
 * mq holds mb's drain near the tail voltage, so the tail copies mb at matched VDS.
@@ -84,4 +84,23 @@ xm18 su cms vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 ; sinks far more than m19 in
 xm19 su zr vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 m=1 ; mr1/20, 0.5 uA
 xm20 x1 su vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 ; tens of uA with su at VDD, off in normal operation
 xm21 x2 su vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 ; matches m20
+
+* power-down
+* Every bias and gate node is tied to the rail that turns its devices off, as in ota1.
+xpd_inv_n pdb pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; static inverter, long for low leakage
+xpd_inv_p pdb pd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; static
+xpd_ib ib pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; static ties hold only leakage, so minimum size
+xpd_vcas vcas pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_su su pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib, outvotes m19
+xpd_sl sl pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_x1 x1 pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib, about 1 fF on x1
+xpd_x2 x2 pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; matches xpd_x1
+xpd_zr zr pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_zg zg pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_cl cl pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_cmo cmo pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_cmg cmg pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_bal bal pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; as xpd_ib
+xpd_outp outp pd vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=1 ; about 0.15 kohm, holds the mixer input at vss
+xpd_outn outn pd vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=1 ; matches xpd_outp
 .ends ota2

@@ -1,18 +1,18 @@
 * txfilter: third-order Butterworth low-pass
-.subckt txfilter_core inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss g1p g1n s1p s1n g2p g2n s2p s2n
+.subckt txfilter_core inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss g1p g1n s1p s1n g2p g2n s2p s2n
 + cmo1 cmg1 cmo2 cmg2
 
 * bias and amplifiers
-xbias ibias ib1 ib2 vcm vdd vss bias_tree
-xota1 g1p g1n a1p a1n ib1 vcm cmo1 cmg1 vdd vss ota1
-xota2 g2p g2n outp outn ib2 vcm cmo2 cmg2 vdd vss ota2
+xbias ibias ib1 ib2 vcm pd vdd vss bias_tree
+xota1 g1p g1n a1p a1n ib1 vcm cmo1 cmg1 pd vdd vss ota1
+xota2 g2p g2n outp outn ib2 vcm cmo2 cmg2 pd vdd vss ota2
 
 * resistors
 xres inp s1n inn s1p a1p s1n a1n s1p a1p xp a1n xn xp s2n xn s2p outp xp outn xn vss res_array
 
 * capacitors
 * Cf and C2 keep their top plates on the virtual grounds.
-xcap s1n a1p s1p a1n s2n outp s2p outn xp xn trim4 trim3 trim2 trim1 trim0 vdd vss cap_array
+xcap s1n a1p s1p a1n s2n outp s2p outn xp xn trim4 trim3 trim2 trim1 trim0 pd vdd vss cap_array
 
 * wire loads on long nets
 Cw_a1p a1p vss 40f
@@ -29,6 +29,7 @@ Cw_s2n s2n vss 30f
 * wire loads on short nets
 Cw_inp inp vss 5f
 Cw_inn inn vss 5f
+Cw_pd pd vss 5f
 Cw_g1p g1p vss 3f
 Cw_g1n g1n vss 3f
 Cw_g2p g2p vss 3f
@@ -43,7 +44,7 @@ Cw_cmg2 cmg2 vss 2f
 .ends txfilter_core
 
 * closed filter
-.subckt txfilter inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss
-xcore inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss g1p g1n g1p g1n g2p g2n g2p g2n cmo1 cmo1 cmo2 cmo2
+.subckt txfilter inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss
+xcore inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss g1p g1n g1p g1n g2p g2n g2p g2n cmo1 cmo1 cmo2 cmo2
 + txfilter_core
 .ends txfilter

@@ -4,11 +4,11 @@ OTA_LOADS = {
     # ota1 drives Rf and Cf into its virtual ground, and R1 into X, where R2 and R3 end on
     # the virtual ground and the output of ota2
     1: """xres{copy} g g g g {out}p g {out}n g {out}p x{copy}p {out}n x{copy}n x{copy}p g x{copy}n g g x{copy}p g x{copy}n 0 res_array
-xcap{copy} g {out}p g {out}n g g g g x{copy}p x{copy}n t4 t3 t2 t1 t0 vtrim 0 cap_array""",
+xcap{copy} g {out}p g {out}n g g g g x{copy}p x{copy}n t4 t3 t2 t1 t0 0 vtrim 0 cap_array""",
     # ota2 drives C2 into its virtual ground, the mixer, and R3 into X, where R1 and R2 end on
     # the output of ota1 and the virtual ground
     2: """xres{copy} g g g g g g g g g x{copy}p g x{copy}n x{copy}p g x{copy}n g {out}p x{copy}p {out}n x{copy}n 0 res_array
-xcap{copy} g g g g g {out}p g {out}n x{copy}p x{copy}n t4 t3 t2 t1 t0 vtrim 0 cap_array
+xcap{copy} g g g g g {out}p g {out}n x{copy}p x{copy}n t4 t3 t2 t1 t0 0 vtrim 0 cap_array
 rload{copy} {out}p {out}n 2k
 cload{copy} {out}p {out}n 2p""",
 }
@@ -79,7 +79,7 @@ def amplifier(stage, signoff_header, netlist, code):
     for copy, out in (("a", "oa"), ("b", "ob")):
         load = OTA_LOADS[stage].format(copy=copy, out=out)
         wires = OTA_WIRES.format(copy=copy, out=out)
-        copies.append(f"""xota{copy} g{copy}p g{copy}n {out}p {out}n ib{copy} vcm cm{copy} cm{copy} vdd{copy} 0 ota{stage}
+        copies.append(f"""xota{copy} g{copy}p g{copy}n {out}p {out}n ib{copy} vcm cm{copy} cm{copy} 0 vdd{copy} 0 ota{stage}
 iib{copy} vbias ib{copy} dc 10u
 vdd{copy} vdd{copy} 0 {{vdd}}
 {load}
@@ -151,7 +151,7 @@ vdd vdd 0 {{vdd}}
 ib 0 ibias dc 10u
 rib ibias 0 10meg
 cib ibias 0 1p
-xbias ibias ib1 ib2 vcm vdd 0 bias_tree
+xbias ibias ib1 ib2 vcm 0 vdd 0 bias_tree
 
 * the OTAs' bias inputs, held where the amplifier runs found them
 vib1 ib1 0 {ib1_v:.6f}
@@ -181,8 +181,9 @@ vcm emfc 0 {{vdd/2}}
 vdp emfp emfc dc 0 ac 0.5
 vdn emfc emfn dc 0 ac 0.5
 
-xdut inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
+xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include {root}/benches/trim_code.inc
+.include {root}/benches/pd_pin.inc
 .include {root}/benches/op_setup.inc
 
 .control
@@ -227,7 +228,7 @@ def cap_parasitics(signoff_header, netlist):
             level = "ac 1" if plate in driven else ""
             plates.append(f"v{plate}{copy} {plate}{copy} 0 dc {{vdd/2}} {level}".rstrip())
         plates.append(f"x{copy} ft{copy} fb{copy} gt{copy} gb{copy} ct{copy} cb{copy} dt{copy} db{copy} "
-                      f"ka{copy} kb{copy} trim4 trim3 trim2 trim1 trim0 vdd 0 cap_array")
+                      f"ka{copy} kb{copy} trim4 trim3 trim2 trim1 trim0 0 vdd 0 cap_array")
     body = "\n".join(plates)
     return header("model cap_array: plate capacitance to ground at every trim code", signoff_header, netlist) + f"""
 vdd vdd 0 {{vdd}}

@@ -27,7 +27,7 @@ STATE_INCLUDE = ".include benches/op_state.inc"
 
 # The stand-ins lack most nodes of the starting point and the ota2 replicas, and converge
 # without them.
-SETUP = re.compile(r"^\.include benches/op_setup\w*\.inc\n", re.MULTILINE)
+SETUP = re.compile(r"^\.include benches/(op_setup\w*|ota2_tail)\.inc\n", re.MULTILINE)
 REPLICA_TAIL = "@n.xreplica.xr0.nsg13_lv_nmos[ids]"
 
 # The stand-ins give each saturation voltage as a node vdss inside the device's instance,
@@ -60,6 +60,16 @@ def state_lines():
     return text
 
 
+def stand_in_tails(body):
+    """The deck with every tail probe on the stand-ins' sources, and saves that keep them."""
+    body = KIT_TAIL.sub(r"@i.\1.im0[current]", body).replace(REPLICA_TAIL, "@i.{$core}.xota2.im0[current]")
+
+    def save(match):
+        probes = [word for word in match.group(0).split()[1:] if word.startswith("@i.")]
+        return f"save all {' '.join(probes)}\n" if probes else ""
+    return SAVE.sub(save, body)
+
+
 def swap_pins(deck, first, second):
     """The deck with two pins of the block swapped on its xdut line."""
     lines = deck.splitlines(keepends=True)
@@ -89,7 +99,7 @@ def run_bench(bench, case, params, workdir, extra="", swap=None):
     body = re.sub(r"^\.include ip/\w+\.sp\n", "", body, flags=re.M)
     body = body.replace(STATE_INCLUDE, state_lines())
     body = SETUP.sub("", body)
-    body = SAVE.sub("", body)
+    body = stand_in_tails(body)
     body = KIT_VDSS.sub(r"v(\1.vdss)", body)
     body = body.replace(".include benches/", f".include {ROOT / 'benches'}/")
     header = ".temp 27\n.param vdd=1.2\n" + "".join(f".param {k}={v}\n" for k, v in params.items())

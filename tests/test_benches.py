@@ -315,3 +315,111 @@ def test_swing_cubic(bench):
 def test_swing_out_of_range_prints_nothing(bench, cubic):
     figures = bench("swing", "pole_filter.sp", **{**POLE, "cubic": cubic})
     assert "swing_mvpp" not in figures
+
+
+# power-down bench
+PD = dict(ioff_vdd=0.3e-6, ioff_bias=0.2e-6, ioff_dac=0.15e-6, tau=200e-9, gain=1, tail_ua=200, offset1_v=0,
+          offset2_v=0, hold_v=0, memory=0)
+
+
+def test_pd_known_current(bench):
+    figures = bench("pd", "pd_filter.sp", **PD)
+    assert figures["pd_vdd_ua"] == pytest.approx(0.3, rel=0.01)
+    assert figures["pd_ibias_ua"] == pytest.approx(0.2, rel=0.01)
+    assert figures["pd_dac_ua"] == pytest.approx(0.3, rel=0.01)
+    assert figures["pd_current_ua"] == pytest.approx(0.8, rel=0.01)
+    assert held("pd_current_ua", figures["pd_current_ua"], "pd")
+
+
+def test_pd_large_current_caught(bench):
+    figures = bench("pd", "pd_filter.sp", **{**PD, "ioff_vdd": 12e-6})
+    assert figures["pd_current_ua"] == pytest.approx(12.5, rel=0.01)
+    assert not held("pd_current_ua", figures["pd_current_ua"], "pd")
+
+
+@pytest.mark.parametrize("tau", [200e-9, 400e-9])
+def test_pd_wake_known(bench, tau):
+    # The DAC's common mode comes up in 20 ns with pd's falling edge.
+    figures = bench("pd", "pd_filter.sp", **{**PD, "tau": tau})
+    expected = settle_time(tau, slope=0.6 / 20e-9, ramp=20e-9) * 1e6
+    print(f"tau {tau * 1e9:.0f} ns: start {figures['start_us']:.3f} us, wake {figures['wake_us']:.3f} us, "
+          f"expected {expected:.3f} us")
+    assert figures["start_us"] == pytest.approx(expected, abs=0.01)
+    assert figures["wake_us"] == pytest.approx(expected, abs=0.01)
+    assert held("wake_us", figures["wake_us"], "pd")
+
+
+@pytest.mark.parametrize("tail_ua", [0, 300])
+def test_pd_dead_or_latched_amplifiers_fail(bench, tail_ua):
+    # With the tails out of their window the outputs still follow the DAC through the
+    # resistors, which the common-mode criterion alone would pass.
+    figures = bench("pd", "pd_filter.sp", **{**PD, "tail_ua": tail_ua})
+    assert figures["start_us"] == pytest.approx(6)
+    assert figures["wake_us"] == pytest.approx(6)
+    assert not held("wake_us", figures["wake_us"], "pd")
+    assert not held("start_us", figures["start_us"], "pd")
+
+
+def test_pd_wake_differential_outputs(bench):
+    figures = bench("pd", "pd_filter.sp", **{**PD, "offset1_v": 0.012, "offset2_v": -0.04})
+    assert figures["wake_vod1_mv"] == pytest.approx(12, abs=0.01)
+    assert figures["wake_vod2_mv"] == pytest.approx(-40, abs=0.01)
+    assert held("wake_vod1_mv", figures["wake_vod1_mv"], "pd")
+    assert not held("wake_vod2_mv", figures["wake_vod2_mv"], "pd")
+
+
+def test_pd_clamp_level(bench):
+    # outn sits at twice hold_v and outp at hold_v, so the larger one is read
+    figures = bench("pd", "pd_filter.sp", **{**PD, "dac_hold": 1, "hold_v": 0.02})
+    assert figures["out_hold_mv"] == pytest.approx(40, abs=0.01)
+    assert figures["a1_hold_mv"] == pytest.approx(10, abs=0.01)
+    assert figures["dac_hold_ua"] == pytest.approx(0.3, rel=0.01)
+    assert held("out_hold_mv", figures["out_hold_mv"], "pd")
+
+
+def test_pd_clamp_lost_caught(bench):
+    figures = bench("pd", "pd_filter.sp", **{**PD, "dac_hold": 1, "hold_v": 0.3})
+    assert figures["out_hold_mv"] == pytest.approx(600, abs=0.01)
+    assert not held("out_hold_mv", figures["out_hold_mv"], "pd")
+
+
+def test_pd_without_tails_fails(bench):
+    with pytest.raises(BenchFailed):
+        bench("pd", "two_pole_startup.sp", tau_first=40e-9, tau_out=40e-9)
+
+
+# power-down pulse bench
+def test_pd_pulse_keeps_gain(bench):
+    figures = bench("pd_pulse", "pd_filter.sp", **PD)
+    expected = db(1 / complex(1, 2 * math.pi * 1e6 * 200e-9))
+    assert figures["gain_before_db"] == pytest.approx(expected, abs=0.02)
+    assert figures["gain_after_db"] == pytest.approx(expected, abs=0.02)
+    assert figures["gain_change_db"] < 0.01
+    for name in ("gain_change_db", "vod1_idle_mv", "vod2_idle_mv"):
+        assert held(name, figures[name], "pd_pulse"), name
+
+
+def test_pd_pulse_gain_step_caught(bench):
+    figures = bench("pd_pulse", "pd_filter.sp", **{**PD, "memory": 0.05})
+    assert figures["gain_change_db"] == pytest.approx(db(1.05), abs=0.01)
+    assert not held("gain_change_db", figures["gain_change_db"], "pd_pulse")
+
+
+def test_pd_pulse_idle_outputs(bench):
+    # a short lag, so that the tone's tail is gone 1 us after it stops
+    figures = bench("pd_pulse", "pd_filter.sp", **{**PD, "tau": 50e-9, "offset1_v": -0.02, "offset2_v": 0.05})
+    assert figures["vod1_idle_mv"] == pytest.approx(-20, abs=0.01)
+    assert figures["vod2_idle_mv"] == pytest.approx(50, abs=0.01)
+    assert not held("vod2_idle_mv", figures["vod2_idle_mv"], "pd_pulse")
+
+
+@pytest.mark.parametrize("tail_ua", [0, 300])
+def test_pd_pulse_dead_or_latched_fails(bench, tail_ua):
+    figures = bench("pd_pulse", "pd_filter.sp", **{**PD, "tail_ua": tail_ua})
+    for name in ("gain_change_db", "vod1_idle_mv", "vod2_idle_mv"):
+        assert not held(name, figures[name], "pd_pulse"), name
+
+
+def test_pd_pulse_without_tails_fails(bench):
+    with pytest.raises(BenchFailed):
+        bench("pd_pulse", "two_pole_startup.sp", tau_first=40e-9, tau_out=40e-9)

@@ -3,7 +3,7 @@
 * The DM breaks also return their input common mode in phase, gain b through one pole pc.
 * Needs .param dm1_sign (1, or -1 for a positive DM loop around ota1) and icm1_gain.
 
-.subckt txfilter_core inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss g1p g1n s1p s1n g2p g2n s2p s2n
+.subckt txfilter_core inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss g1p g1n s1p s1n g2p g2n s2p s2n
 + cmo1 cmg1 cmo2 cmg2
 rin1 inp vss 1k
 rin2 inn vss 1k

@@ -2,7 +2,7 @@
 * Needs .param vdd. Each OTA is a transconductor into one RC pole, A0 1000 and GBW 50 MHz,
 * with 120 ohm and 0.5 pF a side; its only noisy part at the input is rd.
 
-.subckt ota1 inp inn outp outn ib vcm cmo cmg vdd vss
+.subckt ota1 inp inn outp outn ib vcm cmo cmg pd vdd vss
 cinp inp vss 0.5p
 cinn inn vss 0.5p
 gd vss d inp inn 1e-5
@@ -17,8 +17,8 @@ rcm cmo vss 1k noisy=0
 rsupply vdd vss 1.2k noisy=0
 .ends ota1
 
-.subckt ota2 inp inn outp outn ib vcm cmo cmg vdd vss
-xota inp inn outp outn ib vcm cmo cmg vdd vss ota1
+.subckt ota2 inp inn outp outn ib vcm cmo cmg pd vdd vss
+xota inp inn outp outn ib vcm cmo cmg pd vdd vss ota1
 .ends ota2
 
 * filter resistors, ideal and noiseless
@@ -38,7 +38,7 @@ r3_n r3_n_a r3_n_b 2k noisy=0
 
 * filter capacitors at code 13 from a 54.04 fF unit, with the off bits of Cf and C2 on the top plates
 .subckt cap_array cf_p_top cf_p_bottom cf_n_top cf_n_bottom c2_p_top c2_p_bottom c2_n_top c2_n_bottom c1_a c1_b
-+ trim4 trim3 trim2 trim1 trim0 vdd vss
++ trim4 trim3 trim2 trim1 trim0 pd vdd vss
 ccf_p cf_p_top cf_p_bottom {324*54.04f}
 ccf_n cf_n_top cf_n_bottom {324*54.04f}
 cc2_p c2_p_top c2_p_bottom {108*54.04f}

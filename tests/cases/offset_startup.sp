@@ -1,7 +1,7 @@
 * stand-in with fixed differential outputs after one RC lag
 * Needs .param tau, offset1_v, offset2_v.
 
-.subckt txfilter inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt txfilter inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss
 xcore inp inn outp outn ibias vdd vss offset_startup_core
 .ends txfilter
 

@@ -1,7 +1,7 @@
 * stand-in for ota2 with an exact differential gain
 * Needs .param ota_gain. The kit's rppd and cap_cmim are replaced by ideal parts.
 
-.subckt ota2 inp inn outp outn ib vcm cmo cmg vdd vss
+.subckt ota2 inp inn outp outn ib vcm cmo cmg pd vdd vss
 rib ib vss 40k
 bop outp vss v = v(vcm) + {ota_gain}*0.5*v(inp,inn)
 bon outn vss v = v(vcm) - {ota_gain}*0.5*v(inp,inn)
@@ -19,7 +19,7 @@ c1 top bottom {m*1.5e-3*(w*1e6)*(l*1e6)*1e-12}
 
 * capacitors of the biquad at the untrimmed code, ideal
 .subckt cap_array cf_p_top cf_p_bottom cf_n_top cf_n_bottom c2_p_top c2_p_bottom c2_n_top c2_n_bottom c1_a c1_b
-+ trim4 trim3 trim2 trim1 trim0 vdd vss
++ trim4 trim3 trim2 trim1 trim0 pd vdd vss
 c2p c2_p_top c2_p_bottom 5.84p
 c2n c2_n_top c2_n_bottom 5.84p
 c1 c1_a c1_b 26.3p

@@ -1,6 +1,6 @@
 * stand-in whose core has filter outputs but no ota1 outputs
 
-.subckt txfilter inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt txfilter inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss
 xcore inp inn outp outn ibias vdd vss outputs_only_core
 .ends txfilter
 

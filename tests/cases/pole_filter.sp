@@ -1,7 +1,7 @@
 * single-pole stand-in for the filter
 * Needs .param pole_hz, ota1_gain, ota2_gain, offset_v, offset1_v, cubic, shift, tail1_ua, tail2_ua.
 
-.subckt txfilter inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt txfilter inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss
 xcore inp inn outp outn ibias vdd vss g1p g1n g1p g1n g2p g2n g2p g2n cmo1 cmo1 cmo2 cmo2
 + pole_core
 .ends txfilter

@@ -1,6 +1,6 @@
 * passive third-order RC ladder in place of the filter
 
-.subckt txfilter inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt txfilter inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss
 xcore inp inn outp outn ibias vdd vss ladder_core
 .ends txfilter
 

@@ -1,7 +1,7 @@
 * stand-in with separate stage-1 and output time constants
 * Needs .param tau_first, tau_out.
 
-.subckt txfilter inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt txfilter inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss
 xcore inp inn outp outn ibias vdd vss startup_core
 .ends txfilter
 
