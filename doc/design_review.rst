@@ -9,7 +9,9 @@ finding now. A second review of the plan added the case S1, a review of
 the first circuit added C1 to C4, a review of the signed-off filter added F1
 to F9, and a review of the plan for trim, the I/Q pair and power-down added
 E1 to E5. E3 and E5 concern the trim and are listed here. E1, E2 and E4
-concern the I/Q pair and the calibration, and are listed with them.
+concern the I/Q pair and the calibration, and are listed with them. Of the
+review of the trimmed filter and of its repair plan, G6 and P3 concern
+power-down and are listed here.
 
 .. list-table::
    :header-rows: 1
@@ -323,6 +325,30 @@ concern the I/Q pair and the calibration, and are listed with them.
        and the rows ``pm_dm_ota1_trim``, ``pm_dm_ota2_trim``,
        ``pm_cm_ota1_trim`` and ``pm_cm_ota2_trim`` (bench ``loop`` at codes
        0 and 31) at every corner.
+   * - G6
+     - With the reference cut and the outputs pulled to vss, ota2's m19
+       gate floats 0.15 V below VDD while m18 sees 20 mV, so su rises, m20
+       and m21 pull x1 and x2 down and m5 and m6 drive into the clamps:
+       2.5 rising to 6.0 mA, still 4.3 mA after 36 us.
+     - serious
+     - Every bias and gate node is tied in power-down to the rail that turns
+       its devices off (node list in the datasheet's power-down section),
+       ota1's outputs and the filter outputs are clamped to vss, and the
+       trim bits read 0.
+     - Rows ``pd_current`` (tt) and ``pd_current_corners`` (bench ``pd``),
+       entered from a running filter, at every corner, and the planted
+       fault ``ota1_bias_gate_floating``.
+   * - P3
+     - With the outputs held at vss, a DAC left at its common mode drives
+       75 to 150 uA per side through the filter resistors, and a tied ibias
+       sinks the 10 uA reference, neither through vdd.
+     - serious
+     - The power-down current adds vdd, the ibias pin and both DAC outputs,
+       the datasheet states that the reference and the DAC are off in
+       power-down, and ota1's output clamps are sized for the DAC at its
+       common mode.
+     - Rows ``pd_current`` and ``pd_current_corners``, and ``pd_clamp``
+       (bench ``pd`` with the DAC held at its common mode) at every corner.
 
 Findings not taken
 ------------------

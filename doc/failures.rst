@@ -645,3 +645,19 @@ ss_bcs_cold. At 25.5 um the cascode keeps 53.0 mV at ss_hot, the pair 57.7 mV
 over the tone at ss_cold, and every sign-off headroom row is met, but ota2's
 pair keeps 47.0 mV at the ss_bcs_cold pairing, which stays open with the
 fs_hot cascode (now 48.0 mV).
+
+Power-down current at ff_hot with the trim code held
+----------------------------------------------------
+
+The first cut of power-down tied every bias node of the bias tree and both
+OTAs and clamped the outputs, but left the trim code as the pins set it. In
+``signoff sim signoff/txfilter.toml pd --corner ff_hot --schematic`` the
+power-down current read 13.4 uA against its 10 uA limit (0.63 uA at tt). An
+operating point in power-down with a 0 V source in each block's supply gave
+3.8 uA for cap_array alone, nearly all of it the gate current of the on NMOS
+trim switches (bits 0, 2 and 3 at code 13), whose channels sit at vss once
+the outputs are clamped. At code 0 cap_array drew 0.22 uA. The code buffers
+now read every bit as 0 in power-down, and the same run reads 9.73 uA at
+ff_hot and 0.24 uA at tt. The rest is the off current of the output devices
+m5 and m6 (4.4 uA at ff_hot, with the full supply across them) and of the
+tails and CMFB tails under the tied nodes, which the ties cannot remove.

@@ -71,6 +71,7 @@ Every open item, with its best figure and reason, is listed in `signoff/pending`
 | inp, inn | input | differential input from the DAC, common mode VDD/2 |
 | outp, outn | output | differential output to the mixer, common mode VDD/2 |
 | ibias | input | 10 uA bias current into an NMOS diode |
+| pd | input | power-down, static CMOS level, high for power-down |
 | trim4 to trim0 | input | capacitor trim code, static CMOS levels, code 13 untrimmed |
 | vdd, vss | supply | 1.08 to 1.32 V |
 

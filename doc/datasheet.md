@@ -15,13 +15,14 @@ You instantiate `txfilter` from `ip/txfilter.sp` together with the leaf blocks i
 | inp, inn | input | differential input from the DAC, common mode VDD/2 |
 | outp, outn | output | differential output to the mixer, common mode VDD/2 |
 | ibias | input | 10 uA bias current, sunk into an NMOS diode |
+| pd | input | power-down, static CMOS level, high for power-down; hold it low to run |
 | trim4 to trim0 | input | capacitor trim code, static CMOS levels, MSB first; 13 is the untrimmed state |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | substrate and ground |
 
 `txfilter_core` is the same circuit with its differential-mode loop breaks (g1p/g1n against s1p/s1n, g2p/g2n against s2p/s2n) and its common-mode breaks (cmo1/cmg1, cmo2/cmg2) brought out as separate ports. It is meant for the stability testbench, and in `txfilter` each pair is one net.
 
-The filter has no logic, no registers and no enable. It settles from a supply ramp on its own (see the `startup` row).
+The filter has no logic and no registers. It settles from a supply ramp on its own (see the `startup` row) while pd is low, and from the falling edge of pd (see [Power-down](#power-down)).
 
 ## Supply, temperature and corners
 
@@ -176,6 +177,48 @@ The loss rises steeply near the 1 dB point, so each figure holds to within 50 mV
 ### Power
 
 The supply power is 2.95 mW at tt, idle, from the start-up testbench's transient (the `power` row of the clean-clone run on commit c224c2d). Its split by block is in the last table of [Sign-off rows](datasheet_rows.md), where the two OTAs come from the model testbench, which runs each OTA alone with its own supply. In the model testbench's runs on commit cbfc4eb, ota1 draws 1.27 mW and ota2 1.60 mW at tt, and the bias tree with the vcm divider 0.04 mW. ota2 draws the most at ff_hot (1.97 mW), where the second stage's current rises with the fast sinks.
+
+## Power-down
+
+When pd is high, the filter draws only leakage. The bias tree stops its mirrors and cuts the vcm divider at its top, every bias and gate node of both OTAs is tied to the rail that turns its devices off, and small NMOS clamps hold ota1's outputs and the filter outputs at vss, so that the mixer sees a defined input. Each block makes the complement of pd from its own inverter. A reference cut without the ties would leave the mirror gates floating, and the start-up path would then drive the output stages on against the clamps (several mA), so every node in the table below is tied.
+
+| Block | Node | Held at | Devices held off |
+|---|---|---|---|
+| bias_tree | ibias | vss | mn0 to mn3 |
+| bias_tree | pb | vdd | mp0 to mp2 |
+| bias_tree | vcm | vss, divider cut | r1, r2, and mq and the CMFB reference input of both OTAs |
+| ota1, ota2 | ib | vss | mb, m0, m7, m8, mr3, mc0, and mk1 in ota1 |
+| ota1, ota2 | x1, x2 | vdd | m5, m6, m13, m14 |
+| ota1, ota2 | su | vss | m20, m21 |
+| ota1 | kp | vdd | mk2, mk3, m19 |
+| ota2 | zr | vdd | mr1, mk5, m19 |
+| ota1 (cg), ota2 (vcas) | cascode gate | vss | m11, m12, mk4 |
+| ota1, ota2 | cmo, cmg | vdd | mc3, m3, m4 |
+| ota1, ota2 | zg | vdd | mz1, mz2, mr2 |
+| ota1, ota2 | sl | vss | m15, m16 |
+| ota1, ota2 | cl | vdd | m17, m9, m10 |
+| ota1 (cmb), ota2 (bal) | CMFB balance diode | vdd | mc4 |
+| ota1 | outputs (a1p, a1n) | vss, through about 0.15 kohm | |
+| ota2 | outp, outn | vss, through about 0.15 kohm | |
+| cap_array | trim bits | code 0 whatever the pins, off plates at vss | every trim switch |
+
+In power-down you must stop the 10 uA reference where it is made and turn the DAC off with its outputs at vss. The power-down current below counts every source: vdd, the ibias pin and both DAC outputs. A reference left on flows into the tie of ibias and adds its 10 uA. A DAC left at its common mode drives the filter resistors into the clamps on ota1's outputs, which then sit about 20 mV above vss while the filter outputs stay within 1 mV of it, and the DAC then supplies 236 to 357 uA in all.
+
+To wake the filter up, take pd low and start the reference and the DAC with it. The filter has settled when the start-up criterion holds: both OTAs' output common modes within 10 mV of their final values and within 0.1 VDD of VDD/2, the differential output within 5 mV, and both tail currents within 180 to 220 uA. The same holds after a power-up with pd held high through the supply ramp. The trim code can stay on the pins through power-down, and the switches return with the wake-up.
+
+The figures below come from `signoff sim signoff/txfilter.toml pd pd_pulse --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic` on the circuits of commit 7c0f853. ota2 runs from its schematic because its drawn layout predates the power-down devices. The power-down current is read over the last microsecond of 3 us in power-down, entered from a running filter. The wake-up is from pd falling after that, and the start from pd falling 0.5 us after a 1 us supply ramp with pd high.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Power-down current, uA | 1 at tt, 10 elsewhere | 0.24 | 0.02 | 0.81 | 0.10 | 9.73 |
+| Wake-up time, us | 5 | 1.14 | 1.73 | 1.32 | 0.95 | 0.72 |
+| Start after a power-up with pd high, us | 5 | 1.15 | 1.73 | 1.32 | 0.95 | 0.73 |
+| Higher filter output with the DAC at its common mode, mV | 50 | 0.54 | 0.54 | 0.74 | 0.48 | 0.80 |
+| ota1's higher output with the DAC at its common mode, mV | | 17.8 | 17.1 | 19.8 | 17.6 | 21.3 |
+| DAC current with the DAC at its common mode, uA | | 291 | 241 | 236 | 357 | 349 |
+| Change of the 1 MHz tone gain across a 2 us pd pulse, dB | 0.1 | 0.00000 | 0.00001 | 0.00001 | 0.00000 | 0.00000 |
+
+Nearly all of the 9.73 uA at ff_hot is the off current of the output devices m5 and m6, which carry the full supply with their gates tied to vdd and their drains clamped at vss (4.4 uA in an operating point in power-down), and of the tails and CMFB tails under the tied nodes. It leaves 3 % of the 10 uA budget, and it falls slowly with time in power-down (9.59 uA after 20 us). The pd pulse of the `pd_pulse` testbench comes during a full-scale 1 MHz tone with the DAC and the reference left running, and both OTAs' differential outputs are within 0.002 mV of zero at idle afterwards, with both tails in their window. With pd low the power-down devices move no row by more than a few hundredths of its unit at tt and ss_hot (`signoff sim signoff/txfilter.toml ac noise loop startup --corner tt,ss_hot --schematic`, before and after): the largest changes are 0.06 deg of phase margin, 0.006 dB of attenuation at 50 MHz, 0.02 us of start-up and 0.9 mV of output common mode, from the divider's cut device.
 
 ## Behavioural model
 
