@@ -1,10 +1,8 @@
 * settling after one release of pd
 
-* Include in the control block of pd.sp, after the end values of one phase are measured over
-* its last microsecond and release and finish are set. The start-up bench's criterion:
-* both common modes within 10 mV and the differential output within 5 mV of their end
-* values, both common modes within 0.1 VDD of VDD/2, and both tails in 180 to 220 uA over
-* the last microsecond. A phase that fails it reads as its whole length.
+* Include in the control block of pd.sp once a phase's end values over its last microsecond,
+* release and finish are set. A phase that never settles, ends away from VDD/2 or ends with a
+* tail out of its window reads as its whole length.
 
 * flag every point away from the end values
 let off1 = abs(cm1 - cm1_end) gt 0.01
