@@ -31,10 +31,9 @@ SETUP = re.compile(r"^\.include benches/(op_setup\w*|ota2_tail)\.inc\n", re.MULT
 REPLICA_TAIL = "@n.xreplica.xr0.nsg13_lv_nmos[ids]"
 
 # The stand-ins give each saturation voltage as a node vdss inside the device's instance,
-# and save every vector, because their saves would name the kit's devices. A save of every
-# vector and the tails is kept, with the tails read from the stand-ins' sources.
+# and save every vector, because their saves would name the kit's devices.
 KIT_VDSS = re.compile(r"@n\.([\w.{}$]+)\.nsg13_lv_nmos\[vdss\]")
-SAVE = re.compile(r"^save (?!all ).*\n", re.MULTILINE)
+SAVE = re.compile(r"^save .*\n", re.MULTILINE)
 
 
 def errors(log, bench):
@@ -59,6 +58,16 @@ def state_lines():
         raise BenchFailed("op_state.inc: the tail probes of ota1 and of ota2's replica are not both found")
     text = text.replace(REPLICA_TAIL, "@i.{$core}.xota2.im0[current]")
     return text
+
+
+def stand_in_tails(body):
+    """The deck with every tail probe on the stand-ins' sources, and saves that keep them."""
+    body = KIT_TAIL.sub(r"@i.\1.im0[current]", body).replace(REPLICA_TAIL, "@i.{$core}.xota2.im0[current]")
+
+    def save(match):
+        probes = [word for word in match.group(0).split()[1:] if word.startswith("@i.")]
+        return f"save all {' '.join(probes)}\n" if probes else ""
+    return SAVE.sub(save, body)
 
 
 def swap_pins(deck, first, second):
@@ -89,10 +98,8 @@ def run_bench(bench, case, params, workdir, extra="", swap=None):
     body = body.replace(block.group(0), f".include {CASES / case}")
     body = re.sub(r"^\.include ip/\w+\.sp\n", "", body, flags=re.M)
     body = body.replace(STATE_INCLUDE, state_lines())
-    body = KIT_TAIL.sub(r"@i.\1.im0[current]", body)
-    body = body.replace(REPLICA_TAIL, "@i.{$core}.xota2.im0[current]")
     body = SETUP.sub("", body)
-    body = SAVE.sub("", body)
+    body = stand_in_tails(body)
     body = KIT_VDSS.sub(r"v(\1.vdss)", body)
     body = body.replace(".include benches/", f".include {ROOT / 'benches'}/")
     header = ".temp 27\n.param vdd=1.2\n" + "".join(f".param {k}={v}\n" for k, v in params.items())

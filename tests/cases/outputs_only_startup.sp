@@ -2,7 +2,7 @@
 
 .param tail1_ua=200 tail2_ua=200
 
-.subckt txfilter inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt txfilter inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss
 xcore inp inn outp outn ibias vdd vss outputs_only_core
 .ends txfilter
 

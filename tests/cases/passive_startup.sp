@@ -1,6 +1,6 @@
 * stand-in whose amplifiers are off: the resistors alone tie every node to the DAC
 
-.subckt txfilter inp inn outp outn ibias trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt txfilter inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss
 xcore inp inn outp outn ibias vdd vss passive_core
 .ends txfilter
 
