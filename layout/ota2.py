@@ -45,6 +45,22 @@ m18  n su     cms  vss    vss  2    1    1   1
 m19  p su     zr   vdd    vdd  2    0.2  1   1
 m20  n x1     su   vss    vss  1    1    1   1
 m21  n x2     su   vss    vss  1    1    1   1
+pdin n pdb    pd   vss    vss  0.5  0.5  1   1
+pdip p pdb    pd   vdd    vdd  1    0.5  1   1
+pdib n ib     pd   vss    vss  1    0.5  1   1
+pdvc n vcas   pd   vss    vss  1    0.5  1   1
+pdsu n su     pd   vss    vss  1    0.5  1   1
+pdsl n sl     pd   vss    vss  1    0.5  1   1
+pdx1 p x1     pdb  vdd    vdd  1    0.5  1   1
+pdx2 p x2     pdb  vdd    vdd  1    0.5  1   1
+pdzr p zr     pdb  vdd    vdd  1    0.5  1   1
+pdzg p zg     pdb  vdd    vdd  1    0.5  1   1
+pdcl p cl     pdb  vdd    vdd  1    0.5  1   1
+pdco p cmo    pdb  vdd    vdd  1    0.5  1   1
+pdcg p cmg    pdb  vdd    vdd  1    0.5  1   1
+pdba p bal    pdb  vdd    vdd  1    0.5  1   1
+pdop n outp   pd   vss    vss  5    0.13 1   1
+pdon n outn   pd   vss    vss  5    0.13 1   1
 """
 
 # passives: name, type, plus, minus, w (um), l (um); a capacitor's plus is its top plate
@@ -58,7 +74,7 @@ cs1  cmim cms  outp 26 26
 cs2  cmim cms  outn 26 26
 """
 
-PORTS = "inp inn outp outn ib vcm cmo cmg vdd vss".split()
+PORTS = "inp inn outp outn ib vcm cmo cmg pd vdd vss".split()
 LABELS = PORTS + ["tail"]
 WIDE = {"vdd", "vss", "outp", "outn"}
 
@@ -113,8 +129,13 @@ pair = interleave("m1", "m2", 5)[0]
 out_rows = interleave("m7", "m8", 2, rows=5)
 pmos_rows = interleave("m5", "m6", 8, rows=2)
 bias = split("mb", 2) + split("m0", 2) + split("mr3", 2) + split("mc0", 2)
+
+# power-down ties in the spare ends of the short rows, the output clamps beside the sinks
+pd_n = [unit for name in ("pdop", "pdon", "pdin", "pdib", "pdvc", "pdsu", "pdsl") for unit in split(name, 1)]
+pd_p = [unit for name in ("pdip", "pdx1", "pdx2", "pdzr", "pdzg", "pdcl", "pdco", "pdcg", "pdba")
+        for unit in split(name, 1)]
 ROWS = ([("n", [("vss", bias[:13])]), ("n", [("vss", bias[13:])])]
-        + [("n", [("vss", r)]) for r in out_rows]
+        + [("n", [("vss", r)]) for r in out_rows[:-1]] + [("n", [("vss", out_rows[-1] + pd_n)])]
         + [("n", [("vss", [dummy("m1")] + pair + [dummy("m1")])]),
            ("n", [("vss", interleave("m11", "m12", 6)[0] + split("mk4", 1) + split("mq", 3)
                    + interleave("mc1", "mc2", 5)[0] + interleave("m15", "m16", 1)[0]
@@ -123,7 +144,7 @@ ROWS = ([("n", [("vss", bias[:13])]), ("n", [("vss", bias[13:])])]
                    + interleave("m13", "m14", 3)[0])]),
            ("p", [("vdd", pmos_rows[1] + mirror(["m9", "m17", "m10"], 3) + split("mr1", 4) + split("mk5", 4))]),
            ("p", [("x1", split("mz1", 72)), ("x2", split("mz2", 72)), ("zr", split("mr2", 8)),
-                  ("vdd", split("m19", 1))])])
+                  ("vdd", split("m19", 1) + pd_p)])])
 
 # layers
 L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), via1=(19, 0), m2=(10, 0), via2=(29, 0),
