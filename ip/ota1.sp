@@ -65,6 +65,10 @@ xmr2 zg zg zr zr sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; m5's length
 xmr3 zg ib vss vss sg13_lv_nmos w=20u l=2u ng=4 m=1 ; 1x mb, 10 uA
 
 * common-mode feedback
+* The error amplifier senses the virtual grounds, not the outputs, and holds their common
+* mode at vcm. A DAC common mode off VDD/2 then moves the outputs by the same amount the
+* other way and leaves the tail, pair and cascode where they are. cms senses the outputs
+* for the start-up device only.
 xrs1 outp cms vss rhigh w=1u l=35u b=0 m=1 ; 52 kohm, light load on the outputs
 xrs2 outn cms vss rhigh w=1u l=35u b=0 m=1 ; matches rs1
 xcb1 cms outp cap_cmim w=28u l=28u ; 1.2 pF bypass, bottom plate on outp
@@ -72,8 +76,9 @@ xcb2 cms outn cap_cmim w=28u l=28u ; matches cb1
 * The error amplifier runs at 80 uA so that the pole at cmo stays clear of the CM
 * crossover with the gate load of m3 and m4.
 xmc0 tailcm ib vss vss sg13_lv_nmos w=160u l=2u ng=32 m=1 ; 8x mb, 84 uA at tt
-xmc1 cmo cms tailcm vss sg13_lv_nmos w=80u l=0.5u ng=8 m=1 ; weak inversion for tailcm headroom at ss_cold
-xmc2 cmb vcm tailcm vss sg13_lv_nmos w=80u l=0.5u ng=8 m=1 ; matches mc1
+xmc1 cmo inp tailcm vss sg13_lv_nmos w=40u l=0.5u ng=4 m=1 ; half of mc2, weak inversion for tailcm headroom at ss_cold
+xmc5 cmo inn tailcm vss sg13_lv_nmos w=40u l=0.5u ng=4 m=1 ; matches mc1
+xmc2 cmb vcm tailcm vss sg13_lv_nmos w=80u l=0.5u ng=8 m=1 ; matches mc1 and mc5 together
 xmc3 cmo cmo vdd vdd sg13_lv_pmos w=45u l=1u ng=5 m=1 ; m3/1.78, centres the error amplifier with m9 at 20 uA
 xmc4 cmb cmb vdd vdd sg13_lv_pmos w=45u l=1u ng=5 m=1 ; balances mc3
 

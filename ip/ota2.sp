@@ -63,16 +63,19 @@ xmr1 zr zr vdd vdd sg13_lv_pmos w=40u l=0.2u ng=4 m=1 ; m5 density at 10 uA
 xmr2 zg zg zr zr sg13_lv_pmos w=40u l=0.3u ng=8 m=1 ; wide for headroom at ss_cold
 xmr3 zg ib vss vss sg13_lv_nmos w=16.8u l=5u ng=2 m=1 ; 1x mb, 10 uA
 
-* common-mode sense
+* output common-mode sense, for the start-up device
 xrs1 outp cms vss rppd w=1u l=150u m=1 b=0 ; about 39 kohm
 xrs2 outn cms vss rppd w=1u l=150u m=1 b=0 ; matches rs1
-xcs1 cms outp cap_cmim w=26u l=26u m=1 ; 1 pF, swamps the mc1 gate
+xcs1 cms outp cap_cmim w=26u l=26u m=1 ; 1 pF, swamps the m18 gate
 xcs2 cms outn cap_cmim w=26u l=26u m=1 ; matches cs1
 
 * common-mode error amplifier
+* It holds the virtual grounds' common mode at vcm, like ota1's, so that ota1's output
+* common mode, which follows the DAC's, leaves ota2's stack where it is and moves the outputs.
 xmc0 tailcm ib vss vss sg13_lv_nmos w=16.8u l=5u ng=2 m=4 ; 4x mb, 40 uA
-xmc1 cmo cms tailcm vss sg13_lv_nmos w=100u l=1u ng=10 m=1 ; weak inversion keeps tailcm up
-xmc2 bal vcm tailcm vss sg13_lv_nmos w=100u l=1u ng=10 m=1 ; matches mc1
+xmc1 cmo inp tailcm vss sg13_lv_nmos w=50u l=1u ng=5 m=1 ; half of mc2, weak inversion keeps tailcm up
+xmc5 cmo inn tailcm vss sg13_lv_nmos w=50u l=1u ng=5 m=1 ; matches mc1
+xmc2 bal vcm tailcm vss sg13_lv_nmos w=100u l=1u ng=10 m=1 ; matches mc1 and mc5 together
 xmc3 cmo cmo vdd vdd sg13_lv_pmos w=21.4u l=0.7u ng=2 m=1 ; m3/3, centres the error amplifier with m9 at 37 uA
 xmc4 bal bal vdd vdd sg13_lv_pmos w=21.4u l=0.7u ng=2 m=1 ; matches mc3
 
