@@ -14,6 +14,6 @@ evcas rvcas 0 vcas 0 1
 einp rinp 0 inp 0 1
 xr0 rtail rib 0 0 sg13_lv_nmos w=16.8u l=5u ng=2 m=20
 xrc0 rtailcm rib 0 0 sg13_lv_nmos w=16.8u l=5u ng=2 m=4
-xr1 rd1 rinp rtail 0 sg13_lv_nmos w=300u l=1u ng=30 m=1
+xr1 rd1 rinp rtail 0 sg13_lv_nmos w=200u l=1u ng=20 m=1
 xr11 rx1 rvcas rd1 0 sg13_lv_nmos w=240u l=1u ng=24 m=1
 .ends ota2_replicas

@@ -11,8 +11,8 @@ xmq ib vcm nb vss sg13_lv_nmos w=24u l=0.5u ng=3 m=1 ; pair density, nb within 8
 
 * input pair and tail
 xm0 tail ib vss vss sg13_lv_nmos w=370u l=2u ng=74 m=1 ; 18.5x mb, 186 to 215 uA over the corners
-xm1 d1 inp tail vss sg13_lv_nmos w=240u l=0.5u ng=24 m=1 ; gm/Id 25 for noise and tail headroom, WL 120 um2
-xm2 d2 inn tail vss sg13_lv_nmos w=240u l=0.5u ng=24 m=1 ; matches m1
+xm1 d1 inp tail vss sg13_lv_nmos w=200u l=0.5u ng=20 m=1 ; gm/Id 25 for noise and tail headroom, WL 120 um2
+xm2 d2 inn tail vss sg13_lv_nmos w=200u l=0.5u ng=20 m=1 ; matches m1
 
 * pair cascode and its bias
 * The pair is cascoded because the NMOS intrinsic gain is only 20 to 40 in this kit.
@@ -25,7 +25,8 @@ xmk1 kp ib vss vss sg13_lv_nmos w=10.4u l=2u ng=2 m=1 ; 0.52x mb, 6.3 uA, sets t
 xmk2 kp kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; diode
 xmk3 cg kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; into the stack, returns through the tail
 xmk4 cg cg ks vss sg13_lv_nmos w=3u l=1u ng=1 m=1 ; 5x m11 density
-xrk ks tail vss rppd w=0.5u l=27.5u b=0 m=1 ; 14 kohm
+xrk ks tail vss rppd w=0.5u l=30u b=0 m=1 ; 15.6 kohm
+
 
 * first-stage loads
 * m13 and m14 sum the currents set by x1 and x2, so a differential signal leaves the sum
@@ -38,8 +39,8 @@ xrk ks tail vss rppd w=0.5u l=27.5u b=0 m=1 ; 14 kohm
 * centred.
 xm3 x1 cmg vdd vdd sg13_lv_pmos w=80u l=1u ng=8 m=1 ; 1.78x mc3, 74 uA at tt, WL 80 um2
 xm4 x2 cmg vdd vdd sg13_lv_pmos w=80u l=1u ng=8 m=1 ; matches m3
-xm13 sl x1 vdd vdd sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; m5/37.5, 9.5 uA at tt
-xm14 sl x2 vdd vdd sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; matches m13
+xm13 sl x1 vdd vdd sg13_lv_pmos w=48u l=0.2u ng=6 m=1 ; m5/37.5, 9.5 uA at tt
+xm14 sl x2 vdd vdd sg13_lv_pmos w=48u l=0.2u ng=6 m=1 ; matches m13
 xm15 sl sl vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; 19 uA, strong inversion lifts sl toward cl against DIBL
 xm16 cl sl vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; matches m15
 xm17 cl cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; 20 uA, VSD near that of m9
@@ -47,8 +48,8 @@ xm9 x1 cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; copies m17, L 0.5 um for 
 xm10 x2 cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; matches m9
 
 * second stage
-xm5 outp x1 vdd vdd sg13_lv_pmos w=900u l=0.2u ng=100 m=1 ; gm/Id 23, VSG 0.39 V at ss_hot keeps x1 high
-xm6 outn x2 vdd vdd sg13_lv_pmos w=900u l=0.2u ng=100 m=1 ; matches m5
+xm5 outp x1 vdd vdd sg13_lv_pmos w=1800u l=0.2u ng=200 m=1 ; gm/Id 23, VSG 0.39 V at ss_hot keeps x1 high
+xm6 outn x2 vdd vdd sg13_lv_pmos w=1800u l=0.2u ng=200 m=1 ; matches m5
 xm7 outp ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; 28x mb, 327 to 353 uA over the corners
 xm8 outn ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; matches m7
 
@@ -60,7 +61,7 @@ xmz1 cz1 zg x1 x1 sg13_lv_pmos w=288u l=0.2u ng=36 m=1 ; 12x mr2, 250 ohm at tt
 xmz2 cz2 zg x2 x2 sg13_lv_pmos w=288u l=0.2u ng=36 m=1 ; matches mz1
 xcc1 cz1 outp cap_cmim w=63u l=63u ; 6.0 pF, 53 MHz crossover at tt, bottom plate on outp
 xcc2 cz2 outn cap_cmim w=63u l=63u ; matches cc1
-xmr1 zr zr vdd vdd sg13_lv_pmos w=21u l=0.2u ng=3 m=1 ; m5/43 at 10 uA, 1.3x m5 density makes up for m5 DIBL at ss_cold
+xmr1 zr zr vdd vdd sg13_lv_pmos w=42u l=0.2u ng=6 m=1 ; m5/43 at 10 uA, 1.3x m5 density makes up for m5 DIBL at ss_cold
 xmr2 zg zg zr zr sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; m5's length
 xmr3 zg ib vss vss sg13_lv_nmos w=20u l=2u ng=4 m=1 ; 1x mb, 10 uA
 
