@@ -645,3 +645,56 @@ ss_bcs_cold. At 25.5 um the cascode keeps 53.0 mV at ss_hot, the pair 57.7 mV
 over the tone at ss_cold, and every sign-off headroom row is met, but ota2's
 pair keeps 47.0 mV at the ss_bcs_cold pairing, which stays open with the
 fs_hot cascode (now 48.0 mV).
+
+Input stages out of room under the tone and with the DAC off centre
+--------------------------------------------------------------------
+
+Over the full-scale 500 kHz tone, ota1's cascode kept 54.4 mV at ss_hot with
+the DAC common mode at VDD/2 and 34.5 mV with it 50 mV high, because ota1's
+virtual grounds sit halfway between the DAC's and the output common mode, and
+the tail and the cascode gate rise with them while x1 stays. At fs_hot both
+cascodes kept about 24 mV at VDD/2, since a fast NMOS lifts the tail and the
+tone pulls x1 down by about 27 mV on the side whose m5 conducts most. Three
+changes were made, each checked with ``signoff sim`` of the headroom bench
+at the five corners and at six pairings with ``--schematic``, and then with
+the hd3 bench.
+
+#. The error amplifier of each OTA now senses its own virtual grounds (mc1
+   on inp, mc5 on inn) instead of the output sense node. The input stages no
+   longer see the DAC's common mode, which ota1's outputs take up the other
+   way and ota2's outputs follow. ota1 alone would have handed half the
+   shift to ota2's input, where ota2's tail (71.5 mV at ss_cold) and its
+   cascode over the tone (53 mV at ss_hot) had no room for it. The common-mode
+   margins rose (74.8 and 80.2 deg at ff_cold, ``signoff sim
+   signoff/txfilter.toml loop --corner ff_cold``).
+#. The second-stage devices m5 and m6 doubled in width in both OTAs (1800 and
+   3840 um), which lowers their source-gate drop by about 30 mV at 85 C. The
+   first try left the common-mode sense devices m13 and m14 at their old
+   width, so their share of m5's current halved and the output common modes
+   rose by 25 to 37 mV. m13, m14, the zero replica mr1 and the mirrors that
+   copy it (mk5, m19 in ota2) now scale with m5.
+#. The input pairs were narrowed (ota1 240 to 200 um, ota2 300 to 200 um).
+   Their larger VGS lowers the tail by about 17 mV at 85 C and by 12 mV at
+   -40 C, where the tails had room to give.
+
+With more room at 85 C, rk was lengthened (ota1 27.5 to 30 um, ota2 25.5 to
+29 um), which moves about 8 mV from each cascode to its pair and lifts ota2's
+pair at ss_bcs_cold to 54 mV over the tone. HD3 at ss_hot went from -57.6 to
+-55.7 dBc with the narrower pairs and wider second stages.
+
+Cascode current from a VGS over rppd
+------------------------------------
+
+To take the sheet resistance out of the pair's drain voltage, a follower
+loop (mv1, mv2) held one VGS of an NMOS sized as mk4 across 65 kohm of rppd,
+and a PMOS diode mirrored that current into the cascode bias in place of
+the copy of ib. The drop on rk then followed the NMOS threshold instead of the
+sheet: VGS(mv1) was 0.404 V at ss_cold and 0.286 V at fs_hot, and mk4's own
+VGS fell with its current, so ota1's pair kept 17.8 mV at fs_hot and 25.8 mV
+at ff_hot (``signoff sim`` of the headroom bench, idle). In ota1 the long
+PMOS diode also left mv2 in triode at ss_cold. The branch was removed. The
+pair's drain voltage is the drop on rk, which follows the sheet, plus a VGS
+difference of mk4 and m11, which rises with temperature like the pair's
+saturation voltage. The drop that the hot corners need without the sheet
+would have to be flat over process as well, which neither a VGS nor a
+fixed current through rppd gives.

@@ -7,11 +7,11 @@
 * At ff_hot the gate of mb sits 0.26 V below the tail, so mq cannot lift nb that far, and
 * every copy of mb is 2 um long to keep the DIBL that remains small.
 xmb nb ib vss vss sg13_lv_nmos w=20u l=2u ng=4 m=1 ; 10 uA at 1 uA/sq, 5 um fingers like every copy
-xmq ib vcm nb vss sg13_lv_nmos w=24u l=0.5u ng=3 m=1 ; pair density, nb within 8 mV of the tail at ss_cold
+xmq ib vcm nb vss sg13_lv_nmos w=24u l=0.5u ng=3 m=1 ; 0.9x pair density, nb within 4 mV of the tail at ss_cold, triode elsewhere
 
 * input pair and tail
 xm0 tail ib vss vss sg13_lv_nmos w=370u l=2u ng=74 m=1 ; 18.5x mb, 186 to 215 uA over the corners
-xm1 d1 inp tail vss sg13_lv_nmos w=200u l=0.5u ng=20 m=1 ; gm/Id 25 for noise and tail headroom, WL 120 um2
+xm1 d1 inp tail vss sg13_lv_nmos w=200u l=0.5u ng=20 m=1 ; gm/Id 25 at tt, VGS lowers the tail at 85 C, WL 100 um2
 xm2 d2 inn tail vss sg13_lv_nmos w=200u l=0.5u ng=20 m=1 ; matches m1
 
 * pair cascode and its bias
@@ -19,13 +19,13 @@ xm2 d2 inn tail vss sg13_lv_nmos w=200u l=0.5u ng=20 m=1 ; matches m1
 * The cascode gate rides on the tail through mk4 and rk, so m1 keeps 0.19 to 0.22 V VDS.
 * mk4 runs at five times the density of m11, so that part of that VDS is a VGS difference,
 * which rises with temperature like the pair's saturation voltage and ignores the rppd corner.
-xm11 x1 cg d1 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; wide for a low vdss, 0.22 V VDS at ss_hot
+xm11 x1 cg d1 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; wide for a low vdss, 0.25 V VDS at ss_hot
 xm12 x2 cg d2 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; matches m11
 xmk1 kp ib vss vss sg13_lv_nmos w=10.4u l=2u ng=2 m=1 ; 0.52x mb, 6.3 uA, sets the split between pair and cascode
 xmk2 kp kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; diode
 xmk3 cg kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; into the stack, returns through the tail
 xmk4 cg cg ks vss sg13_lv_nmos w=3u l=1u ng=1 m=1 ; 5x m11 density
-xrk ks tail vss rppd w=0.5u l=30u b=0 m=1 ; 15.6 kohm
+xrk ks tail vss rppd w=0.5u l=30u b=0 m=1 ; 15.6 kohm, pair 56 mV over the tone at ss_bcs_hot
 
 
 * first-stage loads
@@ -48,7 +48,7 @@ xm9 x1 cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; copies m17, L 0.5 um for 
 xm10 x2 cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; matches m9
 
 * second stage
-xm5 outp x1 vdd vdd sg13_lv_pmos w=1800u l=0.2u ng=200 m=1 ; gm/Id 23, VSG 0.39 V at ss_hot keeps x1 high
+xm5 outp x1 vdd vdd sg13_lv_pmos w=1800u l=0.2u ng=200 m=1 ; gm/Id 26 at tt, VSG 0.36 V at ss_hot keeps x1 high
 xm6 outn x2 vdd vdd sg13_lv_pmos w=1800u l=0.2u ng=200 m=1 ; matches m5
 xm7 outp ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; 28x mb, 327 to 353 uA over the corners
 xm8 outn ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; matches m7

@@ -3,13 +3,13 @@
 
 * bias reference
 * mq holds mb's drain near the tail voltage, so the tail copies mb at matched VDS.
-* L 5u keeps the tail's vdss low enough for 65 mV of margin at ss_cold.
+* L 5u keeps the tail's vdss low enough for 62 mV of margin at ss_cold.
 xmb nb ib vss vss sg13_lv_nmos w=16.8u l=5u ng=2 m=1 ; 10 uA
-xmq ib vcm nb vss sg13_lv_nmos w=30u l=1u ng=3 m=1 ; pair density at 10 uA
+xmq ib vcm nb vss sg13_lv_nmos w=30u l=1u ng=3 m=1 ; 0.7x pair density, nb within 6 mV of the tail at ss_cold, triode elsewhere
 
 * input pair and tail
 xm0 tail ib vss vss sg13_lv_nmos w=16.8u l=5u ng=2 m=20 ; 20x mb, 200 uA
-xm1 d1 inp tail vss sg13_lv_nmos w=200u l=1u ng=20 m=1 ; weak inversion, VGS sets the tail at ss_hot
+xm1 d1 inp tail vss sg13_lv_nmos w=200u l=1u ng=20 m=1 ; gm/Id 22 at tt, VGS lowers the tail at 85 C
 xm2 d2 inn tail vss sg13_lv_nmos w=200u l=1u ng=20 m=1 ; matches m1
 
 * cascodes
@@ -22,9 +22,9 @@ xm12 x2 vcas d2 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; matches m11
 * temperature and mk4's is not, which keeps the pair's margin within 7 mV from ss_cold to ss_hot.
 * mk5 mirrors the zero replica rather than a CMFB node, so that every common-mode path
 * passes the cmo/cmg break.
-xmk4 vcas vcas ks vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; moderate inversion at 5.7 uA
-xrk ks tail vss rppd w=0.5u l=29u b=0 m=1 ; 13.2 kohm, leaves the cascode 53 mV over a full-scale tone at ss_hot
-xmk5 vcas zr vdd vdd sg13_lv_pmos w=48u l=0.2u ng=8 m=1 ; 6 uA from the mr1 mirror, 6 um fingers for the well tap distance
+xmk4 vcas vcas ks vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; moderate inversion, 5.7 to 7.5 uA over the corners
+xrk ks tail vss rppd w=0.5u l=29u b=0 m=1 ; 15 kohm, pair 54 mV over the tone at ss_bcs_cold
+xmk5 vcas zr vdd vdd sg13_lv_pmos w=48u l=0.2u ng=8 m=1 ; 0.6x mr1, 6.6 uA at tt, 6 um fingers for the well tap distance
 
 * loads
 xm3 x1 cmg vdd vdd sg13_lv_pmos w=64u l=0.7u ng=8 m=1 ; 3x mc3, 62 uA at tt, low vdss at ff_hot
@@ -46,7 +46,7 @@ xm9 x1 cl vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1 ; copies m17, L 0.4 um for 
 xm10 x2 cl vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1 ; matches m9
 
 * second stage
-xm5 outp x1 vdd vdd sg13_lv_pmos w=3840u l=0.2u ng=384 m=1 ; weak inversion, low VSG keeps x1 up for the cascode
+xm5 outp x1 vdd vdd sg13_lv_pmos w=3840u l=0.2u ng=384 m=1 ; weak inversion, VSG 0.35 V at ss_hot keeps x1 up for the cascode
 xm6 outn x2 vdd vdd sg13_lv_pmos w=3840u l=0.2u ng=384 m=1 ; matches m5
 xm7 outp ib vss vss sg13_lv_nmos w=10u l=2.5u ng=2 m=58 ; 545 uA at tt
 xm8 outn ib vss vss sg13_lv_nmos w=10u l=2.5u ng=2 m=58 ; matches m7
@@ -84,7 +84,7 @@ xmc4 bal bal vdd vdd sg13_lv_pmos w=21.4u l=0.7u ng=2 m=1 ; matches mc3
 * x1 and x2 down. m18 sees the output common mode on cms, and below its threshold m19 lifts
 * su and m20 and m21 pull x1 and x2 down until m5 and m6 lift the outputs.
 xm18 su cms vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 ; sinks far more than m19 in normal operation
-xm19 su zr vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 m=1 ; mr1/20, 0.5 uA
+xm19 su zr vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 m=1 ; mr1/20, 0.66 to 0.88 uA over the corners
 xm20 x1 su vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 ; tens of uA with su at VDD, off in normal operation
 xm21 x2 su vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 ; matches m20
 .ends ota2

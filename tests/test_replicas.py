@@ -39,7 +39,7 @@ def test_replicas_follow_ota2():
 def test_replica_size_change_caught():
     bench = (ROOT / "benches" / "ota2_replicas.inc").read_text()
     block = (ROOT / "ip" / "ota2.sp").read_text()
-    changed = re.sub(r"^(xm1 .*?)w=300u", r"\1w=600u", block, flags=re.M)
+    changed = re.sub(r"^(xm1 .*?)w=(\S+)u", r"\1w=9\2u", block, flags=re.M)
     assert changed != block
     assert replica_mismatches(bench, changed) == ["xr1"]
 
