@@ -698,3 +698,15 @@ difference of mk4 and m11, which rises with temperature like the pair's
 saturation voltage. The drop that the hot corners need without the sheet
 would have to be flat over process as well, which neither a VGS nor a
 fixed current through rppd gives.
+
+Output common mode of ota1 spread by the vcm divider
+----------------------------------------------------
+
+With ota1's CMFB on its virtual grounds, ota1's output common mode is twice
+vcm less the DAC's common mode, so it carries twice the mismatch of the rhigh
+divider that makes vcm. ``signoff sim signoff/txfilter.toml offset --corner
+ff_hot --samples 30 --schematic`` read op_cm1 from -21.1 to 37.4 mV (sigma
+10.9 mV), and one sample missed the 30 mV row. ota2's output common mode does
+not depend on vcm to first order, and its sigma stayed at 3.4 mV. The divider
+resistors now have four times their area (1 by 80 um), which gives -10.4 to
+21.3 mV (sigma 5.8 mV) in the same run.

@@ -15,8 +15,8 @@ xmp1 ib1 pb vdd vdd sg13_lv_pmos w=32u l=4u ng=4 m=1 ; 1x mp0, 10 uA to ota1
 xmp2 ib2 pb vdd vdd sg13_lv_pmos w=32u l=4u ng=4 m=1 ; 1x mp0, 10 uA to ota2
 
 * mid-supply reference
-xr1 vdd vcm vss rhigh w=0.5u l=40u b=0 m=1 ; 130 kohm, 4.6 uA at tt
-xr2 vcm vss vss rhigh w=0.5u l=40u b=0 m=1 ; matches r1
+xr1 vdd vcm vss rhigh w=1u l=80u b=0 m=1 ; 130 kohm, 4.6 uA at tt, four times the area of the first cut for half the mismatch
+xr2 vcm vss vss rhigh w=1u l=80u b=0 m=1 ; matches r1
 xcv vcm vss cap_cmim w=50u l=50u ; 3.8 pF, 650 kHz corner with the divider
 
 * estimated wire loads

@@ -2,7 +2,7 @@
 
 inis-rauch is the transmit baseband reconstruction filter of a 2.4 GHz short-range radio on IHP SG13G2. It takes the differential output of a 50 MS/s transmit DAC, passes the baseband at 0 dB and removes the DAC images ahead of a passive upconversion mixer. It is a fully differential third-order active-RC Butterworth low-pass with its corner at 4.24 MHz, built from a lossy integrator and a multiple-feedback (Rauch) biquad with a Q of 1. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, on sg13_lv devices, rppd resistors and cap_cmim capacitors.
 
-Each stage has its own two-stage Miller-compensated fully differential OTA with a resistive-sense CMFB. The input pairs are NMOS devices (L of 0.5 and 1 um) behind NMOS cascodes. The second stages are wide PMOS devices at L 0.2 um in weak inversion, whose low source-gate drop leaves the tail, the pair and the cascode at least 66 mV above saturation at every sign-off corner, 1.08 V and -40 or 85 C included. Each cascode gate sits one diode and one rppd drop above its tail, so the pair keeps its margin over temperature. Common-mode loads on the first-stage outputs sense x1 and x2 into one node and return the summed current to both through two mirrors, so they act in common mode only, keep each CMFB loop's plant stable and leave the differential gain free of their mismatch. A start-up device in each OTA pulls x1 and x2 down while the output common mode sits near ground, so the filter starts whatever the DAC's common mode during the supply ramp. The nulling resistor in series with each Miller capacitor is a triode PMOS whose gate comes from a replica of the second stage, so that the compensation zero follows 1/gm of the output device over process, supply and temperature. ota2 is drawn, and every figure of the filter is simulated with ota2's extracted netlist.
+Each stage has its own two-stage Miller-compensated fully differential OTA with a CMFB that holds the common mode of its virtual grounds at VDD/2, so that a DAC common mode off VDD/2 moves the outputs and not the input stages. The input pairs are NMOS devices (L of 0.5 and 1 um) behind NMOS cascodes. The second stages are wide PMOS devices at L 0.2 um in weak inversion, whose low source-gate drop leaves the tail, the pair and the cascode at least 50 mV above saturation over a full-scale tone at every sign-off corner and pairing, 1.08 V and -40 or 85 C included. Each cascode gate sits one diode and one rppd drop above its tail, so the pair keeps its margin over temperature. Common-mode loads on the first-stage outputs sense x1 and x2 into one node and return the summed current to both through two mirrors, so they act in common mode only, keep each CMFB loop's plant stable and leave the differential gain free of their mismatch. A start-up device in each OTA pulls x1 and x2 down while the output common mode sits near ground, so the filter starts whatever the DAC's common mode during the supply ramp. The nulling resistor in series with each Miller capacitor is a triode PMOS whose gate comes from a replica of the second stage, so that the compensation zero follows 1/gm of the output device over process, supply and temperature. ota2 is drawn, and every figure of the filter is simulated with ota2's extracted netlist.
 
 The [datasheet](doc/datasheet.md) describes the filter for its users: ports, source and load, every row with its worst corner and origin, the response and noise plots, the output swing and the device choices.
 
@@ -69,7 +69,7 @@ Every open item, with its best figure and reason, is listed in `signoff/pending`
 | Port | Direction | Description |
 |---|---|---|
 | inp, inn | input | differential input from the DAC, common mode VDD/2 |
-| outp, outn | output | differential output to the mixer, common mode VDD/2 |
+| outp, outn | output | differential output to the mixer, common mode that of the DAC (VDD/2 with the DAC centred) |
 | ibias | input | 10 uA bias current into an NMOS diode |
 | trim4 to trim0 | input | capacitor trim code, static CMOS levels, code 13 untrimmed |
 | vdd, vss | supply | 1.08 to 1.32 V |

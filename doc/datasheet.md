@@ -2,7 +2,7 @@
 
 inis-rauch is a transmit baseband reconstruction filter for a 2.4 GHz short-range radio on IHP SG13G2. You place it between a 50 MS/s transmit DAC and a passive upconversion mixer. It passes the baseband at 0 dB and removes the DAC's images around 50 MHz and its multiples, so that they do not reach the mixer.
 
-The filter is a fully differential third-order Butterworth low-pass with its corner at 4.24 MHz at tt. A lossy integrator around ota1 sets the real pole, and a multiple-feedback (Rauch) biquad around ota2 with a Q of 1 sets the complex pair. Both OTAs are two-stage Miller-compensated amplifiers with a resistive-sense CMFB of their own, and the nulling resistor of each Miller capacitor is a triode PMOS that tracks 1/gm of the output device. The capacitors are predistorted to offset the corner lost to the OTAs' finite bandwidth, and the filter is untrimmed.
+The filter is a fully differential third-order Butterworth low-pass with its corner at 4.24 MHz at tt. A lossy integrator around ota1 sets the real pole, and a multiple-feedback (Rauch) biquad around ota2 with a Q of 1 sets the complex pair. Both OTAs are two-stage Miller-compensated amplifiers with a CMFB of their own that holds the common mode of their virtual grounds at VDD/2, and the nulling resistor of each Miller capacitor is a triode PMOS that tracks 1/gm of the output device. The capacitors are predistorted to offset the corner lost to the OTAs' finite bandwidth, and the filter is untrimmed.
 
 Every figure in this datasheet names the run that made it. Unless a figure says otherwise, it comes from the transistor netlists with ota2 extracted from its layout (capacitance only) and every other block simulated from its schematic with estimated wire loads.
 
@@ -13,7 +13,7 @@ You instantiate `txfilter` from `ip/txfilter.sp` together with the leaf blocks i
 | Port | Direction | Description |
 |---|---|---|
 | inp, inn | input | differential input from the DAC, common mode VDD/2 |
-| outp, outn | output | differential output to the mixer, common mode VDD/2 |
+| outp, outn | output | differential output to the mixer, common mode that of the DAC (VDD/2 with the DAC centred) |
 | ibias | input | 10 uA bias current, sunk into an NMOS diode |
 | trim4 to trim0 | input | capacitor trim code, static CMOS levels, MSB first; 13 is the untrimmed state |
 | vdd | supply | 1.08 to 1.32 V |
@@ -160,6 +160,8 @@ Every headroom row holds for a DAC common mode from 50 mV below to 80 mV above V
 
 They come from `signoff sim signoff/txfilter.toml hd3` at each corner on commit e943863 (the ss corners with the testbench of commit d5a81af, which differs only in its title line). At ss_hot the tone takes about 25 mV from the cascodes' idle margin and leaves them 0.2 and 1.0 mV above the 50 mV of their rows. The DAC common-mode range above therefore holds at idle only, and it has not been run with the tone.
 
+The table and the range above describe the earlier circuits. Since commit 278dabb each OTA's CMFB holds the common mode of its own virtual grounds at VDD/2, so neither input stage sees the DAC's common mode. A DAC common mode off VDD/2 moves ota1's outputs by the same amount the other way and the filter's outputs with it. With the full-scale tone and the DAC common mode 50 mV either side of VDD/2, every headroom margin stays at 57.6 mV or more at the five corners (ota2's tail at ss_cold, +50 mV), from `signoff sim signoff/txfilter.toml hd3 --at dac_shift=-0.05,0.05 --schematic` on that commit. HD3 then reads -53.7 dBc at ss_hot and -52.0 dBc at ff_hot with the DAC common mode 50 mV high. `make dac-cm` has not been rerun on these circuits.
+
 ### Output swing
 
 The largest output swing is the differential output amplitude at which the gain of a 1 MHz tone has fallen 1 dB below its small-signal value. `make swing` (bench `swing` of `sweeps/swing.toml`, with ota2 extracted, on commit cc40313, whose circuits are those of commit c224c2d) steps the DAC tone from its 800 mVpp full scale upward, past the DAC's own limit, and reads the gain by fourier with the settings of the tone testbench.
@@ -228,27 +230,28 @@ Widths are the total over all fingers, and every MOS device is an sg13_lv device
 | ota1 device | Type | W / L (um) | Fingers | m | Purpose and reason |
 |---|---|---|---|---|---|
 | mb | NMOS | 20 / 2 | 4 | 1 | bias reference for the 10 uA from bias_tree, L 2 um like every copy to keep the DIBL small |
-| mq | NMOS | 24 / 0.5 | 3 | 1 | at the pair's current density, holds mb's drain at the tail voltage, so that m0 copies mb at the same VDS |
+| mq | NMOS | 24 / 0.5 | 3 | 1 | near the pair's current density, holds mb's drain at the tail voltage at ss_cold, so that m0 copies mb at the same VDS |
 | m0 | NMOS | 370 / 2 | 74 | 1 | tail, 18.5 times mb, 186 to 215 uA over the corners |
-| m1, m2 | NMOS | 240 / 0.5 | 24 | 1 | input pair, high gm/ID for noise and tail headroom, 120 um2 each for offset |
+| m1, m2 | NMOS | 200 / 0.5 | 20 | 1 | input pair, gm/ID 25 at tt, whose VGS lowers the tail at 85 C, 100 um2 each for offset |
 | m11, m12 | NMOS | 240 / 1 | 24 | 1 | input cascodes, wide for a low saturation voltage at 85 C |
 | mk1 | NMOS | 10.4 / 2 | 2 | 1 | cascode bias current, 0.52 times mb, sets the split between pair and cascode |
 | mk2, mk3 | PMOS | 4 / 2 | 1 | 1 | mirror that feeds the cascode bias stack |
 | mk4 | NMOS | 3 / 1 | 1 | 1 | cascode bias diode at five times the density of m11 |
-| rk | rppd | 0.5 / 27.5 | | 1 | about 14 kohm in series with mk4, so that the cascode gate sits a diode and a resistor drop above the tail |
+| rk | rppd | 0.5 / 30 | | 1 | about 15.6 kohm in series with mk4, so that the cascode gate sits a diode and a resistor drop above the tail |
 | m3, m4 | PMOS | 80 / 1 | 8 | 1 | first-stage loads driven by the CMFB, 1.78 times mc3 |
-| m13, m14 | PMOS | 24 / 0.2 | 3 | 1 | sense x1 and x2 into one node, at m5's density, so their sum ignores a differential signal |
+| m13, m14 | PMOS | 48 / 0.2 | 6 | 1 | sense x1 and x2 into one node, at m5's density, so their sum ignores a differential signal |
 | m15, m16 | NMOS | 4 / 2 | 1 | 1 | mirror of the summed current, long and in strong inversion against DIBL |
 | m17 | PMOS | 24 / 0.5 | 3 | 1 | diode that m9 and m10 copy |
 | m9, m10 | PMOS | 24 / 0.5 | 3 | 1 | common-mode loads, return the summed current to x1 and x2 |
-| m5, m6 | PMOS | 900 / 0.2 | 100 | 1 | second stage in weak inversion |
+| m5, m6 | PMOS | 1800 / 0.2 | 200 | 1 | second stage in weak inversion, wide for a low source-gate drop that keeps x1 high |
 | m7, m8 | NMOS | 560 / 2 | 112 | 1 | second-stage current sinks, 28 times mb, 327 to 353 uA over the corners |
 | mz1, mz2 | PMOS | 288 / 0.2 | 36 | 1 | triode nulling resistors, 12 times mr2 |
-| mr1 | PMOS | 21 / 0.2 | 3 | 1 | replica of m5 at 10 uA, 1.3 times m5's density so that mz gets mr2's drive at ss_cold |
+| mr1 | PMOS | 42 / 0.2 | 6 | 1 | replica of m5 at 10 uA, 1.3 times m5's density so that mz gets mr2's drive at ss_cold |
 | mr2 | PMOS | 24 / 0.2 | 3 | 1 | replica of mz that sets its gate |
 | mr3 | NMOS | 20 / 2 | 4 | 1 | 10 uA into the replica |
 | mc0 | NMOS | 160 / 2 | 32 | 1 | CMFB tail, 8 times mb |
-| mc1, mc2 | NMOS | 80 / 0.5 | 8 | 1 | CMFB pair in weak inversion, for tail headroom at ss_cold |
+| mc1, mc5 | NMOS | 40 / 0.5 | 4 | 1 | CMFB sense of the virtual grounds inp and inn, in weak inversion for tail headroom at ss_cold |
+| mc2 | NMOS | 80 / 0.5 | 8 | 1 | CMFB reference side on vcm, as mc1 and mc5 together |
 | mc3, mc4 | PMOS | 45 / 1 | 5 | 1 | CMFB diode loads, cmo drives m3 and m4 |
 | m18 | NMOS | 2 / 1 | 1 | 1 | start-up sense of the output common mode on cms |
 | m19 | PMOS | 1 / 2 | 1 | 1 | start-up pull-up, a quarter of mk2 |
@@ -257,29 +260,30 @@ Widths are the total over all fingers, and every MOS device is an sg13_lv device
 | ota2 device | Type | W / L (um) | Fingers | m | Purpose and reason |
 |---|---|---|---|---|---|
 | mb | NMOS | 16.8 / 5 | 2 | 1 | bias reference for the 10 uA from bias_tree |
-| mq | NMOS | 30 / 1 | 3 | 1 | holds mb's drain near the tail voltage |
+| mq | NMOS | 30 / 1 | 3 | 1 | holds mb's drain near the tail voltage at ss_cold, in triode at the other corners |
 | m0 | NMOS | 16.8 / 5 | 2 | 20 | tail, 20 times mb, L 5 um for a low saturation voltage at ss_cold |
-| m1, m2 | NMOS | 300 / 1 | 30 | 1 | input pair in weak inversion, whose VGS sets the tail voltage at ss_hot |
+| m1, m2 | NMOS | 200 / 1 | 20 | 1 | input pair, gm/ID 22 at tt, whose VGS lowers the tail at 85 C |
 | m11, m12 | NMOS | 240 / 1 | 24 | 1 | input cascodes, wide for a low saturation voltage at 85 C |
 | mk4 | NMOS | 4 / 2 | 1 | 1 | cascode bias diode, in series with rk |
 | rk | rppd | 0.5 / 29 | | 1 | about 15 kohm, whose drop does not move with temperature, so the pair keeps its margin from ss_cold to ss_hot |
-| mk5 | PMOS | 24 / 0.2 | 4 | 1 | cascode bias current, mirrored from the zero replica so that every common-mode path passes the CMFB break |
+| mk5 | PMOS | 48 / 0.2 | 8 | 1 | cascode bias current, 0.6 times mr1, mirrored from the zero replica so that every common-mode path passes the CMFB break |
 | m3, m4 | PMOS | 64 / 0.7 | 8 | 1 | first-stage loads driven by the CMFB, 3 times mc3 |
-| m13, m14 | PMOS | 60 / 0.2 | 6 | 1 | sense x1 and x2 into one node, at m5's length, so their sum ignores a differential signal |
+| m13, m14 | PMOS | 120 / 0.2 | 12 | 1 | sense x1 and x2 into one node, at m5's length and density, so their sum ignores a differential signal |
 | m15, m16 | NMOS | 6 / 2 | 1 | 1 | mirror of the summed current, long and in strong inversion against DIBL |
 | m17 | PMOS | 60 / 0.4 | 6 | 1 | diode that m9 and m10 copy |
 | m9, m10 | PMOS | 60 / 0.4 | 6 | 1 | common-mode loads, return the summed current to x1 and x2 |
-| m5, m6 | PMOS | 1920 / 0.2 | 192 | 1 | second stage in weak inversion, sized for the mixer load |
+| m5, m6 | PMOS | 3840 / 0.2 | 384 | 1 | second stage in weak inversion, sized for the mixer load and wide for a low source-gate drop |
 | m7, m8 | NMOS | 10 / 2.5 | 2 | 58 | second-stage current sinks |
 | mz1, mz2 | PMOS | 360 / 0.3 | 72 | 1 | triode nulling resistors, 9 times mr2 |
-| mr1 | PMOS | 40 / 0.2 | 4 | 1 | replica of m5 at 10 uA |
+| mr1 | PMOS | 80 / 0.2 | 8 | 1 | replica of m5 at 10 uA |
 | mr2 | PMOS | 40 / 0.3 | 8 | 1 | replica of mz that sets its gate |
 | mr3 | NMOS | 16.8 / 5 | 2 | 1 | 10 uA into the replica |
 | mc0 | NMOS | 16.8 / 5 | 2 | 4 | CMFB tail, 4 times mb |
-| mc1, mc2 | NMOS | 100 / 1 | 10 | 1 | CMFB pair in weak inversion |
+| mc1, mc5 | NMOS | 50 / 1 | 5 | 1 | CMFB sense of the virtual grounds inp and inn, in weak inversion |
+| mc2 | NMOS | 100 / 1 | 10 | 1 | CMFB reference side on vcm |
 | mc3, mc4 | PMOS | 21.4 / 0.7 | 2 | 1 | CMFB diode loads |
 | m18 | NMOS | 2 / 1 | 1 | 1 | start-up sense of the output common mode on cms |
-| m19 | PMOS | 2 / 0.2 | 1 | 1 | start-up pull-up, a twentieth of mr1 |
+| m19 | PMOS | 4 / 0.2 | 1 | 1 | start-up pull-up, a twentieth of mr1 |
 | m20, m21 | NMOS | 1 / 1 | 1 | 1 | pull x1 and x2 down while the outputs sit near ground, off in normal operation |
 
 bias_tree sinks the 10 uA from ibias in a self-cascode NMOS diode (mn0 40/1 um over mn2 4/8 um) and mirrors it through an identical pair into a PMOS diode mp0 (32/4 um), which sends 10 uA to each OTA through mp1 and mp2. The self-cascode keeps the mirror from gaining current through DIBL when its output sits far above the diode.
