@@ -22,15 +22,15 @@
 .nodeset v(xdut.xcore.xbias.ns0)=0.229 v(xdut.xcore.xbias.ns1)=0.227 v(xdut.xcore.xbias.pb)=0.508
 
 * ota1 second-stage gates, common-mode loads and common mode
-.nodeset v(xdut.xcore.xota1.x1)=0.595 v(xdut.xcore.xota1.x2)=0.595
-.nodeset v(xdut.xcore.xota1.cz1)=0.595 v(xdut.xcore.xota1.cz2)=0.595
-.nodeset v(xdut.xcore.xota1.cms)=0.534 v(xdut.cmo1)={0.48*vdd}
+.nodeset v(xdut.xcore.xota1.x1)=0.622 v(xdut.xcore.xota1.x2)=0.622
+.nodeset v(xdut.xcore.xota1.cz1)=0.622 v(xdut.xcore.xota1.cz2)=0.622
+.nodeset v(xdut.xcore.xota1.cms)=0.540 v(xdut.cmo1)={0.48*vdd}
 .nodeset v(xdut.xcore.xota1.sl)=0.499 v(xdut.xcore.xota1.cl)=0.565 v(xdut.xcore.xota1.su)=0.009
 
 * ota2 second-stage gates, cascode bias, common-mode loads and common mode
-.nodeset v(xdut.xcore.xota2.x1)=0.615 v(xdut.xcore.xota2.x2)=0.615
-.nodeset v(xdut.xcore.xota2.z1)=0.615 v(xdut.xcore.xota2.z2)=0.615
-.nodeset v(xdut.xcore.xota2.vcas)=0.719 v(xdut.xcore.xota2.bal)=0.535 v(xdut.cmo2)={0.49*vdd}
+.nodeset v(xdut.xcore.xota2.x1)=0.635 v(xdut.xcore.xota2.x2)=0.635
+.nodeset v(xdut.xcore.xota2.z1)=0.635 v(xdut.xcore.xota2.z2)=0.635
+.nodeset v(xdut.xcore.xota2.vcas)=0.721 v(xdut.xcore.xota2.bal)=0.550 v(xdut.cmo2)={0.49*vdd}
 .nodeset v(xdut.xcore.xota2.sl)=0.495 v(xdut.xcore.xota2.cl)=0.592 v(xdut.xcore.xota2.su)=0.003
 
 * ota2 copies for its tail current and saturation voltages
