@@ -9,9 +9,9 @@ finding now. A second review of the plan added the case S1, a review of
 the first circuit added C1 to C4, a review of the signed-off filter added F1
 to F9, and a review of the plan for trim, the I/Q pair and power-down added
 E1 to E5. E3 and E5 concern the trim and are listed here. E1, E2 and E4
-concern the I/Q pair and the calibration, and are listed with them. Of the
-review of the trimmed filter and of its repair plan, G6 and P3 concern
-power-down and are listed here.
+concern the I/Q pair and the calibration, and are listed with them. A review
+of the trimmed filter added G1 to G10, and a review of its repair plan P1 to
+P5. Those that the trim drive and the I/Q pair will mend are listed as open.
 
 .. list-table::
    :header-rows: 1
@@ -325,6 +325,51 @@ power-down and are listed here.
        and the rows ``pm_dm_ota1_trim``, ``pm_dm_ota2_trim``,
        ``pm_cm_ota1_trim`` and ``pm_cm_ota2_trim`` (bench ``loop`` at codes
        0 and 31) at every corner.
+   * - G1
+     - With the bias current held at zero the start-up bench read 0.98 us,
+       both output common modes at VDD/2 and 0.0145 mW, because the
+       resistors alone hold every node at the DAC's common mode. Every
+       start-up row passed a filter whose amplifiers were off.
+     - serious
+     - The start-up bench reads both tail currents over its last
+       microsecond and reads the whole run (12 us) as its settling time
+       when either lies outside 180 to 220 uA. The supply power has a
+       floor at each supply that the filter misses with either OTA's bias
+       shorted (1.39 to 2.21 mW against floors of 2.0, 2.3 and 2.7 mW).
+     - Rows ``startup_tail1/2``, ``startup_tail1/2_dac_cm``,
+       ``startup_tail1/2_dac_late`` and ``power_alive_slow``,
+       ``power_alive_tt``, ``power_alive_fast`` at every corner. Tests
+       ``test_startup_tails_read``, ``test_startup_one_tail_off_fails``
+       and ``test_startup_amplifiers_off_fails``.
+   * - G2
+     - Each trim bit's pull-downs share the gate net of its PMOS switches,
+       so a code step from 13 to 0 during a full-scale tone pulls the X
+       nodes' common mode to 38 mV at ff_hot.
+     - serious
+     - Open: break-before-make drive of every bit, with the trim work that
+       follows.
+     - Open: the code-step bench.
+   * - G3
+     - A switched bit puts its bottom plate's step onto a virtual ground,
+       74 to 107 mV of differential error settling in 170 to 350 ns, with
+       no rule for when the code may change.
+     - moderate
+     - Open: the datasheet's retrim rule with the code-step bench's
+       figures.
+     - Open: the code-step bench.
+   * - G4
+     - The switch parasitics raise the biquad's Q, so the passband peaks
+       by 0.39 dB at tt at code 13 and up to 0.61 dB at ff_hot at code 0.
+     - moderate
+     - Open: capacitor ratios recentred for the switch parasitics.
+     - Open: passband-peaking rows at codes 0, 13 and 31.
+   * - G5
+     - The switch row is judged with the switches at VDD/2, while over the
+       output swing their on-resistance rises 1.83 times at ss_cold.
+     - moderate
+     - Open: the worst on-resistance over the swing, and the X nodes'
+       shift with the code from off-switch leakage.
+     - Open: the switch bench's rows.
    * - G6
      - With the reference cut and the outputs pulled to vss, ota2's m19
        gate floats 0.15 V below VDD while m18 sees 20 mV, so su rises, m20
@@ -338,6 +383,55 @@ power-down and are listed here.
      - Rows ``pd_current`` (tt) and ``pd_current_corners`` (bench ``pd``),
        entered from a running filter, at every corner, and the planted
        fault ``ota1_bias_gate_floating``.
+   * - G7
+     - At ss_hot ota1's cascode keeps 54.4 mV under the tone at VDD/2,
+       34.5 mV with the DAC common mode 50 mV high and 22.8 mV at 80 mV,
+       against a stated range of -50 to +80 mV taken at idle.
+     - serious
+     - INPUT_FIX
+     - Rows ``headroom_tone_dac_*`` (bench ``hd3`` with the DAC common mode
+       50 mV either side of VDD/2) at the slow corners, and ``make
+       dac-cm``, which takes the range from the tone as well, at every
+       corner in the run records.
+   * - G8
+     - Under the tone both cascodes keep about 24 mV at fs_hot and ota2's
+       pair 44.9 mV at ss_bcs_cold, and the cascode bias drop follows the
+       rppd sheet.
+     - serious
+     - INPUT_FIX
+     - The tone rows of ``make pairings`` at every pairing, in the run
+       records, and the pending list where a pairing misses.
+   * - G9
+     - The trim and switch benches print no differential state, so a
+       latched ota1 passes their rows.
+     - moderate
+     - Open: both differential outputs and both tail currents at each
+       code, with rows.
+     - Open: a stand-in held 300 mV off balance through the trim bench.
+   * - G10
+     - The datasheet quoted figures of earlier circuits, ``make record``
+       built its model without the plate capacitances, and size comments
+       disagreed with the operating point.
+     - moderate
+     - SIZE_FIX The record's model and the datasheet's dated sections are
+       open, with the trim work that follows.
+     - Reading, at each review. Open: a test that the record's response
+       equals the model bench's.
+   * - P1
+     - At fs_hot with the DAC common mode 50 mV high, ota1's pair and
+       cascode margins sum to 54.5 mV where both need 50 mV, so more room
+       at x1 alone cannot carry the shift.
+     - serious
+     - INPUT_FIX
+     - Rows ``headroom_tone_dac_*``, and the tone rows at the pairings.
+   * - P2
+     - Break-before-make alone leaves a plate that steps from vss to the
+       output common mode, about 200 mV on a virtual ground from code 0
+       to 31.
+     - serious
+     - Open: each off plate parked near the common mode at low impedance,
+       with the trim work that follows.
+     - Open: the code-step rows.
    * - P3
      - With the outputs held at vss, a DAC left at its common mode drives
        75 to 150 uA per side through the filter resistors, and a tied ibias
@@ -349,6 +443,26 @@ power-down and are listed here.
        common mode.
      - Rows ``pd_current`` and ``pd_current_corners``, and ``pd_clamp``
        (bench ``pd`` with the DAC held at its common mode) at every corner.
+   * - P4
+     - The rows that power-down, the tone and the I/Q pair add do not fit
+       in the 196 CPU minutes that CI took, against 240 on 2 cores in
+       120 minutes.
+     - serious
+     - ``.ci/run`` prints its CPU time. The tone transients are shorter
+       (2 us at 1 MHz, 4 us at 500 kHz), the model bench seeks the
+       transistors' best code from a window around the model's instead of
+       sweeping all 32 codes, which the trim bench does, and the rows of
+       the DAC's shift under the tone run at the slow corners, with every
+       corner in ``make dac-cm``.
+     - The CPU time that ``.ci/run`` prints, and each bench's CPU minutes
+       in the run records.
+   * - P5
+     - At the first I/Q sigma budgets 44 % of 30-sample sets have a worst
+       sample under 40 dB of sideband suppression.
+     - moderate
+     - Open: gain sigma at most 0.05 dB with wider resistor units, with
+       the I/Q pair.
+     - Open: the I/Q rows in 30 samples at every corner.
 
 Findings not taken
 ------------------
