@@ -726,3 +726,21 @@ ff_hot --samples 30 --schematic`` read op_cm1 from -21.1 to 37.4 mV (sigma
 not depend on vcm to first order, and its sigma stayed at 3.4 mV. The divider
 resistors now have four times their area (1 by 80 um), which gives -10.4 to
 21.3 mV (sigma 5.8 mV) in the same run.
+
+Power-down leakage of the wider second stage
+--------------------------------------------
+
+Doubling the width of m5 and m6 for room under the tone lowered their
+source-gate drop by about 30 mV, and their off current in power-down, with
+the full supply across them, doubled with it. On the merge of power-down and
+the new input stage (commit 11c1a8c), ``signoff sim signoff/txfilter.toml pd
+--corner ff_hot`` read 14.3 uA against the 10 uA row. The off current of a
+device in weak inversion is its running current times exp(-VSG/(n kT/q)),
+so a lower VSG at the same current costs leakage in proportion, whatever the
+width. ota2 now has a PMOS header (800 um at L 0.13 um) between vdd and the
+sources of m5, m6 and every device that copies their density (m13, m14, mr1,
+mk5, m19), which opens in power-down. It drops 2.6 to 4.0 mV at idle over
+the corners and reads 8.9 uA at ff_hot (``--schematic``), and ota2's cascode
+keeps 54.4 mV over the tone at fs_hot, 2.7 mV less than without it
+(``signoff sim sweeps/pairings.toml hd3 --corner fs_hot --schematic``).
+ota1's second stage, half as wide, has no header.
