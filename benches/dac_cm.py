@@ -12,8 +12,8 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SHIFTS_MV = list(range(-100, 101, 10))
 LIMIT_MV = 50.0
 
-# shifts of each bench, the tone on a coarser grid because each of its runs takes minutes
-BENCHES = {"headroom": SHIFTS_MV, "startup": SHIFTS_MV, "hd3": list(range(-100, 101, 20))}
+# shifts of each bench, the transients on coarser grids because each of their runs takes minutes
+BENCHES = {"headroom": SHIFTS_MV, "startup": list(range(-100, 101, 20)), "hd3": list(range(-100, 101, 25))}
 
 # rows of sweeps/dac_cm.toml: (min, max)
 PARTS = ("tail", "cmtail", "pair", "cascode")

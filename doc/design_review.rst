@@ -388,7 +388,13 @@ P5. Those that the trim drive and the I/Q pair will mend are listed as open.
        34.5 mV with the DAC common mode 50 mV high and 22.8 mV at 80 mV,
        against a stated range of -50 to +80 mV taken at idle.
      - serious
-     - INPUT_FIX
+     - The CMFB of each OTA senses its own virtual grounds (mc1 on inp,
+       mc5 on inn) and holds their common mode at vcm, so that the DAC's
+       common mode moves ota1's outputs the other way and the filter
+       outputs with it, and leaves both input stages where they are. m5
+       and m6 are twice as wide in both OTAs, which lowers their
+       source-gate drop by about 30 mV at 85 C and lifts x1, and the input
+       pairs are narrower, which lowers the tails.
      - Rows ``headroom_tone_dac_*`` (bench ``hd3`` with the DAC common mode
        50 mV either side of VDD/2) at the slow corners, and ``make
        dac-cm``, which takes the range from the tone as well, at every
@@ -398,7 +404,11 @@ P5. Those that the trim drive and the I/Q pair will mend are listed as open.
        pair 44.9 mV at ss_bcs_cold, and the cascode bias drop follows the
        rppd sheet.
      - serious
-     - INPUT_FIX
+     - The changes of G7 give the cascodes the room, and rk is longer in
+       both OTAs, which moves about 8 mV from each cascode to its pair.
+       The cascode bias still follows the sheet: a VGS across rppd in its
+       place followed the NMOS threshold instead, and left ota1's pair
+       17.8 mV at fs_hot (failure notes).
      - The tone rows of ``make pairings`` at every pairing, in the run
        records, and the pending list where a pairing misses.
    * - G9
@@ -413,8 +423,10 @@ P5. Those that the trim drive and the I/Q pair will mend are listed as open.
        built its model without the plate capacitances, and size comments
        disagreed with the operating point.
      - moderate
-     - SIZE_FIX The record's model and the datasheet's dated sections are
-       open, with the trim work that follows.
+     - Every size comment of ota1, ota2 and bias_tree was read against the
+       operating point at tt and ss_cold, and those that disagreed (mq,
+       m19 and mk4 among them) were corrected. The record's model and the
+       datasheet's dated sections are open, with the trim work that follows.
      - Reading, at each review. Open: a test that the record's response
        equals the model bench's.
    * - P1
@@ -422,7 +434,10 @@ P5. Those that the trim drive and the I/Q pair will mend are listed as open.
        cascode margins sum to 54.5 mV where both need 50 mV, so more room
        at x1 alone cannot carry the shift.
      - serious
-     - INPUT_FIX
+     - The DAC's common mode is taken out of both input stages by the
+       CMFBs of G7, which hold the virtual grounds at vcm. ota2's second
+       stage has a header that opens in power-down, because its wider
+       devices leaked 14.3 uA at ff_hot (failure notes).
      - Rows ``headroom_tone_dac_*``, and the tone rows at the pairings.
    * - P2
      - Break-before-make alone leaves a plate that steps from vss to the

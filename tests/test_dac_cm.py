@@ -38,15 +38,19 @@ def test_range_swapped_ends():
 
 
 def test_range_with_the_tone_on_its_own_grid():
-    print("finding a range cut by a tone row known every 20 mV")
+    print("finding a range cut by a tone row known on its own coarser grid")
     margins = sweep({("headroom_cascode_ota1", 60): 40.0})
     tone = "headroom_tone_cascode_ota1"
+    tone_rows = [row for row in ROWS if row.startswith("headroom_tone_")]
     for mv in dac_cm.SHIFTS_MV:
-        if mv not in dac_cm.BENCHES["hd3"]:
-            del margins[mv][tone]
-        elif mv >= 40:
+        for row in tone_rows:
+            del margins[mv][row]
+    for mv in dac_cm.BENCHES["hd3"]:
+        margins.setdefault(mv, {}).update({row: 80.0 for row in tone_rows})
+        if mv >= 40:
             margins[mv][tone] = 30.0
-    assert dac_cm.find_range(margins, ROWS) == [(-100, "end of sweep"), (20, tone)]
+    last_held = max(mv for mv in dac_cm.BENCHES["hd3"] if mv < 40)
+    assert dac_cm.find_range(margins, ROWS) == [(-100, "end of sweep"), (last_held, tone)]
 
 
 def test_garbled_place_fails(tmp_path):
