@@ -744,3 +744,17 @@ the corners and reads 8.9 uA at ff_hot (``--schematic``), and ota2's cascode
 keeps 54.4 mV over the tone at fs_hot, 2.7 mV less than without it
 (``signoff sim sweeps/pairings.toml hd3 --corner fs_hot --schematic``).
 ota1's second stage, half as wide, has no header.
+
+ota1's tail starved at start-up with the DAC common mode low
+------------------------------------------------------------
+
+Once the start-up bench read both tail currents over its last microsecond and
+counted a tail outside 180 to 220 uA as a filter that has not started, the
+``startup_dac_cm`` row failed at ss_cold with the DAC common mode 100 mV below
+VDD/2 (``signoff sim signoff/txfilter.toml startup --corner ss_cold`` on
+commit 0ab6571). The filter settled in 2.30 us with both output common modes
+at VDD/2, but ota1's tail ended at 179.1 uA, because ota1's virtual grounds
+sat about 50 mV low and took that from its tail's drain. It was 183.5 uA at
+ss_hot and 185.9 uA at ss_cold with the DAC centred. With each OTA's CMFB on
+its own virtual grounds (the input-stage change recorded above), ota1's tail
+no longer sees the DAC's common mode.
