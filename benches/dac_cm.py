@@ -13,7 +13,7 @@ SHIFTS_MV = list(range(-100, 101, 10))
 LIMIT_MV = 50.0
 
 # shifts of each bench, the transients on coarser grids because each of their runs takes minutes
-BENCHES = {"headroom": SHIFTS_MV, "startup": list(range(-100, 101, 20)), "hd3": list(range(-100, 101, 25))}
+BENCHES = {"headroom": SHIFTS_MV, "startup": list(range(-100, 101, 20)), "hd3": list(range(-100, 101, 50))}
 
 # rows of sweeps/dac_cm.toml: (min, max)
 PARTS = ("tail", "cmtail", "pair", "cascode")

@@ -54,7 +54,7 @@ xm7 outp ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; 28x mb, 327 to 353 uA 
 xm8 outn ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; matches m7
 
 * miller compensation with tracking zero
-* mz sees the VSG of its replica mr2, so Rz follows 1/gm5 (Rz gm5 is 1.5 to 3.3 over the
+* mz sees the VSG of its replica mr2, so Rz follows 1/gm5 (Rz gm5 is 1.7 to 3.6 over the
 * corners). The wells of mz and mr2 sit on their sources because zg is only 0.12 V at ss_cold.
 * Cc is larger than the DM loop alone needs, to hold the CM margin at ff_cold.
 xmz1 cz1 zg x1 x1 sg13_lv_pmos w=288u l=0.2u ng=36 m=1 ; 12x mr2, 250 ohm at tt

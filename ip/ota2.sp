@@ -61,7 +61,7 @@ xm8 outn ib vss vss sg13_lv_nmos w=10u l=2.5u ng=2 m=58 ; matches m7
 * mz sees the VSG of its replica mr2, so Rz follows 1/gm5 over the corners. The wells of
 * mz and mr2 sit on their sources because with the wells on vdd the body effect leaves mz
 * no gate drive at ss_cold, where x1 is near 0.55 V.
-xmz1 z1 zg x1 x1 sg13_lv_pmos w=360u l=0.3u ng=72 m=1 ; 9x mr2, 410 ohm at tt, 5.4 to 5.9/gm5 at every corner
+xmz1 z1 zg x1 x1 sg13_lv_pmos w=360u l=0.3u ng=72 m=1 ; 9x mr2, 406 ohm at tt, 5.8 to 6.4/gm5 at every corner
 xmz2 z2 zg x2 x2 sg13_lv_pmos w=360u l=0.3u ng=72 m=1 ; matches mz1
 xcc1 z1 outp cap_cmim w=51u l=51u m=1 ; 3.9 pF, 53 MHz loop crossover at tt, bottom plate on outp
 xcc2 z2 outn cap_cmim w=51u l=51u m=1 ; matches cc1
