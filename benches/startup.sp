@@ -21,12 +21,13 @@ xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/pd_pin.inc
 
 .control
-* tail currents as well as every node
+* nodes that the figures read, and the tail currents
 * The resistors alone hold every node at the DAC's common mode with both OTAs off, so only the
 * tails tell a live filter from a dead one.
 set core = xdut.xcore
-save all @n.{$core}.xota1.xm0.nsg13_lv_nmos[ids] @n.xreplica.xr0.nsg13_lv_nmos[ids]
-set tstop = 12u
+save vdd outp outn {$core}.a1p {$core}.a1n vdd#branch
+save @n.{$core}.xota1.xm0.nsg13_lv_nmos[ids] @n.xreplica.xr0.nsg13_lv_nmos[ids]
+set tstop = 9u
 tran 2n $tstop 0 5n uic
 
 * final values over the last microsecond
@@ -34,14 +35,14 @@ let cm1 = (v(xdut.xcore.a1p) + v(xdut.xcore.a1n))/2
 let cm2 = (v(outp) + v(outn))/2
 let vod = v(outp,outn)
 let vod1 = v(xdut.xcore.a1p) - v(xdut.xcore.a1n)
-meas tran cm1_end avg cm1 from=11u to=12u
-meas tran cm2_end avg cm2 from=11u to=12u
-meas tran vod_end avg vod from=11u to=12u
-meas tran vod1_end avg vod1 from=11u to=12u
-meas tran idd avg i(vdd) from=11u to=12u
-meas tran vdd_end avg v(vdd) from=11u to=12u
-meas tran tail1_end avg @n.{$core}.xota1.xm0.nsg13_lv_nmos[ids] from=11u to=12u
-meas tran tail2_end avg @n.xreplica.xr0.nsg13_lv_nmos[ids] from=11u to=12u
+meas tran cm1_end avg cm1 from=8u to=9u
+meas tran cm2_end avg cm2 from=8u to=9u
+meas tran vod_end avg vod from=8u to=9u
+meas tran vod1_end avg vod1 from=8u to=9u
+meas tran idd avg i(vdd) from=8u to=9u
+meas tran vdd_end avg v(vdd) from=8u to=9u
+meas tran tail1_end avg @n.{$core}.xota1.xm0.nsg13_lv_nmos[ids] from=8u to=9u
+meas tran tail2_end avg @n.xreplica.xr0.nsg13_lv_nmos[ids] from=8u to=9u
 let power_mw = -idd*vdd_end*1e3
 
 * settled: common modes within 10 mV, differential within 5 mV of their end values
@@ -54,32 +55,32 @@ let still = unsettled[length(unsettled) - 1]
 * a run that ends unsettled, or away from VDD/2, reads as the whole run
 let cm1_err = abs(cm1_end - vdd_end/2)
 let cm2_err = abs(cm2_end - vdd_end/2)
-let settle_us = 12
+let settle_us = 9
 if still < 0.5
   meas tran settle when unsettled=0.5 fall=last
   let settle_us = (settle - dac_on)*1e6
 end
 if cm1_err > 0.1*vdd_end
-  let settle_us = 12
+  let settle_us = 9
 end
 if cm2_err > 0.1*vdd_end
-  let settle_us = 12
+  let settle_us = 9
 end
 
 * a filter whose tails are off or starved has not started, whatever its nodes show
 let tail_low = 180e-6
 let tail_high = 220e-6
 if tail1_end < tail_low
-  let settle_us = 12
+  let settle_us = 9
 end
 if tail1_end > tail_high
-  let settle_us = 12
+  let settle_us = 9
 end
 if tail2_end < tail_low
-  let settle_us = 12
+  let settle_us = 9
 end
 if tail2_end > tail_high
-  let settle_us = 12
+  let settle_us = 9
 end
 
 echo "settle_us = $&settle_us"

@@ -332,7 +332,7 @@ P5. Those that the trim drive and the I/Q pair will mend are listed as open.
        start-up row passed a filter whose amplifiers were off.
      - serious
      - The start-up bench reads both tail currents over its last
-       microsecond and reads the whole run (12 us) as its settling time
+       microsecond and reads the whole run (9 us) as its settling time
        when either lies outside 180 to 220 uA. The supply power has a
        floor at each supply that the filter misses with either OTA's bias
        shorted (1.39 to 2.21 mW against floors of 2.0, 2.3 and 2.7 mW).

@@ -1,5 +1,6 @@
 # Trim sweep measurements
 
+import argparse
 import math
 import os
 import pathlib
@@ -185,16 +186,30 @@ def sweep(folder, signoff_header, netlist, root=ROOT, codes=range(CODES)):
     return read_codes(folder / "trim_codes.txt", codes)
 
 
+def step_figures(rows):
+    """The fall of the -3 dB frequency over a short run of codes, for a check of one step."""
+    corners = [row["f3db_hz"] for row in rows]
+    steps = steps_pct(corners)
+    return {"f3db_first_mhz": corners[0] / 1e6, "f3db_last_mhz": corners[-1] / 1e6,
+            "step_min_pct": min(steps), "monotonic": int(monotonic(corners))}
+
+
 def main():
+    parser = argparse.ArgumentParser(description="trim sweep at every code, or at a short run of codes")
+    parser.add_argument("--codes", nargs=2, type=int, metavar=("FIRST", "LAST"),
+                        help="sweep only these codes and the ones between")
+    args = parser.parse_args()
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
     if missing:
         print(f"trim: not run by signoff, {', '.join(missing)} unset", file=sys.stderr)
         return 1
+    codes = range(args.codes[0], args.codes[1] + 1) if args.codes else range(CODES)
     try:
-        rows = sweep(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        for code, row in enumerate(rows):
-            print(f"trim: code {code}, {row['f3db_hz'] / 1e6:.4f} MHz, {row['atten_db']:.2f} dB at 50 MHz")
-        found = figures(rows)
+        rows = sweep(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                     codes=codes)
+        for row in rows:
+            print(f"trim: code {row['code']:.0f}, {row['f3db_hz'] / 1e6:.4f} MHz, {row['atten_db']:.2f} dB at 50 MHz")
+        found = step_figures(rows) if args.codes else figures(rows)
     except (TrimError, spice.SimulationError) as error:
         print(f"trim: failed, {error}", file=sys.stderr)
         return 1

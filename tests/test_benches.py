@@ -188,7 +188,7 @@ def test_startup_slowest_path(bench, first, out):
 
 def test_startup_stuck_common_mode(bench):
     figures = bench("startup", "pole_filter.sp", **{**POLE, "shift": 0.3})
-    assert figures["settle_us"] == pytest.approx(12)
+    assert figures["settle_us"] == pytest.approx(9)
 
 
 def test_startup_late_dac(bench):
@@ -229,7 +229,7 @@ def test_startup_one_tail_off_fails(bench, tail1_ua, tail2_ua):
     figures = bench("startup", "two_pole_startup.sp", tau_first=40e-9, tau_out=40e-9, tail1_ua=tail1_ua,
                     tail2_ua=tail2_ua)
     print(f"tails {tail1_ua} and {tail2_ua} uA: settle_us {figures['settle_us']}")
-    assert figures["settle_us"] == pytest.approx(12)
+    assert figures["settle_us"] == pytest.approx(9)
     assert not held("settle_us", figures["settle_us"], "startup")
     assert not (held("tail1_end_ua", figures["tail1_end_ua"], "startup")
                 and held("tail2_end_ua", figures["tail2_end_ua"], "startup"))
