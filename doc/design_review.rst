@@ -391,10 +391,10 @@ P5. Those that the trim drive and the I/Q pair will mend are listed as open.
      - The CMFB of each OTA senses its own virtual grounds (mc1 on inp,
        mc5 on inn) and holds their common mode at vcm, so that the DAC's
        common mode moves ota1's outputs the other way and the filter
-       outputs with it, and leaves both input stages where they are. m5
-       and m6 are twice as wide in both OTAs, which lowers their
-       source-gate drop by about 30 mV at 85 C and lifts x1, and the input
-       pairs are narrower, which lowers the tails.
+       outputs with it, and leaves both input stages where they are. In
+       ota1, m5 and m6 are twice as wide, which lowers their source-gate
+       drop by about 30 mV at 85 C and lifts x1, and the input pairs of
+       both OTAs are narrower, which lowers the tails.
      - Rows ``headroom_tone_dac_*`` (bench ``hd3`` with the DAC common mode
        50 mV either side of VDD/2) at the slow corners, and ``make
        dac-cm``, which takes the range from the tone as well, at every
@@ -435,9 +435,12 @@ P5. Those that the trim drive and the I/Q pair will mend are listed as open.
        at x1 alone cannot carry the shift.
      - serious
      - The DAC's common mode is taken out of both input stages by the
-       CMFBs of G7, which hold the virtual grounds at vcm. ota2's second
-       stage has a header that opens in power-down, because its wider
-       devices leaked 14.3 uA at ff_hot (failure notes).
+       CMFBs of G7, which hold the virtual grounds at vcm. ota1's wider
+       second stage has a header that opens in power-down, because it
+       leaks with the full supply across it. ota2's stayed as it was,
+       because its doubled width slowed every bench past CI's budget
+       (failure notes), so its cascode keeps 30.2 mV over the tone at
+       fs_hot, which is on the pending list.
      - Rows ``headroom_tone_dac_*``, and the tone rows at the pairings.
    * - P2
      - Break-before-make alone leaves a plate that steps from vss to the

@@ -727,8 +727,8 @@ not depend on vcm to first order, and its sigma stayed at 3.4 mV. The divider
 resistors now have four times their area (1 by 80 um), which gives -10.4 to
 21.3 mV (sigma 5.8 mV) in the same run.
 
-Power-down leakage of the wider second stage
---------------------------------------------
+Power-down leakage and simulation time of the wider second stages
+-------------------------------------------------------------------
 
 Doubling the width of m5 and m6 for room under the tone lowered their
 source-gate drop by about 30 mV, and their off current in power-down, with
@@ -737,13 +737,22 @@ the new input stage (commit 11c1a8c), ``signoff sim signoff/txfilter.toml pd
 --corner ff_hot`` read 14.3 uA against the 10 uA row. The off current of a
 device in weak inversion is its running current times exp(-VSG/(n kT/q)),
 so a lower VSG at the same current costs leakage in proportion, whatever the
-width. ota2 now has a PMOS header (800 um at L 0.13 um) between vdd and the
-sources of m5, m6 and every device that copies their density (m13, m14, mr1,
-mk5, m19), which opens in power-down. It drops 2.6 to 4.0 mV at idle over
-the corners and reads 8.9 uA at ff_hot (``--schematic``), and ota2's cascode
-keeps 54.4 mV over the tone at fs_hot, 2.7 mV less than without it
-(``signoff sim sweeps/pairings.toml hd3 --corner fs_hot --schematic``).
-ota1's second stage, half as wide, has no header.
+width. A PMOS header between vdd and the second stage of ota2, open in
+power-down, brought it to 8.9 uA (``--schematic``).
+
+The extraction of ota2 splits every finger into a device, and the doubled
+second stage took the extracted netlist from about 1250 to 1757 devices.
+Every bench slowed with it: the loop bench took 34 CPU minutes over the five
+corners and its code runs, the offset bench's 150 samples 34 and the tran
+bench 23 (``/usr/bin/time signoff sim ... -j 1`` on commit 4eb2eb7, with
+other runs sharing the machine), which put CI far over its 200 CPU minutes.
+ota2's second stage went back to its former width (m5 and m6 1920 um, with
+m13, m14, mr1, mk5 and m19), without its header. ota1, which is simulated
+from its schematic, keeps the doubled stage and has the header (600 um at L
+0.13 um, 2.0 to 3.3 mV at idle), and the power-down current at ff_hot reads
+8.6 uA (11.1 uA without it). ota2's cascode then keeps 58.7 mV over the tone
+at ss_hot, and 30.2 mV at the fs_hot pairing, which stays on the pending
+list.
 
 ota1's tail starved at start-up with the DAC common mode low
 ------------------------------------------------------------

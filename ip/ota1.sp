@@ -39,17 +39,23 @@ xrk ks tail vss rppd w=0.5u l=30u b=0 m=1 ; 15.6 kohm, pair 56 mV over the tone 
 * centred.
 xm3 x1 cmg vdd vdd sg13_lv_pmos w=80u l=1u ng=8 m=1 ; 1.78x mc3, 74 uA at tt, WL 80 um2
 xm4 x2 cmg vdd vdd sg13_lv_pmos w=80u l=1u ng=8 m=1 ; matches m3
-xm13 sl x1 vdd vdd sg13_lv_pmos w=48u l=0.2u ng=6 m=1 ; m5/37.5, 9.5 uA at tt
-xm14 sl x2 vdd vdd sg13_lv_pmos w=48u l=0.2u ng=6 m=1 ; matches m13
+xm13 sl x1 vs2 vdd sg13_lv_pmos w=48u l=0.2u ng=6 m=1 ; m5/37.5, 9.5 uA at tt
+xm14 sl x2 vs2 vdd sg13_lv_pmos w=48u l=0.2u ng=6 m=1 ; matches m13
 xm15 sl sl vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; 19 uA, strong inversion lifts sl toward cl against DIBL
 xm16 cl sl vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; matches m15
 xm17 cl cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; 20 uA, VSD near that of m9
 xm9 x1 cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; copies m17, L 0.5 um for a low gds at 0.29 V VSD, ff_hot
 xm10 x2 cl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; matches m9
 
+* second-stage supply
+* The header opens in power-down, so that the wide second stage, whose low VSG keeps x1 up
+* for the cascode, does not leak with the full supply across it. m13, m14 and mr1 share it,
+* so that they keep their ratios to m5.
+xhd vs2 pd vdd vdd sg13_lv_pmos w=600u l=0.13u ng=60 m=1 ; 2.0 to 3.3 mV at idle, cuts 2.5 uA of leakage at ff_hot
+
 * second stage
-xm5 outp x1 vdd vdd sg13_lv_pmos w=1800u l=0.2u ng=200 m=1 ; gm/Id 26 at tt, VSG 0.36 V at ss_hot keeps x1 high
-xm6 outn x2 vdd vdd sg13_lv_pmos w=1800u l=0.2u ng=200 m=1 ; matches m5
+xm5 outp x1 vs2 vdd sg13_lv_pmos w=1800u l=0.2u ng=200 m=1 ; gm/Id 26 at tt, VSG 0.36 V at ss_hot keeps x1 high
+xm6 outn x2 vs2 vdd sg13_lv_pmos w=1800u l=0.2u ng=200 m=1 ; matches m5
 xm7 outp ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; 28x mb, 327 to 353 uA over the corners
 xm8 outn ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; matches m7
 
@@ -61,7 +67,7 @@ xmz1 cz1 zg x1 x1 sg13_lv_pmos w=288u l=0.2u ng=36 m=1 ; 12x mr2, 250 ohm at tt
 xmz2 cz2 zg x2 x2 sg13_lv_pmos w=288u l=0.2u ng=36 m=1 ; matches mz1
 xcc1 cz1 outp cap_cmim w=63u l=63u ; 6.0 pF, 53 MHz crossover at tt, bottom plate on outp
 xcc2 cz2 outn cap_cmim w=63u l=63u ; matches cc1
-xmr1 zr zr vdd vdd sg13_lv_pmos w=42u l=0.2u ng=6 m=1 ; m5/43 at 10 uA, 1.3x m5 density makes up for m5 DIBL at ss_cold
+xmr1 zr zr vs2 vdd sg13_lv_pmos w=42u l=0.2u ng=6 m=1 ; m5/43 at 10 uA, 1.3x m5 density makes up for m5 DIBL at ss_cold
 xmr2 zg zg zr zr sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; m5's length
 xmr3 zg ib vss vss sg13_lv_nmos w=20u l=2u ng=4 m=1 ; 1x mb, 10 uA
 
@@ -142,6 +148,7 @@ Cw_cmb cmb vss 3f
 Cw_sl sl vss 3f
 Cw_cl cl vss 3f
 Cw_su su vss 2f
+Cw_vs2 vs2 vss 10f
 Cw_pdb pdb vss 2f
 
 .ends ota1

@@ -24,7 +24,7 @@ xm12 x2 vcas d2 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; matches m11
 * passes the cmo/cmg break.
 xmk4 vcas vcas ks vss sg13_lv_nmos w=4u l=2u ng=1 m=1 ; moderate inversion, 5.7 to 7.5 uA over the corners
 xrk ks tail vss rppd w=0.5u l=29u b=0 m=1 ; 15 kohm, pair 54 mV over the tone at ss_bcs_cold
-xmk5 vcas zr vs2 vdd sg13_lv_pmos w=48u l=0.2u ng=8 m=1 ; 0.6x mr1, 6.6 uA at tt, 6 um fingers for the well tap distance
+xmk5 vcas zr vdd vdd sg13_lv_pmos w=24u l=0.2u ng=4 m=1 ; 0.6x mr1, 6.6 uA at tt, 6 um fingers for the well tap distance
 
 * loads
 xm3 x1 cmg vdd vdd sg13_lv_pmos w=64u l=0.7u ng=8 m=1 ; 3x mc3, 62 uA at tt, low vdss at ff_hot
@@ -37,23 +37,17 @@ xm4 x2 cmg vdd vdd sg13_lv_pmos w=64u l=0.7u ng=8 m=1 ; matches m3
 * follows the outputs) below unity, so the CMFB loop sees a stable plant. The sense devices
 * have m5's length, which keeps their current a fixed share of m5's, so m3 needs the same
 * current at every corner.
-xm13 sl x1 vs2 vdd sg13_lv_pmos w=120u l=0.2u ng=12 m=1 ; m5/32, 18 uA at tt
-xm14 sl x2 vs2 vdd sg13_lv_pmos w=120u l=0.2u ng=12 m=1 ; matches m13
+xm13 sl x1 vdd vdd sg13_lv_pmos w=60u l=0.2u ng=6 m=1 ; m5/32, 18 uA at tt
+xm14 sl x2 vdd vdd sg13_lv_pmos w=60u l=0.2u ng=6 m=1 ; matches m13
 xm15 sl sl vss vss sg13_lv_nmos w=6u l=2u ng=1 m=1 ; 36 uA at tt, strong inversion lifts sl toward cl against DIBL
 xm16 cl sl vss vss sg13_lv_nmos w=6u l=2u ng=1 m=1 ; matches m15
 xm17 cl cl vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1 ; 38 uA at tt, VSD near that of m9
 xm9 x1 cl vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1 ; copies m17, L 0.4 um for a low gds at ff_hot
 xm10 x2 cl vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1 ; matches m9
 
-* second-stage supply
-* The header opens in power-down, so that the wide second stage, whose low VSG keeps x1 up
-* for the cascode, does not leak with the full supply across it. m13, m14, mr1 and the
-* mirrors of mr1 share it, so that they keep their ratios to m5.
-xhd vs2 pd vdd vdd sg13_lv_pmos w=800u l=0.13u ng=80 m=1 ; 2.6 to 4.0 mV at idle, cuts 5.4 uA of leakage at ff_hot
-
 * second stage
-xm5 outp x1 vs2 vdd sg13_lv_pmos w=3840u l=0.2u ng=384 m=1 ; weak inversion, VSG 0.35 V at ss_hot keeps x1 up for the cascode
-xm6 outn x2 vs2 vdd sg13_lv_pmos w=3840u l=0.2u ng=384 m=1 ; matches m5
+xm5 outp x1 vdd vdd sg13_lv_pmos w=1920u l=0.2u ng=192 m=1 ; weak inversion, low VSG keeps x1 up for the cascode
+xm6 outn x2 vdd vdd sg13_lv_pmos w=1920u l=0.2u ng=192 m=1 ; matches m5
 xm7 outp ib vss vss sg13_lv_nmos w=10u l=2.5u ng=2 m=58 ; 545 uA at tt
 xm8 outn ib vss vss sg13_lv_nmos w=10u l=2.5u ng=2 m=58 ; matches m7
 
@@ -65,7 +59,7 @@ xmz1 z1 zg x1 x1 sg13_lv_pmos w=360u l=0.3u ng=72 m=1 ; 9x mr2, 406 ohm at tt, 5
 xmz2 z2 zg x2 x2 sg13_lv_pmos w=360u l=0.3u ng=72 m=1 ; matches mz1
 xcc1 z1 outp cap_cmim w=51u l=51u m=1 ; 3.9 pF, 53 MHz loop crossover at tt, bottom plate on outp
 xcc2 z2 outn cap_cmim w=51u l=51u m=1 ; matches cc1
-xmr1 zr zr vs2 vdd sg13_lv_pmos w=80u l=0.2u ng=8 m=1 ; m5 density at 10 uA
+xmr1 zr zr vdd vdd sg13_lv_pmos w=40u l=0.2u ng=4 m=1 ; m5 density at 10 uA
 xmr2 zg zg zr zr sg13_lv_pmos w=40u l=0.3u ng=8 m=1 ; wide for headroom at ss_cold
 xmr3 zg ib vss vss sg13_lv_nmos w=16.8u l=5u ng=2 m=1 ; 1x mb, 10 uA
 
@@ -90,7 +84,7 @@ xmc4 bal bal vdd vdd sg13_lv_pmos w=21.4u l=0.7u ng=2 m=1 ; matches mc3
 * x1 and x2 down. m18 sees the output common mode on cms, and below its threshold m19 lifts
 * su and m20 and m21 pull x1 and x2 down until m5 and m6 lift the outputs.
 xm18 su cms vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 ; sinks far more than m19 in normal operation
-xm19 su zr vs2 vdd sg13_lv_pmos w=4u l=0.2u ng=1 m=1 ; mr1/20, 0.66 to 0.88 uA over the corners
+xm19 su zr vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 m=1 ; mr1/20, 0.65 to 0.89 uA over the corners
 xm20 x1 su vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 ; tens of uA with su at VDD, off in normal operation
 xm21 x2 su vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 ; matches m20
 

@@ -17,23 +17,23 @@ m2   n d2     inn  tail   vss  200  1    20  1
 m11  n x1     vcas d1     vss  240  1    24  1
 m12  n x2     vcas d2     vss  240  1    24  1
 mk4  n vcas   vcas ks     vss  4    2    1   1
-mk5  p vcas   zr   vs2    vdd  48   0.2  8   1
+mk5  p vcas   zr   vdd    vdd  24   0.2  4   1
 m3   p x1     cmg  vdd    vdd  64   0.7  8   1
 m4   p x2     cmg  vdd    vdd  64   0.7  8   1
-m13  p sl     x1   vs2    vdd  120  0.2  12  1
-m14  p sl     x2   vs2    vdd  120  0.2  12  1
+m13  p sl     x1   vdd    vdd  60   0.2  6   1
+m14  p sl     x2   vdd    vdd  60   0.2  6   1
 m15  n sl     sl   vss    vss  6    2    1   1
 m16  n cl     sl   vss    vss  6    2    1   1
 m17  p cl     cl   vdd    vdd  60   0.4  6   1
 m9   p x1     cl   vdd    vdd  60   0.4  6   1
 m10  p x2     cl   vdd    vdd  60   0.4  6   1
-m5   p outp   x1   vs2    vdd  3840 0.2  384 1
-m6   p outn   x2   vs2    vdd  3840 0.2  384 1
+m5   p outp   x1   vdd    vdd  1920 0.2  192 1
+m6   p outn   x2   vdd    vdd  1920 0.2  192 1
 m7   n outp   ib   vss    vss  10   2.5  2   58
 m8   n outn   ib   vss    vss  10   2.5  2   58
 mz1  p z1     zg   x1     x1   360  0.3  72  1
 mz2  p z2     zg   x2     x2   360  0.3  72  1
-mr1  p zr     zr   vs2    vdd  80   0.2  8   1
+mr1  p zr     zr   vdd    vdd  40   0.2  4   1
 mr2  p zg     zg   zr     zr   40   0.3  8   1
 mr3  n zg     ib   vss    vss  16.8 5    2   1
 mc0  n tailcm ib   vss    vss  16.8 5    2   4
@@ -43,11 +43,10 @@ mc2  n bal    vcm  tailcm vss  100  1    10  1
 mc3  p cmo    cmo  vdd    vdd  21.4 0.7  2   1
 mc4  p bal    bal  vdd    vdd  21.4 0.7  2   1
 m18  n su     cms  vss    vss  2    1    1   1
-m19  p su     zr   vs2    vdd  4    0.2  1   1
+m19  p su     zr   vdd    vdd  2    0.2  1   1
 m20  n x1     su   vss    vss  1    1    1   1
 m21  n x2     su   vss    vss  1    1    1   1
 pdin n pdb    pd   vss    vss  0.5  0.5  1   1
-hd   p vs2    pd   vdd    vdd  800  0.13 80  1
 pdip p pdb    pd   vdd    vdd  1    0.5  1   1
 pdib n ib     pd   vss    vss  1    0.5  1   1
 pdvc n vcas   pd   vss    vss  1    0.5  1   1
@@ -129,7 +128,7 @@ def dummy(like, rail="vss", fingers=2):
 # rows from bottom to top: type and segments, each with its tap net and units
 pair = interleave("m1", "m2", 5)[0]
 out_rows = interleave("m7", "m8", 2, rows=5)
-pmos_rows = interleave("m5", "m6", 8, rows=4)
+pmos_rows = interleave("m5", "m6", 8, rows=2)
 bias = split("mb", 2) + split("m0", 2) + split("mr3", 2) + split("mc0", 2)
 
 # power-down ties in the spare ends of the short rows, the output clamps beside the sinks
@@ -142,8 +141,6 @@ ROWS = ([("n", [("vss", bias[:13])]), ("n", [("vss", bias[13:])])]
            ("n", [("vss", interleave("m11", "m12", 6)[0] + split("mk4", 1) + split("mq", 3)
                    + split("mc1", 5) + split("mc2", 5) + split("mc5", 5) + interleave("m15", "m16", 1)[0]
                    + split("m18", 1) + interleave("m20", "m21", 1)[0])]),
-           ("p", [("vdd", split("hd", 10)[:4] + pmos_rows[2])]),
-           ("p", [("vdd", pmos_rows[3] + split("hd", 10)[4:])]),
            ("p", [("vdd", pmos_rows[0] + interleave("m3", "m4", 4)[0] + interleave("mc3", "mc4", 2)[0]
                    + interleave("m13", "m14", 3)[0])]),
            ("p", [("vdd", pmos_rows[1] + mirror(["m9", "m17", "m10"], 3) + split("mr1", 4) + split("mk5", 4))]),

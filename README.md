@@ -2,7 +2,7 @@
 
 inis-rauch is the transmit baseband reconstruction filter of a 2.4 GHz short-range radio on IHP SG13G2. It takes the differential output of a 50 MS/s transmit DAC, passes the baseband at 0 dB and removes the DAC images ahead of a passive upconversion mixer. It is a fully differential third-order active-RC Butterworth low-pass with its corner at 4.24 MHz, built from a lossy integrator and a multiple-feedback (Rauch) biquad with a Q of 1. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, on sg13_lv devices, rppd resistors and cap_cmim capacitors.
 
-Each stage has its own two-stage Miller-compensated fully differential OTA with a CMFB that holds the common mode of its virtual grounds at VDD/2, so that a DAC common mode off VDD/2 moves the outputs and not the input stages. The input pairs are NMOS devices (L of 0.5 and 1 um) behind NMOS cascodes. The second stages are wide PMOS devices at L 0.2 um in weak inversion, whose low source-gate drop leaves the tail, the pair and the cascode at least 50 mV above saturation over a full-scale tone at every sign-off corner and pairing, 1.08 V and -40 or 85 C included. Each cascode gate sits one diode and one rppd drop above its tail, so the pair keeps its margin over temperature. Common-mode loads on the first-stage outputs sense x1 and x2 into one node and return the summed current to both through two mirrors, so they act in common mode only, keep each CMFB loop's plant stable and leave the differential gain free of their mismatch. A start-up device in each OTA pulls x1 and x2 down while the output common mode sits near ground, so the filter starts whatever the DAC's common mode during the supply ramp. A power-down pin ties every bias and gate node to the rail that turns its devices off and clamps the outputs to vss, and a header in series with ota2's second stage opens so that its wide, low-VSG devices do not leak. The nulling resistor in series with each Miller capacitor is a triode PMOS whose gate comes from a replica of the second stage, so that the compensation zero follows 1/gm of the output device over process, supply and temperature. ota2 is drawn, and every figure of the filter is simulated with ota2's extracted netlist.
+Each stage has its own two-stage Miller-compensated fully differential OTA with a CMFB that holds the common mode of its virtual grounds at VDD/2, so that a DAC common mode off VDD/2 moves the outputs and not the input stages. The input pairs are NMOS devices (L of 0.5 and 1 um) behind NMOS cascodes. The second stages are wide PMOS devices at L 0.2 um in weak inversion, whose low source-gate drop leaves the tail, the pair and the cascode at least 50 mV above saturation over a full-scale tone at every sign-off corner and pairing, 1.08 V and -40 or 85 C included. Each cascode gate sits one diode and one rppd drop above its tail, so the pair keeps its margin over temperature. Common-mode loads on the first-stage outputs sense x1 and x2 into one node and return the summed current to both through two mirrors, so they act in common mode only, keep each CMFB loop's plant stable and leave the differential gain free of their mismatch. A start-up device in each OTA pulls x1 and x2 down while the output common mode sits near ground, so the filter starts whatever the DAC's common mode during the supply ramp. A power-down pin ties every bias and gate node to the rail that turns its devices off and clamps the outputs to vss, and a header in series with ota1's second stage, twice as wide as it was for a lower source-gate drop, opens so that its low-VSG devices do not leak. The nulling resistor in series with each Miller capacitor is a triode PMOS whose gate comes from a replica of the second stage, so that the compensation zero follows 1/gm of the output device over process, supply and temperature. ota2 is drawn, and every figure of the filter is simulated with ota2's extracted netlist.
 
 The [datasheet](doc/datasheet.md) describes the filter for its users: ports, source and load, every row with its worst corner and origin, the response and noise plots, the output swing and the device choices.
 
@@ -85,7 +85,7 @@ Every bench drives the filter from a DAC model: a zero-order hold at 50 MS/s wit
 
 ota2 is drawn by `layout/ota2.py`, which places the kit's PCells one instance at a time and draws every wire itself. The transistors stand in rows that end flush against a channel of vertical Metal3 trunks, one for each net. Each row has its substrate or well taps along its lower edge, its source and drain tracks in Metal2 above the taps, and its gate tracks above the devices. The two halves of each differential net run on either side of the rails and single nets, so that outp and outn, x1 and x2 see the same neighbours. The capacitors and the resistors (the CM sense pair and rk) lie right of the channel, with each pair mirrored about the middle of the array.
 
-The input pair m1/m2 is laid out common-centroid (ABBA ABBA, five fingers a unit) with a dummy at each end. The loads m3/m4 and the second-stage devices are interdigitated in the same way, the second stage over four rows, the common-mode sense devices m13/m14 are interdigitated, the CMFB's sense devices mc1 and mc5 flank the two units of its reference device mc2, and the mirror m9, m17, m10 is laid out ABC CBA. The power-down header of the second stage sits at the ends of two second-stage rows, and the power-down ties and output clamps at the spare ends of the short rows. The tracking-zero devices mz1, mz2 and the replica mr2 each have an n-well of their own, tied to its source by its own tap, and every other PMOS device shares the well on vdd.
+The input pair m1/m2 is laid out common-centroid (ABBA ABBA, five fingers a unit) with a dummy at each end. The loads m3/m4 and the second-stage devices are interdigitated in the same way, the common-mode sense devices m13/m14 are interdigitated, the CMFB's sense devices mc1 and mc5 flank the two units of its reference device mc2, and the mirror m9, m17, m10 is laid out ABC CBA. The power-down ties and output clamps sit at the spare ends of the short rows. The tracking-zero devices mz1, mz2 and the replica mr2 each have an n-well of their own, tied to its source by its own tap, and every other PMOS device shares the well on vdd.
 
 ![ota2 layout](doc/ota2_layout.png)
 

@@ -191,6 +191,7 @@ When pd is high, the filter draws only leakage. The bias tree stops its mirrors 
 | bias_tree | vcm | vss, divider cut | r1, r2, and mq and the CMFB reference input of both OTAs |
 | ota1, ota2 | ib | vss | mb, m0, m7, m8, mr3, mc0, and mk1 in ota1 |
 | ota1, ota2 | x1, x2 | vdd | m5, m6, m13, m14 |
+| ota1 | vs2, the second stage's supply | cut from vdd by the header hd | m5, m6, m13, m14, mr1 |
 | ota1, ota2 | su | vss | m20, m21 |
 | ota1 | kp | vdd | mk2, mk3, m19 |
 | ota2 | zr | vdd | mr1, mk5, m19 |
@@ -287,6 +288,7 @@ Widths are the total over all fingers, and every MOS device is an sg13_lv device
 | m17 | PMOS | 24 / 0.5 | 3 | 1 | diode that m9 and m10 copy |
 | m9, m10 | PMOS | 24 / 0.5 | 3 | 1 | common-mode loads, return the summed current to x1 and x2 |
 | m5, m6 | PMOS | 1800 / 0.2 | 200 | 1 | second stage in weak inversion, wide for a low source-gate drop that keeps x1 high |
+| hd | PMOS | 600 / 0.13 | 60 | 1 | header between vdd and the second stage with m13, m14 and mr1, open in power-down so that the wide second stage does not leak, 2.0 to 3.3 mV at idle |
 | m7, m8 | NMOS | 560 / 2 | 112 | 1 | second-stage current sinks, 28 times mb, 327 to 353 uA over the corners |
 | mz1, mz2 | PMOS | 288 / 0.2 | 36 | 1 | triode nulling resistors, 12 times mr2 |
 | mr1 | PMOS | 42 / 0.2 | 6 | 1 | replica of m5 at 10 uA, 1.3 times m5's density so that mz gets mr2's drive at ss_cold |
@@ -309,16 +311,16 @@ Widths are the total over all fingers, and every MOS device is an sg13_lv device
 | m11, m12 | NMOS | 240 / 1 | 24 | 1 | input cascodes, wide for a low saturation voltage at 85 C |
 | mk4 | NMOS | 4 / 2 | 1 | 1 | cascode bias diode, in series with rk |
 | rk | rppd | 0.5 / 29 | | 1 | about 15 kohm, whose drop does not move with temperature, so the pair keeps its margin from ss_cold to ss_hot |
-| mk5 | PMOS | 48 / 0.2 | 8 | 1 | cascode bias current, 0.6 times mr1, mirrored from the zero replica so that every common-mode path passes the CMFB break |
+| mk5 | PMOS | 24 / 0.2 | 4 | 1 | cascode bias current, 0.6 times mr1, mirrored from the zero replica so that every common-mode path passes the CMFB break |
 | m3, m4 | PMOS | 64 / 0.7 | 8 | 1 | first-stage loads driven by the CMFB, 3 times mc3 |
-| m13, m14 | PMOS | 120 / 0.2 | 12 | 1 | sense x1 and x2 into one node, at m5's length and density, so their sum ignores a differential signal |
+| m13, m14 | PMOS | 60 / 0.2 | 6 | 1 | sense x1 and x2 into one node, at m5's length and density, so their sum ignores a differential signal |
 | m15, m16 | NMOS | 6 / 2 | 1 | 1 | mirror of the summed current, long and in strong inversion against DIBL |
 | m17 | PMOS | 60 / 0.4 | 6 | 1 | diode that m9 and m10 copy |
 | m9, m10 | PMOS | 60 / 0.4 | 6 | 1 | common-mode loads, return the summed current to x1 and x2 |
-| m5, m6 | PMOS | 3840 / 0.2 | 384 | 1 | second stage in weak inversion, sized for the mixer load and wide for a low source-gate drop |
+| m5, m6 | PMOS | 1920 / 0.2 | 192 | 1 | second stage in weak inversion, sized for the mixer load and wide for a low source-gate drop |
 | m7, m8 | NMOS | 10 / 2.5 | 2 | 58 | second-stage current sinks |
 | mz1, mz2 | PMOS | 360 / 0.3 | 72 | 1 | triode nulling resistors, 9 times mr2 |
-| mr1 | PMOS | 80 / 0.2 | 8 | 1 | replica of m5 at 10 uA |
+| mr1 | PMOS | 40 / 0.2 | 4 | 1 | replica of m5 at 10 uA |
 | mr2 | PMOS | 40 / 0.3 | 8 | 1 | replica of mz that sets its gate |
 | mr3 | NMOS | 16.8 / 5 | 2 | 1 | 10 uA into the replica |
 | mc0 | NMOS | 16.8 / 5 | 2 | 4 | CMFB tail, 4 times mb |
@@ -326,7 +328,7 @@ Widths are the total over all fingers, and every MOS device is an sg13_lv device
 | mc2 | NMOS | 100 / 1 | 10 | 1 | CMFB reference side on vcm |
 | mc3, mc4 | PMOS | 21.4 / 0.7 | 2 | 1 | CMFB diode loads |
 | m18 | NMOS | 2 / 1 | 1 | 1 | start-up sense of the output common mode on cms |
-| m19 | PMOS | 4 / 0.2 | 1 | 1 | start-up pull-up, a twentieth of mr1 |
+| m19 | PMOS | 2 / 0.2 | 1 | 1 | start-up pull-up, a twentieth of mr1 |
 | m20, m21 | NMOS | 1 / 1 | 1 | 1 | pull x1 and x2 down while the outputs sit near ground, off in normal operation |
 
 bias_tree sinks the 10 uA from ibias in a self-cascode NMOS diode (mn0 40/1 um over mn2 4/8 um) and mirrors it through an identical pair into a PMOS diode mp0 (32/4 um), which sends 10 uA to each OTA through mp1 and mp2. The self-cascode keeps the mirror from gaining current through DIBL when its output sits far above the diode.
