@@ -26,6 +26,7 @@
 .nodeset v(xdut.xcore.xota1.cz1)=0.622 v(xdut.xcore.xota1.cz2)=0.622
 .nodeset v(xdut.xcore.xota1.cms)=0.540 v(xdut.cmo1)={0.48*vdd}
 .nodeset v(xdut.xcore.xota1.sl)=0.499 v(xdut.xcore.xota1.cl)=0.565 v(xdut.xcore.xota1.su)=0.009
+.nodeset v(xdut.xcore.xota1.vs2)=1.077
 
 * ota2 second-stage gates, cascode bias, common-mode loads and common mode
 .nodeset v(xdut.xcore.xota2.x1)=0.635 v(xdut.xcore.xota2.x2)=0.635

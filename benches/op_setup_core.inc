@@ -19,6 +19,7 @@
 .nodeset v(xdut.xota1.cz1)=0.622 v(xdut.xota1.cz2)=0.622
 .nodeset v(xdut.xota1.cms)=0.540 v(cmo1)={0.48*vdd}
 .nodeset v(xdut.xota1.sl)=0.499 v(xdut.xota1.cl)=0.565 v(xdut.xota1.su)=0.009
+.nodeset v(xdut.xota1.vs2)=1.077
 
 * ota2 second-stage gates, cascode bias, common-mode loads and common mode
 .nodeset v(xdut.xota2.x1)=0.635 v(xdut.xota2.x2)=0.635
