@@ -30,11 +30,12 @@ xln1 ld vdd ls 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
 xlp1 ld 0 ls vdd sg13_lv_pmos w=10u l=1u ng=1 m=1
 
 * the chosen pair alone, swept over the output swing
-vpmid pmid 0 {vdd/2}
-vps ps pmid 0
-vpd pd ps 0.01
-xpn pd vdd ps 0 sg13_lv_nmos w=10u l=0.5u ng=1 m=1
-xpp pd 0 ps vdd sg13_lv_pmos w=10u l=0.2u ng=1 m=1
+* Its nodes are named apart from the filter's pd pin.
+vsmid smid 0 {vdd/2}
+vsweep ssrc smid 0
+vsd sdrn ssrc 0.01
+xpn sdrn vdd ssrc 0 sg13_lv_nmos w=10u l=0.5u ng=1 m=1
+xpp sdrn 0 ssrc vdd sg13_lv_pmos w=10u l=0.2u ng=1 m=1
 
 .control
 * every bit on
@@ -90,8 +91,8 @@ let vg1_mv = ((v(xdut.g1p) + v(xdut.g1n))/2 - v(vdd)/2)*1e3
 echo "vground1_mv = $&vg1_mv"
 
 * on-resistance per um of width of the chosen pair, from 200 mV below to 200 mV above VDD/2
-dc vps -0.2 0.2 0.025
-let rw = 0.1/abs(i(vpd))
+dc vsweep -0.2 0.2 0.025
+let rw = 0.1/abs(i(vsd))
 let rwmax = vecmax(rw)
 let rw0 = rw[8]
 echo "chosen pair: ron*w $&rw0 ohm um at VDD/2, at most $&rwmax ohm um over the swing"

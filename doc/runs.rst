@@ -1732,3 +1732,28 @@ gain reads +0.042 dB, the image rejection 64.32 dB, the DAC-side image
 of the clean-clone run of commit 3cfc272 to their printed digits. ota1's
 cascode keeps 34.5 mV over the 4 us tone at ss_hot with the DAC common mode
 50 mV high, the figure that the review found over 6 us.
+
+Second-stage header and power-down leakage
+------------------------------------------
+
+Commands: ``signoff sim signoff/txfilter.toml pd --corner ff_hot``, with ota2
+extracted, and a copy of the headroom bench that prints the drop across
+ota1's header, at ss_cold, ss_hot, fs_hot and ff_hot, on the circuits of
+commit e6fc627. The power-down current at ff_hot reads 11.1 uA with ota1's
+doubled second stage and no header, and 8.6 uA with the 600 um header. The
+header drops 3.1 mV at ss_cold, 3.3 mV at ss_hot, 3.1 mV at fs_hot and 2.0 mV
+at ff_hot. With ota2's second stage also doubled (commit 11c1a8c) the current
+read 14.3 uA, and with a header of 800 um on ota2 as well 8.9 uA
+(``--schematic``). ota1's cascode keeps 54.0 mV over the tone at fs_hot with
+its header, against 57.5 mV without (``signoff sim sweeps/pairings.toml hd3
+--corner fs_hot``).
+
+Operating point of the loop bench at tt
+---------------------------------------
+
+Command: ``signoff sim signoff/txfilter.toml loop --corner tt``, on commits
+e6fc627 and d313d11. Without a nodeset on ota1's second-stage supply node
+vs2, each of the thirteen operating points of the code-13 run at tt needed
+dynamic gmin stepping, and the run took 192 s of wall time, against 37 and 58 s at codes 0
+and 31. With vs2 started at the rail it takes 61 s, and two operating points
+still step gmin. Nothing fell back to a transient operating point.
