@@ -767,3 +767,14 @@ sat about 50 mV low and took that from its tail's drain. It was 183.5 uA at
 ss_hot and 185.9 uA at ss_cold with the DAC centred. With each OTA's CMFB on
 its own virtual grounds (the input-stage change recorded above), ota1's tail
 no longer sees the DAC's common mode.
+
+Switch bench shorted by the pd pin
+----------------------------------
+
+The switch bench's lone switch pair, swept over the output swing, had its
+drain on a node named pd. Once the filter took its power-down pin, the pin's
+source drove the same node, and the two sources in parallel left the
+operating point singular at every corner (the clean-clone run of commit
+d313d11: ``trim_switch_ron_c`` gave no value). The pair's nodes now have names
+of their own, and ``signoff sim signoff/txfilter.toml switch --corner
+tt,ss_cold`` reads 0.113 and 0.383 ns.
