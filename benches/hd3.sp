@@ -43,7 +43,7 @@ save @n.xsidep.xr11.nsg13_lv_nmos[vdss] @n.xsiden.xr11.nsg13_lv_nmos[vdss]
 
 set nfreqs = 10
 set fourgridsize = 8000
-tran 0.5n 4u 0 1n
+tran 0.5n 3u 0 2n
 fourier 500k v(outp,outn)
 let hd3_dbc = db(fourier11[1][3]/fourier11[1][1])
 let vout_pp_mv = 2e3*fourier11[1][1]

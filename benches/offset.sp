@@ -15,8 +15,14 @@ xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/pd_pin.inc
 .include benches/op_setup.inc
 
+* keep the operating point that the ac run makes, so that one solution serves both
+.option keepopinfo
+
 .control
-op
+* open-loop gains at 1 kHz, and the operating point in the plot before them
+ac dec 10 1k 2k
+set acplot = "$curplot"
+setplot previous
 set core = xdut.xcore
 .include benches/op_state.inc
 
@@ -26,7 +32,7 @@ echo "vos_out_mv = $&vos_out_mv"
 echo "cm_out_mv = $&cm_out_mv"
 
 * open-loop gain of each OTA in place at 1 kHz, as in the ac bench
-ac dec 10 1k 2k
+setplot $acplot
 let a1db = db(v(xdut.xcore.a1p,xdut.xcore.a1n)/v(xdut.g1p,xdut.g1n))
 let a2db = db(v(outp,outn)/v(xdut.g2p,xdut.g2n))
 meas ac ota1_gain find a1db at=1k

@@ -34,6 +34,11 @@
 .nodeset v(xdut.xcore.xota2.vcas)=0.721 v(xdut.xcore.xota2.bal)=0.550 v(xdut.cmo2)={0.49*vdd}
 .nodeset v(xdut.xcore.xota2.sl)=0.495 v(xdut.xcore.xota2.cl)=0.592 v(xdut.xcore.xota2.su)=0.003
 
+* power-down inverters, whose outputs sit at the rail while pd is low
+* Started at ground, they would turn every power-down tie on in the first Newton guess.
+.nodeset v(xdut.xcore.xbias.pdb)=1.08 v(xdut.xcore.xota1.pdb)=1.08 v(xdut.xcore.xota2.pdb)=1.08
+.nodeset v(xdut.xcore.xcap.pdb)=1.08 v(xdut.xcore.xcap.bits_low)=0
+
 * ota2 copies for its tail current and saturation voltages
 .include benches/ota2_replicas.inc
 xreplica xdut.xcore.xota2.tail xdut.xcore.xota2.tailcm xdut.xcore.ib2 xdut.xcore.xota2.d1

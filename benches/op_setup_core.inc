@@ -27,6 +27,11 @@
 .nodeset v(xdut.xota2.vcas)=0.721 v(xdut.xota2.bal)=0.550 v(cmo2)={0.49*vdd}
 .nodeset v(xdut.xota2.sl)=0.495 v(xdut.xota2.cl)=0.592 v(xdut.xota2.su)=0.003
 
+* power-down inverters, whose outputs sit at the rail while pd is low
+* Started at ground, they would turn every power-down tie on in the first Newton guess.
+.nodeset v(xdut.xbias.pdb)=1.08 v(xdut.xota1.pdb)=1.08 v(xdut.xota2.pdb)=1.08
+.nodeset v(xdut.xcap.pdb)=1.08 v(xdut.xcap.bits_low)=0
+
 * ota2 copies for its tail current and saturation voltages
 .include benches/ota2_replicas.inc
 xreplica xdut.xota2.tail xdut.xota2.tailcm xdut.ib2 xdut.xota2.d1
