@@ -466,12 +466,15 @@ P5. Those that the trim drive and the I/Q pair will mend are listed as open.
        in the 196 CPU minutes that CI took, against 240 on 2 cores in
        120 minutes.
      - serious
-     - ``.ci/run`` prints its CPU time. The tone transients are shorter
-       (2 us at 1 MHz, 4 us at 500 kHz), the model bench seeks the
-       transistors' best code from a window around the model's instead of
-       sweeping all 32 codes, which the trim bench does, and the rows of
-       the DAC's shift under the tone run at the slow corners, with every
-       corner in ``make dac-cm``.
+     - ``.ci/run`` prints its CPU time, 185.2 minutes on commit 7da13ab.
+       The tone transients are shorter (2 us at 1 MHz, 3 us at a 2 ns step
+       at 500 kHz), the start-up runs 9 us and saves only what it reads,
+       the model bench seeks the transistors' best code from a window
+       around the model's instead of sweeping all 32 codes, the two
+       capacitor faults aim at a two-code bench and a one-corner row,
+       nodesets spare most gmin stepping, the pd pulse runs at two
+       corners, and the rows of the DAC's shift under the tone run at the
+       slow corners, with every corner in ``make dac-cm``.
      - The CPU time that ``.ci/run`` prints, and each bench's CPU minutes
        in the run records.
    * - P5

@@ -1757,3 +1757,109 @@ vs2, each of the thirteen operating points of the code-13 run at tt needed
 dynamic gmin stepping, and the run took 192 s of wall time, against 37 and 58 s at codes 0
 and 31. With vs2 started at the rail it takes 61 s, and two operating points
 still step gmin. Nothing fell back to a transient operating point.
+
+Power-down pulse at every corner
+--------------------------------
+
+Command: ``.ci/run`` in a clean clone of commit d313d11 (2026-12-20), with
+ota2 extracted, which ran the ``pd_pulse`` bench at all five corners before
+its rows were held to ss_cold and ff_hot to save CI time. A 2 us pulse on pd
+during the full-scale 1 MHz tone moved the tone's gain by at most 1.4e-5 dB
+(ss_hot), against 0.1 dB, and both OTAs' differential outputs at idle
+afterwards stayed within 0.002 mV of zero at every corner, with both tails in
+their window. The gain read before and after the pulse was -0.079 (ff_cold),
+-0.108 (ff_hot), +0.142 (ss_cold), +0.160 (ss_hot) and +0.046 dB (tt). The
+same run's ``pd`` bench read a power-down current of 0.23 uA at tt and 0.020
+to 8.59 uA at the other corners (the most at ff_hot), a wake-up of 0.74
+(ff_hot) to 1.88 us (ss_cold), and the outputs held within 0.80 mV of vss with
+the DAC left at its common mode.
+
+Headroom over the tone at the fs_hot pairing
+--------------------------------------------
+
+Command: ``signoff sim sweeps/pairings.toml hd3 --corner fs_hot`` (fast
+NMOS, slow PMOS, 1.08 V, 85 C), with ota2 extracted. Only fs_hot, the pairing
+that binds, was run on the final circuits; the other pairings were run under
+the tone on the input-stage branch (commit c6bf7e6) with ``--schematic`` (ota2's cascode 57.1 mV
+at fs_hot and its pair 53.9 mV at ss_bcs_cold the smallest), with ota2's
+second stage doubled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - ota1 cascode (mV)
+     - ota2 cascode (mV)
+     - ota2 pair (mV)
+   * - ota2's second stage doubled, with a header on ota2 (commit e74a3d2, ``--schematic``)
+     - 57.5
+     - 54.4
+     - 73.2
+   * - As built: ota2 at its former width, ota1 doubled with its header (commit e6fc627)
+     - 54.0
+     - 30.2
+     - 69.3
+
+ota2's cascode keeps 30.2 mV against 50 mV, and stays on the pending list.
+
+CPU time of CI by bench
+-----------------------
+
+Command: ``.ci/run`` in a clean clone of commit 7da13ab (2026-12-20), on a
+machine with 8 cores and nothing else running, with an empty HOME. It printed
+a CPU time of 185.2 minutes (user and system, the whole of ``.ci/run``),
+against 329.9 minutes in the clean clone of commit d313d11, before the cuts
+of commit 7da13ab and the switch bench's repair. Each bench's share below is
+the sum over its runs of the time from the first to the last file of the run,
+with one run per core, so it stands for the CPU minutes of those runs. The
+planted faults took 313 s of wall time and ota2's own configuration under a
+minute.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - offset (30 samples at each corner)
+     - 150
+     - 25.5
+   * - startup (with the DAC shifted and late)
+     - 20
+     - 22.4
+   * - loop (codes 13, 0 and 31)
+     - 15
+     - 19.8
+   * - trim (32 codes)
+     - 5
+     - 19.6
+   * - hd3 (with the DAC shifted at the slow corners)
+     - 9
+     - 18.3
+   * - model
+     - 5
+     - 16.7
+   * - tran
+     - 5
+     - 16.6
+   * - pd_pulse (ss_cold and ff_hot)
+     - 2
+     - 11.7
+   * - pd (with the DAC held)
+     - 10
+     - 9.2
+   * - trim_msb
+     - 5
+     - 2.1
+   * - noise
+     - 5
+     - 1.9
+   * - ac
+     - 5
+     - 1.7
+   * - switch
+     - 5
+     - 1.2
+   * - headroom
+     - 5
+     - 0.8

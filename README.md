@@ -16,51 +16,61 @@ The [datasheet](doc/datasheet.md) describes the filter for its users: ports, sou
 
 ## Results
 
-Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit 3cfc272 (2026-12-20), which ended SIGNOFF PASS for both configurations: all 100 row items met at every corner and all three planted faults caught. Its figures repeat, to the printed digits, those of the clean-clone run of commit 04f2b7e, whose circuits are the same. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads, at the untrimmed code 13. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
+Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit 7da13ab (2026-12-20), which ended SIGNOFF PASS for both configurations: all 129 row items met at every corner and all four planted faults caught, in 185.2 CPU minutes for the whole of `.ci/run`. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads, at the untrimmed code 13 with pd low. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
-| -3 dB frequency | 3 to 6 MHz | 4.27 MHz | 3.48 MHz | ss_hot | met |
-| Attenuation at 50 MHz | at least 48 dB | 63.5 dB | 58.1 dB | ff_cold | met |
-| Input-referred noise at 1 MHz | at most 40 nV/rtHz | 29.1 | 34.6 | ss_hot | met |
-| Input-referred noise at 1 MHz, goal | at most 25 nV/rtHz | 29.1 | 34.6 | ss_hot | missed (stretch) |
-| Output offset sigma, 30 samples | at most 8 mV | 1.03 mV | 1.08 mV | ff_hot | met |
-| DM phase margin, ota1 | at least 55 deg | 81.0 | 77.0 | ff_hot | met |
-| DM phase margin, ota2 | at least 55 deg | 92.7 | 87.1 | ff_cold | met |
-| CM phase margin, ota1 | at least 50 deg | 67.1 | 62.9 | ff_cold | met |
-| CM phase margin, ota2 | at least 50 deg | 70.2 | 65.7 | ff_cold | met |
-| Start-up from a 1 us supply ramp | at most 5 us | 1.76 us | 2.30 us | ss_cold | met |
+| -3 dB frequency | 3 to 6 MHz | 4.24 MHz | 3.45 MHz | ss_hot | met |
+| Attenuation at 50 MHz | at least 48 dB | 63.9 dB | 58.4 dB | ff_cold | met |
+| Input-referred noise at 1 MHz | at most 40 nV/rtHz | 29.7 | 35.5 | ss_hot | met |
+| Input-referred noise at 1 MHz, goal | at most 25 nV/rtHz | 29.7 | 35.5 | ss_hot | missed (stretch) |
+| Output offset sigma, 30 samples | at most 8 mV | 1.64 mV | 1.66 mV | ff_hot | met |
+| DM phase margin, ota1 | at least 55 deg | 81.2 | 77.5 | ff_hot | met |
+| DM phase margin, ota2 | at least 55 deg | 95.5 | 90.2 | ff_cold | met |
+| CM phase margin, ota1 | at least 50 deg | 80.0 | 75.5 | ff_cold | met |
+| CM phase margin, ota2 | at least 50 deg | 82.6 | 79.8 | ff_cold | met |
+| Start-up from a 1 us supply ramp | at most 5 us | 1.88 us | 2.48 us | ss_cold | met |
 | Supply power | at most 4 mW at tt | 2.96 mW | | tt | met |
 | Gain of a 1 MHz DAC tone | -0.5 to 0.5 dB at tt | +0.04 dB | | tt | met |
-| 49 MHz image below the tone | at least 48 dB | 64.3 dB | 58.1 dB | ff_cold | met |
-| HD3, 800 mVpp, 500 kHz | at most -55 dBc | -60.3 dBc | -57.6 dBc | ss_hot | met (stretch) |
-| Model against transistors, -3 dB | at most 5 % | 0.20 % | 0.48 % | ss_cold | met |
+| 49 MHz image below the tone | at least 48 dB | 63.7 dB | 57.8 dB | ff_cold | met |
+| HD3, 800 mVpp, 500 kHz | at most -55 dBc | -59.2 dBc | -56.6 dBc | ss_hot | met (stretch) |
+| Model against transistors, -3 dB | at most 5 % | 0.23 % | 0.50 % | ss_cold | met |
 
 The project adds rows of its own, all met at every corner in the same run:
 
 | Rows | Worst figure | At |
 |---|---|---|
-| Headroom of tails, CMFB tails, pairs and cascodes, idle, at least 50 mV | 59.9 mV (ota2's pair) | ss_cold |
-| The same over a full-scale 500 kHz tone (hd3 bench), at least 50 mV | 53.0 mV (ota2's cascode) | ss_hot |
-| Open-loop gain of each OTA in place, at least 50 dB | 52.0 dB (ota1) | ff_hot |
-| The same in each of 30 mismatch samples (offset bench) | 51.9 dB (ota1) | ff_hot |
-| Phase of each return ratio at 10 kHz, within 45 deg of 0 | -15.5 deg (ota1, DM) | ss_cold |
-| Largest gain of the input common-mode loop with the CMFB open, at most 0 dB | -2.2 dB (ota1) | ss_cold |
-| Start-up with the DAC common mode 100 mV either side of VDD/2, at most 5 us | 2.30 us | ss_cold |
-| Start-up with the DAC at ground through the supply ramp, from its switch-on | 0.68 us | ss_cold |
+| Headroom of tails, CMFB tails, pairs and cascodes, idle, at least 50 mV | 61.1 mV (ota2's tail) | ss_cold |
+| The same over a full-scale 500 kHz tone (hd3 bench), at least 50 mV | 58.7 mV (ota2's cascode) | ss_hot |
+| The same with the DAC common mode 50 mV either side of VDD/2, at the slow corners | 56.5 mV (ota2's tail, +50 mV) | ss_cold |
+| Open-loop gain of each OTA in place, at least 50 dB | 50.9 dB (ota1) | ff_hot |
+| The same in each of 30 mismatch samples (offset bench) | 50.8 dB (ota1) | ff_hot |
+| Phase of each return ratio at 10 kHz, within 45 deg of 0 | -18.0 deg (ota1, DM) | ss_cold |
+| Largest gain of the input common-mode loop with the CMFB open, at most 0 dB | -3.1 dB (ota2) | ss_cold |
+| Start-up with the DAC common mode 100 mV either side of VDD/2, at most 5 us | 2.49 us | ss_cold |
+| Start-up with the DAC at ground through the supply ramp, from its switch-on | 1.13 us | ss_hot |
+| Tail currents at the end of every start-up run, 180 to 220 uA | 184.4 and 214.9 uA (ota1, DAC 100 mV low and high) | ss_cold, ff_hot |
+| Supply power at the end of start-up, above what the filter draws with either OTA off (2.0, 2.3 and 2.7 mW at 1.08, 1.2 and 1.32 V) | 2.50 mW | ss_cold |
 | Differential outputs of both OTAs at every operating point and after start-up, within 30 mV | 25.3 mV (ota1, tran bench, whose operating point holds the DAC's first sample) | ss_hot |
-| Tail currents at every operating point and in 30 samples, 180 to 220 uA | 218.0 uA (ota1, offset sample) | ff_hot |
-| Trim error at the best code, within 1.5 % of 4.24 MHz | 1.08 % | ss_hot |
-| Trim code order, -3 dB frequency falls with every step | monotonic | every corner |
-| 50 MHz attenuation within 3 codes of the best, at least 48 dB | 60.0 dB | ff_hot |
-| Switch on-resistance times bit capacitance, at most 0.5 ns | 0.27 ns | ss_cold |
-| Phase margins at trim codes 0 and 31, DM 55 deg, CM 50 deg | 74.2 deg (ota1 DM), 63.3 deg (ota1 CM) | ff_hot, ff_cold |
-| Model's best trim code against the transistors', within one code | 1 code | tt |
-| Model against transistors in attenuation at 100 to 200 MHz, at most 6 dB | 3.8 dB | ss_cold |
+| Output common modes at every operating point and in 30 samples, within 30 mV of VDD/2 | 16.6 mV (ota2, offset sample) | ss_cold |
+| Tail currents at every operating point and in 30 samples, 180 to 220 uA | 180.8 and 219.3 uA (ota1, offset samples) | ss_cold, ff_hot |
+| Trim error at the best code, within 1.5 % of 4.24 MHz | 0.68 % | ff_hot |
+| Trim code order, -3 dB frequency falls with every step, and from code 15 to 16 alone | monotonic | every corner |
+| 50 MHz attenuation within 3 codes of the best, at least 48 dB | 60.1 dB | ff_hot |
+| Switch on-resistance times bit capacitance, at most 0.5 ns | 0.38 ns | ss_cold |
+| Phase margins at trim codes 0 and 31, DM 55 deg, CM 50 deg | 75.0 deg (ota1 DM, code 31), 73.7 deg (ota2 CM, code 0) | ff_hot, ff_cold |
+| Model's best trim code against the transistors', within one code | 1 code | ff_hot |
+| Model against transistors in attenuation at 100 to 200 MHz, at most 6 dB | 4.1 dB | ss_cold |
+| Power-down current from vdd, ibias and the DAC, at most 1 uA at tt and 10 uA elsewhere | 0.23 uA (tt), 8.59 uA | ff_hot |
+| Wake-up from power-down and start with pd held through the supply ramp, at most 5 us | 1.88 us | ss_cold |
+| Filter outputs in power-down with the DAC left at its common mode, at most 50 mV | 0.79 mV | ff_hot |
+| Change of the 1 MHz tone gain across a 2 us pd pulse, at most 0.1 dB (ss_cold and ff_hot) | 1e-5 dB | ss_cold |
 
-Every headroom row also holds for a DAC common mode from 50 mV below to 80 mV above VDD/2 at every corner, and the filter starts from a supply ramp over 100 mV either side (`make dac-cm`, run records). The DAC-side 49 MHz image reads -33.84 dB at every corner, against the zero-order-hold value of -33.8 dB.
+Each OTA's CMFB holds its virtual grounds at vcm, so the filter's output common mode follows the DAC's: a DAC common mode 50 mV above VDD/2 puts the outputs 50 mV above it, and the input stages see none of it. The DAC-side 49 MHz image reads -33.84 dB at every corner, against the zero-order-hold value of -33.8 dB. `make dac-cm` and the pairings under the tone (`make pairings`) have not been rerun on these circuits; the fs_hot pairing is on the pending list.
 
-The filter capacitors are trimmed by a 5-bit code on pins trim4 to trim0 (code 13 untrimmed), which scales Cf, C2 and C1 together from 0.76 to 1.33 of nominal in steps of 1.85 %. The best codes in that run are 13 (tt), 5 (ss_cold), 3 (ss_hot), 27 (ff_cold) and 24 (ff_hot). The switches are NMOS (L 0.5 um, for its lower threshold with body effect at ss_cold) and PMOS devices in parallel, at the bottom plates of Cf and C2 on the OTA outputs and at both ends of every C1 unit, and every off plate is pulled to vss. The [datasheet](doc/datasheet.md) gives the trim by corner and the switch choice, and its [row tables](doc/datasheet_rows.md) list the -3 dB frequency of every code at tt.
+The filter capacitors are trimmed by a 5-bit code on pins trim4 to trim0 (code 13 untrimmed), which scales Cf, C2 and C1 together from 0.76 to 1.33 of nominal in steps of 1.85 %. The best codes in that run are 13 (tt), 5 (ss_cold), 3 (ss_hot), 26 (ff_cold) and 23 (ff_hot). The switches are NMOS (L 0.5 um, for its lower threshold with body effect at ss_cold) and PMOS devices in parallel, at the bottom plates of Cf and C2 on the OTA outputs and at both ends of every C1 unit, and every off plate is pulled to vss. The [datasheet](doc/datasheet.md) gives the trim by corner and the switch choice, and its [row tables](doc/datasheet_rows.md) list the -3 dB frequency of every code at tt.
+
+Pin pd (high for power-down) ties every bias node to the rail that turns its devices off, cuts the vcm divider, opens ota1's second-stage header, holds the trim bits at 0 and clamps ota1's and the filter's outputs to vss. In power-down you must stop the bias current and hold the DAC's outputs at vss. The filter wakes up within 1.9 us of pd falling at every corner. The datasheet lists the state of every node.
 
 Every open item, with its best figure and reason, is listed in `signoff/pending`, which CI prints.
 
@@ -91,21 +101,16 @@ The input pair m1/m2 is laid out common-centroid (ABBA ABBA, five fingers a unit
 
 `signoff/ota2.toml` signs off ota2 alone: DRC in the kit's deck, LVS against `ip/ota2.sp`, and its open-loop gain with the biquad network and the mixer load around it (bench `ota2_gain`) at tt, ss_cold and ff_hot. In `signoff/txfilter.toml` every bench simulates ota2 from its extracted netlist, with wiring capacitance. The planted layout fault `ota2_pair_finger_crossed` wires one finger of m1 to the other input, which LVS must refuse.
 
-The area, wiring capacitance and gains below come from `signoff run signoff/ota2.toml` in the clean-clone CI runs of commits 04f2b7e and 3cfc272 (2026-12-20). The other rows compare `signoff sim signoff/txfilter.toml ac --corner tt` and `signoff sim signoff/txfilter.toml loop --corner tt,ff_cold --at code=13`, each run once with `--schematic` and once with ota2 extracted, on the same circuits.
+The area, wiring capacitance and gains below come from `signoff run signoff/ota2.toml` in the clean-clone CI run of commit 7da13ab (2026-12-20), with the power-down devices and the input stage of that commit.
 
-| Figure | Schematic | ota2 extracted |
-|---|---|---|
-| Area | | 62,270 um2 (273.2 x 227.9 um) |
-| DRC in the kit's deck, LVS against `ip/ota2.sp` | | clean, match |
-| Wiring capacitance | | 3.36 pF |
-| Open-loop gain (bench `ota2_gain`), tt, ss_cold, ff_hot | | 57.8, 61.1, 53.9 dB |
-| -3 dB frequency, tt | 4.269 MHz | 4.274 MHz |
-| Attenuation at 50 MHz, tt | 63.52 dB | 63.46 dB |
-| ota2 gain in place, tt | 56.60 dB | 56.60 dB |
-| DM phase margin of ota2, tt | 93.8 deg at 40.0 MHz | 92.7 deg at 39.8 MHz |
-| CM phase margin of ota2, tt | 71.0 deg at 17.8 MHz | 70.2 deg at 17.3 MHz |
-| DM phase margin of ota2, ff_cold | 88.2 deg at 55.6 MHz | 87.1 deg at 55.5 MHz |
-| CM phase margin of ota2, ff_cold | 66.3 deg at 24.0 MHz | 65.7 deg at 23.3 MHz |
+| Figure | ota2 extracted |
+|---|---|
+| Area | 65,237 um2 (275.0 x 237.2 um) |
+| DRC in the kit's deck, LVS against `ip/ota2.sp` | clean, match |
+| Wiring capacitance | 3.47 pF |
+| Open-loop gain (bench `ota2_gain`), tt, ss_cold, ff_hot | 57.2, 60.4, 53.4 dB |
+
+The comparison of schematic and extracted ota2 in the filter (within 0.12 % in -3 dB frequency, 0.06 dB in attenuation at 50 MHz and 1.1 deg in ota2's margins) was made on the circuits of commit 3cfc272, before power-down and the input-stage change, and has not been repeated.
 
 ## Using the project
 
@@ -122,7 +127,7 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, KLay
 
 The last line of `signoff run` decides the state of the design. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`, and it is not a sign-off.
 
-Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-devices` lists the largest noise contributors at ss_hot, `make pairings` runs the corner pairings and the supply and temperature crossings that the five sign-off corners leave out, the trim bench included, `make cm-step` runs the common-mode current step, `make dac-cm` finds the range of DAC common mode over which every headroom row holds at each corner, `make swing` finds the largest output swing at tt, ss_cold and ff_hot, and `make record` runs the long GFSK and 8DPSK records through the model at every corner and reports the image bands and the error vector magnitude (`make record-plot` draws their spectrum).
+Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-devices` lists the largest noise contributors at ss_hot, `make pairings` runs the corner pairings and the supply and temperature crossings that the five sign-off corners leave out, the trim bench and the headroom over the tone included, `make cm-step` runs the common-mode current step, `make dac-cm` finds the range of DAC common mode over which every headroom row, idle and over the tone, and the start-up hold at each corner, `make swing` finds the largest output swing at tt, ss_cold and ff_hot, and `make record` runs the long GFSK and 8DPSK records through the model at every corner and reports the image bands and the error vector magnitude (`make record-plot` draws their spectrum).
 
 ## Repository
 
