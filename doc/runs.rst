@@ -1863,3 +1863,16 @@ minute.
    * - headroom
      - 5
      - 0.8
+
+Wake-up with the DAC left at its common mode
+--------------------------------------------
+
+Command: a copy of the ``pd`` bench in which the DAC stays at its common mode
+through the supply ramp, the power-down and the wake-up, through ``signoff
+sim`` at ss_cold and ff_hot, with ota2 extracted, on commit 136fb9d. No row
+runs this case, which a user who leaves the DAC on would meet. The filter
+starts in 1.87 us (ss_cold) and 0.74 us (ff_hot) after pd falls, and wakes up
+in 1.88 and 0.74 us, with both tails in their window (185.2 and 198.9 uA at
+ss_cold, 214.1 and 213.4 uA at ff_hot). In power-down the DAC then drives
+241 uA (ss_cold) and 358 uA (ff_hot) in all into the clamps, as the
+datasheet's power-down section states.
