@@ -1774,33 +1774,44 @@ to 8.59 uA at the other corners (the most at ff_hot), a wake-up of 0.74
 (ff_hot) to 1.88 us (ss_cold), and the outputs held within 0.80 mV of vss with
 the DAC left at its common mode.
 
-Headroom over the tone at the fs_hot pairing
---------------------------------------------
+Headroom over the tone at the pairings
+--------------------------------------
 
-Command: ``signoff sim sweeps/pairings.toml hd3 --corner fs_hot`` (fast
-NMOS, slow PMOS, 1.08 V, 85 C), with ota2 extracted. Only fs_hot, the pairing
-that binds, was run on the final circuits; the other pairings were run under
-the tone on the input-stage branch (commit c6bf7e6) with ``--schematic`` (ota2's cascode 57.1 mV
-at fs_hot and its pair 53.9 mV at ss_bcs_cold the smallest), with ota2's
-second stage doubled.
+Command: ``signoff sim sweeps/pairings.toml hd3 headroom --corner
+ss_bcs_hot,ss_bcs_cold,ff_wcs_hot,sf_hot,fs_hot,sf_cold,fs_cold,ff_lowv_hot,ff_lowv_cold,ss_highv_cold,ss_highv_hot,ff_wcs_cold``,
+with ota2 extracted, on commit 136fb9d, whose circuits are those of the
+clean-clone run of commit 7da13ab. The other benches of the pairings sweep
+(ac, loop, ota2_gain, trim, switch) were not rerun on these circuits. Every
+headroom row holds at idle and over the full-scale 500 kHz tone at every
+pairing, except ota2's cascode over the tone at fs_hot.
 
 .. list-table::
    :header-rows: 1
 
-   * - Circuit
-     - ota1 cascode (mV)
-     - ota2 cascode (mV)
-     - ota2 pair (mV)
-   * - ota2's second stage doubled, with a header on ota2 (commit e74a3d2, ``--schematic``)
-     - 57.5
-     - 54.4
-     - 73.2
-   * - As built: ota2 at its former width, ota1 doubled with its header (commit e6fc627)
-     - 54.0
-     - 30.2
-     - 69.3
+   * - Row
+     - Smallest, idle (mV)
+     - Smallest over the tone (mV)
+   * - tail, ota1 / ota2
+     - 70.3 / 60.1 (ss_bcs_cold)
+     - 68.9 / 57.9 (ss_bcs_cold)
+   * - CMFB tail, ota1 / ota2
+     - not in the pairings' headroom rows
+     - 73.7 / 88.7 (ss_bcs_cold)
+   * - pair, ota1 / ota2
+     - 59.9 (ss_bcs_hot) / 52.8 (ss_bcs_cold)
+     - 56.4 (ss_bcs_hot) / 50.7 (ss_bcs_cold)
+   * - cascode, ota1 / ota2
+     - 79.1 / 53.4 (fs_hot)
+     - 54.0 / 30.2 (fs_hot)
 
-ota2's cascode keeps 30.2 mV against 50 mV, and stays on the pending list.
+The operating point held at every pairing (output common modes within 11.7 mV
+of VDD/2, tails 185.1 to 214.3 uA). ota2's cascode keeps 30.2 mV over the tone
+at fs_hot, against 50 mV, and stays on the pending list. With ota2's second
+stage twice as wide it kept 57.1 mV there on the input-stage branch (commit
+c6bf7e6, ``--schematic``), and 54.4 mV with a power-down header on ota2
+(commit e74a3d2, ``--schematic``), a stage that was not kept (design failure
+notes). ota1's cascode keeps 57.5 mV there without its header and 54.0 mV
+with it.
 
 CPU time of CI by bench
 -----------------------
