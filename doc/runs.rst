@@ -1887,3 +1887,17 @@ in 1.88 and 0.74 us, with both tails in their window (185.2 and 198.9 uA at
 ss_cold, 214.1 and 213.4 uA at ff_hot). In power-down the DAC then drives
 241 uA (ss_cold) and 358 uA (ff_hot) in all into the clamps, as the
 datasheet's power-down section states.
+
+DAC common-mode range with the tone
+-----------------------------------
+
+Command: ``python3 benches/dac_cm.py --corner CORNER -j 1`` for each of the
+five corners (``make dac-cm`` runs them one after the other), with ota2
+extracted, on commit 136fb9d, whose circuits are those of the clean-clone run
+of commit 7da13ab. The headroom bench ran every 10 mV, the start-up every 20 mV
+and the hd3 tone every 50 mV from -100 to +100 mV. At every corner every
+headroom row, idle and over the tone, and every start-up row hold over the
+whole sweep. The smallest margins over the tone at either end of the sweep are
+80.8 mV (tt, ota2's pair at -100 mV), 53.9 mV (ss_cold, ota2's tail at +100
+mV), 57.8 mV (ss_hot, ota2's cascode at -100 mV), 88.1 mV (ff_cold, ota1's
+pair at +100 mV) and 77.2 mV (ff_hot, ota1's pair at +100 mV).

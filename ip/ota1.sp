@@ -65,7 +65,7 @@ xm8 outn ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; matches m7
 * Cc is larger than the DM loop alone needs, to hold the CM margin at ff_cold.
 xmz1 cz1 zg x1 x1 sg13_lv_pmos w=288u l=0.2u ng=36 m=1 ; 12x mr2, 250 ohm at tt
 xmz2 cz2 zg x2 x2 sg13_lv_pmos w=288u l=0.2u ng=36 m=1 ; matches mz1
-xcc1 cz1 outp cap_cmim w=63u l=63u ; 6.0 pF, 53 MHz crossover at tt, bottom plate on outp
+xcc1 cz1 outp cap_cmim w=63u l=63u ; 6.0 pF, 32 MHz crossover at tt, bottom plate on outp
 xcc2 cz2 outn cap_cmim w=63u l=63u ; matches cc1
 xmr1 zr zr vs2 vdd sg13_lv_pmos w=42u l=0.2u ng=6 m=1 ; m5/43 at 10 uA, 1.3x m5 density makes up for m5 DIBL at ss_cold
 xmr2 zg zg zr zr sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; m5's length

@@ -57,7 +57,7 @@ xm8 outn ib vss vss sg13_lv_nmos w=10u l=2.5u ng=2 m=58 ; matches m7
 * no gate drive at ss_cold, where x1 is near 0.55 V.
 xmz1 z1 zg x1 x1 sg13_lv_pmos w=360u l=0.3u ng=72 m=1 ; 9x mr2, 406 ohm at tt, 5.8 to 6.4/gm5 at every corner
 xmz2 z2 zg x2 x2 sg13_lv_pmos w=360u l=0.3u ng=72 m=1 ; matches mz1
-xcc1 z1 outp cap_cmim w=51u l=51u m=1 ; 3.9 pF, 53 MHz loop crossover at tt, bottom plate on outp
+xcc1 z1 outp cap_cmim w=51u l=51u m=1 ; 3.9 pF, 37 MHz loop crossover at tt, bottom plate on outp
 xcc2 z2 outn cap_cmim w=51u l=51u m=1 ; matches cc1
 xmr1 zr zr vdd vdd sg13_lv_pmos w=40u l=0.2u ng=4 m=1 ; m5 density at 10 uA
 xmr2 zg zg zr zr sg13_lv_pmos w=40u l=0.3u ng=8 m=1 ; wide for headroom at ss_cold

@@ -66,7 +66,7 @@ The project adds rows of its own, all met at every corner in the same run:
 | Filter outputs in power-down with the DAC left at its common mode, at most 50 mV | 0.79 mV | ff_hot |
 | Change of the 1 MHz tone gain across a 2 us pd pulse, at most 0.1 dB (ss_cold and ff_hot) | 1e-5 dB | ss_cold |
 
-Each OTA's CMFB holds its virtual grounds at vcm, so the filter's output common mode follows the DAC's: a DAC common mode 50 mV above VDD/2 puts the outputs 50 mV above it, and the input stages see none of it. The DAC-side 49 MHz image reads -33.84 dB at every corner, against the zero-order-hold value of -33.8 dB. At the twelve pairings that the sign-off corners leave out every headroom row also holds over the tone, except ota2's cascode at fs_hot (30.2 mV), which is on the pending list (run records).
+Each OTA's CMFB holds its virtual grounds at vcm, so the filter's output common mode follows the DAC's: a DAC common mode 50 mV above VDD/2 puts the outputs 50 mV above it, and the input stages see none of it. The DAC-side 49 MHz image reads -33.84 dB at every corner, against the zero-order-hold value of -33.8 dB. At the twelve pairings that the sign-off corners leave out every headroom row also holds over the tone, except ota2's cascode at fs_hot (30.2 mV), which is on the pending list, and at every corner every headroom row, idle and over the tone, and the start-up hold for a DAC common mode from 100 mV below to 100 mV above VDD/2 (`make dac-cm`, run records).
 
 The filter capacitors are trimmed by a 5-bit code on pins trim4 to trim0 (code 13 untrimmed), which scales Cf, C2 and C1 together from 0.76 to 1.33 of nominal in steps of 1.85 %. The best codes in that run are 13 (tt), 5 (ss_cold), 3 (ss_hot), 26 (ff_cold) and 23 (ff_hot). The switches are NMOS (L 0.5 um, for its lower threshold with body effect at ss_cold) and PMOS devices in parallel, at the bottom plates of Cf and C2 on the OTA outputs and at both ends of every C1 unit, and every off plate is pulled to vss. The [datasheet](doc/datasheet.md) gives the trim by corner and the switch choice, and its [row tables](doc/datasheet_rows.md) list the -3 dB frequency of every code at tt.
 

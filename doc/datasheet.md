@@ -149,7 +149,19 @@ In the clean-clone run on commit 7da13ab, with the full-scale 500 kHz tone (the 
 | ff_cold | 261.4, 239.2 | 270.6, 276.8 | 92.2, 92.7 | 295.5, 279.2 |
 | ff_hot | 296.4, 248.7 | 302.7, 299.3 | 78.6, 98.6 | 232.5, 202.5 |
 
-The table gives the smallest margins over the tone with the DAC common mode at VDD/2, from the same run. `make dac-cm`, which takes the range from the idle operating point, from the tone and from power-up runs at every corner, has not been run on these circuits, so the range at the fast corners beyond 0 mV and at every corner beyond 50 mV under the tone is not stated here.
+The table gives the smallest margins over the tone with the DAC common mode at VDD/2, from the same run.
+
+`make dac-cm` (on commit 136fb9d, whose circuits are those of commit 7da13ab, with ota2 extracted) moves the DAC's common mode from 100 mV below to 100 mV above VDD/2, in 10 mV steps at idle, 20 mV steps for the power-up and 50 mV steps with the full-scale tone, and finds the range over which every headroom row keeps its 50 mV and the filter starts within 5 us with both differential outputs within 30 mV.
+
+| Corner | Range around VDD/2 (mV) | Smallest margin over the tone at either end (mV) |
+|---|---|---|
+| tt | -100 to +100, whole sweep | 80.8 (ota2's pair, -100 mV) |
+| ss_cold | -100 to +100, whole sweep | 53.9 (ota2's tail, +100 mV) |
+| ss_hot | -100 to +100, whole sweep | 57.8 (ota2's cascode, -100 mV) |
+| ff_cold | -100 to +100, whole sweep | 88.1 (ota1's pair, +100 mV) |
+| ff_hot | -100 to +100, whole sweep | 77.2 (ota1's pair, +100 mV) |
+
+Every headroom row, idle and over the tone, and the start-up hold over the whole sweep at every corner. The sweep ends at 100 mV either side, so the range beyond it is not stated.
 
 ### Output swing
 
