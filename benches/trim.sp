@@ -1,4 +1,4 @@
-trim: -3 dB frequency and 50 MHz attenuation at every trim code
+trim: response and state at every trim code
 .include ip/txfilter.sp
 .include benches/dac_load.inc
 .include benches/bias_feed.inc
@@ -28,6 +28,7 @@ xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 * failed meas keeps its old value, so each -3 dB result is set to -1 first and a code whose
 * measure missed is written with -1, which model.trim refuses.
 shell rm -f trim_codes.txt
+set core = xdut.xcore
 let k = 0
 while k < 32
   alterparam code = $&k
@@ -39,6 +40,12 @@ while k < 32
   setplot $acplot
   let cm1_mv = (({$opplot}.v(xdut.xcore.a1p) + {$opplot}.v(xdut.xcore.a1n))/2 - {$opplot}.v(vdd)/2)*1e3
   let cm2_mv = (({$opplot}.v(outp) + {$opplot}.v(outn))/2 - {$opplot}.v(vdd)/2)*1e3
+  let dm1_mv = ({$opplot}.v(xdut.xcore.a1p) - {$opplot}.v(xdut.xcore.a1n))*1e3
+  let dm2_mv = ({$opplot}.v(outp) - {$opplot}.v(outn))*1e3
+
+  * tail currents at the ac run's operating point, ota2's from its replica
+  let tail1_ua = @n.{$core}.xota1.xm0.nsg13_lv_nmos[ids]*1e6
+  let tail2_ua = @n.xreplica.xr0.nsg13_lv_nmos[ids]*1e6
 
   * passband at 10 kHz, -3 dB point and 50 MHz
   let hdb = db(v(outp,outn)/v(emfp,emfn))
@@ -49,7 +56,10 @@ while k < 32
   let h50 = 1
   meas ac h50 find hnorm at=50meg
   let atten_db = -h50
-  echo "code $&k f3db_hz $&f3db atten_db $&atten_db cm1_mv $&cm1_mv cm2_mv $&cm2_mv" >> trim_codes.txt
+
+  * passband peaking over 10 kHz, zero where the response never rises
+  let peak_db = vecmax(hnorm)
+  echo "code $&k f3db_hz $&f3db atten_db $&atten_db peak_db $&peak_db cm1_mv $&cm1_mv cm2_mv $&cm2_mv dm1_mv $&dm1_mv dm2_mv $&dm2_mv tail1_ua $&tail1_ua tail2_ua $&tail2_ua" >> trim_codes.txt
   echo "trim code $&k: $&f3db Hz, $&atten_db dB at 50 MHz"
   let k = k + 1
 end

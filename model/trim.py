@@ -26,7 +26,10 @@ class TrimError(ValueError):
     pass
 
 
-CODE_FIGURES = ("f3db_hz", "atten_db", "cm1_mv", "cm2_mv")
+CODE_FIGURES = ("f3db_hz", "atten_db", "peak_db", "cm1_mv", "cm2_mv", "dm1_mv", "dm2_mv", "tail1_ua", "tail2_ua")
+
+# codes whose passband peaking is held: both ends and the untrimmed code
+PEAK_CODES = (0, 13, 31)
 
 
 def read_code_lines(path, names, codes=range(CODES)):
@@ -122,9 +125,26 @@ def figures(rows, target_hz=NOMINAL_CORNER_HZ, untrimmed=None):
         "step_min_pct": min(steps),
         "monotonic": int(monotonic(corners)),
         "atten_50m_near_best_db": smallest_near([row["atten_db"] for row in rows], code),
-        "op_cm1_mv": worst_signed([row["cm1_mv"] for row in rows]),
-        "op_cm2_mv": worst_signed([row["cm2_mv"] for row in rows]),
+        "f3db_untrimmed_error_pct": (corners[untrimmed] / target_hz - 1) * 100,
+        **{f"peak_code{peak_code}_db": rows[peak_code]["peak_db"] for peak_code in PEAK_CODES},
+        **state_figures(rows),
     }
+
+
+# tail current that the amplifiers are biased for
+TAIL_UA = 200
+
+
+def state_figures(rows):
+    """The worst operating point over the codes: common modes, differential outputs and tails.
+
+    Each tail figure is the code's current farthest from the bias current, with its sign kept.
+    """
+    found = {f"op_{name}": worst_signed([row[name] for row in rows])
+             for name in ("cm1_mv", "cm2_mv", "dm1_mv", "dm2_mv")}
+    for name in ("tail1_ua", "tail2_ua"):
+        found[f"op_{name}"] = TAIL_UA + worst_signed([row[name] - TAIL_UA for row in rows])
+    return found
 
 
 def nodesets(text):
@@ -181,7 +201,7 @@ def sweep(folder, signoff_header, netlist, root=ROOT, codes=range(CODES)):
 
     # each code
     deck = folder / "trim_sweep.sp"
-    deck.write_text(text.replace(setup, ".include trim_nodesets.inc\n"))
+    deck.write_text(text.replace(setup, f".include trim_nodesets.inc\n.include {root}/benches/ota2_tail.inc\n"))
     print(f"trim: running {deck.name}, codes {codes[0]} to {codes[-1]}", flush=True)
     spice.run(deck, folder / "trim_sweep.log")
     return read_codes(folder / "trim_codes.txt", codes)
@@ -192,7 +212,7 @@ def step_figures(rows):
     corners = [row["f3db_hz"] for row in rows]
     steps = steps_pct(corners)
     return {"f3db_first_mhz": corners[0] / 1e6, "f3db_last_mhz": corners[-1] / 1e6,
-            "step_min_pct": min(steps), "monotonic": int(monotonic(corners))}
+            "step_min_pct": min(steps), "monotonic": int(monotonic(corners)), **state_figures(rows)}
 
 
 def main():
@@ -209,7 +229,9 @@ def main():
         rows = sweep(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                      codes=codes)
         for row in rows:
-            print(f"trim: code {row['code']:.0f}, {row['f3db_hz'] / 1e6:.4f} MHz, {row['atten_db']:.2f} dB at 50 MHz")
+            print(f"trim: code {row['code']:.0f}, {row['f3db_hz'] / 1e6:.4f} MHz, {row['atten_db']:.2f} dB at 50 MHz, "
+                  f"peaking {row['peak_db']:.3f} dB, outputs {row['dm1_mv']:.2f} and {row['dm2_mv']:.2f} mV, "
+                  f"tails {row['tail1_ua']:.1f} and {row['tail2_ua']:.1f} uA")
         found = step_figures(rows) if args.codes else figures(rows)
     except (TrimError, spice.SimulationError) as error:
         print(f"trim: failed, {error}", file=sys.stderr)

@@ -453,3 +453,35 @@ def test_pd_pulse_dead_or_latched_fails(bench, tail_ua):
 def test_pd_pulse_without_tails_fails(bench):
     with pytest.raises(BenchFailed):
         bench("pd_pulse", "untapped_startup.sp", tau_first=40e-9, tau_out=40e-9)
+
+
+# trim sweep state
+def trim_state(bench, tmp_path, **params):
+    from model import trim
+    bench("trim", "pole_filter.sp", **{**POLE, **params})
+    return trim.state_figures(trim.read_code_lines(tmp_path / "trim_codes.txt", trim.CODE_FIGURES))
+
+
+def test_trim_state_known(bench, tmp_path):
+    found = trim_state(bench, tmp_path, offset1_v=0.012, offset_v=-0.005, tail1_ua=205, tail2_ua=195)
+    print(found)
+    assert found["op_dm1_mv"] == pytest.approx(12, abs=0.01)
+    assert found["op_dm2_mv"] == pytest.approx(7, abs=0.01)
+    assert found["op_tail1_ua"] == pytest.approx(205, abs=0.01)
+    assert found["op_tail2_ua"] == pytest.approx(195, abs=0.01)
+    for name in ("op_dm1_mv", "op_dm2_mv", "op_tail1_ua", "op_tail2_ua"):
+        assert held(name, found[name], "trim"), name
+
+
+def test_trim_state_ota1_off_balance_caught(bench, tmp_path):
+    found = trim_state(bench, tmp_path, offset1_v=0.3)
+    print(found)
+    assert found["op_dm1_mv"] == pytest.approx(300, abs=0.01)
+    assert not held("op_dm1_mv", found["op_dm1_mv"], "trim")
+    assert not held("op_dm2_mv", found["op_dm2_mv"], "trim")
+
+
+@pytest.mark.parametrize("tail1_ua, tail2_ua", [(0, 200), (200, 0)])
+def test_trim_state_tail_off_caught(bench, tmp_path, tail1_ua, tail2_ua):
+    found = trim_state(bench, tmp_path, tail1_ua=tail1_ua, tail2_ua=tail2_ua)
+    assert not (held("op_tail1_ua", found["op_tail1_ua"], "trim") and held("op_tail2_ua", found["op_tail2_ua"], "trim"))

@@ -10,7 +10,9 @@ def corner_hz(code):
 
 
 def write_codes(path, codes=range(32), corner=corner_hz, extra=""):
-    lines = [f"code {k} f3db_hz {corner(k):.6e} atten_db {60 - k / 4:.4f} cm1_mv {-2 + k / 10:.3f} cm2_mv 1.5"
+    lines = [f"code {k} f3db_hz {corner(k):.6e} atten_db {60 - k / 4:.4f} peak_db {0.3 - k / 100:.3f} "
+             f"cm1_mv {-2 + k / 10:.3f} cm2_mv 1.5 dm1_mv {k / 10 - 1:.2f} dm2_mv -0.5 "
+             f"tail1_ua {195 + k / 4:.2f} tail2_ua {203 - k / 8:.3f}"
              for k in codes]
     path.write_text("\n".join(lines) + "\n" + extra)
     return path
@@ -28,6 +30,21 @@ def test_known_sweep(tmp_path):
     assert found["monotonic"] == 1
     assert found["atten_50m_near_best_db"] == pytest.approx(56.0)
     assert found["op_cm1_mv"] == pytest.approx(-2.0)
+    assert found["op_dm1_mv"] == pytest.approx(2.1)
+    assert found["op_dm2_mv"] == pytest.approx(-0.5)
+    assert found["op_tail1_ua"] == pytest.approx(195)
+    assert found["op_tail2_ua"] == pytest.approx(203)
+    assert found["f3db_untrimmed_error_pct"] == pytest.approx(0.4, abs=1e-4)
+    assert [found[f"peak_code{k}_db"] for k in (0, 13, 31)] == pytest.approx([0.3, 0.17, -0.01])
+
+
+def test_tail_furthest_from_bias_kept_with_sign():
+    rows = [{"cm1_mv": 0, "cm2_mv": 0, "dm1_mv": 0, "dm2_mv": 0, "tail1_ua": value, "tail2_ua": 200}
+            for value in (199, 170, 215)]
+    found = trim.state_figures(rows)
+    print(found)
+    assert found["op_tail1_ua"] == pytest.approx(170)
+    assert found["op_tail2_ua"] == pytest.approx(200)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -165,7 +182,8 @@ def test_code_lines_missing_name_fails(tmp_path):
 def fake_sweep(corner, calls):
     def sweep(folder, header, netlist, root, codes):
         calls.append(list(codes))
-        return [{"code": k, "f3db_hz": corner(k), "atten_db": 60.0, "cm1_mv": 0.0, "cm2_mv": 0.0} for k in codes]
+        return [{"code": k, "f3db_hz": corner(k), "atten_db": 60.0, "peak_db": 0.1, "cm1_mv": 0.0, "cm2_mv": 0.0,
+                 "dm1_mv": 0.0, "dm2_mv": 0.0, "tail1_ua": 200.0, "tail2_ua": 200.0} for k in codes]
     return sweep
 
 
