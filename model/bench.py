@@ -13,7 +13,7 @@ import numpy as np
 from . import decks, fit, measure, spice, trim
 from .design import DESIGN, NOMINAL_CORNER_HZ
 from .filter import Filter, Network
-from .parameters import Amplifier, Parameters, write
+from .parameters import PLATES, Amplifier, Parameters, write
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP",
@@ -105,22 +105,19 @@ def measure_units(folder, env):
     return found
 
 
-PARASITICS = ("cf_top", "cf_bottom", "c2_top", "c2_bottom", "c1_side")
-
-
 def measure_parasitics(folder, env):
     """Each plate's capacitance to ground in cap_array at every code, by code."""
     text = decks.cap_parasitics(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     simulate(folder, "parasitics", text, ())
-    rows = trim.read_code_lines(folder / "parasitics.txt", PARASITICS)
+    rows = trim.read_code_lines(folder / "parasitics.txt", PLATES)
     for row in rows:
-        negative = [name for name in PARASITICS if row[name] < 0]
+        negative = [name for name in PLATES if row[name] < 0]
         if negative:
             raise BenchError(f"negative plate capacitance {', '.join(negative)} at code {row['code']:.0f}")
     untrimmed = rows[DESIGN.untrimmed_code]
-    for name in PARASITICS:
+    for name in PLATES:
         report(f"{name}_pf", untrimmed[name] * 1e12)
-    return {code: {name: row[name] for name in PARASITICS} for code, row in enumerate(rows)}
+    return {code: {name: row[name] for name in PLATES} for code, row in enumerate(rows)}
 
 
 def measure_amplifier(stage, folder, env, network):
@@ -230,35 +227,8 @@ def write_responses(path, freq, transistors, model):
             writer.writerow([f"{value:.8g}" for value in row])
 
 
-def run():
-    env = environment()
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    corner = env["SIGNOFF_CORNER"]
-    progress(f"corner {corner}, {env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C")
-    parasitics = check_extracted(env["SIGNOFF_NETLIST"])
-    progress(f"ota2 is extracted, {parasitics} parasitic capacitors")
-    commit = source_commit()
-    progress(f"commit {commit}")
-
-    # block simulations
-    units = measure_units(folder, env)
-    values = dict(corner=corner, commit=commit, temperature_c=float(env["SIGNOFF_TEMP"]), vdd_v=float(env["SIGNOFF_VDD"]),
-                  resistor_unit_ohm=units["unit_ohm"], input_resistor_ohm=units["input_ohm"],
-                  resistor_end_f=units["unit_end_f"], input_resistor_end_f=units["input_end_f"],
-                  capacitor_unit_f=units["cap_f"])
-    plates = measure_parasitics(folder, env)
-    network = Network(SimpleNamespace(**values), parasitics=plates[DESIGN.untrimmed_code])
-    ota1, found1 = measure_amplifier(1, folder, env, network)
-    ota2, found2 = measure_amplifier(2, folder, env, network)
-    bias_power = measure_bias(folder, env, found1["ib_v"], found2["ib_v"])
-    report("blocks_power_mw", found1["power_mw"] + found2["power_mw"] + bias_power)
-    parameters = Parameters(**values, ota1=ota1, ota2=ota2)
-    write(parameters, folder / "parameters.json")
-
-    # the filter itself
-    freq, transistors, corner_hz = measure_filter(folder, env)
-
-    # the model at this corner
+def compare(folder, parameters, plates, freq, transistors, corner_hz):
+    """The model at this corner against the transistors' response, written to responses.csv."""
     progress("evaluating the model")
     model = Filter(parameters, parasitics=plates)
     model_corner = model.corner_frequency()
@@ -294,6 +264,39 @@ def run():
     resistors = ("rin", "rf", "r1", "r2", "r3")
     report("noise_1m_resistors_nv", model.input_noise([NOISE_HZ], only=resistors)[0] * 1e9)
     report("noise_1m_otas_nv", model.input_noise([NOISE_HZ], only=("ota1", "ota2"))[0] * 1e9)
+    return model
+
+
+def run():
+    env = environment()
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    corner = env["SIGNOFF_CORNER"]
+    progress(f"corner {corner}, {env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C")
+    parasitics = check_extracted(env["SIGNOFF_NETLIST"])
+    progress(f"ota2 is extracted, {parasitics} parasitic capacitors")
+    commit = source_commit()
+    progress(f"commit {commit}")
+
+    # block simulations
+    units = measure_units(folder, env)
+    values = dict(corner=corner, commit=commit, temperature_c=float(env["SIGNOFF_TEMP"]), vdd_v=float(env["SIGNOFF_VDD"]),
+                  resistor_unit_ohm=units["unit_ohm"], input_resistor_ohm=units["input_ohm"],
+                  resistor_end_f=units["unit_end_f"], input_resistor_end_f=units["input_end_f"],
+                  capacitor_unit_f=units["cap_f"])
+    plates = measure_parasitics(folder, env)
+    network = Network(SimpleNamespace(**values), parasitics=plates[DESIGN.untrimmed_code])
+    ota1, found1 = measure_amplifier(1, folder, env, network)
+    ota2, found2 = measure_amplifier(2, folder, env, network)
+    bias_power = measure_bias(folder, env, found1["ib_v"], found2["ib_v"])
+    report("blocks_power_mw", found1["power_mw"] + found2["power_mw"] + bias_power)
+    parameters = Parameters(**values, ota1=ota1, ota2=ota2)
+
+    # the record builds its model from this file, so the plates go in with the parameters
+    write(parameters, folder / "parameters.json", plates)
+
+    # the filter itself
+    freq, transistors, corner_hz = measure_filter(folder, env)
+    model = compare(folder, parameters, plates, freq, transistors, corner_hz)
 
     # best trim code of the model against the transistors
     model_corners = [model.at_code(code).corner_frequency() for code in range(DESIGN.codes)]

@@ -5,6 +5,8 @@ import json
 import math
 from dataclasses import dataclass
 
+from .design import DESIGN
+
 
 @dataclass
 class Amplifier:
@@ -38,6 +40,10 @@ class Parameters:
 # Every value must be a finite number, and every value but the temperature positive.
 SIGNED = {"temperature_c"}
 
+# plates of cap_array with their capacitance to ground, kept by trim code beside the parameters
+PLATES = ("cf_top", "cf_bottom", "c2_top", "c2_bottom", "c1_side")
+PLATE_CODES = DESIGN.codes
+
 
 def _number(name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -59,7 +65,9 @@ def _fields(cls, data, prefix):
 
 
 def from_dict(data):
-    """Parameters from a dictionary, checked field by field."""
+    """Parameters from a dictionary, checked field by field, with any plate section set aside."""
+    if isinstance(data, dict):
+        data = {name: value for name, value in data.items() if name != "plates"}
     values = _fields(Parameters, data, "")
     for name, value in values.items():
         if name in ("ota1", "ota2"):
@@ -73,21 +81,63 @@ def from_dict(data):
     return Parameters(**values)
 
 
-def read(path):
-    """Parameters from the JSON file that the model bench writes."""
+def plates_from_dict(data):
+    """Plate capacitances to ground by code, every code and every plate present and not negative."""
+    if not isinstance(data, dict):
+        raise ValueError("plates is not an object")
+    expected = [str(code) for code in range(PLATE_CODES)]
+    if set(data) != set(expected):
+        raise ValueError(f"plates: codes {sorted(data)} given, 0 to {PLATE_CODES - 1} needed")
+    plates = {}
+    for code in range(PLATE_CODES):
+        fields = data[str(code)]
+        if not isinstance(fields, dict) or sorted(fields) != sorted(PLATES):
+            raise ValueError(f"plates at code {code}: {fields!r} does not name exactly {', '.join(PLATES)}")
+        row = {}
+        for name in PLATES:
+            value = fields[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"plate {name} at code {code} is not a finite number: {value!r}")
+            if value < 0:
+                raise ValueError(f"plate {name} at code {code} is negative: {value!r}")
+            row[name] = float(value)
+        plates[code] = row
+    return plates
+
+
+def _load(path):
     with open(path) as file:
         text = file.read()
     try:
-        data = json.loads(text)
+        return json.loads(text)
     except json.JSONDecodeError as error:
         raise ValueError(f"{path}: not a parameters file ({error})") from error
-    return from_dict(data)
 
 
-def write(parameters, path):
-    """Write parameters as JSON."""
+def read(path):
+    """Parameters from the JSON file that the model bench writes."""
+    return from_dict(_load(path))
+
+
+def read_plates(path):
+    """Plate capacitances by code from the same file; a file without them is refused."""
+    data = _load(path)
+    if not isinstance(data, dict) or "plates" not in data:
+        raise ValueError(f"{path}: no plate capacitances, so the model would leave out the switch plates; "
+                         f"rerun the model bench")
+    try:
+        return plates_from_dict(data["plates"])
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from error
+
+
+def write(parameters, path, plates=None):
+    """Write parameters as JSON, with the plate capacitances by code where given."""
     data = dataclasses.asdict(parameters)
     from_dict(data)
+    if plates is not None:
+        data["plates"] = {str(code): dict(plates[code]) for code in sorted(plates)}
+        plates_from_dict(data["plates"])
     with open(path, "w") as file:
         json.dump(data, file, indent=2)
         file.write("\n")

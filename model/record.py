@@ -175,14 +175,20 @@ class Cached:
         return self.grids[key]
 
 
+def model_filter(path):
+    """The rows' model from a parameters file, with the plate capacitances that the model bench measured."""
+    from model.filter import Filter
+    from model.parameters import read, read_plates
+
+    return Filter(read(path), parasitics=read_plates(path))
+
+
 def model_response(corner, run, commit):
     path = collect(corner, run, commit)
-    from model.filter import Filter
-    from model.parameters import read
 
     # Every record has the same length, so the model is solved once on its grid of about a million
     # frequencies rather than once for each record and channel.
-    return Cached(Filter(read(path)).response)
+    return Cached(model_filter(path).response)
 
 
 def describe(corner, result):
