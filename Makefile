@@ -9,7 +9,7 @@ CORNER ?= tt
 RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: all venv generated benches test check signoff clean noise-devices pairings cm-step dac-cm layout layout-png \
-	record record-plot swing datasheet plots
+	record record-plot iq-mismatch swing datasheet plots
 
 all: venv generated benches
 
@@ -86,6 +86,10 @@ record: venv generated
 
 record-plot: record
 	PYTHONPATH=. $(VENV)/bin/python doc/plots/record_spectrum.py doc/record_spectrum.png --run $(RUN)
+
+# expected I-Q mismatch of two channels from the model bench of a run (RUN) at one corner, fixed seed
+iq-mismatch: venv
+	$(VENV)/bin/python -m model.iq $(RUN)/spec/model/$(CORNER)/parameters.json
 
 # largest output swing, one corner at a time
 SWING_CORNERS ?= tt ss_cold ff_hot

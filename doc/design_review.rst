@@ -425,10 +425,15 @@ P5. Those that the trim drive and the I/Q pair will mend are listed as open.
      - moderate
      - Every size comment of ota1, ota2 and bias_tree was read against the
        operating point at tt and ss_cold, and those that disagreed (mq,
-       m19 and mk4 among them) were corrected. The record's model and the
-       datasheet's dated sections are open, with the trim work that follows.
-     - Reading, at each review. Open: a test that the record's response
-       equals the model bench's.
+       m19 and mk4 among them) were corrected. The model testbench writes
+       the plate capacitances by code into its parameters file, and the
+       record builds the rows' model from them and refuses a file without
+       them. The datasheet's dated sections are open, with the trim work
+       that follows.
+     - Reading, at each review. The record's response equals the model
+       testbench's written response within 1e-5 dB, and differs by 2.9 dB
+       without the plates (test
+       ``test_record_response_is_the_model_bench_response``).
    * - P1
      - At fs_hot with the DAC common mode 50 mV high, ota1's pair and
        cascode margins sum to 54.5 mV where both need 50 mV, so more room

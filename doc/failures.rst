@@ -778,3 +778,16 @@ operating point singular at every corner (the clean-clone run of commit
 d313d11: ``trim_switch_ron_c`` gave no value). The pair's nodes now have names
 of their own, and ``signoff sim signoff/txfilter.toml switch --corner
 tt,ss_cold`` reads 0.113 and 0.383 ns.
+
+I-Q share under 40 dB read from too few pairs
+---------------------------------------------
+
+The first cut of ``model.iq`` counted the drawn channel pairs under 40 dB of
+sideband suppression directly. From the model bench's parameters at tt
+(``signoff sim signoff/txfilter.toml model --corner tt`` on commit 515f298)
+its 2000 pairs gave 0 %, and so 0 % of 30-pair sets, although the I-Q gain
+sigma of 0.051 dB puts 40 dB about 3.4 sigma out, where 2000 pairs expect one
+or two hits at most. The share is now read from a normal fit to the drawn
+gain and phase differences with 10^6 draws, which gives 0.078 % of pairs and
+2.3 % of sets. A test holds the fit against the normal tail by hand for a
+gain spread alone (1.31 % of pairs at 0.07 dB).

@@ -227,6 +227,13 @@ def write_responses(path, freq, transistors, model):
             writer.writerow([f"{value:.8g}" for value in row])
 
 
+def save(folder, parameters, plates):
+    """parameters.json with the plates by code, from which the record builds the same model."""
+    path = folder / "parameters.json"
+    write(parameters, path, plates)
+    return path
+
+
 def compare(folder, parameters, plates, freq, transistors, corner_hz):
     """The model at this corner against the transistors' response, written to responses.csv."""
     progress("evaluating the model")
@@ -291,8 +298,7 @@ def run():
     report("blocks_power_mw", found1["power_mw"] + found2["power_mw"] + bias_power)
     parameters = Parameters(**values, ota1=ota1, ota2=ota2)
 
-    # the record builds its model from this file, so the plates go in with the parameters
-    write(parameters, folder / "parameters.json", plates)
+    save(folder, parameters, plates)
 
     # the filter itself
     freq, transistors, corner_hz = measure_filter(folder, env)

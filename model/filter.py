@@ -14,6 +14,9 @@ SIZE = 8
 # noisy resistors and the nodes that they join
 RESISTORS = (("rin", INPUT, S1), ("rf", A1, S1), ("r1", A1, X), ("r2", X, S2), ("r3", OUT, X))
 
+# resistors and capacitors of the half circuit that a channel's own values can scale
+ELEMENTS = ("rin", "rf", "r1", "r2", "r3", "cf", "c2", "c1")
+
 # dense grid for the -3 dB search
 SEARCH_HZ = np.logspace(3, 8, 2001)
 
@@ -30,24 +33,44 @@ def inverse_gain(amplifier, s):
     return (1 + s / dominant) * (1 + s / second) / amplifier.gain
 
 
-class Network:
-    """Resistors and capacitors of the filter, with the DAC source, the load and the wire loads."""
+def check_scales(scales):
+    """Relative values of the elements, 1 for every element not named."""
+    scales = {} if scales is None else dict(scales)
+    unknown = sorted(set(scales) - set(ELEMENTS))
+    if unknown:
+        raise ValueError(f"no element {', '.join(unknown)} in the filter")
+    for name, value in scales.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+            raise ValueError(f"scale of {name} must be a finite positive number: {value!r}")
+    return {name: float(scales.get(name, 1.0)) for name in ELEMENTS}
 
-    def __init__(self, units, design=DESIGN, code=None, parasitics=None):
+
+class Network:
+    """Resistors and capacitors of the filter, with the DAC source, the load and the wire loads.
+
+    scales: relative value of each resistor and capacitor of the half circuit (ELEMENTS), as one
+    channel of a mismatched pair has them.
+    """
+
+    def __init__(self, units, design=DESIGN, code=None, parasitics=None, scales=None):
         d = design
         unit = units.capacitor_unit_f
         end = units.resistor_end_f
+        k = check_scales(scales)
 
         # resistors
         self.r_dac = d.dac_resistance_ohm
-        self.rin = units.input_resistor_ohm
-        self.rf = self.r1 = self.r2 = self.r3 = units.resistor_unit_ohm
+        self.rin = units.input_resistor_ohm * k["rin"]
+        self.rf = units.resistor_unit_ohm * k["rf"]
+        self.r1 = units.resistor_unit_ohm * k["r1"]
+        self.r2 = units.resistor_unit_ohm * k["r2"]
+        self.r3 = units.resistor_unit_ohm * k["r3"]
         self.r_load = d.load_resistance_ohm / 2
 
         # capacitors at the trim code; C1 and the load lie across the two sides, so they count twice
-        self.cf = d.feedback_units * d.scale(code) * unit
-        self.c2 = d.biquad_feedback_units * d.scale(code) * unit
-        self.c1 = d.shunt_units * d.scale(code) * unit
+        self.cf = d.feedback_units * d.scale(code) * unit * k["cf"]
+        self.c2 = d.biquad_feedback_units * d.scale(code) * unit * k["c2"]
+        self.c1 = d.shunt_units * d.scale(code) * unit * k["c1"]
 
         # plates to ground: measured from cap_array at the code where given, or else only the
         # Cf and C2 bits that are off, which hang on the virtual grounds with their switched
@@ -83,15 +106,19 @@ class Network:
 class Filter:
     """The filter in its differential half circuit, from the DAC EMF to the output."""
 
-    def __init__(self, parameters, design=DESIGN, ideal=False, code=None, parasitics=None):
-        """parasitics: the plates' capacitance to ground by code, as the model bench measures it."""
+    def __init__(self, parameters, design=DESIGN, ideal=False, code=None, parasitics=None, scales=None):
+        """parasitics: the plates' capacitance to ground by code, as the model bench measures it.
+
+        scales: relative values of the resistors and capacitors, as in Network.
+        """
         self.parameters = parameters
         self.design = design
         self.ideal = ideal
         self.code = code
         self.parasitics = parasitics
+        self.scales = scales
         at_code = None if parasitics is None else parasitics[design.untrimmed_code if code is None else code]
-        self.network = Network(parameters, design, code, at_code)
+        self.network = Network(parameters, design, code, at_code, scales)
 
         # amplifiers, or none for ideal ones
         self.ota1 = None if ideal else parameters.ota1
@@ -103,11 +130,18 @@ class Filter:
 
     def ideal_amplifiers(self):
         """The same resistors and capacitors with ideal amplifiers."""
-        return Filter(self.parameters, self.design, ideal=True, code=self.code, parasitics=self.parasitics)
+        return Filter(self.parameters, self.design, ideal=True, code=self.code, parasitics=self.parasitics,
+                      scales=self.scales)
 
     def at_code(self, code):
         """The same filter at another trim code."""
-        return Filter(self.parameters, self.design, ideal=self.ideal, code=code, parasitics=self.parasitics)
+        return Filter(self.parameters, self.design, ideal=self.ideal, code=code, parasitics=self.parasitics,
+                      scales=self.scales)
+
+    def with_scales(self, scales):
+        """The same filter with its resistors and capacitors scaled, as one channel of a pair."""
+        return Filter(self.parameters, self.design, ideal=self.ideal, code=self.code, parasitics=self.parasitics,
+                      scales=scales)
 
     def _system(self, freq_hz):
         s = 2j * np.pi * np.atleast_1d(np.asarray(freq_hz, dtype=float))

@@ -1,4 +1,5 @@
 """Long record measures"""
+import csv
 import json
 import pathlib
 import shutil
@@ -338,3 +339,75 @@ def test_cached_response():
         assert np.all(cached(np.linspace(0, 1e6, 11)) == 0.5)
     cached(np.linspace(0, 1e6, 21))
     assert calls == [11, 21]
+
+
+# the record's model is the model bench's
+def bench_run(run, parameters, plates, freq):
+    """The model bench's files for one corner, with a stand-in for the transistors' response."""
+    from model import bench, measure
+    from model.filter import Filter
+
+    folder = run / "spec" / "model" / parameters.corner
+    folder.mkdir(parents=True)
+    bench.save(folder, parameters, plates)
+    transistors = Filter(parameters).response(freq)
+    bench.compare(folder, parameters, plates, freq, transistors, measure.corner_frequency(freq, transistors))
+    with open(folder / "responses.csv") as file:
+        rows = list(csv.DictReader(file))
+    return {name: np.array([float(row[name]) for row in rows]) for name in ("freq_hz", "model_db", "model_deg")}
+
+
+def test_record_response_is_the_model_bench_response(tmp_path):
+    from model.filter import Filter
+    from model.parameters import read, read_plates
+
+    path = CASES / "model_parameters.json"
+    parameters, plates = read(path), read_plates(path)
+    freq = np.logspace(3, np.log10(250e6), 301)
+    written = bench_run(tmp_path / "run", parameters, plates, freq)
+    response = record.model_response(parameters.corner, tmp_path / "run", parameters.commit)(written["freq_hz"])
+    level = 20 * np.log10(np.abs(response))
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    print(f"largest difference from the model bench: {np.max(np.abs(level - written['model_db'])):.2e} dB, "
+          f"{np.max(np.abs(phase - written['model_deg'])):.2e} deg")
+    assert level == pytest.approx(written["model_db"], abs=1e-5)
+    assert phase == pytest.approx(written["model_deg"], abs=1e-4)
+
+    # Without its plates the model reads far off the bench's, so the comparison above can tell.
+    plain = 20 * np.log10(np.abs(Filter(parameters).response(written["freq_hz"])))
+    print(f"without plates: {np.max(np.abs(plain - written['model_db'])):.3f} dB off")
+    assert np.max(np.abs(plain - written["model_db"])) > 0.3
+
+
+def plates_case(change):
+    data = json.loads((CASES / "model_parameters.json").read_text())
+    change(data)
+    return data
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("plates"),
+    lambda data: data["plates"].pop("13"),
+    lambda data: data["plates"].update({"32": data["plates"]["0"]}),
+    lambda data: data["plates"]["13"].pop("c1_side"),
+    lambda data: data["plates"]["13"].update(c1_side=-1e-12),
+    lambda data: data["plates"]["31"].update(cf_top=float("nan")),
+    lambda data: data["plates"]["0"].update(cf_top="1p"),
+    lambda data: data.update(plates=[1e-12] * 32),
+])
+def test_record_refuses_missing_or_garbled_plates(tmp_path, change):
+    data = plates_case(change)
+    run_folder(tmp_path / "run", "tt").write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="plate"):
+        record.model_response("tt", tmp_path / "run", data["commit"])
+
+
+def test_record_run_stops_without_plates(tmp_path, capsys):
+    data = plates_case(lambda data: data.pop("plates"))
+    run_folder(tmp_path / "run", "tt").write_text(json.dumps(data))
+    arguments = ["--run", str(tmp_path / "run"), "--commit", data["commit"], "--output", str(tmp_path / "record"), "tt"]
+    assert record.main(arguments) == 1
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert "plate" in error
+    assert not (tmp_path / "record").exists()

@@ -127,7 +127,7 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, KLay
 
 The last line of `signoff run` decides the state of the design. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`, and it is not a sign-off.
 
-Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-devices` lists the largest noise contributors at ss_hot, `make pairings` runs the corner pairings and the supply and temperature crossings that the five sign-off corners leave out, the trim bench and the headroom over the tone included, `make cm-step` runs the common-mode current step, `make dac-cm` finds the range of DAC common mode over which every headroom row, idle and over the tone, and the start-up hold at each corner, `make swing` finds the largest output swing at tt, ss_cold and ff_hot, and `make record` runs the long GFSK and 8DPSK records through the model at every corner and reports the image bands and the error vector magnitude (`make record-plot` draws their spectrum).
+Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-devices` lists the largest noise contributors at ss_hot, `make pairings` runs the corner pairings and the supply and temperature crossings that the five sign-off corners leave out, the trim bench and the headroom over the tone included, `make cm-step` runs the common-mode current step, `make dac-cm` finds the range of DAC common mode over which every headroom row, idle and over the tone, and the start-up hold at each corner, `make swing` finds the largest output swing at tt, ss_cold and ff_hot, `make record` runs the long GFSK and 8DPSK records through the model at every corner and reports the image bands and the error vector magnitude (`make record-plot` draws their spectrum), and `make iq-mismatch` draws the kit's resistor and capacitor mismatch for pairs of I and Q channels through the model and gives the expected I-Q gain and phase sigma at 1 and 2 MHz.
 
 ## Repository
 

@@ -2,7 +2,7 @@
 
 inis-rauch is a transmit baseband reconstruction filter for a 2.4 GHz short-range radio on IHP SG13G2. You place it between a 50 MS/s transmit DAC and a passive upconversion mixer. It passes the baseband at 0 dB and removes the DAC's images around 50 MHz and its multiples, so that they do not reach the mixer.
 
-The filter is a fully differential third-order Butterworth low-pass with its corner at 4.24 MHz at tt. A lossy integrator around ota1 sets the real pole, and a multiple-feedback (Rauch) biquad around ota2 with a Q of 1 sets the complex pair. Both OTAs are two-stage Miller-compensated amplifiers with a CMFB of their own that holds the common mode of their virtual grounds at VDD/2, and the nulling resistor of each Miller capacitor is a triode PMOS that tracks 1/gm of the output device. The capacitors are predistorted to offset the corner lost to the OTAs' finite bandwidth, and the filter is untrimmed.
+The filter is a fully differential third-order Butterworth low-pass with its corner at 4.24 MHz at tt. A lossy integrator around ota1 sets the real pole, and a multiple-feedback (Rauch) biquad around ota2 with a Q of 1 sets the complex pair. Both OTAs are two-stage Miller-compensated amplifiers with a CMFB of their own that holds the common mode of their virtual grounds at VDD/2, and the nulling resistor of each Miller capacitor is a triode PMOS that tracks 1/gm of the output device. The capacitors are predistorted to offset the corner lost to the OTAs' finite bandwidth, and a 5-bit code trims them together, with code 13 as the untrimmed state at which the specification's rows are judged.
 
 Every figure in this datasheet names the run that made it. Unless a figure says otherwise, it comes from the transistor netlists with ota2 extracted from its layout (capacitance only) and every other block simulated from its schematic with estimated wire loads.
 
@@ -225,7 +225,7 @@ Most of the 8.59 uA at ff_hot is the off current of the output devices m5 and m6
 
 ## Behavioural model
 
-The Python package `model/` describes the filter in its differential half circuit as nodal equations. Each OTA is an open-loop gain A0 with its unity-gain frequency and a second pole, behind an output resistance and with an input capacitance, and each resistor and capacitor is a value. It gives the passband gain error, the corner shift that the OTAs cause, the input-referred noise, and the stopband feedthrough at 50 MHz. You can call it as `Filter(parameters).response(freq_hz)`, which returns the differential transfer from the DAC EMF to the output.
+The Python package `model/` describes the filter in its differential half circuit as nodal equations. Each OTA is an open-loop gain A0 with its unity-gain frequency and a second pole, behind an output resistance and with an input capacitance, and each resistor and capacitor is a value. It gives the passband gain error, the corner shift that the OTAs cause, the input-referred noise, and the stopband feedthrough at 50 MHz. The model testbench writes its parameters and each cap_array plate's capacitance to ground at every code into one `parameters.json`, and `Filter(read(path), parasitics=read_plates(path)).response(freq_hz)` (from `model.parameters`) returns the differential transfer from the DAC EMF to the output, as the rows' model computes it. `read_plates` refuses a file without the plates.
 
 The model takes its parameters from block simulations at each corner. The `model` testbench of the sign-off configuration simulates the rppd unit, the input resistor and one MIM unit, and each OTA open loop with the filter's elements as its load, with ota2 extracted. It fits A0, GBW and p2 to each OTA's response, reads its output resistance, input capacitance, input noise and supply current, then runs the filter's own AC beside the model. The unit counts come from the design, so a netlist that departs from it (the planted fault doubles C2) shows up as a disagreement. The row `model_f3db` holds the magnitude of the difference between the two -3 dB frequencies.
 
@@ -251,9 +251,19 @@ With the trim in place, the bench also measures each cap_array plate's capacitan
 | GFSK, 2 Mb/s | -98.25 (48 to 50 MHz) | ff_hot | 56.99 | 0.223 | ss_hot |
 | 8DPSK, 1 Msym/s | -101.20 (49.3 to 50 MHz) | ff_hot | 57.09 | 0.036 | ss_hot |
 
-These figures come from `make record` on commit cee5812 with the model testbench run at each corner. The worst image is always the lower sideband of the first image, and the images at 100 MHz and above lie at least 18.7 dB below it at the output. Those higher images rest on the model alone. The model and the transistors differ by 1.0 to 3.8 dB in attenuation at 100, 150 and 200 MHz (row `model_atten_high`, at most 6 dB, in the clean-clone sign-off run of commit 04f2b7e), so they lie at least about 15 dB below the first image. The 2 Mb/s GFSK record has the largest error vector because its 2 MHz band reaches closest to the corner, which is lowest at ss_hot.
+These figures come from `make record` on commit cee5812 with the model testbench run at each corner, before the record's model carried the plate capacitances. The record now builds exactly the model of the rows, with the plates that the model testbench measured, and stops on a parameters file without them. The worst image is always the lower sideband of the first image, and the images at 100 MHz and above lie at least 18.7 dB below it at the output. Those higher images rest on the model alone. The model and the transistors differ by 1.0 to 3.8 dB in attenuation at 100, 150 and 200 MHz (row `model_atten_high`, at most 6 dB, in the clean-clone sign-off run of commit 04f2b7e), so they lie at least about 15 dB below the first image. The 2 Mb/s GFSK record has the largest error vector because its 2 MHz band reaches closest to the corner, which is lowest at ss_hot.
 
 ![Spectrum of the 2 Mb/s GFSK record](record_spectrum.png)
+
+### I/Q pair
+
+Two filter channels (I and Q) drive the upconverter, and their mismatch sets its sideband suppression. `model.iq` works in the model's own terms. `channel_difference` gives the gain (dB) and phase (deg) of one channel against the other at each frequency, where each channel has its own relative value of every resistor and capacitor of the half circuit (Rin, Rf, R1, R2, R3, Cf, C2, C1). `difference` does the same for two responses. `sideband_suppression_db` turns a gain ratio g and a phase difference p into the suppression
+
+    SBS = 10 log10((1 + 2 g cos p + g^2) / (1 - 2 g cos p + g^2))
+
+which is infinite for equal channels, 46.0 dB for a 1 % gain error alone and 41.2 dB for 1 deg alone.
+
+`make iq-mismatch` (`RUN=` and `CORNER=` name the model testbench's folder) draws the kit's mismatch for pairs of channels with a fixed seed: each side's rppd resistor 0.30 % for a unit of 2 by 15.2 um, scaled by the square root of its area, and every cap_cmim unit 1 % over the square root of its area in um2, each unit its own draw. The half circuit takes the mean of its two sides. It prints the I-Q gain and phase sigma at 1 and 2 MHz and the share of pairs, and of sets of 30 pairs, with a pair under 40 dB at either frequency. Because a few thousand pairs seldom reach 40 dB, that share is read from a normal fit to the drawn differences. OTA mismatch is not drawn.
 
 ## Layout of ota2
 
