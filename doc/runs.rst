@@ -1901,3 +1901,71 @@ whole sweep. The smallest margins over the tone at either end of the sweep are
 80.8 mV (tt, ota2's pair at -100 mV), 53.9 mV (ss_cold, ota2's tail at +100
 mV), 57.8 mV (ss_hot, ota2's cascode at -100 mV), 88.1 mV (ff_cold, ota1's
 pair at +100 mV) and 77.2 mV (ff_hot, ota1's pair at +100 mV).
+
+Model bench and record with the plates in the parameters file
+-------------------------------------------------------------
+
+Command: ``signoff sim signoff/txfilter.toml model --corner tt --out
+build/sim/model_tt``, with ota2 extracted, on commit 515f298, whose circuits
+are those of the clean-clone run of commit 7da13ab, then ``make record
+RUN=build/sim/model_tt RECORD_CORNERS=tt`` on the same commit. The bench now
+writes each plate's capacitance to ground at all 32 codes into
+``parameters.json``, and the record builds its model from them. Every figure of
+the bench repeats that run's at tt: the -3 dB frequency reads 4.240 MHz on the
+transistors and 4.250 MHz in the model (0.23 %), the attenuation at 50 MHz
+63.88 and 63.98 dB, the largest model error at 100 to 200 MHz 1.79 dB, and
+the best code is 13 for both. At code 13 the plates are 5.84 pF (Cf top),
+1.90 pF (Cf bottom), 1.95 pF (C2 top), 0.70 pF (C2 bottom) and 5.35 pF (each
+side of C1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record at tt
+     - Worst image at the output (dBc)
+     - Its attenuation (dB)
+     - EVM (%)
+   * - GFSK, 1 Mb/s
+     - -111.35 (49 to 50 MHz)
+     - 63.88
+     - 0.071
+   * - GFSK, 2 Mb/s
+     - -105.12 (48 to 50 MHz)
+     - 63.73
+     - 0.311
+   * - 8DPSK, 1 Msym/s
+     - -108.08 (49.3 to 50 MHz)
+     - 63.84
+     - 0.099
+
+The other four corners were not run, so the datasheet's record table still
+comes from its earlier run.
+
+Expected I-Q mismatch from the model
+------------------------------------
+
+Command: ``.venv/bin/python -m model.iq
+build/sim/model_tt/spec/model/tt/parameters.json`` (``make iq-mismatch
+RUN=build/sim/model_tt``) on commit 41fa38a, 2000 pairs of channels with seed 1
+through the model at tt and code 13. Each side's rppd resistor draws 0.30 %
+(w 2 um) and every cap_cmim unit 0.17 %. OTA mismatch is not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor units
+     - Gain sigma, 1 and 2 MHz (dB)
+     - Phase sigma, 1 and 2 MHz (deg)
+     - Sets of 30 pairs with one under 40 dB
+   * - w 2 um (today)
+     - 0.051, 0.048
+     - 0.059, 0.131
+     - 2.3 %
+   * - w 3 um, same resistance
+     - 0.034, 0.032
+     - 0.040, 0.088
+     - under 0.1 %
+
+The w 3 um line is the same draw with the design's resistor sizes scaled in a
+one-off script, not a circuit. With today's units the gain sigma at 1 MHz sits
+just over the I/Q budget of 0.05 dB, as design review finding E4 foresaw.
