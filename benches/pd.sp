@@ -36,7 +36,7 @@ save @n.{$core}.xota1.xm0.nsg13_lv_nmos[ids] @n.xreplica.xr0.nsg13_lv_nmos[ids]
 
 * clamps against a DAC left at its common mode, at the end of the first power-down
 if dac_hold > 0.5
-  tran 2n 1.5u 0 10n uic
+  tran 2n 1.5u 0 20n uic
   meas tran outp_hold max v(outp) from=1.2u to=1.5u
   meas tran outn_hold max v(outn) from=1.2u to=1.5u
   meas tran a1p_hold max v({$core}.a1p) from=1.2u to=1.5u
@@ -52,7 +52,7 @@ if dac_hold > 0.5
   quit
 end
 
-tran 2n 16.5u 0 10n uic
+tran 2n 16.5u 0 20n uic
 
 * power-down current from every source, over the last microsecond of power-down
 meas tran pd_vdd avg vdd#branch from=9.5u to=10.5u

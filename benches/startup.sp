@@ -28,7 +28,7 @@ set core = xdut.xcore
 save vdd outp outn {$core}.a1p {$core}.a1n vdd#branch
 save @n.{$core}.xota1.xm0.nsg13_lv_nmos[ids] @n.xreplica.xr0.nsg13_lv_nmos[ids]
 set tstop = 9u
-tran 2n $tstop 0 5n uic
+tran 2n $tstop 0 20n uic
 
 * final values over the last microsecond
 let cm1 = (v(xdut.xcore.a1p) + v(xdut.xcore.a1n))/2
