@@ -16,9 +16,9 @@ xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/op_setup.inc
 
 * ota2 copies of both sides, for the saturation voltages over the tone
-xsidep xdut.xcore.xota2.tail xdut.xcore.xota2.tailcm xdut.xcore.ib2 xdut.xcore.xota2.d1
+xsidep xdut.xcore.xota2.tail xdut.xcore.xota2.tailcm xdut.ib2 xdut.xcore.xota2.d1
 + xdut.xcore.xota2.x1 xdut.xcore.xota2.vcas xdut.g2p ota2_replicas
-xsiden xdut.xcore.xota2.tail xdut.xcore.xota2.tailcm xdut.xcore.ib2 xdut.xcore.xota2.d2
+xsiden xdut.xcore.xota2.tail xdut.xcore.xota2.tailcm xdut.ib2 xdut.xcore.xota2.d2
 + xdut.xcore.xota2.x2 xdut.xcore.xota2.vcas xdut.g2n ota2_replicas
 
 .control

@@ -10,7 +10,10 @@ vcm emfc 0 {vdd/2}
 vdp emfp emfc dc 0
 vdn emfn emfc dc 0
 
-xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 g1p g1n s1p s1n g2p g2n s2p s2n cmo1 cmg1 cmo2 cmg2 txfilter_core
+* bias, its spare outputs on vdd where they carry no current
+xbias ibias ib1 ib2 vdd vdd vcm pd vdd 0 bias_tree
+
+xdut inp inn outp outn ib1 ib2 vcm pd trim4 trim3 trim2 trim1 trim0 vdd 0 g1p g1n s1p s1n g2p g2n s2p s2n cmo1 cmg1 cmo2 cmg2 txfilter_core
 .include benches/trim_code.inc
 .include benches/pd_pin.inc
 .include benches/op_setup_core.inc

@@ -1,18 +1,18 @@
 * starting point of the operating point, txfilter_core
 
-* The values of op_setup.inc, for benches that instantiate txfilter_core as xdut. The
-* loop breaks are 0 V sources, so one side of each is enough.
+* The values of op_setup.inc, for benches that instantiate txfilter_core as xdut and
+* bias_tree as xbias. The loop breaks are 0 V sources, so one side of each is enough.
 
 * signal path and references at mid-supply
 .nodeset v(inp)={vdd/2} v(inn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 .nodeset v(g1p)={vdd/2} v(g1n)={vdd/2} v(g2p)={vdd/2} v(g2n)={vdd/2}
 .nodeset v(xdut.a1p)={vdd/2} v(xdut.a1n)={vdd/2}
 .nodeset v(xdut.xp)={vdd/2} v(xdut.xn)={vdd/2}
-.nodeset v(xdut.vcm)={vdd/2}
+.nodeset v(vcm)={vdd/2}
 
 * bias
-.nodeset v(ibias)={0.52*vdd} v(xdut.ib1)={0.35*vdd} v(xdut.ib2)={0.37*vdd}
-.nodeset v(xdut.xbias.ns0)=0.229 v(xdut.xbias.ns1)=0.227 v(xdut.xbias.pb)=0.508
+.nodeset v(ibias)={0.52*vdd} v(ib1)={0.35*vdd} v(ib2)={0.37*vdd}
+.nodeset v(xbias.ns0)=0.229 v(xbias.ns1)=0.227 v(xbias.pb)=0.508
 
 * ota1 second-stage gates, common-mode loads and common mode
 .nodeset v(xdut.xota1.x1)=0.622 v(xdut.xota1.x2)=0.622
@@ -29,10 +29,10 @@
 
 * power-down inverters, whose outputs sit at the rail while pd is low
 * Started at ground, they would turn every power-down tie on in the first Newton guess.
-.nodeset v(xdut.xbias.pdb)=1.08 v(xdut.xota1.pdb)=1.08 v(xdut.xota2.pdb)=1.08
+.nodeset v(xbias.pdb)=1.08 v(xdut.xota1.pdb)=1.08 v(xdut.xota2.pdb)=1.08
 .nodeset v(xdut.xcap.pdb)=1.08 v(xdut.xcap.bits_low)=0
 
 * ota2 copies for its tail current and saturation voltages
 .include benches/ota2_replicas.inc
-xreplica xdut.xota2.tail xdut.xota2.tailcm xdut.ib2 xdut.xota2.d1
+xreplica xdut.xota2.tail xdut.xota2.tailcm ib2 xdut.xota2.d1
 + xdut.xota2.x1 xdut.xota2.vcas g2p ota2_replicas

@@ -1,9 +1,8 @@
 * txfilter: third-order Butterworth low-pass
-.subckt txfilter_core inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss g1p g1n s1p s1n g2p g2n s2p s2n
-+ cmo1 cmg1 cmo2 cmg2
+.subckt txfilter_core inp inn outp outn ib1 ib2 vcm pd trim4 trim3 trim2 trim1 trim0 vdd vss g1p g1n s1p s1n
++ g2p g2n s2p s2n cmo1 cmg1 cmo2 cmg2
 
-* bias and amplifiers
-xbias ibias ib1 ib2 vcm pd vdd vss bias_tree
+* amplifiers
 xota1 g1p g1n a1p a1n ib1 vcm cmo1 cmg1 pd vdd vss ota1
 xota2 g2p g2n outp outn ib2 vcm cmo2 cmg2 pd vdd vss ota2
 
@@ -45,6 +44,12 @@ Cw_cmg2 cmg2 vss 2f
 
 * closed filter
 .subckt txfilter inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss
-xcore inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss g1p g1n g1p g1n g2p g2n g2p g2n cmo1 cmo1 cmo2 cmo2
-+ txfilter_core
+
+* bias
+* The spare outputs ib3 and ib4 sit on vdd, where their mirrors carry no current.
+xbias ibias ib1 ib2 vdd vdd vcm pd vdd vss bias_tree
+
+* filter with its loops closed
+xcore inp inn outp outn ib1 ib2 vcm pd trim4 trim3 trim2 trim1 trim0 vdd vss g1p g1n g1p g1n g2p g2n g2p g2n
++ cmo1 cmo1 cmo2 cmo2 txfilter_core
 .ends txfilter

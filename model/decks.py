@@ -151,7 +151,7 @@ vdd vdd 0 {{vdd}}
 ib 0 ibias dc 10u
 rib ibias 0 10meg
 cib ibias 0 1p
-xbias ibias ib1 ib2 vcm 0 vdd 0 bias_tree
+xbias ibias ib1 ib2 vdd vdd vcm 0 vdd 0 bias_tree
 
 * the OTAs' bias inputs, held where the amplifier runs found them
 vib1 ib1 0 {ib1_v:.6f}

@@ -27,8 +27,11 @@ STATE_INCLUDE = ".include benches/op_state.inc"
 
 # The stand-ins lack most nodes of the starting point and the ota2 replicas, and converge
 # without them.
-SETUP = re.compile(r"^\.include benches/(op_setup\w*|ota2_tail)\.inc\n", re.MULTILINE)
+SETUP = re.compile(r"^\.include benches/(op_setup\w*|ota2_tail|ota2_replicas)\.inc\n", re.MULTILINE)
 REPLICA_TAIL = "@n.xreplica.xr0.nsg13_lv_nmos[ids]"
+
+# The I/Q pair's replicas stand for ota2 of the channel named in their suffix.
+PAIR_REPLICA_TAIL = re.compile(r"@n\.xreplica_([iq])\.xr0\.nsg13_lv_nmos\[ids\]")
 
 # The stand-ins give each saturation voltage as a node vdss inside the device's instance,
 # and save every vector, because their saves would name the kit's devices.
@@ -63,6 +66,7 @@ def state_lines():
 def stand_in_tails(body):
     """The deck with every tail probe on the stand-ins' sources, and saves that keep them."""
     body = KIT_TAIL.sub(r"@i.\1.im0[current]", body).replace(REPLICA_TAIL, "@i.{$core}.xota2.im0[current]")
+    body = PAIR_REPLICA_TAIL.sub(r"@i.xiq.xcore_\1.xota2.im0[current]", body)
 
     def save(match):
         probes = [word for word in match.group(0).split()[1:] if word.startswith("@i.")]

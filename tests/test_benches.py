@@ -453,3 +453,98 @@ def test_pd_pulse_dead_or_latched_fails(bench, tail_ua):
 def test_pd_pulse_without_tails_fails(bench):
     with pytest.raises(BenchFailed):
         bench("pd_pulse", "untapped_startup.sp", tau_first=40e-9, tau_out=40e-9)
+
+
+# I/Q pair bench
+IQ = dict(POLE, iq_gain=1.01, iq_pole_hz=50e6, xtalk_iq=1e-3, xtalk_qi=1e-4)
+IQ_MISMATCH = ("gain_1m_db", "gain_2m_db", "phase_1m_deg", "phase_2m_deg")
+
+
+def iq_expected(f, gain, pole_hz):
+    """I over Q of the stand-in: gain difference, phase difference and sideband suppression."""
+    ratio = complex(1, f / pole_hz) / gain
+    g, p = abs(ratio), cmath.phase(ratio)
+    sbs = 10 * math.log10((1 + 2 * g * math.cos(p) + g * g) / (1 - 2 * g * math.cos(p) + g * g))
+    return db(ratio), math.degrees(p), sbs
+
+
+@pytest.mark.parametrize("gain, pole_hz", [(1.01, 50e6), (0.995, 100e6)])
+def test_iq_known_mismatch(bench, gain, pole_hz):
+    figures = bench("iq", "iq_pair.sp", **{**IQ, "iq_gain": gain, "iq_pole_hz": pole_hz})
+    for f, tag in ((1e6, "1m"), (2e6, "2m")):
+        gain_db, phase_deg, sbs_db = iq_expected(f, gain, pole_hz)
+        print(f"{tag}: gain {figures[f'gain_{tag}_db']:.5f} dB ({gain_db:.5f}), phase {figures[f'phase_{tag}_deg']:.4f} "
+              f"deg ({phase_deg:.4f}), suppression {figures[f'sbs_{tag}_db']:.3f} dB ({sbs_db:.3f})")
+        assert figures[f"gain_{tag}_db"] == pytest.approx(gain_db, abs=0.002)
+        assert figures[f"phase_{tag}_deg"] == pytest.approx(phase_deg, abs=0.005)
+        assert figures[f"sbs_{tag}_db"] == pytest.approx(sbs_db, abs=0.05)
+
+
+def test_iq_crosstalk_each_way(bench):
+    figures = bench("iq", "iq_pair.sp", **IQ)
+    assert figures["xtalk_iq_db"] == pytest.approx(60, abs=0.01)
+    assert figures["xtalk_qi_db"] == pytest.approx(80, abs=0.01)
+    assert held("xtalk_iq_db", figures["xtalk_iq_db"], "iq")
+    figures = bench("iq", "iq_pair.sp", **{**IQ, "xtalk_qi": 0.01})
+    assert figures["xtalk_qi_db"] == pytest.approx(40, abs=0.01)
+    assert not held("xtalk_qi_db", figures["xtalk_qi_db"], "iq")
+
+
+def test_iq_small_suppression_caught(bench):
+    # 3 % of gain difference alone leaves about 36.5 dB
+    figures = bench("iq", "iq_pair.sp", **{**IQ, "iq_gain": 1.03, "iq_pole_hz": 1e12})
+    assert figures["sbs_1m_db"] == pytest.approx(iq_expected(1e6, 1.03, 1e12)[2], abs=0.05)
+    assert not held("sbs_1m_db", figures["sbs_1m_db"], "iq")
+
+
+def test_iq_state_read(bench):
+    figures = bench("iq", "iq_pair.sp", **{**IQ, "tail1_ua": 205, "tail2_ua": 190, "offset1_v": -0.012,
+                                             "shift": 0.01})
+    assert figures["op_tail_low_ua"] == pytest.approx(190, abs=0.01)
+    assert figures["op_tail_high_ua"] == pytest.approx(205, abs=0.01)
+    # Q's output carries ota1's offset scaled by iq_gain, and I's through xtalk_iq
+    assert figures["op_dm_mv"] == pytest.approx(12 * (1.01 + 1e-3), abs=0.01)
+    assert figures["op_cm_mv"] == pytest.approx(12, abs=0.01)
+    for name in ("op_tail_low_ua", "op_tail_high_ua", "op_dm_mv", "op_cm_mv"):
+        assert held(name, figures[name], "iq"), name
+
+
+@pytest.mark.parametrize("change", [{"tail1_ua": 0}, {"tail2_ua": 300}, {"offset1_v": 0.05}])
+def test_iq_dead_or_latched_pair_fails(bench, change):
+    # the stand-in's channels still match, so only the state can fail them
+    figures = bench("iq", "iq_pair.sp", **{**IQ, **change})
+    for name in IQ_MISMATCH:
+        assert name not in figures, name
+    for name in ("sbs_1m_db", "sbs_2m_db", "xtalk_iq_db", "xtalk_qi_db"):
+        assert figures[name] == 0, name
+        assert not held(name, figures[name], "iq"), name
+
+
+def test_iq_without_pair_fails(bench):
+    with pytest.raises(BenchFailed):
+        bench("iq", "pole_filter.sp", **IQ)
+
+
+# I/Q pair power bench
+def test_iq_power_known(bench):
+    figures = bench("iq_power", "iq_pd_pair.sp", **PD)
+    assert figures["power_mw"] == pytest.approx(2 * 1.2 * 1.2 / 1.2, rel=0.01)
+    assert figures["pd_vdd_ua"] == pytest.approx(0.6, rel=0.01)
+    assert figures["pd_ibias_ua"] == pytest.approx(0.4, rel=0.01)
+    assert figures["pd_dac_ua"] == pytest.approx(0.6, rel=0.01)
+    assert figures["pd_current_ua"] == pytest.approx(1.6, rel=0.01)
+    assert held("power_mw", figures["power_mw"], "iq_power")
+    assert held("pd_current_ua", figures["pd_current_ua"], "iq_power")
+
+
+def test_iq_power_large_current_caught(bench):
+    figures = bench("iq_power", "iq_pd_pair.sp", **{**PD, "ioff_vdd": 1e-6})
+    assert figures["pd_current_ua"] == pytest.approx(3.0, rel=0.01)
+    assert not held("pd_current_ua", figures["pd_current_ua"], "iq_power")
+
+
+@pytest.mark.parametrize("change", [{"tail_ua": 0}, {"tail_ua": 300}, {"offset2_v": 0.05}])
+def test_iq_power_dead_or_latched_pair_fails(bench, change):
+    figures = bench("iq_power", "iq_pd_pair.sp", **{**PD, **change})
+    assert "power_mw" not in figures
+    assert "pd_current_ua" not in figures

@@ -3,13 +3,15 @@
 * The DM breaks also return their input common mode in phase, gain b through one pole pc.
 * Needs .param dm1_sign (1, or -1 for a positive DM loop around ota1) and icm1_gain.
 
-.subckt txfilter_core inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss g1p g1n s1p s1n g2p g2n s2p s2n
-+ cmo1 cmg1 cmo2 cmg2
+.subckt txfilter_core inp inn outp outn ib1 ib2 vcm pd trim4 trim3 trim2 trim1 trim0 vdd vss g1p g1n s1p s1n
++ g2p g2n s2p s2n cmo1 cmg1 cmo2 cmg2
 rin1 inp vss 1k
 rin2 inn vss 1k
 rout1 outp vss 1k
 rout2 outn vss 1k
-rbias ibias vss 40k
+rib1 ib1 vss 40k
+rib2 ib2 vss 40k
+rvcm vcm vss 60k
 rsupply vdd vss 1.2k
 xdm1 g1p g1n s1p s1n vss dm_loop a0={100*dm1_sign} p1=1meg p2=30meg rx=1k ry=500 b={icm1_gain} pc=2meg
 xdm2 g2p g2n s2p s2n vss dm_loop a0=300 p1=0.5meg p2=80meg rx=2k ry=2k b=0.8 pc=5meg
@@ -22,6 +24,12 @@ ra1n a1n vss 1k
 xota1 vss ota_tail
 xota2 vss ota_tail
 .ends txfilter_core
+
+* stand-in bias tree, loads on its reference and supply only
+.subckt bias_tree ibias ib1 ib2 ib3 ib4 vcm pd vdd vss
+rbias ibias vss 40k
+rvcm vdd vcm 60k
+.ends bias_tree
 
 * stand-in tail, read by the state include in place of the kit's m0
 .subckt ota_tail vss current=200
