@@ -4,9 +4,10 @@ iq: gain and phase match and crosstalk of the I/Q pair
 .include benches/iq_load.inc
 .include benches/ota2_replicas.inc
 
-* The pair runs in its own deck with the offset bench's 30 mismatch samples. In the offset
-* deck beside the single filter each sample cost 61 CPU s more than the offset run alone,
-* against 24 s here, because ngspice's expansion and matrix load grow faster than the deck.
+* The pair runs in a deck of its own with the offset bench's 30 mismatch samples. Beside the
+* single filter in the offset deck each sample cost 61 CPU s more than the offset run alone,
+* against about 22 s here, because ngspice's expansion and matrix load grow faster than the
+* deck (design failures, "I/Q pair inside the offset deck").
 
 vdd vdd 0 {vdd}
 

@@ -3,6 +3,9 @@ offset: differential output offset
 .include benches/dac_load.inc
 .include benches/bias_feed.inc
 
+* The single filter's offset, gain and state rows are read here. The I/Q pair's rows are on
+* the iq bench, which runs the same 30 samples at every corner in a deck of its own.
+
 vdd vdd 0 {vdd}
 
 * DAC at mid-scale on both sides, differential AC for the gains in place

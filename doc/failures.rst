@@ -778,3 +778,18 @@ operating point singular at every corner (the clean-clone run of commit
 d313d11: ``trim_switch_ron_c`` gave no value). The pair's nodes now have names
 of their own, and ``signoff sim signoff/txfilter.toml switch --corner
 tt,ss_cold`` reads 0.113 and 0.383 ns.
+
+I/Q pair inside the offset deck
+-------------------------------
+
+The pair was first added to the offset deck beside the single filter, so that
+one operating point and the AC runs after it would serve both. One sample of
+that deck took 67 CPU s at tt against 6 s for the offset deck alone
+(``time signoff sim signoff/txfilter.toml offset --corner tt --samples 2``,
+on the circuits of commit 6185c42). ngspice's subcircuit expansion grew from
+5.8 to 27.8 s and each Newton iteration of the operating point from 0.03 to
+0.33 s, both far faster than the deck, which had three filters' worth of
+devices in place of one. The two AC runs that the crosstalk needs then paid
+for that operating point twice. The pair now runs in a deck of its own, the
+iq bench, with the offset bench's 30 samples at every corner. A sample of it
+takes about 22 CPU s at tt, and the offset deck is unchanged.
