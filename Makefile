@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 SIGNOFF ?= signoff
 CONFIG := signoff/txfilter.toml
-BENCHES := ac noise loop startup tran hd3 headroom pd pd_pulse model
+BENCHES := ac noise loop startup tran hd3 headroom pd pd_pulse iq_power model
 CORNER ?= tt
 RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 

@@ -8,10 +8,10 @@ requirement was eased. The last column names the test or run that covers the
 finding now. A second review of the plan added the case S1, a review of
 the first circuit added C1 to C4, a review of the signed-off filter added F1
 to F9, and a review of the plan for trim, the I/Q pair and power-down added
-E1 to E5. E3 and E5 concern the trim and are listed here. E1, E2 and E4
-concern the I/Q pair and the calibration, and are listed with them. A review
+E1 to E5. E3, E4 and E5 concern the trim and the I/Q pair and are listed
+here. E1 and E2 concern the calibration, and are listed with it. A review
 of the trimmed filter added G1 to G10, and a review of its repair plan P1 to
-P5. Those that the trim drive and the I/Q pair will mend are listed as open.
+P5. Those that the trim drive will mend are listed as open.
 
 .. list-table::
    :header-rows: 1
@@ -325,6 +325,17 @@ P5. Those that the trim drive and the I/Q pair will mend are listed as open.
        and the rows ``pm_dm_ota1_trim``, ``pm_dm_ota2_trim``,
        ``pm_cm_ota1_trim`` and ``pm_cm_ota2_trim`` (bench ``loop`` at codes
        0 and 31) at every corner.
+   * - E4
+     - The kit's rppd mismatch, about 0.30 % for a 2 um by 15.2 um unit,
+       alone gives about 0.051 dB of I-Q gain sigma against a 0.05 dB
+       budget, which about half of the 30-sample sets would fail.
+     - serious
+     - The filter resistor units are 3 um wide (l 22.899 um for 2.0 kohm,
+       20.582 um for the 1.8 kohm input resistor), which takes the
+       resistors' share to about 0.034 dB. The I-Q gain sigma at 1 MHz
+       fell from 0.047 to 0.030 dB at tt, and reads 0.030 dB at every corner.
+     - Rows ``iq_gain_1m`` and ``iq_gain_2m`` (bench ``iq``, 30 samples at
+       every corner).
    * - G1
      - With the bias current held at zero the start-up bench read 0.98 us,
        both output common modes at VDD/2 and 0.0145 mW, because the
@@ -476,14 +487,20 @@ P5. Those that the trim drive and the I/Q pair will mend are listed as open.
        corners, and the rows of the DAC's shift under the tone run at the
        slow corners, with every corner in ``make dac-cm``.
      - The CPU time that ``.ci/run`` prints, and each bench's CPU minutes
-       in the run records.
+       in the run records. The I/Q pair's bench adds about 19 CPU s a
+       sample (about 48 CPU minutes over its 150 runs), which the budget
+       does not hold yet (run records).
    * - P5
      - At the first I/Q sigma budgets 44 % of 30-sample sets have a worst
        sample under 40 dB of sideband suppression.
      - moderate
-     - Open: gain sigma at most 0.05 dB with wider resistor units, with
-       the I/Q pair.
-     - Open: the I/Q rows in 30 samples at every corner.
+     - Gain sigma at most 0.05 dB with the wider resistor units of E4.
+       The lowest suppression in 150 samples is 47.4 dB. The rows fail
+       at ss_cold all the same, because one sample's tail leaves its
+       window and the bench then withholds that sample's figures.
+     - Rows ``iq_gain_*``, ``iq_phase_*``, ``iq_sbs_1m`` and ``iq_sbs_2m``
+       (bench ``iq``, 30 samples at every corner), and the pair's state
+       rows ``iq_op_*``.
 
 Findings not taken
 ------------------

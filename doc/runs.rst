@@ -1901,3 +1901,123 @@ whole sweep. The smallest margins over the tone at either end of the sweep are
 80.8 mV (tt, ota2's pair at -100 mV), 53.9 mV (ss_cold, ota2's tail at +100
 mV), 57.8 mV (ss_hot, ota2's cascode at -100 mV), 88.1 mV (ff_cold, ota1's
 pair at +100 mV) and 77.2 mV (ff_hot, ota1's pair at +100 mV).
+
+I/Q pair at every corner
+------------------------
+
+Command: ``signoff sim signoff/txfilter.toml iq --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 30 -j 2``, with ota2 extracted, on
+commit d1d0517 (3 um resistor units), and the same at tt on commit 6185c42
+(2 um units). Each figure below was computed from the runs' logs, and sigma
+is the sample standard deviation, as the rows take it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain sigma, 1 / 2 MHz (dB)
+     - Phase sigma, 1 / 2 MHz (deg)
+     - Lowest SBS, 1 / 2 MHz (dB)
+     - Lowest crosstalk (dB)
+     - Tails (uA)
+   * - tt, 2 um units
+     - 0.047 / 0.045
+     - 0.077 / 0.165
+     - 43.4 / 43.2
+     - 122.5
+     - 188.6 to 206.1
+   * - tt
+     - 0.030 / 0.028
+     - 0.061 / 0.128
+     - 48.0 / 47.5
+     - 126.2
+     - 188.6 to 206.1
+   * - ss_cold
+     - 0.030 / 0.027
+     - 0.067 / 0.145
+     - 47.9 / 47.4
+     - 128.8
+     - 179.45 to 202.2
+   * - ss_hot
+     - 0.030 / 0.027
+     - 0.072 / 0.156
+     - 47.9 / 47.5
+     - 128.4
+     - 184.1 to 202.1
+   * - ff_cold
+     - 0.030 / 0.029
+     - 0.050 / 0.103
+     - 48.1 / 47.7
+     - 125.2
+     - 194.9 to 212.3
+   * - ff_hot
+     - 0.030 / 0.029
+     - 0.052 / 0.107
+     - 48.1 / 47.8
+     - 125.5
+     - 209.8 to 219.5
+
+The tail of 179.45 uA is the Q channel's ota1 in sample 9 at ss_cold (a copy
+of the bench that prints each tail, run for samples 1 to 9 at ss_cold). The
+bench withholds that sample's figures, so the rows ``iq_gain_*`` and
+``iq_phase_*`` read "not measured" and ``iq_sbs_*``, ``iq_xtalk_*`` and
+``iq_op_tail_low`` fail there.
+
+``signoff sim signoff/txfilter.toml iq_power --corner tt`` on commit d1d0517
+reads 5.90 mW for both channels with all four tails at 193.4 to 203.4 uA,
+and 0.47 uA in power-down (0.47 uA from vdd, under 0.01 uA from the DACs and
+the ibias pin).
+
+Resistor units of 3 um
+----------------------
+
+Commands: ``signoff sim signoff/txfilter.toml ac noise --corner
+tt,ss_hot`` and ``signoff sim signoff/txfilter.toml offset --corner
+tt,ss_hot --samples 30``, with ota2 extracted, on commit d1d0517, against
+the same ac and noise runs on commit 1d63268 (2 um units). The kit's rppd
+model gives 2000.0 and 1800.0 ohm at tt for the new units, against 1999.9
+and 1800.2 ohm before (a one-resistor deck of the kit's typical corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 2 um
+     - tt, 3 um
+     - ss_hot, 2 um
+     - ss_hot, 3 um
+   * - -3 dB frequency (MHz)
+     - 4.2401
+     - 4.2398
+     - 3.4499
+     - 3.4469
+   * - Attenuation at 50 MHz (dB)
+     - 63.875
+     - 63.878
+     - 68.763
+     - 68.787
+   * - Input-referred noise at 1 MHz (nV/rtHz)
+     - 29.709
+     - 29.706
+     - 35.453
+     - 35.465
+   * - Offset sigma, 30 samples (mV)
+     - 1.64 (sign-off run of 7da13ab)
+     - 1.34
+     - not run
+     - 1.36
+
+CPU time of the I/Q pair
+------------------------
+
+Command: ``time signoff sim signoff/txfilter.toml offset --corner tt
+--samples 8 -j 1``, with the machine shared with other runs. It took 48.2 CPU
+s (user and system) on commit 1d63268 and 58.4 s on commit d1d0517, whose
+offset deck is the same, so the difference comes from the load on the
+machine. The same command for the ``iq`` bench took 152.3 s, 19.0 s a
+sample, and ``iq_power`` at tt took 71.4 s. With the offset bench's 150 runs
+at 25.5 CPU minutes in CI, the ``iq`` bench's 150 runs come to about 48 to 66
+CPU minutes and ``iq_power`` to about 1.2, which takes CI past its 200 CPU
+minutes. A copy of the offset deck that held the pair beside the single
+filter took 67 CPU s a sample at tt (design failures, "I/Q pair inside the
+offset deck").

@@ -72,6 +72,21 @@ The filter capacitors are trimmed by a 5-bit code on pins trim4 to trim0 (code 1
 
 Pin pd (high for power-down) ties every bias node to the rail that turns its devices off, cuts the vcm divider, opens ota1's second-stage header, holds the trim bits at 0 and clamps ota1's and the filter's outputs to vss. In power-down you must stop the bias current and hold the DAC's outputs at vss. The filter wakes up within 1.9 us of pd falling at every corner. The datasheet lists the state of every node.
 
+The I/Q pair (`txfilter_iq`) has rows of its own on two benches, which were not in that run. The `iq` bench runs the offset bench's 30 samples at every corner in a deck of its own, and the `iq_power` bench runs at tt. In `signoff sim` runs on commit d1d0517, with ota2 extracted, they read:
+
+| Rows | Limit | Worst figure | At |
+|---|---|---|---|
+| I over Q gain, sigma, 1 and 2 MHz (`iq_gain_1m`, `iq_gain_2m`) | at most 0.05 dB | 0.030 dB | every corner |
+| I less Q phase, sigma, 1 and 2 MHz (`iq_phase_1m`, `iq_phase_2m`) | at most 0.3 deg | 0.156 deg (2 MHz) | ss_hot |
+| Sideband suppression, every sample (`iq_sbs_1m`, `iq_sbs_2m`) | at least 40 dB | 47.4 dB (2 MHz) | ss_cold |
+| Crosstalk at 1 MHz each way, every sample (`iq_xtalk_iq`, `iq_xtalk_qi`) | at least 60 dB | 125.2 dB | ff_cold |
+| Tails of the pair's four OTAs (`iq_op_tail_low`, `iq_op_tail_high`) | 180 to 220 uA | 179.45 uA (missed) and 219.51 uA | ss_cold, ff_hot |
+| Differential outputs and output common modes (`iq_op_dm`, `iq_op_cm`) | at most 30 mV | 3.9 and 20.3 mV | ss_cold |
+| Supply power of both channels (`iq_power`) | at most 6.5 mW at tt | 5.90 mW | tt |
+| Power-down current of the pair (`iq_pd_current`) | at most 2 uA at tt | 0.47 uA | tt |
+
+The low tail is the Q channel's ota1 in sample 9 at ss_cold. The `iq` bench withholds the mismatch figures of a sample whose tails leave their window, so the gain, phase, suppression and crosstalk rows fail at ss_cold, although that sample's own figures lie within the table's. The datasheet's I/Q section gives the figures by corner, and its limitations say what the tail needs.
+
 Every open item, with its best figure and reason, is listed in `signoff/pending`, which CI prints.
 
 ## Ports
@@ -85,7 +100,17 @@ Every open item, with its best figure and reason, is listed in `signoff/pending`
 | trim4 to trim0 | input | capacitor trim code, static CMOS levels, code 13 untrimmed |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-You instantiate `txfilter` from `ip/txfilter.sp` together with the leaf blocks in `ip/`. `txfilter_core` is the same circuit with its loop breaks brought out for the stability bench.
+You instantiate `txfilter` from `ip/txfilter.sp` together with the leaf blocks in `ip/`. It holds the bias tree and `txfilter_core`, which is the filter without its bias, with the OTA bias currents and vcm as ports and its loop breaks brought out for the stability bench.
+
+For the radio's two channels you instantiate `txfilter_iq` from `ip/txfilter_iq.sp`, which also needs `ip/txfilter.sp`. It holds two cores (I and Q) on one bias tree, which gives both channels one reference current and one vcm, and they share pd and the trim bus. Its ports are those of `txfilter` with each signal port named once for each channel:
+
+| Port | Direction | Description |
+|---|---|---|
+| inp_i, inn_i, inp_q, inn_q | input | differential inputs of the I and Q channels from their DACs |
+| outp_i, outn_i, outp_q, outn_q | output | differential outputs of the I and Q channels to the mixer |
+| ibias | input | 10 uA bias current for both channels |
+| pd, trim4 to trim0 | input | power-down and trim code of both channels |
+| vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Source and load
 
@@ -133,7 +158,7 @@ Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-d
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one block a file: bias_tree, ota1, ota2, res_array, cap_array and the top level |
+| `ip/` | one block a file: bias_tree, ota1, ota2, res_array, cap_array, the filter (txfilter with txfilter_core) and the I/Q pair (txfilter_iq) |
 | `layout/` | the script that draws ota2 from the kit's PCells, and the one that renders its picture |
 | `model/` | the behavioural model of the filter and its bench, which fits both OTAs, the resistor and the capacitor units from block simulations at each corner |
 | `benches/` | ngspice testbenches, their shared operating-point includes and ota2 replicas, the DAC tone generator and its generated sources, and the scripts of the one-off runs |

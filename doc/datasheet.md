@@ -20,7 +20,7 @@ You instantiate `txfilter` from `ip/txfilter.sp` together with the leaf blocks i
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | substrate and ground |
 
-`txfilter_core` is the same circuit with its differential-mode loop breaks (g1p/g1n against s1p/s1n, g2p/g2n against s2p/s2n) and its common-mode breaks (cmo1/cmg1, cmo2/cmg2) brought out as separate ports. It is meant for the stability testbench, and in `txfilter` each pair is one net.
+`txfilter_core` is the filter without its bias tree. It takes the two OTA bias currents and vcm (ib1, ib2, vcm) as ports in place of ibias, and brings its differential-mode loop breaks (g1p/g1n against s1p/s1n, g2p/g2n against s2p/s2n) and its common-mode breaks (cmo1/cmg1, cmo2/cmg2) out as separate ports. `txfilter` holds one `bias_tree` (xbias) and one `txfilter_core` (xcore) with each break pair on one net. The stability testbench uses the core with a bias tree of its own, and the I/Q pair uses two cores on one tree (see [I/Q pair](#iq-pair)).
 
 The filter has no logic and no registers. It settles from a supply ramp on its own (see the `startup` row) while pd is low, and from the falling edge of pd (see [Power-down](#power-down)).
 
@@ -187,7 +187,7 @@ When pd is high, the filter draws only leakage. The bias tree stops its mirrors 
 | Block | Node | Held at | Devices held off |
 |---|---|---|---|
 | bias_tree | ibias | vss | mn0 to mn3 |
-| bias_tree | pb | vdd | mp0 to mp2 |
+| bias_tree | pb | vdd | mp0 to mp4 |
 | bias_tree | vcm | vss, divider cut | r1, r2, and mq and the CMFB reference input of both OTAs |
 | ota1, ota2 | ib | vss | mb, m0, m7, m8, mr3, mc0, and mk1 in ota1 |
 | ota1, ota2 | x1, x2 | vdd | m5, m6, m13, m14 |
@@ -222,6 +222,26 @@ The figures below come from the clean-clone sign-off run on commit 7da13ab, with
 | Change of the 1 MHz tone gain across a 2 us pd pulse, dB | 0.1 | under 0.00002 at every corner | | | | |
 
 Most of the 8.59 uA at ff_hot is the off current of the output devices m5 and m6 of both OTAs, which carry the full supply with their gates tied to vdd and their drains clamped at vss, and of the tails and CMFB tails under the tied nodes. ota1's second stage is twice as wide as before, for room at x1, so a header (hd, 600 um at L 0.13 um) between vdd and that stage opens in power-down. Without it the current read 11.1 uA at ff_hot (run records). The pd pulse of the `pd_pulse` testbench comes during a full-scale 1 MHz tone with the DAC and the reference left running, and both OTAs' differential outputs are within 0.002 mV of zero at idle afterwards, with both tails in their window. With pd low the power-down ties, before the header and the input-stage change, moved no row by more than a few hundredths of its unit at tt and ss_hot (`signoff sim signoff/txfilter.toml ac noise loop startup --corner tt,ss_hot --schematic` on commit 7c0f853, before and after).
+
+## I/Q pair
+
+`txfilter_iq` holds the radio's I and Q channels, each a `txfilter_core`, on one bias tree. The tree's four mirror outputs feed the four OTAs from one reference current and its one vcm sets the common mode of all four, so the channels' bias currents and common modes track. Both channels share pd and the trim code. The ports are listed in the README. Each channel is driven and loaded as the single filter (the DAC model, and 2 kohm in parallel with 2 pF).
+
+The mismatch between the channels sets the sideband suppression of the upconverter, SBS = 10 log10((1 + 2g cos p + g^2)/(1 - 2g cos p + g^2)), where g is the I over Q gain ratio and p their phase difference. The filter resistors set most of the gain mismatch, so their units are 3 um wide. The table gives the 30 mismatch samples of each corner, with ota2 extracted, from `signoff sim signoff/txfilter.toml iq --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 30` on commit d1d0517. Sigma is the sample standard deviation, and the crosstalk is the undriven channel's output below the driven one's at 1 MHz, the worse of the two directions.
+
+| Corner | Gain sigma, 1 / 2 MHz (dB) | Phase sigma, 1 / 2 MHz (deg) | Lowest SBS, 1 / 2 MHz (dB) | Lowest crosstalk (dB) |
+|---|---|---|---|---|
+| tt | 0.030 / 0.028 | 0.061 / 0.128 | 48.0 / 47.5 | 126.2 |
+| ss_cold | 0.030 / 0.027 | 0.067 / 0.145 | 47.9 / 47.4 | 128.8 |
+| ss_hot | 0.030 / 0.027 | 0.072 / 0.156 | 47.9 / 47.5 | 128.4 |
+| ff_cold | 0.030 / 0.029 | 0.050 / 0.103 | 48.1 / 47.7 | 125.2 |
+| ff_hot | 0.030 / 0.029 | 0.052 / 0.107 | 48.1 / 47.8 | 125.5 |
+
+The budgets are 0.05 dB and 0.3 deg of sigma, 40 dB of suppression and 60 dB of crosstalk. With the former 2 um units the gain sigma was 0.047 dB at 1 MHz and the lowest suppression 43.2 dB at tt (the same bench on commit 6185c42). The shared nets couple the channels only through mismatch, because a differential signal in one channel leaves the common nodes still, so the crosstalk lies far below its budget.
+
+The `iq` testbench reads all four tail currents, differential outputs and output common modes at the operating point first. If one of them lies outside the windows of the single filter's state rows (180 to 220 uA, 30 mV), it prints no mismatch figure and 0 dB of suppression and crosstalk, so that a dead or latched pair, whose channels can match as well as live ones, fails every row. At ss_cold one of the 30 samples (sample 9) has the Q channel's ota1 tail at 179.45 uA, so that corner's gain, phase, suppression and crosstalk rows fail, although the pair's figures in that sample (computed from its log) lie within the spread of the table. The window and ota1's tail are discussed under [Limitations](#limitations).
+
+Both channels draw 5.90 mW at tt, and 0.47 uA in power-down from vdd, the ibias pin and both DACs (`signoff sim signoff/txfilter.toml iq_power --corner tt` on commit d1d0517), against budgets of 6.5 mW and 2 uA. The `iq_power` testbench reads the supply over a microsecond of running from the operating point, with all four tails in their window, then raises pd with the DAC and the bias current off, as the `pd` testbench does.
 
 ## Behavioural model
 
@@ -331,14 +351,14 @@ Widths are the total over all fingers, and every MOS device is an sg13_lv device
 | m19 | PMOS | 2 / 0.2 | 1 | 1 | start-up pull-up, a twentieth of mr1 |
 | m20, m21 | NMOS | 1 / 1 | 1 | 1 | pull x1 and x2 down while the outputs sit near ground, off in normal operation |
 
-bias_tree sinks the 10 uA from ibias in a self-cascode NMOS diode (mn0 40/1 um over mn2 4/8 um) and mirrors it through an identical pair into a PMOS diode mp0 (32/4 um), which sends 10 uA to each OTA through mp1 and mp2. The self-cascode keeps the mirror from gaining current through DIBL when its output sits far above the diode.
+bias_tree sinks the 10 uA from ibias in a self-cascode NMOS diode (mn0 40/1 um over mn2 4/8 um) and mirrors it through an identical pair into a PMOS diode mp0 (32/4 um), which sends 10 uA to each OTA through mp1 and mp2. Two more copies, mp3 and mp4, feed the second channel of the I/Q pair, and a single filter leaves them on vdd, where they carry no current. The self-cascode keeps the mirror from gaining current through DIBL when its output sits far above the diode.
 
 ### Resistors and capacitors
 
 | Element | Device | Value | Reason |
 |---|---|---|---|
-| Filter resistors (Rf, R1, R2, R3) | rppd, w 2 um, l 15.205 um | 2.0 kohm, one unit each side | set by the noise budget, w 2 um halves the mismatch of a 1 um unit |
-| Input resistor Rin | rppd, w 2 um, l 13.66 um | 1.8 kohm | with the DAC's 200 ohm it gives 2.0 kohm and 0 dB |
+| Filter resistors (Rf, R1, R2, R3) | rppd, w 3 um, l 22.899 um | 2.0 kohm, one unit each side | set by the noise budget; at w 3 um a unit's mismatch (about 0.2 %) leaves 0.034 dB of I-Q gain sigma, against 0.051 dB at w 2 um |
+| Input resistor Rin | rppd, w 3 um, l 20.582 um | 1.8 kohm | with the DAC's 200 ohm it gives 2.0 kohm and 0 dB |
 | End dummies | rppd unit | two | keep the edge etch off the outer resistors |
 | Cf | cap_cmim, 246 fixed units and a bank of 6 to 96 units a side | 17.5 pF at code 13 | integrator capacitor of stage 1 |
 | C2 | cap_cmim, 82 fixed units and a bank of 2 to 32 units a side | 5.84 pF at code 13 | feedback capacitor of the biquad |
@@ -370,5 +390,9 @@ The following items are open on the pending list (`signoff/pending`), with their
 
 - The noise goal of 25 nV/rtHz at 1 MHz (a stretch row) is met only at ff_cold (23.5 nV/rtHz) and missed at the other four corners in the clean-clone run. The filter resistors alone give 28.3 nV/rtHz at the output at ss_hot, so the goal needs lower resistor values.
 - ota2's input cascode keeps only 42.1 mV above saturation at fs_hot (fast NMOS, slow PMOS, 1.08 V, 85 C), which is outside the sign-off corners, against 50 mV.
+
+The I/Q pair's rows fail at ss_cold, because the Q channel's ota1 tail reads 179.45 uA in sample 9 of the `iq` testbench, under the 180 uA of its window, and the testbench then withholds that corner's mismatch figures. This item is not on the pending list. Over the 150 samples of that run the pair's tails span 179.45 uA (ss_cold) to 219.51 uA (ff_hot), and the single filter's ota1 reached 180.8 and 219.3 uA in its own offset samples, so the corners and the mismatch together fill the 180 to 220 uA window at both ends. The pair's two ota1 copies give twice the draws that can reach past it. A smaller spread of ota1's tail over the corners is the fix left, since a shift of the bias would move the other end out.
+
+The model testbench still simulates the 2 um resistor unit of the former res_array (its design data), so its resistor parameters at each corner come from a unit that the filter no longer uses. The resistance is the same 2.0 kohm, and the unit's parasitic capacitance is about twice as large at 3 um.
 
 The sign-off tool labels every row "on the schematic", although its netlists show that ota2 ran extracted in every testbench. In the clean-clone run, at ss_hot, the operating point of the tran and hd3 testbenches and of 7 of the 30 offset samples came from ngspice's transient fallback, and the `op_*` rows confirm the state that each run started from.
