@@ -2021,3 +2021,16 @@ CPU minutes and ``iq_power`` to about 1.2, which takes CI past its 200 CPU
 minutes. A copy of the offset deck that held the pair beside the single
 filter took 67 CPU s a sample at tt (design failures, "I/Q pair inside the
 offset deck").
+
+Benches after the bias tree moved into txfilter
+-----------------------------------------------
+
+Commands: ``signoff sim signoff/txfilter.toml BENCH --corner tt --samples 0``
+for the benches that name the moved nodes or the core, with ota2 extracted.
+Every row of loop (on commit 6185c42), and of startup, headroom, pd,
+trim_msb, hd3 and model (on commit d1d0517) is met at tt. ac and noise at tt
+read the same figures on commit 6185c42 as on commit 1d63268 (4.2401 MHz,
+63.875 dB, 29.709 nV/rtHz). The model bench reads 0.24 % against the
+transistors at tt, although it still simulates the former 2 um resistor
+unit. tran, pd_pulse, switch, trim, cm_step, the other corners of these
+benches and the sweeps were not rerun.
