@@ -16,9 +16,9 @@ xmn3 ns1 ibias vss vss sg13_lv_nmos w=4u l=8u ng=1 m=1 ; matches mn2
 
 * pmos mirrors
 xmp0 pb pb vdd vdd sg13_lv_pmos w=32u l=4u ng=4 m=1 ; 1.25 uA/sq keeps pb at 0.5 V at ss_cold
-xmp1 ib1 pb vdd vdd sg13_lv_pmos w=32u l=4u ng=4 m=1 ; 1x mp0, 10 uA to ota1
+xmp1 ib1 pb vdd vdd sg13_lv_pmos w=64u l=4u ng=8 m=1 ; 2x mp0, 20 uA to ota1, whose reference then matches to 1.6 uA of tail at ss_cold
 xmp2 ib2 pb vdd vdd sg13_lv_pmos w=32u l=4u ng=4 m=1 ; 1x mp0, 10 uA to ota2
-xmp3 ib3 pb vdd vdd sg13_lv_pmos w=32u l=4u ng=4 m=1 ; 1x mp0, 10 uA to the Q channel's ota1
+xmp3 ib3 pb vdd vdd sg13_lv_pmos w=64u l=4u ng=8 m=1 ; as mp1, 20 uA to the Q channel's ota1
 xmp4 ib4 pb vdd vdd sg13_lv_pmos w=32u l=4u ng=4 m=1 ; 1x mp0, 10 uA to the Q channel's ota2
 
 * mid-supply reference

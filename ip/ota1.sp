@@ -6,11 +6,11 @@
 * With mb as a plain diode the NMOS DIBL leaves the tail current 17 % low at ss_cold.
 * At ff_hot the gate of mb sits 0.26 V below the tail, so mq cannot lift nb that far, and
 * every copy of mb is 2 um long to keep the DIBL that remains small.
-xmb nb ib vss vss sg13_lv_nmos w=20u l=2u ng=4 m=1 ; 10 uA at 1 uA/sq, 5 um fingers like every copy
-xmq ib vcm nb vss sg13_lv_nmos w=24u l=0.5u ng=3 m=1 ; 0.9x pair density, nb within 4 mV of the tail at ss_cold, triode elsewhere
+xmb nb ib vss vss sg13_lv_nmos w=40u l=2u ng=8 m=1 ; 20 uA at 1 uA/sq, 5 um fingers like every copy, wide for a tail sigma of 0.9 % at ss_cold
+xmq ib vcm nb vss sg13_lv_nmos w=48u l=0.5u ng=6 m=1 ; 0.9x pair density, nb within 4 mV of the tail at ss_cold, triode elsewhere
 
 * input pair and tail
-xm0 tail ib vss vss sg13_lv_nmos w=370u l=2u ng=74 m=1 ; 18.5x mb, 186 to 215 uA over the corners
+xm0 tail ib vss vss sg13_lv_nmos w=370u l=2u ng=74 m=1 ; 9.25x mb, 185 to 214 uA over the corners
 xm1 d1 inp tail vss sg13_lv_nmos w=200u l=0.5u ng=20 m=1 ; gm/Id 25 at tt, VGS lowers the tail at 85 C, WL 100 um2
 xm2 d2 inn tail vss sg13_lv_nmos w=200u l=0.5u ng=20 m=1 ; matches m1
 
@@ -21,7 +21,7 @@ xm2 d2 inn tail vss sg13_lv_nmos w=200u l=0.5u ng=20 m=1 ; matches m1
 * which rises with temperature like the pair's saturation voltage and ignores the rppd corner.
 xm11 x1 cg d1 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; wide for a low vdss, 0.25 V VDS at ss_hot
 xm12 x2 cg d2 vss sg13_lv_nmos w=240u l=1u ng=24 m=1 ; matches m11
-xmk1 kp ib vss vss sg13_lv_nmos w=10.4u l=2u ng=2 m=1 ; 0.52x mb, 6.3 uA, sets the split between pair and cascode
+xmk1 kp ib vss vss sg13_lv_nmos w=10.4u l=2u ng=2 m=1 ; 0.26x mb, 6.3 uA, sets the split between pair and cascode
 xmk2 kp kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; diode
 xmk3 cg kp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; into the stack, returns through the tail
 xmk4 cg cg ks vss sg13_lv_nmos w=3u l=1u ng=1 m=1 ; 5x m11 density
@@ -56,7 +56,7 @@ xhd vs2 pd vdd vdd sg13_lv_pmos w=600u l=0.13u ng=60 m=1 ; 2.0 to 3.3 mV at idle
 * second stage
 xm5 outp x1 vs2 vdd sg13_lv_pmos w=1800u l=0.2u ng=200 m=1 ; gm/Id 26 at tt, VSG 0.36 V at ss_hot keeps x1 high
 xm6 outn x2 vs2 vdd sg13_lv_pmos w=1800u l=0.2u ng=200 m=1 ; matches m5
-xm7 outp ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; 28x mb, 327 to 353 uA over the corners
+xm7 outp ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; 14x mb, 327 to 353 uA over the corners
 xm8 outn ib vss vss sg13_lv_nmos w=560u l=2u ng=112 m=1 ; matches m7
 
 * miller compensation with tracking zero
@@ -69,7 +69,7 @@ xcc1 cz1 outp cap_cmim w=63u l=63u ; 6.0 pF, 32 MHz crossover at tt, bottom plat
 xcc2 cz2 outn cap_cmim w=63u l=63u ; matches cc1
 xmr1 zr zr vs2 vdd sg13_lv_pmos w=42u l=0.2u ng=6 m=1 ; m5/43 at 10 uA, 1.3x m5 density makes up for m5 DIBL at ss_cold
 xmr2 zg zg zr zr sg13_lv_pmos w=24u l=0.2u ng=3 m=1 ; m5's length
-xmr3 zg ib vss vss sg13_lv_nmos w=20u l=2u ng=4 m=1 ; 1x mb, 10 uA
+xmr3 zg ib vss vss sg13_lv_nmos w=20u l=2u ng=4 m=1 ; 0.5x mb, 10 uA
 
 * common-mode feedback
 * The error amplifier senses the virtual grounds, not the outputs, and holds their common
@@ -82,7 +82,7 @@ xcb1 cms outp cap_cmim w=28u l=28u ; 1.2 pF bypass, bottom plate on outp
 xcb2 cms outn cap_cmim w=28u l=28u ; matches cb1
 * The error amplifier runs at 80 uA so that the pole at cmo stays clear of the CM
 * crossover with the gate load of m3 and m4.
-xmc0 tailcm ib vss vss sg13_lv_nmos w=160u l=2u ng=32 m=1 ; 8x mb, 84 uA at tt
+xmc0 tailcm ib vss vss sg13_lv_nmos w=160u l=2u ng=32 m=1 ; 4x mb, 84 uA at tt
 xmc1 cmo inp tailcm vss sg13_lv_nmos w=40u l=0.5u ng=4 m=1 ; half of mc2, weak inversion for tailcm headroom at ss_cold
 xmc5 cmo inn tailcm vss sg13_lv_nmos w=40u l=0.5u ng=4 m=1 ; matches mc1
 xmc2 cmb vcm tailcm vss sg13_lv_nmos w=80u l=0.5u ng=8 m=1 ; matches mc1 and mc5 together

@@ -73,6 +73,10 @@ echo "cap_f = $&cap_f"
 """
 
 
+# reference current of each amplifier from bias_tree's mirrors
+BIAS_UA = {1: 20, 2: 10}
+
+
 def amplifier(stage, signoff_header, netlist, code):
     """One amplifier in its load twice: driven at its gates, and driven by a current at its outputs."""
     copies = []
@@ -80,7 +84,7 @@ def amplifier(stage, signoff_header, netlist, code):
         load = OTA_LOADS[stage].format(copy=copy, out=out)
         wires = OTA_WIRES.format(copy=copy, out=out)
         copies.append(f"""xota{copy} g{copy}p g{copy}n {out}p {out}n ib{copy} vcm cm{copy} cm{copy} 0 vdd{copy} 0 ota{stage}
-iib{copy} vbias ib{copy} dc 10u
+iib{copy} vbias ib{copy} dc {BIAS_UA[stage]}u
 vdd{copy} vdd{copy} 0 {{vdd}}
 {load}
 {wires}
