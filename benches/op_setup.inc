@@ -37,7 +37,6 @@
 * power-down inverters, whose outputs sit at the rail while pd is low
 * Started at ground, they would turn every power-down tie on in the first Newton guess.
 .nodeset v(xdut.xcore.xbias.pdb)=1.08 v(xdut.xcore.xota1.pdb)=1.08 v(xdut.xcore.xota2.pdb)=1.08
-.nodeset v(xdut.xcore.xcap.pdb)=1.08 v(xdut.xcore.xcap.bits_low)=0
 
 * ota2 copies for its tail current and saturation voltages
 .include benches/ota2_replicas.inc

@@ -30,7 +30,6 @@
 * power-down inverters, whose outputs sit at the rail while pd is low
 * Started at ground, they would turn every power-down tie on in the first Newton guess.
 .nodeset v(xdut.xbias.pdb)=1.08 v(xdut.xota1.pdb)=1.08 v(xdut.xota2.pdb)=1.08
-.nodeset v(xdut.xcap.pdb)=1.08 v(xdut.xcap.bits_low)=0
 
 * ota2 copies for its tail current and saturation voltages
 .include benches/ota2_replicas.inc

@@ -48,15 +48,23 @@ xb plus minus cap_units64 side={side}
 * device alone conducts over the whole output swing there. The widths hold on-resistance
 * times the bit's capacitance near 0.25 ns at VDD/2, so that it stays under 0.5 ns where
 * both devices are weakest, about 100 mV above VDD/2.
-* The pull-downs of the off plates grow with their bit, to about 0.5 ns with its capacitance.
-* A minimum pull-down on every bit left the MSB's off plate behind 7.8 ns, so above 50 MHz
-* an off bit hung on the virtual ground as a resistor and let the stopband through.
+
+* parking of the off units
+* An off unit is shorted across itself by NMOS devices (l 0.5 um, 8.6 kohm um at VDD/2 and
+* ss_cold) and held on a virtual ground, which sits at vcm at low impedance. Its plates then
+* step only by the signal when the bit turns on, not by VDD/2, so a bit puts no common-mode
+* charge on the virtual grounds or X nodes, and the off switches have no VDS to leak
+* through. The park widths discharge each unit in 6 to 9 ns at ss_cold.
+* The kick that a switching bit gives its node is C_bits times the plate step over the
+* node's capacitance. For Cf from code 0 to 31 that is 186 units over about 432 units, 0.43
+* of the step between ota1's output and virtual grounds, 0.4 V differential at full scale
+* and only the DAC's common-mode offset in common mode.
 
 * Cf bank, one side: fixed 41 LSB, bits of 1 to 16 LSB, LSB 6 units
-* The switches sit at the bottom plates on the OTA output. An off bit then hangs on the
-* virtual ground as a capacitor to vss, which only lowers the feedback factor, while the
-* switch channels and junctions load the output, which the OTA drives easily.
-.subckt cap_cf_bank top bottom on4 on3 on2 on1 on0 off4 off3 off2 off1 off0 vdd vss side=6u
+* The switches sit at the bottom plates on the OTA output, and the channels and junctions
+* load the output, which the OTA drives easily.
+.subckt cap_cf_bank top bottom on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 park4 park3 park2 park1 park0
++ vdd vss side=6u
 xfixed_a top bottom cap_units128 side={side}
 xfixed_b top bottom cap_units64 side={side}
 xfixed_c top bottom cap_units32 side={side}
@@ -68,41 +76,42 @@ xfixed_f top bottom cap_units2 side={side}
 xb0_a top p0 cap_units4 side={side}
 xb0_b top p0 cap_units2 side={side}
 xs0n p0 on0 bottom vss sg13_lv_nmos w=14u l=0.5u ng=2 m=1 ; 630 ohm with the PMOS at ss_cold, 0.22 ns with its 0.36 pF
-xs0p p0 off0 bottom vdd sg13_lv_pmos w=14u l=0.2u ng=2 m=1 ; as wide as the NMOS, carries the upper part of the swing
-xd0 p0 off0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; holds the off plates at vss, width doubles with the bit
+xs0p p0 onb0 bottom vdd sg13_lv_pmos w=14u l=0.2u ng=2 m=1 ; as wide as the NMOS, carries the upper part of the swing
+xk0 p0 park0 top vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; 17 kohm, 6 ns with its 0.36 pF, width doubles with the bit
 
 * bit 1
 xb1_a top p1 cap_units8 side={side}
 xb1_b top p1 cap_units4 side={side}
 xs1n p1 on1 bottom vss sg13_lv_nmos w=28u l=0.5u ng=4 m=1 ; 2x bit 0
-xs1p p1 off1 bottom vdd sg13_lv_pmos w=28u l=0.2u ng=4 m=1 ; 2x bit 0
-xd1 p1 off1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
+xs1p p1 onb1 bottom vdd sg13_lv_pmos w=28u l=0.2u ng=4 m=1 ; 2x bit 0
+xk1 p1 park1 top vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; as xk0, scaled to the bit
 
 * bit 2
 xb2_a top p2 cap_units16 side={side}
 xb2_b top p2 cap_units8 side={side}
 xs2n p2 on2 bottom vss sg13_lv_nmos w=56u l=0.5u ng=8 m=1 ; 4x bit 0
-xs2p p2 off2 bottom vdd sg13_lv_pmos w=56u l=0.2u ng=8 m=1 ; 4x bit 0
-xd2 p2 off2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
+xs2p p2 onb2 bottom vdd sg13_lv_pmos w=56u l=0.2u ng=8 m=1 ; 4x bit 0
+xk2 p2 park2 top vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; as xk0, scaled to the bit
 
 * bit 3
 xb3_a top p3 cap_units32 side={side}
 xb3_b top p3 cap_units16 side={side}
 xs3n p3 on3 bottom vss sg13_lv_nmos w=112u l=0.5u ng=16 m=1 ; 8x bit 0
-xs3p p3 off3 bottom vdd sg13_lv_pmos w=112u l=0.2u ng=16 m=1 ; 8x bit 0
-xd3 p3 off3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
+xs3p p3 onb3 bottom vdd sg13_lv_pmos w=112u l=0.2u ng=16 m=1 ; 8x bit 0
+xk3 p3 park3 top vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; as xk0, scaled to the bit
 
 * bit 4
 xb4_a top p4 cap_units64 side={side}
 xb4_b top p4 cap_units32 side={side}
 xs4n p4 on4 bottom vss sg13_lv_nmos w=224u l=0.5u ng=32 m=1 ; 16x bit 0
-xs4p p4 off4 bottom vdd sg13_lv_pmos w=224u l=0.2u ng=32 m=1 ; 16x bit 0
-xd4 p4 off4 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
+xs4p p4 onb4 bottom vdd sg13_lv_pmos w=224u l=0.2u ng=32 m=1 ; 16x bit 0
+xk4 p4 park4 top vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1 ; as xk0, scaled to the bit
 .ends cap_cf_bank
 
 * C2 bank, one side: fixed 41 LSB, bits of 1 to 16 LSB, LSB 2 units
 * The switches sit at the bottom plates on the output, as in the Cf bank.
-.subckt cap_c2_bank top bottom on4 on3 on2 on1 on0 off4 off3 off2 off1 off0 vdd vss side=6u
+.subckt cap_c2_bank top bottom on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 park4 park3 park2 park1 park0
++ vdd vss side=6u
 xfixed_a top bottom cap_units64 side={side}
 xfixed_b top bottom cap_units16 side={side}
 xfixed_c top bottom cap_units2 side={side}
@@ -110,39 +119,43 @@ xfixed_c top bottom cap_units2 side={side}
 * bit 0
 xb0 top p0 cap_units2 side={side}
 xs0n p0 on0 bottom vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1 ; 2.0 kohm with the PMOS at ss_cold, 0.23 ns with its 0.12 pF
-xs0p p0 off0 bottom vdd sg13_lv_pmos w=5u l=0.2u ng=1 m=1 ; as wide as the NMOS
-xd0 p0 off0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; holds the off plates at vss, width doubles with the bit
+xs0p p0 onb0 bottom vdd sg13_lv_pmos w=5u l=0.2u ng=1 m=1 ; as wide as the NMOS
+xk0 p0 park0 top vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; 17 kohm, 2 ns with its 0.12 pF
 
 * bit 1
 xb1 top p1 cap_units4 side={side}
 xs1n p1 on1 bottom vss sg13_lv_nmos w=10u l=0.5u ng=2 m=1 ; 2x bit 0
-xs1p p1 off1 bottom vdd sg13_lv_pmos w=10u l=0.2u ng=2 m=1 ; 2x bit 0
-xd1 p1 off1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
+xs1p p1 onb1 bottom vdd sg13_lv_pmos w=10u l=0.2u ng=2 m=1 ; 2x bit 0
+xk1 p1 park1 top vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; 4 ns with its 0.23 pF
 
 * bit 2
 xb2 top p2 cap_units8 side={side}
 xs2n p2 on2 bottom vss sg13_lv_nmos w=20u l=0.5u ng=4 m=1 ; 4x bit 0
-xs2p p2 off2 bottom vdd sg13_lv_pmos w=20u l=0.2u ng=4 m=1 ; 4x bit 0
-xd2 p2 off2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
+xs2p p2 onb2 bottom vdd sg13_lv_pmos w=20u l=0.2u ng=4 m=1 ; 4x bit 0
+xk2 p2 park2 top vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; 8 ns with its 0.46 pF
 
 * bit 3
 xb3 top p3 cap_units16 side={side}
 xs3n p3 on3 bottom vss sg13_lv_nmos w=40u l=0.5u ng=8 m=1 ; 8x bit 0
-xs3p p3 off3 bottom vdd sg13_lv_pmos w=40u l=0.2u ng=8 m=1 ; 8x bit 0
-xd3 p3 off3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
+xs3p p3 onb3 bottom vdd sg13_lv_pmos w=40u l=0.2u ng=8 m=1 ; 8x bit 0
+xk3 p3 park3 top vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; 8 ns with its 0.93 pF
 
 * bit 4
 xb4 top p4 cap_units32 side={side}
 xs4n p4 on4 bottom vss sg13_lv_nmos w=80u l=0.5u ng=16 m=1 ; 16x bit 0
-xs4p p4 off4 bottom vdd sg13_lv_pmos w=80u l=0.2u ng=16 m=1 ; 16x bit 0
-xd4 p4 off4 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1 ; as xd0, scaled to the bit
+xs4p p4 onb4 bottom vdd sg13_lv_pmos w=80u l=0.2u ng=16 m=1 ; 16x bit 0
+xk4 p4 park4 top vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; 8 ns with its 1.9 pF
 .ends cap_c2_bank
 
 * C1 bank across X+ and X-: fixed 41 LSB, bits of 1 to 16 LSB, LSB 9 units
 * Each bit is switched at both ends, so that an off bit hangs on neither X node and Q stays
-* at 1. Half the units of each group face each way, so both X nodes see the same bottom-plate
-* parasitic (the 9-unit LSB and the fixed part are one unit off).
-.subckt cap_c1_bank a b on4 on3 on2 on1 on0 off4 off3 off2 off1 off0 vdd vss side=6u
+* at 1. Each bit is split into two groups. An off group is shorted across itself and held on
+* one of ota2's virtual grounds, group p on vgp and group n on vgn, so that both virtual
+* grounds carry the same parasitics. The units of group p face one way and those of group n
+* the other, so both X nodes see the same plates (the 9-unit LSB and the fixed part are one
+* unit off).
+.subckt cap_c1_bank a b vgp vgn on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 park4 park3 park2 park1 park0
++ vdd vss side=6u
 xfixed_a a b cap_units128 side={side}
 xfixed_b a b cap_units32 side={side}
 xfixed_c a b cap_units16 side={side}
@@ -153,65 +166,137 @@ xfixed_g b a cap_units32 side={side}
 xfixed_h b a cap_units16 side={side}
 xfixed_i b a cap_units8 side={side}
 
-* bit 0
-xb0_a pa0 pb0 cap_units4 side={side}
-xb0_b pa0 pb0 cap_units1 side={side}
-xb0_c pb0 pa0 cap_units4 side={side}
-xsa0n a on0 pa0 vss sg13_lv_nmos w=40u l=0.5u ng=8 m=1 ; 240 ohm with the PMOS at ss_cold, two in series 0.26 ns with its 0.53 pF
-xsa0p a off0 pa0 vdd sg13_lv_pmos w=40u l=0.2u ng=8 m=1 ; as wide as the NMOS
-xsb0n b on0 pb0 vss sg13_lv_nmos w=40u l=0.5u ng=8 m=1 ; as xsa0n
-xsb0p b off0 pb0 vdd sg13_lv_pmos w=40u l=0.2u ng=8 m=1 ; as xsa0p
-xda0 pa0 off0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; holds the off plates at vss, width doubles with the bit
-xdb0 pb0 off0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xda0
+* bit 0, group p of 5 units and group n of 4
+xb0_p pap0 pbp0 cap_units4 side={side}
+xb0_q pap0 pbp0 cap_units1 side={side}
+xb0_n pbn0 pan0 cap_units4 side={side}
+xsap0n a on0 pap0 vss sg13_lv_nmos w=22.5u l=0.5u ng=5 m=1 ; 430 ohm with the PMOS at ss_cold, two in series 0.23 ns with its 0.27 pF
+xsap0p a onb0 pap0 vdd sg13_lv_pmos w=22.5u l=0.2u ng=5 m=1 ; as wide as the NMOS
+xsbp0n b on0 pbp0 vss sg13_lv_nmos w=22.5u l=0.5u ng=5 m=1 ; as xsap0n
+xsbp0p b onb0 pbp0 vdd sg13_lv_pmos w=22.5u l=0.2u ng=5 m=1 ; as xsap0p
+xsan0n a on0 pan0 vss sg13_lv_nmos w=18u l=0.5u ng=4 m=1 ; 4/5 of group p with its 4 units
+xsan0p a onb0 pan0 vdd sg13_lv_pmos w=18u l=0.2u ng=4 m=1 ; as xsan0n
+xsbn0n b on0 pbn0 vss sg13_lv_nmos w=18u l=0.5u ng=4 m=1 ; as xsan0n
+xsbn0p b onb0 pbn0 vdd sg13_lv_pmos w=18u l=0.2u ng=4 m=1 ; as xsan0n
+xkap0 pap0 park0 vgp vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; two in series 34 kohm, 9 ns with its 0.27 pF
+xkbp0 pbp0 park0 vgp vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; as xkap0
+xkan0 pan0 park0 vgn vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; as xkap0
+xkbn0 pbn0 park0 vgn vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; as xkap0
 
 * bit 1
-xb1_a pa1 pb1 cap_units8 side={side}
-xb1_b pa1 pb1 cap_units1 side={side}
-xb1_c pb1 pa1 cap_units8 side={side}
-xb1_d pb1 pa1 cap_units1 side={side}
-xsa1n a on1 pa1 vss sg13_lv_nmos w=80u l=0.5u ng=16 m=1 ; 2x bit 0
-xsa1p a off1 pa1 vdd sg13_lv_pmos w=80u l=0.2u ng=16 m=1 ; 2x bit 0
-xsb1n b on1 pb1 vss sg13_lv_nmos w=80u l=0.5u ng=16 m=1 ; 2x bit 0
-xsb1p b off1 pb1 vdd sg13_lv_pmos w=80u l=0.2u ng=16 m=1 ; 2x bit 0
-xda1 pa1 off1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; as xda0, scaled to the bit
-xdb1 pb1 off1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; as xda0, scaled to the bit
+xb1_p pap1 pbp1 cap_units8 side={side}
+xb1_q pap1 pbp1 cap_units1 side={side}
+xb1_n pbn1 pan1 cap_units8 side={side}
+xb1_o pbn1 pan1 cap_units1 side={side}
+xsap1n a on1 pap1 vss sg13_lv_nmos w=40u l=0.5u ng=8 m=1 ; 9 units, 240 ohm, two in series 0.23 ns with 0.49 pF
+xsap1p a onb1 pap1 vdd sg13_lv_pmos w=40u l=0.2u ng=8 m=1 ; as wide as the NMOS
+xsbp1n b on1 pbp1 vss sg13_lv_nmos w=40u l=0.5u ng=8 m=1 ; as xsap1n
+xsbp1p b onb1 pbp1 vdd sg13_lv_pmos w=40u l=0.2u ng=8 m=1 ; as xsap1p
+xsan1n a on1 pan1 vss sg13_lv_nmos w=40u l=0.5u ng=8 m=1 ; as xsap1n
+xsan1p a onb1 pan1 vdd sg13_lv_pmos w=40u l=0.2u ng=8 m=1 ; as xsap1p
+xsbn1n b on1 pbn1 vss sg13_lv_nmos w=40u l=0.5u ng=8 m=1 ; as xsap1n
+xsbn1p b onb1 pbn1 vdd sg13_lv_pmos w=40u l=0.2u ng=8 m=1 ; as xsap1p
+xkap1 pap1 park1 vgp vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; two in series 8 ns with 0.49 pF
+xkbp1 pbp1 park1 vgp vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; as xkap1
+xkan1 pan1 park1 vgn vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; as xkap1
+xkbn1 pbn1 park1 vgn vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; as xkap1
 
 * bit 2
-xb2_a pa2 pb2 cap_units16 side={side}
-xb2_b pa2 pb2 cap_units2 side={side}
-xb2_c pb2 pa2 cap_units16 side={side}
-xb2_d pb2 pa2 cap_units2 side={side}
-xsa2n a on2 pa2 vss sg13_lv_nmos w=160u l=0.5u ng=32 m=1 ; 4x bit 0
-xsa2p a off2 pa2 vdd sg13_lv_pmos w=160u l=0.2u ng=32 m=1 ; 4x bit 0
-xsb2n b on2 pb2 vss sg13_lv_nmos w=160u l=0.5u ng=32 m=1 ; 4x bit 0
-xsb2p b off2 pb2 vdd sg13_lv_pmos w=160u l=0.2u ng=32 m=1 ; 4x bit 0
-xda2 pa2 off2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; as xda0, scaled to the bit
-xdb2 pb2 off2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; as xda0, scaled to the bit
+xb2_p pap2 pbp2 cap_units16 side={side}
+xb2_q pap2 pbp2 cap_units2 side={side}
+xb2_n pbn2 pan2 cap_units16 side={side}
+xb2_o pbn2 pan2 cap_units2 side={side}
+xsap2n a on2 pap2 vss sg13_lv_nmos w=80u l=0.5u ng=16 m=1 ; 2x bit 1
+xsap2p a onb2 pap2 vdd sg13_lv_pmos w=80u l=0.2u ng=16 m=1 ; 2x bit 1
+xsbp2n b on2 pbp2 vss sg13_lv_nmos w=80u l=0.5u ng=16 m=1 ; 2x bit 1
+xsbp2p b onb2 pbp2 vdd sg13_lv_pmos w=80u l=0.2u ng=16 m=1 ; 2x bit 1
+xsan2n a on2 pan2 vss sg13_lv_nmos w=80u l=0.5u ng=16 m=1 ; 2x bit 1
+xsan2p a onb2 pan2 vdd sg13_lv_pmos w=80u l=0.2u ng=16 m=1 ; 2x bit 1
+xsbn2n b on2 pbn2 vss sg13_lv_nmos w=80u l=0.5u ng=16 m=1 ; 2x bit 1
+xsbn2p b onb2 pbn2 vdd sg13_lv_pmos w=80u l=0.2u ng=16 m=1 ; 2x bit 1
+xkap2 pap2 park2 vgp vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; 2x bit 1
+xkbp2 pbp2 park2 vgp vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; 2x bit 1
+xkan2 pan2 park2 vgn vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; 2x bit 1
+xkbn2 pbn2 park2 vgn vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; 2x bit 1
 
 * bit 3
-xb3_a pa3 pb3 cap_units32 side={side}
-xb3_b pa3 pb3 cap_units4 side={side}
-xb3_c pb3 pa3 cap_units32 side={side}
-xb3_d pb3 pa3 cap_units4 side={side}
-xsa3n a on3 pa3 vss sg13_lv_nmos w=320u l=0.5u ng=64 m=1 ; 8x bit 0
-xsa3p a off3 pa3 vdd sg13_lv_pmos w=320u l=0.2u ng=64 m=1 ; 8x bit 0
-xsb3n b on3 pb3 vss sg13_lv_nmos w=320u l=0.5u ng=64 m=1 ; 8x bit 0
-xsb3p b off3 pb3 vdd sg13_lv_pmos w=320u l=0.2u ng=64 m=1 ; 8x bit 0
-xda3 pa3 off3 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1 ; as xda0, scaled to the bit
-xdb3 pb3 off3 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1 ; as xda0, scaled to the bit
+xb3_p pap3 pbp3 cap_units32 side={side}
+xb3_q pap3 pbp3 cap_units4 side={side}
+xb3_n pbn3 pan3 cap_units32 side={side}
+xb3_o pbn3 pan3 cap_units4 side={side}
+xsap3n a on3 pap3 vss sg13_lv_nmos w=160u l=0.5u ng=32 m=1 ; 4x bit 1
+xsap3p a onb3 pap3 vdd sg13_lv_pmos w=160u l=0.2u ng=32 m=1 ; 4x bit 1
+xsbp3n b on3 pbp3 vss sg13_lv_nmos w=160u l=0.5u ng=32 m=1 ; 4x bit 1
+xsbp3p b onb3 pbp3 vdd sg13_lv_pmos w=160u l=0.2u ng=32 m=1 ; 4x bit 1
+xsan3n a on3 pan3 vss sg13_lv_nmos w=160u l=0.5u ng=32 m=1 ; 4x bit 1
+xsan3p a onb3 pan3 vdd sg13_lv_pmos w=160u l=0.2u ng=32 m=1 ; 4x bit 1
+xsbn3n b on3 pbn3 vss sg13_lv_nmos w=160u l=0.5u ng=32 m=1 ; 4x bit 1
+xsbn3p b onb3 pbn3 vdd sg13_lv_pmos w=160u l=0.2u ng=32 m=1 ; 4x bit 1
+xkap3 pap3 park3 vgp vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; 4x bit 1
+xkbp3 pbp3 park3 vgp vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; 4x bit 1
+xkan3 pan3 park3 vgn vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; 4x bit 1
+xkbn3 pbn3 park3 vgn vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; 4x bit 1
 
 * bit 4
-xb4_a pa4 pb4 cap_units64 side={side}
-xb4_b pa4 pb4 cap_units8 side={side}
-xb4_c pb4 pa4 cap_units64 side={side}
-xb4_d pb4 pa4 cap_units8 side={side}
-xsa4n a on4 pa4 vss sg13_lv_nmos w=640u l=0.5u ng=128 m=1 ; 16x bit 0
-xsa4p a off4 pa4 vdd sg13_lv_pmos w=640u l=0.2u ng=128 m=1 ; 16x bit 0
-xsb4n b on4 pb4 vss sg13_lv_nmos w=640u l=0.5u ng=128 m=1 ; 16x bit 0
-xsb4p b off4 pb4 vdd sg13_lv_pmos w=640u l=0.2u ng=128 m=1 ; 16x bit 0
-xda4 pa4 off4 vss vss sg13_lv_nmos w=16u l=0.13u ng=2 m=1 ; as xda0, scaled to the bit
-xdb4 pb4 off4 vss vss sg13_lv_nmos w=16u l=0.13u ng=2 m=1 ; as xda0, scaled to the bit
+xb4_p pap4 pbp4 cap_units64 side={side}
+xb4_q pap4 pbp4 cap_units8 side={side}
+xb4_n pbn4 pan4 cap_units64 side={side}
+xb4_o pbn4 pan4 cap_units8 side={side}
+xsap4n a on4 pap4 vss sg13_lv_nmos w=320u l=0.5u ng=64 m=1 ; 8x bit 1
+xsap4p a onb4 pap4 vdd sg13_lv_pmos w=320u l=0.2u ng=64 m=1 ; 8x bit 1
+xsbp4n b on4 pbp4 vss sg13_lv_nmos w=320u l=0.5u ng=64 m=1 ; 8x bit 1
+xsbp4p b onb4 pbp4 vdd sg13_lv_pmos w=320u l=0.2u ng=64 m=1 ; 8x bit 1
+xsan4n a on4 pan4 vss sg13_lv_nmos w=320u l=0.5u ng=64 m=1 ; 8x bit 1
+xsan4p a onb4 pan4 vdd sg13_lv_pmos w=320u l=0.2u ng=64 m=1 ; 8x bit 1
+xsbn4n b on4 pbn4 vss sg13_lv_nmos w=320u l=0.5u ng=64 m=1 ; 8x bit 1
+xsbn4p b onb4 pbn4 vdd sg13_lv_pmos w=320u l=0.2u ng=64 m=1 ; 8x bit 1
+xkap4 pap4 park4 vgp vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1 ; 8x bit 1
+xkbp4 pbp4 park4 vgp vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1 ; 8x bit 1
+xkan4 pan4 park4 vgn vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1 ; 8x bit 1
+xkbn4 pbn4 park4 vgn vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1 ; 8x bit 1
 .ends cap_c1_bank
+
+* break-before-make drive of one bit
+* The main switches turn on only once park is low, and the parks only once on is low. on is
+* driven one inverter after onb, so it is the last main gate to turn off and closes the loop.
+* pd holds every switch of the bit off. The gate loads are those of all five banks, which
+* share the code: on carries 1888 um of NMOS at l 0.5 um (9.8 pF), onb 1888 um of PMOS at
+* l 0.2 um (about 4.5 pF) and park 52 um (0.3 pF) on the MSB. Delays are at ss_cold.
+.subckt cap_bit_drive trim on onb park pd vdd vss scale=1
+* main enable, NOR of the inverted bit, park and pd
+xtb_n trimb trim vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; static
+xtb_p trimb trim vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; static
+xme_n1 me trimb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; static, a few ns into its next stage
+xme_n2 me park vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xme_n1
+xme_n3 me pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xme_n1
+xme_p1 me1 trimb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; three in series
+xme_p2 me2 park me1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; as xme_p1
+xme_p3 me pd me2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; as xme_p1
+
+* park enable, NOR of the bit, on and pd
+xpe_n1 pe trim vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xme_n1
+xpe_n2 pe on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xme_n1
+xpe_n3 pe pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xme_n1
+xpe_p1 pe1 trim vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; as xme_p1
+xpe_p2 pe2 on pe1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; as xme_p1
+xpe_p3 pe pd pe2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; as xme_p1
+
+* main chain, tapered to onb and on
+xm1_n m1 me vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; minimum
+xm1_p m1 me vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; minimum
+xm2_n m2 m1 vss vss sg13_lv_nmos w={max(0.5, 1*scale)*1u} l=0.13u ng=1 m=1 ; drives the onb inverter
+xm2_p m2 m1 vdd vdd sg13_lv_pmos w={max(1, 2*scale)*1u} l=0.13u ng=1 m=1 ; as xm2_n
+xm3_n onb m2 vss vss sg13_lv_nmos w={max(0.5, 4*scale)*1u} l=0.13u ng=1 m=1 ; 4.5 pF on the MSB in about 5 ns
+xm3_p onb m2 vdd vdd sg13_lv_pmos w={max(1, 8*scale)*1u} l=0.13u ng={max(1, floor(scale+0.5))} m=1 ; as xm3_n
+xm4_n on onb vss vss sg13_lv_nmos w={max(0.5, 8*scale)*1u} l=0.13u ng={max(1, floor(scale+0.5))} m=1 ; 9.8 pF on the MSB in about 8 ns
+xm4_p on onb vdd vdd sg13_lv_pmos w={max(1, 16*scale)*1u} l=0.13u ng={max(1, floor(2*scale+0.5))} m=1 ; as xm4_n
+
+* park chain
+xk1_n k1 pe vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; minimum
+xk1_p k1 pe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; minimum
+xk2_n park k1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; 0.3 pF on the MSB in about 3 ns
+xk2_p park k1 vdd vdd sg13_lv_pmos w={max(1, 2*scale)*1u} l=0.13u ng=1 m=1 ; as xk2_n
+.ends cap_bit_drive
 
 * filter capacitors with their trim
 .subckt cap_array cf_p_top cf_p_bottom cf_n_top cf_n_bottom c2_p_top c2_p_bottom c2_n_top c2_n_bottom c1_a c1_b
@@ -230,51 +315,25 @@ xdb4 pb4 off4 vss vss sg13_lv_nmos w=16u l=0.13u ng=2 m=1 ; as xda0, scaled to t
 .param side_um={(sqrt(0.16*0.16+6*unit_ff)-0.16)/3}
 .param side={floor(side_um/0.005+0.5)*5n}
 
-* code buffers
-* Each bit drives the NMOS switch gates true and the PMOS switch and pull-down gates inverted.
-* In power-down every bit reads 0, because the on NMOS switches over plates held at vss leak
-* 3.6 uA through their gates at ff_hot and code 13.
-xpd_inv_n pdb pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; static inverter, long for low leakage
-xpd_inv_p pdb pd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; static
-xpd_foot bits_low pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; shared foot of the five first inverters, static
-xi0n off0 trim0 bits_low vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; static, speed does not matter
-xi0p off0 trim0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; static
-xpd_bit0 off0 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; holds the bit off in power-down
-xj0n on0 off0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; static
-xj0p on0 off0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; static
-xi1n off1 trim1 bits_low vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xi0n
-xi1p off1 trim1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xi0p
-xpd_bit1 off1 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xpd_bit0
-xj1n on1 off1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xj0n
-xj1p on1 off1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xj0p
-xi2n off2 trim2 bits_low vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xi0n
-xi2p off2 trim2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xi0p
-xpd_bit2 off2 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xpd_bit0
-xj2n on2 off2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xj0n
-xj2p on2 off2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xj0p
-xi3n off3 trim3 bits_low vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xi0n
-xi3p off3 trim3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xi0p
-xpd_bit3 off3 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xpd_bit0
-xj3n on3 off3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xj0n
-xj3p on3 off3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xj0p
-xi4n off4 trim4 bits_low vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xi0n
-xi4p off4 trim4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xi0p
-xpd_bit4 off4 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xpd_bit0
-xj4n on4 off4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; as xj0n
-xj4p on4 off4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xj0p
+* code drive, one per bit, scaled to the bit
+xd4 trim4 on4 onb4 park4 pd vdd vss cap_bit_drive scale=1
+xd3 trim3 on3 onb3 park3 pd vdd vss cap_bit_drive scale=0.5
+xd2 trim2 on2 onb2 park2 pd vdd vss cap_bit_drive scale=0.25
+xd1 trim1 on1 onb1 park1 pd vdd vss cap_bit_drive scale=0.125
+xd0 trim0 on0 onb0 park0 pd vdd vss cap_bit_drive scale=0.0625
 
 * Cf and C2 have the bottom plate toward the OTA output. The bottom plate carries the larger
 * parasitic to substrate, which the output drives easily but which at the virtual ground
 * would lower the feedback factor and raise the noise gain.
 
 * stage-1 feedback
-xcf_p cf_p_top cf_p_bottom on4 on3 on2 on1 on0 off4 off3 off2 off1 off0 vdd vss cap_cf_bank side={side}
-xcf_n cf_n_top cf_n_bottom on4 on3 on2 on1 on0 off4 off3 off2 off1 off0 vdd vss cap_cf_bank side={side}
+xcf_p cf_p_top cf_p_bottom on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 park4 park3 park2 park1 park0 vdd vss cap_cf_bank side={side}
+xcf_n cf_n_top cf_n_bottom on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 park4 park3 park2 park1 park0 vdd vss cap_cf_bank side={side}
 
 * biquad feedback
-xc2_p c2_p_top c2_p_bottom on4 on3 on2 on1 on0 off4 off3 off2 off1 off0 vdd vss cap_c2_bank side={side}
-xc2_n c2_n_top c2_n_bottom on4 on3 on2 on1 on0 off4 off3 off2 off1 off0 vdd vss cap_c2_bank side={side}
+xc2_p c2_p_top c2_p_bottom on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 park4 park3 park2 park1 park0 vdd vss cap_c2_bank side={side}
+xc2_n c2_n_top c2_n_bottom on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 park4 park3 park2 park1 park0 vdd vss cap_c2_bank side={side}
 
 * biquad shunt across X+ and X-
-xc1 c1_a c1_b on4 on3 on2 on1 on0 off4 off3 off2 off1 off0 vdd vss cap_c1_bank side={side}
+xc1 c1_a c1_b c2_p_top c2_n_top on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 park4 park3 park2 park1 park0 vdd vss cap_c1_bank side={side}
 .ends cap_array

@@ -128,15 +128,14 @@ def figures(rows, target_hz=NOMINAL_CORNER_HZ, untrimmed=None):
 
 
 def nodesets(text):
-    """Nodesets from a printed operating point, less the trim nets and plates, which follow the code."""
+    """Nodesets from a printed operating point, less the trim pins and cap_array's nets, which follow the code."""
     lines = []
     for line in text.splitlines():
         match = re.fullmatch(r"\s*(?:v\()?([\w.#]+?)\)? = (\S+)\s*", line)
         if match is None:
             continue
         name, value = match.groups()
-        code_net = ".xcap." in name and not name.endswith((".xcap.pdb", ".xcap.bits_low"))
-        if "#" in name or code_net or name.startswith(("trim", "xreplica")):
+        if "#" in name or ".xcap." in name or name.startswith(("trim", "xreplica")):
             continue
         try:
             number = float(value)

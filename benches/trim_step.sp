@@ -1,0 +1,193 @@
+trim_step: trim code steps during a full-scale 1 MHz tone
+.include ip/txfilter.sp
+.include benches/dac_load.inc
+.include benches/bias_feed.inc
+
+vdd vdd 0 {vdd}
+
+* DAC at full scale, coherent 1 MHz tone
+vcm emfc 0 {vdd/2}
+.include benches/dac_1m.inc
+
+xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
+.include benches/pd_pin.inc
+.include benches/op_setup.inc
+
+* code 13, then 0 at t1, 31 at t2 and 13 at t3
+* Each step falls 10 ns after a DAC edge. The pins follow the supply, as in trim_code.inc.
+.param t1=1.01u t2=2.01u t3=3.01u
+vb4 b4 0 pwl(0 0 {t2} 0 {t2+1n} 1 {t3} 1 {t3+1n} 0)
+vb3 b3 0 pwl(0 1 {t1} 1 {t1+1n} 0 {t2} 0 {t2+1n} 1)
+vb2 b2 0 pwl(0 1 {t1} 1 {t1+1n} 0 {t2} 0 {t2+1n} 1)
+vb1 b1 0 pwl(0 0 {t2} 0 {t2+1n} 1 {t3} 1 {t3+1n} 0)
+vb0 b0 0 pwl(0 1 {t1} 1 {t1+1n} 0 {t2} 0 {t2+1n} 1)
+btrim4 trim4 0 v = v(vdd)*v(b4)
+btrim3 trim3 0 v = v(vdd)*v(b3)
+btrim2 trim2 0 v = v(vdd)*v(b2)
+btrim1 trim1 0 v = v(vdd)*v(b1)
+btrim0 trim0 0 v = v(vdd)*v(b0)
+
+.control
+* nodes that the figures read
+set core = xdut.xcore
+save outp outn {$core}.a1p {$core}.a1n {$core}.xp {$core}.xn xdut.g1p xdut.g1n xdut.g2p xdut.g2n vdd#branch
+save @n.{$core}.xota1.xm0.nsg13_lv_nmos[ids] @n.xreplica.xr0.nsg13_lv_nmos[ids]
+tran 1n 4.01u 0 2n
+set run = "$curplot"
+
+* step times, and the idle window of half a period before the first step
+let step_times = vector(3)*1e-6 + 1.01e-6
+let idle_from = 0.51e-6
+let period = 1e-6
+let omega = 2*pi/period
+
+* common modes, differential outputs, supply and tails
+let cm_x = (v({$core}.xp) + v({$core}.xn))/2
+let cm_vg1 = (v(xdut.g1p) + v(xdut.g1n))/2
+let cm_vg2 = (v(xdut.g2p) + v(xdut.g2n))/2
+let vod1 = v({$core}.a1p) - v({$core}.a1n)
+let vod2 = v(outp) - v(outn)
+let idd = -i(vdd)
+let tail1 = @n.{$core}.xota1.xm0.nsg13_lv_nmos[ids]
+let tail2 = @n.xreplica.xr0.nsg13_lv_nmos[ids]
+
+* largest excursion of each common mode from its idle mean, and the peak supply current
+* The means need an even time grid, so they come from a copy of the run on a 1 ns grid.
+linearize cm_x cm_vg1 cm_vg2 vod1 vod2 idd tail1 tail2
+set grid = "$curplot"
+let idle = (time ge idle_from) and (time lt step_times[0])
+let idle_points = mean(idle)*length(time)
+let idle_x = mean(cm_x*idle)/mean(idle)
+let idle_vg1 = mean(cm_vg1*idle)/mean(idle)
+let idle_vg2 = mean(cm_vg2*idle)/mean(idle)
+let idle_idd = mean(idd*idle)/mean(idle)
+setplot $run
+let after = time ge step_times[0]
+let cm_x_mv = vecmax(abs(cm_x - {$grid}.idle_x)*after)*1e3
+let cm_vg1_mv = vecmax(abs(cm_vg1 - {$grid}.idle_vg1)*after)*1e3
+let cm_vg2_mv = vecmax(abs(cm_vg2 - {$grid}.idle_vg2)*after)*1e3
+let idd_peak_ma = vecmax(idd*after)*1e3
+let idd_idle_ma = {$grid}.idle_idd*1e3
+
+* tone before the steps and after each, a DC term and a sine and cosine at 1 MHz
+* Each fit takes half a period, the idle window or the second half microsecond after a step,
+* by least squares (Cramer's rule on the normal equations).
+setplot $grid
+let fit_from = vector(4)
+let fit_to = vector(4)
+let fit_from[0] = idle_from
+let fit_to[0] = step_times[0]
+let fit_from[1] = step_times[0] + 0.5e-6
+let fit_from[2] = step_times[1] + 0.5e-6
+let fit_from[3] = step_times[2] + 0.5e-6
+let fit_to[1] = step_times[1]
+let fit_to[2] = step_times[2]
+let fit_to[3] = step_times[2] + period
+let fit_dc = vector(4)
+let fit_sin = vector(4)
+let fit_cos = vector(4)
+let fit_dc1 = vector(4)
+let fit_points = vector(4)
+let tail1_fit = vector(4)
+let tail2_fit = vector(4)
+let sine = sin(omega*time)
+let cosine = cos(omega*time)
+let k = 0
+while k < 4
+  let w = (time ge fit_from[k]) and (time lt fit_to[k])
+  let fit_points[k] = mean(w)*length(time)
+  let m_s = mean(sine*w)/mean(w)
+  let m_c = mean(cosine*w)/mean(w)
+  let m_ss = mean(sine*sine*w)/mean(w)
+  let m_sc = mean(sine*cosine*w)/mean(w)
+  let m_cc = mean(cosine*cosine*w)/mean(w)
+  let det = m_ss*m_cc - m_sc*m_sc - m_s*(m_s*m_cc - m_sc*m_c) + m_c*(m_s*m_sc - m_ss*m_c)
+
+  * output ota2, then ota1 for its DC term
+  let m_y = mean(vod2*w)/mean(w)
+  let m_ys = mean(vod2*sine*w)/mean(w)
+  let m_yc = mean(vod2*cosine*w)/mean(w)
+  let fit_dc[k] = (m_y*(m_ss*m_cc - m_sc*m_sc) - m_s*(m_ys*m_cc - m_sc*m_yc) + m_c*(m_ys*m_sc - m_ss*m_yc))/det
+  let fit_sin[k] = ((m_ys*m_cc - m_sc*m_yc) - m_y*(m_s*m_cc - m_sc*m_c) + m_c*(m_s*m_yc - m_ys*m_c))/det
+  let fit_cos[k] = ((m_ss*m_yc - m_ys*m_sc) - m_s*(m_s*m_yc - m_ys*m_c) + m_y*(m_s*m_sc - m_ss*m_c))/det
+  let m_y = mean(vod1*w)/mean(w)
+  let m_ys = mean(vod1*sine*w)/mean(w)
+  let m_yc = mean(vod1*cosine*w)/mean(w)
+  let fit_dc1[k] = (m_y*(m_ss*m_cc - m_sc*m_sc) - m_s*(m_ys*m_cc - m_sc*m_yc) + m_c*(m_ys*m_sc - m_ss*m_yc))/det
+  let tail1_fit[k] = mean(tail1*w)/mean(w)
+  let tail2_fit[k] = mean(tail2*w)/mean(w)
+  let k = k + 1
+end
+let amplitude = sqrt(fit_sin*fit_sin + fit_cos*fit_cos)
+
+* error against the settled tone after each step, and the last time it exceeds 5 mV
+* The error is read on the simulator's own time points up to the next step, so a residual
+* above 5 mV in the fit window counts as not recovered.
+setplot $run
+let error_mv = vector(3)
+let recovery_us = vector(3)
+let k = 0
+while k < 3
+  let w = (time ge step_times[k]) and (time lt {$grid}.fit_to[k+1])
+  let fit = {$grid}.fit_dc[k+1] + {$grid}.fit_sin[k+1]*sin(omega*time) + {$grid}.fit_cos[k+1]*cos(omega*time)
+  let deviation = abs(vod2 - fit)*w
+  let error_mv[k] = vecmax(deviation)*1e3
+  let late = time*(deviation gt 0.005)
+  let recovery_us[k] = (vecmax(late) - step_times[k])*1e6
+  if vecmax(late) < step_times[k]
+    let recovery_us[k] = 0
+  end
+  let k = k + 1
+end
+
+* state after the last step
+let tone_change_db = db({$grid}.amplitude[3]/{$grid}.amplitude[0])
+let dc1_mv = {$grid}.fit_dc1[3]*1e3
+let dc2_mv = {$grid}.fit_dc[3]*1e3
+let tail1_ua = {$grid}.tail1_fit[3]*1e6
+let tail2_ua = {$grid}.tail2_fit[3]*1e6
+let amplitude_mv = {$grid}.amplitude[0]*1e3
+let recovery_max_us = vecmax(recovery_us)
+let error_max_mv = vecmax(error_mv)
+
+* a window without its points, or a tone that is not there, fails every figure
+let points = vecmin({$grid}.fit_points)
+if {$grid}.idle_points < points
+  let points = {$grid}.idle_points
+end
+if points < 400
+  let cm_x_mv = 1e3
+  let cm_vg1_mv = 1e3
+  let cm_vg2_mv = 1e3
+  let recovery_max_us = 1e3
+  let tone_change_db = 1e3
+  let dc1_mv = 1e3
+  let dc2_mv = 1e3
+  let tail1_ua = 0
+  let tail2_ua = 0
+end
+if amplitude_mv < 10
+  let tone_change_db = 1e3
+end
+
+echo "cm_x_mv = $&cm_x_mv"
+echo "cm_vg1_mv = $&cm_vg1_mv"
+echo "cm_vg2_mv = $&cm_vg2_mv"
+echo "idd_idle_ma = $&idd_idle_ma"
+echo "idd_peak_ma = $&idd_peak_ma"
+echo "error_13_0_mv = $&error_mv[0]"
+echo "error_0_31_mv = $&error_mv[1]"
+echo "error_31_13_mv = $&error_mv[2]"
+echo "error_max_mv = $&error_max_mv"
+echo "recovery_13_0_us = $&recovery_us[0]"
+echo "recovery_0_31_us = $&recovery_us[1]"
+echo "recovery_31_13_us = $&recovery_us[2]"
+echo "recovery_max_us = $&recovery_max_us"
+echo "amplitude_mv = $&amplitude_mv"
+echo "tone_change_db = $&tone_change_db"
+echo "dc1_mv = $&dc1_mv"
+echo "dc2_mv = $&dc2_mv"
+echo "tail1_ua = $&tail1_ua"
+echo "tail2_ua = $&tail2_ua"
+.endc
+.end
