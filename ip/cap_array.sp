@@ -257,39 +257,50 @@ xkbn4 pbn4 park4 vgn vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1 ; 8x bit 1
 .ends cap_c1_bank
 
 * break-before-make drive of one bit
-* The main switches turn on only once park is low, and the parks only once on is low. on is
-* driven one inverter after onb, so it is the last main gate to turn off and closes the loop.
-* pd holds every switch of the bit off. The gate loads are those of all five banks, which
-* share the code: on carries 1888 um of NMOS at l 0.5 um (9.8 pF), onb 1888 um of PMOS at
-* l 0.2 um (about 4.5 pF) and park 52 um (0.3 pF) on the MSB. Delays are at ss_cold.
+* The main switches turn on only once park is low, and the parks only once on is low and onb
+* high. on and onb swing together, so that the two devices' overlap charges cancel, and on
+* starts one fast stage later. pd holds every switch of the bit off. The gate loads are
+* those of all five banks, which share the code: on carries 1888 um of NMOS at l 0.5 um
+* (9.8 pF), onb 1888 um of PMOS at l 0.2 um (about 4.5 pF) and park 52 um (0.3 pF) on the
+* MSB.
 .subckt cap_bit_drive trim on onb park pd vdd vss scale=1
 * main enable, NOR of the inverted bit, park and pd
 xtb_n trimb trim vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; static
 xtb_p trimb trim vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; static
-xme_n1 me trimb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; static, a few ns into its next stage
+xme_n1 me trimb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; minimum, it drives one small gate
 xme_n2 me park vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xme_n1
 xme_n3 me pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xme_n1
 xme_p1 me1 trimb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; three in series
 xme_p2 me2 park me1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; as xme_p1
 xme_p3 me pd me2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; as xme_p1
 
-* park enable, NOR of the bit, on and pd
+* park enable, NOR of the bit, on, the inverse of onb, and pd
+xonbb_n onbb onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; minimum
+xonbb_p onbb onb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; minimum
 xpe_n1 pe trim vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xme_n1
 xpe_n2 pe on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xme_n1
-xpe_n3 pe pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xme_n1
-xpe_p1 pe1 trim vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; as xme_p1
-xpe_p2 pe2 on pe1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; as xme_p1
-xpe_p3 pe pd pe2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; as xme_p1
+xpe_n3 pe onbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xme_n1
+xpe_n4 pe pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; as xme_n1
+xpe_p1 pe1 trim vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; four in series
+xpe_p2 pe2 on pe1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xpe_p1
+xpe_p3 pe3 onbb pe2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xpe_p1
+xpe_p4 pe pd pe3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xpe_p1
 
-* main chain, tapered to onb and on
+* main chain
+* The last stages are weak on purpose. Edges of 4 to 7 ns at ff_hot put the channel charge
+* of the C1 switches onto the X nodes, 104 to 276 mV of common mode. Drivers of about 130 uA
+* on the MSB at ff_hot (a fifth of that) stretch the edges about five times, so the X nodes'
+* resistors take the charge instead. Below the minimum width a bit's driver grows longer.
 xm1_n m1 me vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; minimum
 xm1_p m1 me vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; minimum
-xm2_n m2 m1 vss vss sg13_lv_nmos w={max(0.5, 1*scale)*1u} l=0.13u ng=1 m=1 ; drives the onb inverter
-xm2_p m2 m1 vdd vdd sg13_lv_pmos w={max(1, 2*scale)*1u} l=0.13u ng=1 m=1 ; as xm2_n
-xm3_n onb m2 vss vss sg13_lv_nmos w={max(0.5, 4*scale)*1u} l=0.13u ng=1 m=1 ; 4.5 pF on the MSB in about 5 ns
-xm3_p onb m2 vdd vdd sg13_lv_pmos w={max(1, 8*scale)*1u} l=0.13u ng={max(1, floor(scale+0.5))} m=1 ; as xm3_n
-xm4_n on onb vss vss sg13_lv_nmos w={max(0.5, 8*scale)*1u} l=0.13u ng={max(1, floor(scale+0.5))} m=1 ; 9.8 pF on the MSB in about 8 ns
-xm4_p on onb vdd vdd sg13_lv_pmos w={max(1, 16*scale)*1u} l=0.13u ng={max(1, floor(2*scale+0.5))} m=1 ; as xm4_n
+xm2_n m2 m1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; minimum, drives two small gates
+xm2_p m2 m1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; minimum
+xm3_n m3 m2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; minimum, puts on one fast stage after onb
+xm3_p m3 m2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; minimum
+xonb_n onb m2 vss vss sg13_lv_nmos w=0.5u l={max(1, 1/scale)*1u} ng=1 m=1 ; 65 uA on the MSB at ff_hot, half of on's for half its load
+xonb_p onb m2 vdd vdd sg13_lv_pmos w=1u l={max(0.5, 0.5/scale)*1u} ng=1 m=1 ; as xonb_n
+xon_n on m3 vss vss sg13_lv_nmos w={max(0.5, scale)*1u} l={max(1, 0.5/scale)*1u} ng=1 m=1 ; 130 uA on the MSB at ff_hot
+xon_p on m3 vdd vdd sg13_lv_pmos w={max(1, 2*scale)*1u} l={max(0.5, 0.25/scale)*1u} ng=1 m=1 ; as xon_n
 
 * park chain
 xk1_n k1 pe vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; minimum

@@ -26,8 +26,9 @@ KIT_TAIL = re.compile(r"@n\.(\{\$core\}\.xota\d)\.xm0\.nsg13_lv_nmos\[ids\]")
 STATE_INCLUDE = ".include benches/op_state.inc"
 
 # The stand-ins lack most nodes of the starting point and the ota2 replicas, and converge
-# without them.
-SETUP = re.compile(r"^\.include benches/(op_setup\w*|ota2_tail)\.inc\n", re.MULTILINE)
+# without them. They have no trim switches either, whose probes the switch bench keeps in
+# an include of its own.
+SETUP = re.compile(r"^\.include benches/(op_setup\w*|ota2_tail|switch_ron)\.inc\n", re.MULTILINE)
 REPLICA_TAIL = "@n.xreplica.xr0.nsg13_lv_nmos[ids]"
 
 # The stand-ins give each saturation voltage as a node vdss inside the device's instance,

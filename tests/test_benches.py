@@ -453,3 +453,90 @@ def test_pd_pulse_dead_or_latched_fails(bench, tail_ua):
 def test_pd_pulse_without_tails_fails(bench):
     with pytest.raises(BenchFailed):
         bench("pd_pulse", "untapped_startup.sp", tau_first=40e-9, tau_out=40e-9)
+
+
+# code-step bench
+STEP = dict(pole_hz=4e6, glitch_v=0.06, glitch_tau=100e-9, x_shift=0.04, vg1_shift=0.07, vg2_shift=-0.02, memory=0,
+            offset1_v=0.012, offset2_v=-0.005, tail1_ua=205, tail2_ua=195)
+STEP_ROWS = ("cm_x_mv", "cm_vg1_mv", "cm_vg2_mv", "recovery_max_us", "dc1_mv", "dc2_mv", "tone_change_db", "tail1_ua",
+             "tail2_ua")
+
+
+def test_trim_step_known(bench):
+    figures = bench("trim_step", "step_filter.sp", **STEP)
+    print(figures)
+
+    # bit 0 falls from 13 to 0 and rises from 0 to 31, and stays from 31 to 13
+    recovery_us = 0.1 * math.log(60 / 5)
+    assert figures["cm_x_mv"] == pytest.approx(40, abs=0.5)
+    assert figures["cm_vg1_mv"] == pytest.approx(70, abs=0.5)
+    assert figures["cm_vg2_mv"] == pytest.approx(20, abs=0.5)
+    assert figures["glitch_13_0_mv"] == pytest.approx(60, abs=2)
+    assert figures["glitch_0_31_mv"] == pytest.approx(60, abs=2)
+    assert figures["glitch_31_13_mv"] < 3
+    assert figures["recovery_13_0_us"] == pytest.approx(recovery_us, abs=0.01)
+    assert figures["recovery_0_31_us"] == pytest.approx(recovery_us, abs=0.01)
+    assert figures["recovery_31_13_us"] == pytest.approx(0, abs=0.01)
+    assert figures["amplitude_mv"] == pytest.approx(400 * abs(pole(1e6, 4e6)),
+                                                    rel=0.01)
+    assert figures["tone_change_db"] == pytest.approx(0, abs=0.01)
+    assert figures["dc1_mv"] == pytest.approx(12, abs=0.3)
+    assert figures["dc2_mv"] == pytest.approx(-5, abs=0.3)
+    assert figures["tail1_ua"] == pytest.approx(205, abs=0.01)
+    assert figures["tail2_ua"] == pytest.approx(195, abs=0.01)
+    assert figures["idd_idle_ma"] == pytest.approx(1, rel=0.01)
+    for name in STEP_ROWS:
+        assert held(name, figures[name], "trim_step"), name
+
+
+def test_trim_step_gain_memory(bench):
+    figures = bench("trim_step", "step_filter.sp", **{**STEP, "memory": 0.1, "glitch_v": 0})
+    print(f"tone change {figures['tone_change_db']:.3f} dB")
+    assert figures["tone_change_db"] == pytest.approx(db(1.1), abs=0.01)
+    assert not held("tone_change_db", figures["tone_change_db"], "trim_step")
+
+
+def test_trim_step_slow_recovery_caught(bench):
+    figures = bench("trim_step", "step_filter.sp", **{**STEP, "glitch_v": -0.3, "glitch_tau": 200e-9})
+    print(f"recovery {figures['recovery_max_us']:.3f} us")
+
+    # The true 0.82 us lies beyond the fit window, which reads it as the whole window.
+    assert figures["recovery_max_us"] == pytest.approx(1)
+    assert not held("recovery_max_us", figures["recovery_max_us"], "trim_step")
+
+
+def test_trim_step_latched_fails(bench):
+    figures = bench("trim_step", "step_filter.sp", **{**STEP, "offset1_v": 0.3})
+    assert figures["dc1_mv"] == pytest.approx(300, abs=0.5)
+    assert not held("dc1_mv", figures["dc1_mv"], "trim_step")
+
+
+def test_trim_step_amplifiers_off_fails(bench):
+    figures = bench("trim_step", "step_filter.sp", **{**STEP, "tail1_ua": 0, "tail2_ua": 0})
+    assert not held("tail1_ua", figures["tail1_ua"], "trim_step")
+    assert not held("tail2_ua", figures["tail2_ua"], "trim_step")
+
+
+# switch bench, its X nodes and state
+def test_switch_x_cm_known(bench):
+    figures = bench("switch", "step_filter.sp", **{**STEP, "x_shift": -0.003})
+    assert figures["x_cm_shift_mv"] == pytest.approx(-3, abs=0.01)
+    assert figures["op_dm1_mv"] == pytest.approx(12, abs=0.01)
+    assert figures["op_dm2_mv"] == pytest.approx(-5, abs=0.01)
+    assert figures["op_tail1_ua"] == pytest.approx(205, abs=0.01)
+    assert figures["op_tail2_ua"] == pytest.approx(195, abs=0.01)
+    for name in ("x_cm_shift_mv", "op_dm1_mv", "op_dm2_mv", "op_tail1_ua", "op_tail2_ua"):
+        assert held(name, figures[name], "switch"), name
+
+
+def test_switch_x_cm_moved_caught(bench):
+    figures = bench("switch", "step_filter.sp", **{**STEP, "x_shift": 0.015})
+    assert figures["x_cm_shift_mv"] == pytest.approx(15, abs=0.01)
+    assert not held("x_cm_shift_mv", figures["x_cm_shift_mv"], "switch")
+
+
+def test_switch_latched_ota1_fails(bench):
+    figures = bench("switch", "step_filter.sp", **{**STEP, "offset1_v": 0.3})
+    print(f"ota1 300 mV off balance: {figures['op_dm1_mv']:.1f} mV")
+    assert figures["op_dm1_mv"] == pytest.approx(300, abs=0.01)
+    assert not held("op_dm1_mv", figures["op_dm1_mv"], "switch")
