@@ -11,7 +11,7 @@ to F9, and a review of the plan for trim, the I/Q pair and power-down added
 E1 to E5. E3 and E5 concern the trim and are listed here. E1, E2 and E4
 concern the I/Q pair and the calibration, and are listed with them. A review
 of the trimmed filter added G1 to G10, and a review of its repair plan P1 to
-P5. Those that the trim drive and the I/Q pair will mend are listed as open.
+P5. Those that the I/Q pair and the recentred trim will mend are listed as open.
 
 .. list-table::
    :header-rows: 1
@@ -346,17 +346,25 @@ P5. Those that the trim drive and the I/Q pair will mend are listed as open.
        so a code step from 13 to 0 during a full-scale tone pulls the X
        nodes' common mode to 38 mV at ff_hot.
      - serious
-     - Open: break-before-make drive of every bit, with the trim work that
-       follows.
-     - Open: the code-step bench.
+     - Every bit has a static break-before-make drive: its parking
+       devices turn on only once both of its switches are off, and its
+       switches only once the parking devices are off. pd holds them all
+       off. The switch gates swing slowly, so that their channel charge
+       does not kick the X nodes (failure notes).
+     - Rows ``trim_step_cm_x``, ``trim_step_cm_vg1``, ``trim_step_cm_vg2``,
+       ``trim_step_recovery``, ``trim_step_dc1/2``, ``trim_step_tone`` and
+       ``trim_step_tail1/2`` (bench ``trim_step``, codes 13 to 0, 0 to 31
+       and 31 to 13 under a full-scale tone) at every corner, and the
+       tests ``test_trim_step_*`` on a stand-in.
    * - G3
      - A switched bit puts its bottom plate's step onto a virtual ground,
        74 to 107 mV of differential error settling in 170 to 350 ns, with
        no rule for when the code may change.
      - moderate
-     - Open: the datasheet's retrim rule with the code-step bench's
-       figures.
-     - Open: the code-step bench.
+     - The datasheet states that the code may change while the filter
+       runs, with the glitch and recovery that the code-step bench
+       measures.
+     - Row ``trim_step_recovery`` at every corner.
    * - G4
      - The switch parasitics raise the biquad's Q, so the passband peaks
        by 0.39 dB at tt at code 13 and up to 0.61 dB at ff_hot at code 0.
@@ -367,9 +375,12 @@ P5. Those that the trim drive and the I/Q pair will mend are listed as open.
      - The switch row is judged with the switches at VDD/2, while over the
        output swing their on-resistance rises 1.83 times at ss_cold.
      - moderate
-     - Open: the worst on-resistance over the swing, and the X nodes'
-       shift with the code from off-switch leakage.
-     - Open: the switch bench's rows.
+     - The switch bench sweeps copies of every bank's MSB and LSB switch
+       from 200 mV below to 200 mV above VDD/2 and keeps the figure in
+       place at VDD/2. The off units sit on virtual grounds, so the off
+       switches have no voltage across them.
+     - Rows ``trim_switch_ron_c`` and ``trim_switch_x_cm`` (the X nodes'
+       common mode from code 0 to 31, at most 5 mV) at every corner.
    * - G6
      - With the reference cut and the outputs pulled to vss, ota2's m19
        gate floats 0.15 V below VDD while m18 sees 20 mV, so su rises, m20
@@ -415,9 +426,13 @@ P5. Those that the trim drive and the I/Q pair will mend are listed as open.
      - The trim and switch benches print no differential state, so a
        latched ota1 passes their rows.
      - moderate
-     - Open: both differential outputs and both tail currents at each
-       code, with rows.
-     - Open: a stand-in held 300 mV off balance through the trim bench.
+     - The switch bench prints both differential outputs and both tail
+       currents at codes 0 and 31, and the code-step bench after its last
+       step, with rows. The trim sweep's own state per code is open.
+     - Rows ``op_dm1/2_switch``, ``op_tail1/2_switch`` and
+       ``trim_step_dc1/2``, ``trim_step_tail1/2``, and the tests
+       ``test_switch_latched_ota1_fails`` and
+       ``test_trim_step_latched_fails`` with ota1 300 mV off balance.
    * - G10
      - The datasheet quoted figures of earlier circuits, ``make record``
        built its model without the plate capacitances, and size comments
@@ -447,9 +462,10 @@ P5. Those that the trim drive and the I/Q pair will mend are listed as open.
        output common mode, about 200 mV on a virtual ground from code 0
        to 31.
      - serious
-     - Open: each off plate parked near the common mode at low impedance,
-       with the trim work that follows.
-     - Open: the code-step rows.
+     - Each off unit is shorted across itself and held on a virtual
+       ground (the C1 units of each bit in two groups, one on each of
+       ota2's virtual grounds), so a plate steps only by the signal.
+     - Rows ``trim_step_cm_*`` at every corner.
    * - P3
      - With the outputs held at vss, a DAC left at its common mode drives
        75 to 150 uA per side through the filter resistors, and a tied ibias

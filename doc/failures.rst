@@ -778,3 +778,44 @@ operating point singular at every corner (the clean-clone run of commit
 d313d11: ``trim_switch_ron_c`` gave no value). The pair's nodes now have names
 of their own, and ``signoff sim signoff/txfilter.toml switch --corner
 tt,ss_cold`` reads 0.113 and 0.383 ns.
+
+Trim code step that shorted the X nodes to vss
+-----------------------------------------------
+
+Each trim bit's pull-downs, which held the off plates at vss, shared the gate
+net of the bit's PMOS switches, so on turn-off a pull-down conducted before
+the NMOS switch opened. A code step from 13 to 0 during a full-scale 1 MHz
+tone pulled the X nodes' common mode to 62 mV at ss_cold and 38 mV at ff_hot.
+Break-before-make alone would still have moved each plate from vss to the
+output common mode when its bit turned on, about 200 mV on a virtual ground
+from code 0 to 31. Every bit now has a static non-overlap drive of its own,
+and each off unit is shorted across itself and held on a virtual ground (the
+C1 units of each bit in two groups, one on each of ota2's virtual grounds),
+so a plate steps only by the signal.
+
+Trim switch edges that kicked the X nodes
+-----------------------------------------
+
+The first non-overlap drive had tapered buffers (8 and 16 um at 0.13 um on the
+MSB) for edges of a few ns. The code-step bench
+(``signoff sim signoff/txfilter.toml trim_step`` on commit 826f3e5) read the
+X nodes' common mode 156 mV (tt), 129 mV (ss_cold) and 276 mV (ff_hot) from
+its idle value, each a spike of a few ns. The channel charge of the C1
+switches, about 1 fC per um of NMOS at 0.5 um and a third of that for the
+PMOS, goes to the X nodes, whose common mode has only their parasitics and
+about 0.7 kohm to hold it. Three changes followed:
+
+- Drivers a fifth as wide (1.5 and 3 um on the MSB), meant for 20 ns edges,
+  gave 73 mV at tt and 119 mV at ff_hot. The edges stayed at 4 to 7 ns at
+  ff_hot, because the channel forms only over the top of the gate swing, so
+  the driver moves far less charge than 9.8 pF times VDD.
+- Both gates of a bit swinging together, on one fast stage after onb, so that
+  the NMOS and PMOS overlap charges cancel, gave 75 mV at tt and 104 mV at
+  ff_hot. The NMOS channel charge, about three times the PMOS's, is left.
+- Drivers of about 130 uA on the MSB at ff_hot (long channels below that)
+  stretch the edges to 30 to 50 ns at ff_hot and about twice that at
+  ss_cold. The X nodes' resistors then take the charge, and the excursion is
+  25 mV at tt and 22 mV at ss_cold (commit 95248dc).
+
+The slower edges delay the differential glitch of a step by the same tens of
+ns, which the recovery row carries: 0.46 us at tt from code 0 to 31.

@@ -68,9 +68,9 @@ The project adds rows of its own, all met at every corner in the same run:
 
 Each OTA's CMFB holds its virtual grounds at vcm, so the filter's output common mode follows the DAC's: a DAC common mode 50 mV above VDD/2 puts the outputs 50 mV above it, and the input stages see none of it. The DAC-side 49 MHz image reads -33.84 dB at every corner, against the zero-order-hold value of -33.8 dB. At the twelve pairings that the sign-off corners leave out every headroom row also holds over the tone, except ota2's cascode at fs_hot (30.2 mV), which is on the pending list, and at every corner every headroom row, idle and over the tone, and the start-up hold for a DAC common mode from 100 mV below to 100 mV above VDD/2 (`make dac-cm`, run records).
 
-The filter capacitors are trimmed by a 5-bit code on pins trim4 to trim0 (code 13 untrimmed), which scales Cf, C2 and C1 together from 0.76 to 1.33 of nominal in steps of 1.85 %. The best codes in that run are 13 (tt), 5 (ss_cold), 3 (ss_hot), 26 (ff_cold) and 23 (ff_hot). The switches are NMOS (L 0.5 um, for its lower threshold with body effect at ss_cold) and PMOS devices in parallel, at the bottom plates of Cf and C2 on the OTA outputs and at both ends of every C1 unit, and every off plate is pulled to vss. The [datasheet](doc/datasheet.md) gives the trim by corner and the switch choice, and its [row tables](doc/datasheet_rows.md) list the -3 dB frequency of every code at tt.
+The filter capacitors are trimmed by a 5-bit code on pins trim4 to trim0 (code 13 untrimmed), which scales Cf, C2 and C1 together from 0.76 to 1.33 of nominal in steps of 1.85 %. The best codes in that run are 13 (tt), 5 (ss_cold), 3 (ss_hot), 26 (ff_cold) and 23 (ff_hot). The switches are NMOS (L 0.5 um, for its lower threshold with body effect at ss_cold) and PMOS devices in parallel, at the bottom plates of Cf and C2 on the OTA outputs and at both ends of every C1 unit. Each off unit is shorted across itself and held on a virtual ground, and each bit has a break-before-make drive, so the code can change while the filter runs. The [datasheet](doc/datasheet.md) gives the trim by corner and the switch choice, and its [row tables](doc/datasheet_rows.md) list the -3 dB frequency of every code at tt.
 
-Pin pd (high for power-down) ties every bias node to the rail that turns its devices off, cuts the vcm divider, opens ota1's second-stage header, holds the trim bits at 0 and clamps ota1's and the filter's outputs to vss. In power-down you must stop the bias current and hold the DAC's outputs at vss. The filter wakes up within 1.9 us of pd falling at every corner. The datasheet lists the state of every node.
+Pin pd (high for power-down) ties every bias node to the rail that turns its devices off, cuts the vcm divider, opens ota1's second-stage header, turns every trim switch off and clamps ota1's and the filter's outputs to vss. In power-down you must stop the bias current and hold the DAC's outputs at vss. The filter wakes up within 1.9 us of pd falling at every corner. The datasheet lists the state of every node.
 
 Every open item, with its best figure and reason, is listed in `signoff/pending`, which CI prints.
 

@@ -104,7 +104,7 @@ Every return ratio starts as a negative loop, with its phase at 10 kHz within 18
 
 You set the -3 dB frequency with the five trim pins, a static CMOS code from trim4 (MSB) to trim0. Every filter capacitor (Cf, C2 and C1) follows the same code, so the corner moves without changing Q. Code k connects (41 + k)/54 of the nominal capacitance, 0.759 at code 0 to 1.333 at code 31 in steps of 1.85 %, and code 13 is the untrimmed state that the specification's rows are judged at. The -3 dB frequency falls with every code step. The code is not stored in the filter, so you must hold the pins at the rails.
 
-The trim bench (`signoff sim signoff/txfilter.toml trim`) steps all 32 codes at a corner. In the clean-clone sign-off run of commit 7da13ab it gives the following, with ota2 extracted.
+The trim bench (`signoff sim signoff/txfilter.toml trim`) steps all 32 codes at a corner. In the clean-clone sign-off run of commit 7da13ab it gives the following, with ota2 extracted. The table predates the parking of the off units, which moves the -3 dB frequency at tt from 5.626 to 5.466 MHz at code 0 and from 4.240 to 4.194 MHz at code 13 and leaves code 31 at 3.177 MHz (`signoff sim signoff/txfilter.toml ac --corner tt --at code=0,13,31` on commits 1d63268 and 95248dc). The capacitor ratios are to be recentred for it.
 
 | Corner | Untrimmed (MHz) | Best code | At best code (MHz) | Error (%) | Step (%) | Worst 50 MHz attenuation within 3 codes of the best (dB) |
 |---|---|---|---|---|---|---|
@@ -114,7 +114,9 @@ The trim bench (`signoff sim signoff/txfilter.toml trim`) steps all 32 codes at 
 | ff_cold | 5.313 | 26 | 4.264 | 0.57 | 1.40 to 2.52 | 61.3 |
 | ff_hot | 5.056 | 23 | 4.269 | 0.68 | 1.37 to 2.42 | 60.1 |
 
-Each bit is switched by an NMOS and a PMOS in parallel, driven by the code and its complement. At ss_cold (1.08 V, -40 C) a switch whose source sits 70 mV above VDD/2 has too little gate drive for a minimum-length NMOS, whose threshold with body effect is 0.54 V. At L 0.5 um the kit's reverse short-channel effect brings it to 0.40 V, so the NMOS is 0.5 um long. The PMOS (threshold about 0.55 V) carries the upper part of the swing. The widths hold on-resistance times the bit's capacitance under 0.5 ns at every corner (row `trim_switch_ron_c`, bench `switch`). The Cf and C2 switches sit at the bottom plates on the OTA outputs, so an off bit hangs on the virtual ground only as a capacitance to vss, while the channels load the outputs, which the OTAs drive easily. Every C1 unit is switched at both ends, so an off unit hangs on neither X node and Q stays at 1, and every off plate is pulled to vss rather than to the shared vcm. The -3 dB frequency of every code at tt is tabled in the [row tables](datasheet_rows.md).
+Each bit is switched by an NMOS and a PMOS in parallel. At ss_cold (1.08 V, -40 C) a switch whose source sits 70 mV above VDD/2 has too little gate drive for a minimum-length NMOS, whose threshold with body effect is 0.54 V. At L 0.5 um the kit's reverse short-channel effect brings it to 0.40 V, so the NMOS is 0.5 um long. The PMOS (threshold about 0.55 V) carries the upper part of the swing. The widths hold on-resistance times the bit's capacitance under 0.5 ns at every corner over 200 mV either side of VDD/2 (row `trim_switch_ron_c`, bench `switch`). The Cf and C2 switches sit at the bottom plates on the OTA outputs, and every C1 unit is switched at both ends, so an off unit hangs on neither X node and Q stays at 1. An off unit is shorted across itself by small NMOS devices and held on a virtual ground: a Cf or C2 unit on its own top plate, and each C1 bit in two groups, one on each of ota2's virtual grounds. Its plates therefore sit at the common mode at low impedance, not on the shared vcm, the off switches have no voltage across them to leak through, and the X nodes' common mode moves by less than 5 mV between codes 0 and 31 (row `trim_switch_x_cm`). Each bit has its own break-before-make drive: the parking devices turn on only once both switches of the bit are off, and the switches only once the parking devices are off. The switch gates swing in 30 to 100 ns, slowly on purpose, so that the switches' channel charge does not kick the X nodes. The -3 dB frequency of every code at tt is tabled in the [row tables](datasheet_rows.md).
+
+You can change the code while the filter runs. A step puts a differential glitch on the output, because the units that turn on start uncharged, and the filter then settles to the tone at its new phase. The code-step bench (`signoff sim signoff/txfilter.toml trim_step`) steps the code from 13 to 0, 0 to 31 and 31 to 13 during a full-scale 1 MHz tone. Over the five corners the X nodes' and both virtual grounds' common modes stay within 100 mV of their idle values, the output is back within 5 mV of the settled tone within 0.5 us of each step, and nothing latches (rows `trim_step_*`). If your system cannot take a glitch of up to about 140 mV for 0.5 us, change the code while the DAC is idle.
 
 The loop margins hold at codes 0 and 31 as well: at least 75.0 deg in differential mode (ota1, code 31, ff_hot) and 73.7 deg in common mode (ota2, code 0, ff_cold) over the five corners, in the same run (rows `pm_*_trim`).
 
@@ -203,7 +205,7 @@ When pd is high, the filter draws only leakage. The bias tree stops its mirrors 
 | ota1 (cmb), ota2 (bal) | CMFB balance diode | vdd | mc4 |
 | ota1 | outputs (a1p, a1n) | vss, through about 0.15 kohm | |
 | ota2 | outp, outn | vss, through about 0.15 kohm | |
-| cap_array | trim bits | code 0 whatever the pins, off plates at vss | every trim switch |
+| cap_array | trim bits | every switch and parking device off, whatever the pins | every trim switch |
 
 In power-down you must stop the 10 uA reference where it is made and turn the DAC off with its outputs at vss. The power-down current below counts every source: vdd, the ibias pin and both DAC outputs. A reference left on flows into the tie of ibias and adds its 10 uA. A DAC left at its common mode drives the filter resistors into the clamps on ota1's outputs, which then sit about 20 mV above vss while the filter outputs stay within 1 mV of it, and the DAC then supplies 236 to 357 uA in all.
 
@@ -343,8 +345,9 @@ bias_tree sinks the 10 uA from ibias in a self-cascode NMOS diode (mn0 40/1 um o
 | Cf | cap_cmim, 246 fixed units and a bank of 6 to 96 units a side | 17.5 pF at code 13 | integrator capacitor of stage 1 |
 | C2 | cap_cmim, 82 fixed units and a bank of 2 to 32 units a side | 5.84 pF at code 13 | feedback capacitor of the biquad |
 | C1 | cap_cmim, 369 fixed units and a bank of 9 to 144 units across X+ and X- | 26.3 pF at code 13 | half the units of each group face each way, so both nodes see the same bottom-plate parasitic |
-| Trim switches, Cf and C2 | NMOS l 0.5 um with PMOS l 0.2 um, 14 and 5 um a side for the LSB, binary above | Ron times bit capacitance under 0.5 ns | at the bottom plates on the OTA outputs |
-| Trim switches, C1 | the same pair, 40 um for the LSB, at both ends of each bit | two in series under 0.5 ns | an off bit hangs on neither X node |
+| Trim switches, Cf and C2 | NMOS l 0.5 um with PMOS l 0.2 um, 14 and 5 um a side for the LSB, binary above | Ron times bit capacitance under 0.5 ns over the swing | at the bottom plates on the OTA outputs |
+| Parking devices | NMOS l 0.5 um, 0.5 um for the LSB, up to 8 um | 6 to 9 ns with their units at ss_cold | short each off unit on a virtual ground |
+| Trim switches, C1 | the same pair at both ends of each bit, in two groups of 22.5 and 18 um for the LSB, 40 um above | two in series under 0.5 ns over the swing | an off bit hangs on neither X node |
 | vcm divider | rhigh, w 0.5 um, l 40 um, two | about 130 kohm each | mid-supply reference at a few uA |
 | vcm bypass | cap_cmim, 50 by 50 um | about 3.8 pF | bypasses the divider's noise |
 | CMFB sense, ota1 | rhigh, w 1 um, l 35 um, with 28 by 28 um cap_cmim bypass | about 52 kohm and 1.2 pF | light load on the outputs |
