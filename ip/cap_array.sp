@@ -287,10 +287,10 @@ xpe_p3 pe3 onbb pe2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xpe_p1
 xpe_p4 pe pd pe3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; as xpe_p1
 
 * main chain
-* The last stages are weak on purpose. Edges of 4 to 7 ns at ff_hot put the channel charge
-* of the C1 switches onto the X nodes, 104 to 276 mV of common mode. Drivers of about 130 uA
-* on the MSB at ff_hot (a fifth of that) stretch the edges about five times, so the X nodes'
-* resistors take the charge instead. Below the minimum width a bit's driver grows longer.
+* The last stages are weak on purpose, about 130 uA on the MSB at ff_hot, so that the gates
+* swing over 30 to 50 ns there. Edges of a few ns put the channel charge of the C1 switches
+* onto the X nodes as a common-mode spike (276 mV at ff_hot), which the X nodes' resistors
+* take when the edges are slow. Below the minimum width a bit's driver grows longer.
 xm1_n m1 me vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; minimum
 xm1_p m1 me vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; minimum
 xm2_n m2 m1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; minimum, drives two small gates
