@@ -1901,3 +1901,224 @@ whole sweep. The smallest margins over the tone at either end of the sweep are
 80.8 mV (tt, ota2's pair at -100 mV), 53.9 mV (ss_cold, ota2's tail at +100
 mV), 57.8 mV (ss_hot, ota2's cascode at -100 mV), 88.1 mV (ff_cold, ota1's
 pair at +100 mV) and 77.2 mV (ff_hot, ota1's pair at +100 mV).
+
+Trim drive with parked off units
+--------------------------------
+
+Commands: ``signoff sim signoff/txfilter.toml BENCH --corner CORNER`` with
+ota2 extracted, on commit 95248dc (the comment change of the commit after it
+leaves the netlists as they were). Each bench ran one corner at a time.
+
+The code-step bench steps the code from 13 to 0 at 1.01 us, from 0 to 31 at
+2.01 us and from 31 to 13 at 3.01 us during a full-scale 1 MHz tone. The
+excursions are from the mean over the half period before the first step, the
+glitch is the largest differential error against the tone fitted after each
+step, and the state is read over the fit after the last step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - X CM (mV)
+     - ota1 VG CM (mV)
+     - ota2 VG CM (mV)
+     - Supply, idle and peak (mA)
+     - Largest glitch (mV)
+     - Recovery 13-0, 0-31, 31-13 (us)
+     - DC parts, ota1 and filter (mV)
+     - Tone change (dB)
+     - Tails (uA)
+     - CPU (s)
+   * - tt
+     - 24.6
+     - 7.8
+     - 11.6
+     - 2.46, 2.97
+     - 124.2
+     - 0.148, 0.458, 0.214
+     - 0.34, -1.09
+     - -0.002
+     - 193.4, 203.4
+     - 200
+   * - ss_cold
+     - 22.0
+     - 4.4
+     - 8.7
+     - 2.31, 2.60
+     - 141.9
+     - 0.173, 0.365, 0.242
+     - 0.18, -0.83
+     - 0.015
+     - 185.2, 198.9
+     - 234
+   * - ss_hot
+     - 15.1
+     - 5.6
+     - 8.1
+     - 2.39, 2.68
+     - 147.1
+     - 0.211, 0.402, 0.277
+     - 0.39, -1.13
+     - 0.022
+     - 188.0, 199.8
+     - 278
+   * - ff_cold
+     - 39.1
+     - 10.3
+     - 15.9
+     - 2.55, 3.46
+     - 99.1
+     - 0.056, 0.334, 0.152
+     - 0.26, -0.61
+     - 0.000
+     - 201.0, 209.1
+     - 294
+   * - ff_hot
+     - 22.7
+     - 11.4
+     - 17.8
+     - 2.70, 3.54
+     - 102.3
+     - 0.133, 0.385, 0.188
+     - 0.56, -1.15
+     - -0.002
+     - 214.2, 213.6
+     - 242
+
+The five corners take 20.8 CPU minutes, which puts ``.ci/run`` about 21
+minutes above its 185.2 (the switch bench's two operating points add about
+one more), over the 200 minute budget. A maximum step of 4 ns in place of
+2 ns gave the same figures within 0.1 % and the same 200 s at tt, because the
+DAC's edges every 20 ns set the step.
+
+The switch bench reads the on-resistance of copies of every bank's MSB and
+LSB switch from 200 mV below to 200 mV above VDD/2 (C1's two in series, at
+mirrored points of the sweep), the same in place at VDD/2 at code 31, and the
+X nodes' common mode at codes 0 and 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cf, over the swing (ns)
+     - C2, over the swing (ns)
+     - C1, over the swing (ns)
+     - Largest in place at VDD/2 (ns)
+     - X nodes, code 31 less code 0 (mV)
+   * - tt
+     - 0.142
+     - 0.135
+     - 0.116
+     - 0.114
+     - 0.001
+   * - ss_cold
+     - 0.425
+     - 0.423
+     - 0.308
+     - 0.278
+     - 0.000
+   * - ss_hot
+     - 0.280
+     - 0.270
+     - 0.247
+     - 0.247
+     - 0.008
+   * - ff_cold
+     - 0.073
+     - 0.069
+     - 0.059
+     - 0.055
+     - 0.005
+   * - ff_hot
+     - 0.079
+     - 0.075
+     - 0.075
+     - 0.074
+     - 0.023
+
+The X nodes moved by 15 mV from code 0 to 31 at ff_hot with the off plates at
+vss. The C1 figure over the swing stays near its value at VDD/2 because its
+two switches sit on X nodes that swing in opposite directions.
+
+The ac bench at tt (``--at code=0,13,31``) on commit 1d63268, before the
+change, and on commit 826f3e5, whose capacitors and switches are those of
+95248dc, gives the -3 dB frequency and the passband peaking (the largest gain
+above that at 10 kHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - -3 dB before (MHz)
+     - -3 dB after (MHz)
+     - Peaking before (dB)
+     - Peaking after (dB)
+   * - 0
+     - 5.626
+     - 5.466
+     - 0.508
+     - 0.241
+   * - 13
+     - 4.240
+     - 4.194
+     - 0.393
+     - 0.304
+   * - 31
+     - 3.177
+     - 3.177
+     - 0.360
+     - 0.362
+
+The parked units load ota2's virtual grounds with the off switches' junctions
+instead of the X nodes, which lowers Q at the low codes and the corner at
+code 0. The capacitor ratios are to be recentred for it (finding G4).
+
+The loop bench at codes 0, 13 and 31 at tt, ss_cold and ff_hot (34.6 CPU
+minutes) gives these phase margins in degrees, DM and CM of each OTA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - DM ota1
+     - DM ota2
+     - CM ota1
+     - CM ota2
+   * - tt, 0
+     - 89.1
+     - 102.2
+     - 86.9
+     - 82.7
+   * - tt, 31
+     - 80.5
+     - 88.2
+     - 80.1
+     - 82.7
+   * - ss_cold, 0
+     - 98.0
+     - 99.3
+     - 85.9
+     - 82.9
+   * - ss_cold, 31
+     - 91.1
+     - 86.7
+     - 79.9
+     - 80.7
+   * - ff_hot, 0
+     - 85.0
+     - 106.7
+     - 88.1
+     - 82.2
+   * - ff_hot, 31
+     - 75.0
+     - 89.5
+     - 81.6
+     - 84.4
+
+The planted fault ``cap_array_cf_msb_stuck_off``, applied to a copy of the
+worktree, reads 4.049 MHz at code 15 and 4.259 MHz at code 16 at tt
+(``trim_msb``), so ``trim_msb_step`` fails as it must.
+
+The pd bench at tt, ss_cold and ff_hot reads 0.34, 0.02 and 8.71 uA in
+power-down (0.23 and 8.59 uA at tt and ff_hot before the change), and the
+wake-up takes at most 1.87 us (ss_cold).
