@@ -38,6 +38,8 @@
 * Started at ground, they would turn every power-down tie on in the first Newton guess.
 .nodeset v(xdut.xcore.xbias.pdb)=1.08 v(xdut.xcore.xota1.pdb)=1.08 v(xdut.xcore.xota2.pdb)=1.08
 
+.include benches/op_setup_trim.inc
+
 * ota2 copies for its tail current and saturation voltages
 .include benches/ota2_replicas.inc
 xreplica xdut.xcore.xota2.tail xdut.xcore.xota2.tailcm xdut.xcore.ib2 xdut.xcore.xota2.d1

@@ -31,6 +31,8 @@
 * Started at ground, they would turn every power-down tie on in the first Newton guess.
 .nodeset v(xdut.xbias.pdb)=1.08 v(xdut.xota1.pdb)=1.08 v(xdut.xota2.pdb)=1.08
 
+.include benches/op_setup_trim_core.inc
+
 * ota2 copies for its tail current and saturation voltages
 .include benches/ota2_replicas.inc
 xreplica xdut.xota2.tail xdut.xota2.tailcm xdut.ib2 xdut.xota2.d1

@@ -19,6 +19,9 @@ xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 * then for every code with that operating point as nodesets in place of op_setup.inc.
 .include benches/op_setup.inc
 
+* The sweep's nodesets leave out cap_array's nets, which follow the code, so these follow it.
+.include benches/op_setup_trim.inc
+
 * keep each ac run's operating point
 .option keepopinfo
 

@@ -11,6 +11,9 @@ vcm emfc 0 {vdd/2}
 
 xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/pd_pin.inc
+
+* the code at the start, which the nodesets read
+.param code=13
 .include benches/op_setup.inc
 
 * code 13, then 0 at t1, 31 at t2 and 13 at t3

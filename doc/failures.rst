@@ -819,3 +819,17 @@ about 0.7 kohm to hold it. Three changes followed:
 
 The slower edges delay the differential glitch of a step by the same tens of
 ns, which the recovery row carries: 0.46 us at tt from code 0 to 31.
+
+Operating points of the trim drive that needed gmin stepping
+------------------------------------------------------------
+
+With the break-before-make drive in place, every operating point started the
+drive's cross-coupled enables and the floating plates from zero. The trim
+sweep needed gmin stepping at all 32 codes and took 43 CPU minutes at tt,
+ss_cold and ff_hot, against about 4 minutes a corner before (``signoff sim
+signoff/txfilter.toml trim --corner tt,ss_cold,ff_hot`` on commit 95248dc),
+and each loop run needed it 13 times. The sweep's own nodesets leave out
+cap_array's nets, because they follow the code. Nodesets for each bit's drive
+nets, written from the code, and for the plates at VDD/2 now go with the
+starting point of every bench and of the sweep, and the operating points
+converge without gmin stepping.
