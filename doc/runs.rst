@@ -2122,3 +2122,10 @@ worktree, reads 4.049 MHz at code 15 and 4.259 MHz at code 16 at tt
 The pd bench at tt, ss_cold and ff_hot reads 0.34, 0.02 and 8.71 uA in
 power-down (0.23 and 8.59 uA at tt and ff_hot before the change), and the
 wake-up takes at most 1.87 us (ss_cold).
+
+With the drive's nodesets (the commit after 95248dc's records), the trim
+sweep at tt needs no gmin stepping and takes 5.8 CPU minutes with the same
+figures (best code 12, 0.71 % from 4.24 MHz), the loop bench at tt 6.1 CPU
+minutes for codes 13, 0 and 31, and the code-step bench at tt repeats the
+figures above in 231 s. These times were taken with other runs sharing the
+machine.
