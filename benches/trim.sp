@@ -27,6 +27,9 @@ vtrim0 trim0 0 dc {vdd*(code - 2*floor(code/2))}
 * then for every code with that operating point as nodesets in place of op_setup.inc.
 .include benches/op_setup.inc
 
+* The sweep's nodesets leave out cap_array's nets, which follow the code, so these follow it.
+.include benches/op_setup_trim.inc
+
 * keep each ac run's operating point
 .option keepopinfo
 
