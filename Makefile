@@ -22,13 +22,19 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # DAC tone sources, generated and committed
-generated: benches/dac_1m.inc benches/dac_500k.inc
+generated: benches/dac_1m.inc benches/dac_500k.inc benches/op_setup_trim_iq.inc
 
 benches/dac_1m.inc: benches/dac_tone.py
 	$(PYTHON) benches/dac_tone.py 1e6 0.8 $@
 
 benches/dac_500k.inc: benches/dac_tone.py
 	$(PYTHON) benches/dac_tone.py 500e3 0.8 $@
+
+# trim drive nodesets of both channels of the pair, from those of the single filter
+benches/op_setup_trim_iq.inc: benches/op_setup_trim.inc
+	{ echo "* starting point of both channels' trim drive and plates, txfilter_iq as xiq"; \
+	  echo "* generated from op_setup_trim.inc by make benches/op_setup_trim_iq.inc; do not edit"; \
+	  for channel in i q; do grep '^\.nodeset' $< | sed "s/xdut\.xcore\./xiq.xcore_$$channel./g"; done; } > $@
 
 # every bench at one corner in parallel, figures printed
 # The mismatch samples are left to make check, so that the figures come in minutes.

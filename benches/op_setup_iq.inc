@@ -59,3 +59,6 @@ xreplica_i xiq.xcore_i.xota2.tail xiq.xcore_i.xota2.tailcm xiq.ib2_i xiq.xcore_i
 + xiq.xcore_i.xota2.x1 xiq.xcore_i.xota2.vcas xiq.g2p_i ota2_replicas
 xreplica_q xiq.xcore_q.xota2.tail xiq.xcore_q.xota2.tailcm xiq.ib2_q xiq.xcore_q.xota2.d1
 + xiq.xcore_q.xota2.x1 xiq.xcore_q.xota2.vcas xiq.g2p_q ota2_replicas
+
+* trim drive and plates of both channels
+.include benches/op_setup_trim_iq.inc

@@ -311,7 +311,7 @@ xk2_p park k1 vdd vdd sg13_lv_pmos w={max(1, 2*scale)*1u} l=0.13u ng=1 m=1 ; as 
 
 * filter capacitors with their trim
 .subckt cap_array cf_p_top cf_p_bottom cf_n_top cf_n_bottom c2_p_top c2_p_bottom c2_n_top c2_n_bottom c1_a c1_b
-+ trim4 trim3 trim2 trim1 trim0 pd vdd vss predistortion=0.933
++ trim4 trim3 trim2 trim1 trim0 pd vdd vss predistortion=0.933 shunt_ratio=1
 
 * Predistortion scales every capacitor, so it is set here only. It offsets the corner
 * lost to the finite OTA bandwidth and is tuned from the whole filter at tt.
@@ -325,6 +325,13 @@ xk2_p park k1 vdd vdd sg13_lv_pmos w={max(1, 2*scale)*1u} l=0.13u ng=1 m=1 ; as 
 .param unit_ff={predistortion*6256/108}
 .param side_um={(sqrt(0.16*0.16+6*unit_ff)-0.16)/3}
 .param side={floor(side_um/0.005+0.5)*5n}
+
+* C1's unit
+* The X nodes carry the C1 switches' junctions and the plates' own parasitics, which raise the
+* biquad's Q, so C1's unit is made smaller than the others by shunt_ratio.
+.param shunt_ff={unit_ff*shunt_ratio}
+.param shunt_side_um={(sqrt(0.16*0.16+6*shunt_ff)-0.16)/3}
+.param shunt_side={floor(shunt_side_um/0.005+0.5)*5n}
 
 * code drive, one per bit, scaled to the bit
 xd4 trim4 on4 onb4 park4 pd vdd vss cap_bit_drive scale=1
@@ -346,5 +353,5 @@ xc2_p c2_p_top c2_p_bottom on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 park4 pa
 xc2_n c2_n_top c2_n_bottom on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 park4 park3 park2 park1 park0 vdd vss cap_c2_bank side={side}
 
 * biquad shunt across X+ and X-
-xc1 c1_a c1_b c2_p_top c2_n_top on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 park4 park3 park2 park1 park0 vdd vss cap_c1_bank side={side}
+xc1 c1_a c1_b c2_p_top c2_n_top on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 park4 park3 park2 park1 park0 vdd vss cap_c1_bank side={shunt_side}
 .ends cap_array

@@ -70,8 +70,12 @@ def read_cap_array(path=CAP_ARRAY):
     unit = re.search(r"^\.param unit_ff=\{predistortion\*([0-9.]+)/([0-9.]+)\}", text, re.M)
     if match is None or unit is None:
         raise ValueError(f"{path}: predistortion or unit_ff not found")
+    shunt = re.search(r"\bshunt_ratio=([0-9.]+)", subcircuits["cap_array"][0])
+    if shunt is None or not re.search(r"^\.param shunt_ff=\{unit_ff\*shunt_ratio\}", text, re.M):
+        raise ValueError(f"{path}: shunt_ratio or shunt_ff not found")
     values = {"predistortion": float(match.group(1)),
-              "unit_area_ff": float(unit.group(1)) / float(unit.group(2))}
+              "unit_area_ff": float(unit.group(1)) / float(unit.group(2)),
+              "shunt_ratio": float(shunt.group(1))}
 
     # each bank: a fixed part of whole LSBs and a binary bank, all with one fixed LSB count
     fixed_lsbs = set()
@@ -107,11 +111,12 @@ class Design:
     untrimmed_code: int = UNTRIMMED_CODE
     predistortion: float = CAP_VALUES["predistortion"]
     unit_area_ff: float = CAP_VALUES["unit_area_ff"]
+    shunt_ratio: float = CAP_VALUES["shunt_ratio"]
 
     # resistors as in res_array
-    resistor_width_um: float = 2.0
-    resistor_length_um: float = 15.205
-    input_resistor_length_um: float = 13.66
+    resistor_width_um: float = 3.0
+    resistor_length_um: float = 22.899
+    input_resistor_length_um: float = 20.582
 
     # DAC source and mixer load, per side and across the outputs
     dac_resistance_ohm: float = 200.0
@@ -153,12 +158,30 @@ class Design:
         """Capacitance switched off at a code against the untrimmed capacitance."""
         return self.off_lsbs(code) / self.on_lsbs(self.untrimmed_code)
 
-    @property
-    def capacitor_side_um(self):
-        """Side of the square MIM unit, snapped to 5 nm as in cap_array."""
-        unit_ff = self.predistortion * self.unit_area_ff
+    @staticmethod
+    def _side_um(unit_ff):
+        """Side of a square MIM unit of 1.5 fF/um2 and 40 aF/um of edge, snapped to 5 nm as in cap_array."""
         side = (math.sqrt(0.16 * 0.16 + 6 * unit_ff) - 0.16) / 3
         return math.floor(side / 0.005 + 0.5) * 0.005
+
+    @staticmethod
+    def _unit_ff(side_um):
+        return 1.5 * side_um ** 2 + 0.16 * side_um
+
+    @property
+    def capacitor_side_um(self):
+        """Side of the square MIM unit of Cf and C2."""
+        return self._side_um(self.predistortion * self.unit_area_ff)
+
+    @property
+    def shunt_side_um(self):
+        """Side of C1's unit, shunt_ratio of the others."""
+        return self._side_um(self.predistortion * self.unit_area_ff * self.shunt_ratio)
+
+    @property
+    def shunt_unit_ratio(self):
+        """C1's unit against the others, after both sides are snapped."""
+        return self._unit_ff(self.shunt_side_um) / self._unit_ff(self.capacitor_side_um)
 
 
 DESIGN = Design()

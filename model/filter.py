@@ -70,7 +70,7 @@ class Network:
         # capacitors at the trim code; C1 and the load lie across the two sides, so they count twice
         self.cf = d.feedback_units * d.scale(code) * unit * k["cf"]
         self.c2 = d.biquad_feedback_units * d.scale(code) * unit * k["c2"]
-        self.c1 = d.shunt_units * d.scale(code) * unit * k["c1"]
+        self.c1 = d.shunt_units * d.scale(code) * unit * d.shunt_unit_ratio * k["c1"]
 
         # plates to ground: measured from cap_array at the code where given, or else only the
         # Cf and C2 bits that are off, which hang on the virtual grounds with their switched

@@ -110,7 +110,8 @@ def draw_channel(rng, design=DESIGN):
     # capacitor units connected at the untrimmed code, both sides for Cf and C2
     counts = {"cf": 2 * design.feedback_units, "c2": 2 * design.biquad_feedback_units, "c1": design.shunt_units}
     for name, count in counts.items():
-        scales[name] = 1 + capacitor_unit_sigma(unit) * rng.standard_normal(count).mean()
+        side = design.shunt_side_um if name == "c1" else unit
+        scales[name] = 1 + capacitor_unit_sigma(side) * rng.standard_normal(count).mean()
     return scales
 
 
