@@ -1,5 +1,9 @@
 # Decks of the model bench
 
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
 OTA_LOADS = {
     # ota1 drives Rf and Cf into its virtual ground, and R1 into X, where R2 and R3 end on
     # the virtual ground and the output of ota2
@@ -17,6 +21,22 @@ OTA_WIRES = """cw{copy}1 {out}p 0 40f
 cw{copy}2 {out}n 0 40f
 cw{copy}3 x{copy}p 0 30f
 cw{copy}4 x{copy}n 0 30f"""
+
+
+def drive_nodesets(prefixes, netlist, root=ROOT):
+    """The filter's nodesets of cap_array's trim drive and plates, for each copy of cap_array named.
+
+    Without them every operating point starts the drive's enables from zero and needs gmin
+    stepping. They read the parameter code. A netlist without the drive (a stand-in) gets none,
+    because a nodeset expression on a missing node is a syntax error in ngspice.
+    """
+    if ".subckt cap_bit_drive" not in pathlib.Path(netlist).read_text().lower():
+        return ""
+    text = (root / "benches" / "op_setup_trim.inc").read_text()
+    lines = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    if not lines or not all("xdut.xcore.xcap." in line for line in lines):
+        raise ValueError("benches/op_setup_trim.inc: no nodesets on xdut.xcore.xcap")
+    return "\n".join(line.replace("xdut.xcore.xcap.", prefix) for prefix in prefixes for line in lines)
 
 
 def trim_sources(code):
@@ -103,6 +123,8 @@ vbias vbias 0 {{vdd}}
 
 * trim pins
 {trim_sources(code)}
+.param code={code}
+{drive_nodesets(("xcapa.", "xcapb."), netlist)}
 
 * copy a, driven at its gates for gain, input capacitance and noise
 {copies[0]}
@@ -244,6 +266,7 @@ etrim1 trim1 0 vdd 0 {{floor(code/2) - 2*floor(code/4)}}
 etrim0 trim0 0 vdd 0 {{code - 2*floor(code/2)}}
 
 {body}
+{drive_nodesets(("xa.", "xb."), netlist)}
 
 .control
 shell rm -f parasitics.txt
