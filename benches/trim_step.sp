@@ -5,9 +5,12 @@ trim_step: trim code steps during a full-scale 1 MHz tone
 
 vdd vdd 0 {vdd}
 
-* DAC at full scale, coherent 1 MHz tone
+* full-scale 1 MHz tone at the DAC EMF
+* The tone is a plain sine rather than the DAC's 50 MS/s steps, whose edges held the time step
+* near 2 ns and doubled the run. The glitch and its recovery were the same within 5 ns at tt.
 vcm emfc 0 {vdd/2}
-.include benches/dac_1m.inc
+vtp emfp emfc sin(0 0.2 1meg)
+vtn emfn emfc sin(0 -0.2 1meg)
 
 xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/pd_pin.inc
@@ -17,7 +20,7 @@ xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/op_setup.inc
 
 * code 13, then 0 at t1, 31 at t2 and 13 at t3
-* Each step falls 10 ns after a DAC edge. The pins follow the supply, as in trim_code.inc.
+* The pins follow the supply, as in trim_code.inc.
 .param t1=1.01u t2=2.01u t3=3.01u
 vb4 b4 0 pwl(0 0 {t2} 0 {t2+1n} 1 {t3} 1 {t3+1n} 0)
 vb3 b3 0 pwl(0 1 {t1} 1 {t1+1n} 0 {t2} 0 {t2+1n} 1)
@@ -35,7 +38,7 @@ btrim0 trim0 0 v = v(vdd)*v(b0)
 set core = xdut.xcore
 save outp outn {$core}.a1p {$core}.a1n {$core}.xp {$core}.xn xdut.g1p xdut.g1n xdut.g2p xdut.g2n vdd#branch
 save @n.{$core}.xota1.xm0.nsg13_lv_nmos[ids] @n.xreplica.xr0.nsg13_lv_nmos[ids]
-tran 1n 4.01u 0 2n
+tran 1n 4.01u 0 10n
 set run = "$curplot"
 
 * step times, and the idle window of half a period before the first step
