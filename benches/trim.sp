@@ -12,14 +12,8 @@ vdn emfc emfn dc 0 ac 0.5
 
 xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 
-* trim pins as plain sources at the supply's level, which the code loop alters without a reset
-* A reset rebuilds the whole circuit, which took a third of the sweep's time.
-.param code=13
-vtrim4 trim4 0 dc {vdd*(floor(code/16) - 2*floor(code/32))}
-vtrim3 trim3 0 dc {vdd*(floor(code/8) - 2*floor(code/16))}
-vtrim2 trim2 0 dc {vdd*(floor(code/4) - 2*floor(code/8))}
-vtrim1 trim1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
-vtrim0 trim0 0 dc {vdd*(code - 2*floor(code/2))}
+* trim pins, whose code the loop sets with a reset so that the trim drive's nodesets follow it
+.include benches/trim_code.inc
 .include benches/pd_pin.inc
 
 * starting point
@@ -40,19 +34,10 @@ vtrim0 trim0 0 dc {vdd*(code - 2*floor(code/2))}
 * measure missed is written with -1, which model.trim refuses.
 shell rm -f trim_codes.txt
 set core = xdut.xcore
-let supply = @vdd[dc]
 let k = 0
 while k < 32
-  let rest = k
-  foreach bit 4 3 2 1 0
-    let weight = 2^$bit
-    let level = 0
-    if rest >= weight
-      let level = supply
-      let rest = rest - weight
-    end
-    alter vtrim$bit dc = $&level
-  end
+  alterparam code = $&k
+  reset
   ac dec 100 10k 60meg
   set acplot = "$curplot"
   setplot previous
