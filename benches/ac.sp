@@ -40,12 +40,16 @@ let a2db = db(v(outp,outn)/v(xdut.g2p,xdut.g2n))
 meas ac ota1_gain find a1db at=1k
 meas ac ota2_gain find a2db at=1k
 
+* passband peaking above the gain at 10 kHz, zero where the response never rises
+let peak_db = vecmax(hnorm)
+
 let f3db_mhz = f3db/1e6
 let atten_50m_db = -h50
 echo "gain_db = $&gain_lf"
 echo "f3db_mhz = $&f3db_mhz"
 echo "phase_lf_deg = $&phase_lf"
 echo "atten_50m_db = $&atten_50m_db"
+echo "peak_db = $&peak_db"
 echo "ota1_gain_db = $&ota1_gain"
 echo "ota2_gain_db = $&ota2_gain"
 

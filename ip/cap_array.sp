@@ -311,7 +311,7 @@ xk2_p park k1 vdd vdd sg13_lv_pmos w={max(1, 2*scale)*1u} l=0.13u ng=1 m=1 ; as 
 
 * filter capacitors with their trim
 .subckt cap_array cf_p_top cf_p_bottom cf_n_top cf_n_bottom c2_p_top c2_p_bottom c2_n_top c2_n_bottom c1_a c1_b
-+ trim4 trim3 trim2 trim1 trim0 pd vdd vss predistortion=0.933 shunt_ratio=1
++ trim4 trim3 trim2 trim1 trim0 pd vdd vss predistortion=0.931 shunt_ratio=0.87
 
 * Predistortion scales every capacitor, so it is set here only. It offsets the corner
 * lost to the finite OTA bandwidth and is tuned from the whole filter at tt.

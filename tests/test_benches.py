@@ -46,6 +46,14 @@ def test_ac_single_pole(bench):
     assert figures["ota2_gain_db"] == pytest.approx(50, abs=0.05)
 
 
+@pytest.mark.parametrize("quality", [0.7071, 1.0, 1.5])
+def test_ac_peaking_known(bench, quality):
+    figures = bench("ac", "peak_filter.sp", **POLE, quality=quality)
+    expected = 0.0 if quality <= 0.7071 else -10 * math.log10(1 - 1 / (4 * quality ** 2)) + 20 * math.log10(quality)
+    print(f"Q {quality}: peaking {figures['peak_db']:.4f} dB, expected {expected:.4f} dB")
+    assert figures["peak_db"] == pytest.approx(expected, abs=0.01)
+
+
 def test_ac_halved_pole(bench):
     figures = bench("ac", "pole_filter.sp", **{**POLE, "pole_hz": 2e6})
     assert figures["f3db_mhz"] == pytest.approx(2.0, rel=0.01)

@@ -12,7 +12,7 @@ from model.filter import ELEMENTS, Filter
 from model.parameters import Amplifier, read, read_plates
 
 BARE = Design(dac_capacitance_f=0, wire_input_f=0, wire_ota1_input_f=0, wire_ota1_output_f=0,
-              wire_middle_f=0, wire_ota2_input_f=0, wire_output_f=0, load_capacitance_f=0)
+              wire_middle_f=0, wire_ota2_input_f=0, wire_output_f=0, load_capacitance_f=0, shunt_ratio=1.0)
 UNIT_F = 6.256e-12 / 108
 STRONG = Amplifier(gain=1e7, gbw_hz=1e13, p2_hz=1e14, rout_ohm=1e-3, cin_f=1e-18, noise_v=4e-9)
 

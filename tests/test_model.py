@@ -22,7 +22,7 @@ def butterworth_corner(f0, order):
 
 
 BARE = Design(dac_capacitance_f=0, wire_input_f=0, wire_ota1_input_f=0, wire_ota1_output_f=0,
-              wire_middle_f=0, wire_ota2_input_f=0, wire_output_f=0, load_capacitance_f=0)
+              wire_middle_f=0, wire_ota2_input_f=0, wire_output_f=0, load_capacitance_f=0, shunt_ratio=1.0)
 # the cap_array unit, 1/108 of C2
 UNIT_F = 6.256e-12 / 108
 STRONG = Amplifier(gain=1e7, gbw_hz=1e13, p2_hz=1e14, rout_ohm=1e-3, cin_f=1e-18, noise_v=4e-9)
@@ -159,7 +159,8 @@ def test_model_amplifier_noise(name):
 
 
 def test_model_corner_shift_of_real_amplifiers():
-    model = Filter(parameters())
+    # on the prototype's C1, which the shunt ratio trims for the switch parasitics
+    model = Filter(parameters(), dataclasses.replace(DESIGN, shunt_ratio=1.0))
     shift = model.corner_frequency() / model.ideal_amplifiers().corner_frequency() - 1
     assert -0.09 < shift < -0.04
 
