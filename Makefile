@@ -9,6 +9,7 @@ CORNER ?= tt
 RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: all venv generated benches test check signoff clean noise-devices pairings cm-step dac-cm layout layout-png \
+	trim-corners iq-corners loop-codes \
 	record record-plot iq-mismatch swing datasheet plots
 
 all: venv generated benches
@@ -22,13 +23,10 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # DAC tone sources, generated and committed
-generated: benches/dac_1m.inc benches/dac_500k.inc benches/op_setup_trim_iq.inc
+generated: benches/dac_1m.inc benches/op_setup_trim_iq.inc
 
 benches/dac_1m.inc: benches/dac_tone.py
 	$(PYTHON) benches/dac_tone.py 1e6 0.8 $@
-
-benches/dac_500k.inc: benches/dac_tone.py
-	$(PYTHON) benches/dac_tone.py 500e3 0.8 $@
 
 # trim drive nodesets of both channels of the pair, from those of the single filter
 benches/op_setup_trim_iq.inc: benches/op_setup_trim.inc
@@ -80,6 +78,18 @@ pairings: generated layout
 
 cm-step: generated layout
 	$(SIGNOFF) sim sweeps/stability.toml cm_step --corner tt
+
+# rows that CI runs at the corners where they bind, here at every corner
+ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+trim-corners: venv generated layout
+	$(SIGNOFF) sim $(CONFIG) trim --corner $(ALL_CORNERS) -j $(JOBS) --out build/corners/trim
+
+iq-corners: venv generated layout
+	$(SIGNOFF) sim $(CONFIG) iq --corner $(ALL_CORNERS) --samples 30 -j $(JOBS) --out build/corners/iq
+
+loop-codes: venv generated layout
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(ALL_CORNERS) -j $(JOBS) --out build/corners/loop
 
 # DAC common-mode range of the headroom rows
 dac-cm: layout

@@ -5,10 +5,14 @@ hd3: third harmonic and input-stage headroom of a 500 kHz full-scale tone
 
 vdd vdd 0 {vdd}
 
-* DAC at full scale, coherent 500 kHz tone, common mode moved by dac_shift
+* full-scale 500 kHz tone at the DAC EMF, common mode moved by dac_shift
+* The tone is a plain sine rather than the DAC's 50 MS/s steps, whose edges held the time step
+* at 2 ns. At ss_hot both gave HD3 within 0.02 dB and every margin within 0.7 mV, in a fifth of
+* the time.
 .param dac_shift=0
 vcm emfc 0 {vdd/2+dac_shift}
-.include benches/dac_500k.inc
+vtp emfp emfc sin(0 0.2 500k)
+vtn emfn emfc sin(0 -0.2 500k)
 
 xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 .include benches/trim_code.inc
@@ -43,7 +47,7 @@ save @n.xsidep.xr11.nsg13_lv_nmos[vdss] @n.xsiden.xr11.nsg13_lv_nmos[vdss]
 
 set nfreqs = 10
 set fourgridsize = 8000
-tran 0.5n 3u 0 2n
+tran 0.5n 3u 0 10n
 fourier 500k v(outp,outn)
 let hd3_dbc = db(fourier11[1][3]/fourier11[1][1])
 let vout_pp_mv = 2e3*fourier11[1][1]
