@@ -12,9 +12,12 @@ vdd vdd 0 {vdd}
 vpd pd_level 0 pwl(0 0 2u 0 2.01u 1 4u 1 4.01u 0)
 bpd pd 0 v = v(vdd)*v(pd_level)
 
-* DAC at full scale, coherent 1 MHz tone, gated off at 10 us
+* full-scale 1 MHz tone at the DAC EMF, gated off at 10 us
+* The tone is a plain sine rather than the DAC's 50 MS/s steps, whose edges held the time step
+* at 5 ns and made the run more than three times as long.
 .subckt dac_tone emfp emfn emfc
-.include benches/dac_1m.inc
+vtp emfp emfc sin(0 0.2 1meg)
+vtn emfn emfc sin(0 -0.2 1meg)
 .ends dac_tone
 vcm emfc 0 {vdd/2}
 xtone tonep tonen 0 dac_tone
@@ -30,7 +33,7 @@ xdut inp inn outp outn ibias pd trim4 trim3 trim2 trim1 trim0 vdd 0 txfilter
 set core = xdut.xcore
 save outp outn emfp emfn {$core}.a1p {$core}.a1n
 save @n.{$core}.xota1.xm0.nsg13_lv_nmos[ids] @n.xreplica.xr0.nsg13_lv_nmos[ids]
-tran 1n 11.5u 0 5n
+tran 1n 11.5u 0 10n
 
 * 1 MHz components of the output and the EMF, over one period
 let phase = 2*pi*1e6*time

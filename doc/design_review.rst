@@ -11,7 +11,7 @@ to F9, and a review of the plan for trim, the I/Q pair and power-down added
 E1 to E5. E3, E4 and E5 concern the trim and the I/Q pair and are listed
 here. E1 and E2 concern the calibration, and are listed with it. A review
 of the trimmed filter added G1 to G10, and a review of its repair plan P1 to
-P5. Those that the recentred trim will mend are listed as open.
+P5. What is still unmet stands on the pending list with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +335,7 @@ P5. Those that the recentred trim will mend are listed as open.
        resistors' share to about 0.034 dB. The I-Q gain sigma at 1 MHz
        fell from 0.047 to 0.030 dB at tt, and reads 0.030 dB at every corner.
      - Rows ``iq_gain_1m`` and ``iq_gain_2m`` (bench ``iq``, 30 samples at
-       every corner).
+       ss_cold and ff_hot in CI, every corner in ``make iq-corners``).
    * - G1
      - With the bias current held at zero the start-up bench read 0.98 us,
        both output common modes at VDD/2 and 0.0145 mW, because the
@@ -380,8 +380,16 @@ P5. Those that the recentred trim will mend are listed as open.
      - The switch parasitics raise the biquad's Q, so the passband peaks
        by 0.39 dB at tt at code 13 and up to 0.61 dB at ff_hot at code 0.
      - moderate
-     - Open: capacitor ratios recentred for the switch parasitics.
-     - Open: passband-peaking rows at codes 0, 13 and 31.
+     - C1's unit is 0.87 of the others (``shunt_ratio`` in cap_array),
+       because the switch junctions and the plates' own parasitics on the
+       X nodes add about that much to C1, and the predistortion (0.931)
+       puts code 13 on 4.237 MHz at tt. The ratio was taken from the
+       model with the plate capacitances that the model bench measures at
+       tt and ff_hot, which gave the transistors' peaking within 0.01 dB.
+     - Rows ``peak_untrimmed`` and ``peak_trim_ends`` (bench ``ac``, at
+       most 0.2 dB at codes 13, 0 and 31) at every corner, and
+       ``f3db_untrimmed_tt``. Test ``test_ac_peaking_known`` on stand-ins
+       of known Q.
    * - G5
      - The switch row is judged with the switches at VDD/2, while over the
        output swing their on-resistance rises 1.83 times at ss_cold.
@@ -439,11 +447,15 @@ P5. Those that the recentred trim will mend are listed as open.
      - moderate
      - The switch bench prints both differential outputs and both tail
        currents at codes 0 and 31, and the code-step bench after its last
-       step, with rows. The trim sweep's own state per code is open.
+       step, with rows. The trim sweep prints both differential outputs,
+       both tails and the peaking at every code, and holds the worst.
      - Rows ``op_dm1/2_switch``, ``op_tail1/2_switch`` and
        ``trim_step_dc1/2``, ``trim_step_tail1/2``, and the tests
        ``test_switch_latched_ota1_fails`` and
-       ``test_trim_step_latched_fails`` with ota1 300 mV off balance.
+       ``test_trim_step_latched_fails`` with ota1 300 mV off balance, and
+       rows ``op_dm1/2_trim``, ``op_tail1/2_trim`` with the tests
+       ``test_trim_state_ota1_off_balance_caught`` and
+       ``test_trim_state_tail_off_caught``.
    * - G10
      - The datasheet quoted figures of earlier circuits, ``make record``
        built its model without the plate capacitances, and size comments
@@ -516,12 +528,13 @@ P5. Those that the recentred trim will mend are listed as open.
        sample under 40 dB of sideband suppression.
      - moderate
      - Gain sigma at most 0.05 dB with the wider resistor units of E4.
-       The lowest suppression in 150 samples is 47.4 dB. The rows fail
-       at ss_cold all the same, because one sample's tail leaves its
-       window and the bench then withholds that sample's figures.
+       The lowest suppression in 150 samples is 47.4 dB. One sample's
+       ota1 tail first fell 0.55 uA under its window at ss_cold, so ota1's
+       reference is twice as wide and fed 20 uA, which takes the tail's
+       mismatch sigma there from 2.7 to 1.6 uA (failure notes).
      - Rows ``iq_gain_*``, ``iq_phase_*``, ``iq_sbs_1m`` and ``iq_sbs_2m``
-       (bench ``iq``, 30 samples at every corner), and the pair's state
-       rows ``iq_op_*``.
+       and the pair's state rows ``iq_op_*`` (bench ``iq``, 30 samples at
+       ss_cold and ff_hot in CI, every corner in ``make iq-corners``).
 
 Findings not taken
 ------------------
