@@ -2318,3 +2318,118 @@ figures (best code 12, 0.71 % from 4.24 MHz), the loop bench at tt 6.1 CPU
 minutes for codes 13, 0 and 31, and the code-step bench at tt repeats the
 figures above in 231 s. These times were taken with other runs sharing the
 machine.
+
+Shorter transients for CI's budget
+----------------------------------
+
+Command: ``signoff sim signoff/txfilter.toml BENCH --corner CORNER`` with
+``time``, on the circuits of the commit named, once with each bench as it was
+and once as changed, in a worktree of its own. CPU times are user times, taken
+with other runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - Figures before and after
+     - CPU time before and after
+   * - start-up, steps of up to 20 ns (was 5 ns)
+     - startup, tt, four runs, commit 2276f12
+     - settle 1.876, 1.100, 1.870 and 1.876 us against 1.866, 1.096, 1.877
+       and 1.877 us
+     - 4 min 26 s, 1 min 56 s
+   * - power-down, steps of up to 20 ns (was 10 ns)
+     - pd, tt, two runs, commit 2276f12
+     - pd current 0.2343 and 0.2343 uA, wake-up 1.232 and 1.235 us
+     - 2 min 7 s, 1 min 43 s
+   * - trim sweep, code set by altering the pin sources (no reset)
+     - trim, tt, commit 2276f12 (before the break-before-make drive)
+     - the same figures (4.2402 MHz at code 13, peaking 0.508, 0.393 and
+       0.360 dB at codes 0, 13 and 31)
+     - 3 min 50 s, 2 min 30 s
+   * - the same, with the break-before-make drive
+     - trim, tt, commit 31f2687, against a reset at every code
+     - the same figures
+     - 9 min 54 s (no reset), 5 min 40 s (reset, kept)
+   * - code step driven by a sine (was the DAC's steps at up to 2 ns)
+     - trim_step, tt, commit 31f2687
+     - recovery 0.458 us (DAC steps) against 0.463 us (sine, 10 ns) and
+       0.467 us (sine, 20 ns), X nodes' excursion 24.6 and 24.65 mV
+     - 200 to 231 s, 102 s (10 ns, kept), 64 s (20 ns)
+   * - HD3 driven by a sine (was the DAC's steps at up to 2 ns)
+     - hd3, ss_hot, commit 4a4a014 against its copy
+     - HD3 -57.18 and -57.16 dBc, ota2's cascode margin 58.72 and 58.71 mV,
+       every other margin within 0.7 mV
+     - 2 min 17 s, 30 s
+   * - pd pulse driven by a sine (was the DAC's steps at up to 5 ns)
+     - pd_pulse, ss_cold, commit 4a4a014 against its copy
+     - gain change over the pulse 0.0002 dB with the sine; the run with the
+       DAC's steps was stopped after 5 min 35 s of CPU
+     - over 5 min 35 s, 1 min 43 s
+
+Recentred capacitor ratios
+--------------------------
+
+Command: ``signoff sim signoff/txfilter.toml model --corner CORNER`` at tt and
+ff_hot on commit 4a4a014 (C1's unit equal to the others), whose
+``parameters.json`` carries the plate capacitances by code. The model with
+those plates gave the transistors' passband peaking within 0.01 dB at tt
+(0.241, 0.301 and 0.355 dB at codes 0, 13 and 31, against 0.241, 0.304 and
+0.362 dB in the ac bench). Scaling C1 in the model gave at codes 0, 13 and 31:
+
+.. list-table::
+   :header-rows: 1
+
+   * - C1 against its prototype value
+     - tt (dB)
+     - ff_hot (dB)
+   * - 1.00
+     - 0.241, 0.301, 0.355
+     - 0.339, 0.405, 0.463
+   * - 0.90
+     - 0.028, 0.079, 0.129
+     - 0.091, 0.159, 0.219
+   * - 0.88
+     - 0.003, 0.045, 0.091
+     - 0.052, 0.116, 0.174
+   * - 0.85
+     - 0.000, 0.006, 0.041
+     - 0.005, 0.058, 0.113
+
+C1's unit was set to 0.87 of the others (0.8695 after both sides snap to
+5 nm) and the predistortion to 0.931. ``signoff sim signoff/txfilter.toml ac
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` with the rows at codes 0 and 31,
+on the commit that made the change (a03b905, before it was committed), reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -3 dB at codes 0, 13, 31 (MHz)
+     - Peaking at codes 0, 13, 31 (dB)
+     - 50 MHz attenuation at code 13 (dB)
+   * - tt
+     - 5.513, 4.237, 3.213
+     - 0.000, 0.033, 0.080
+     - 61.6
+   * - ss_cold
+     - 4.703, 3.600, 2.723
+     - 0.000, 0.000, 0.008
+     - 67.0
+   * - ss_hot
+     - 4.452, 3.436, 2.615
+     - 0.000, 0.007, 0.030
+     - 65.8
+   * - ff_cold
+     - 6.976, 5.329, 4.022
+     - 0.002, 0.069, 0.144
+     - 56.7
+   * - ff_hot
+     - 6.592, 5.077, 3.855
+     - 0.039, 0.106, 0.169
+     - 56.4
+
+The model bench at tt on commit 823a11b meets its rows (the model 0.23 % from
+the transistors' -3 dB frequency, best codes equal, 3.15 dB in attenuation at
+100 to 200 MHz).

@@ -96,6 +96,18 @@ echo "cap_f = $&cap_f"
 # reference current of each amplifier from bias_tree's mirrors
 BIAS_UA = {1: 20, 2: 10}
 
+# starting point of each amplifier, the values of op_setup.inc
+# Without it ota1's operating point at ss_cold failed gmin and source stepping. Inner nodes
+# get plain numbers, which a stand-in without them only warns about.
+OTA_NODESETS = {
+    1: """.nodeset v(xota{copy}.x1)=0.622 v(xota{copy}.x2)=0.622 v(xota{copy}.cz1)=0.622 v(xota{copy}.cz2)=0.622
+.nodeset v(xota{copy}.cms)=0.540 v(xota{copy}.sl)=0.499 v(xota{copy}.cl)=0.565 v(xota{copy}.su)=0.009
+.nodeset v(xota{copy}.vs2)=1.077 v(xota{copy}.pdb)=1.08 v(cm{copy})={{0.48*vdd}} v(ib{copy})={{0.35*vdd}}""",
+    2: """.nodeset v(xota{copy}.x1)=0.635 v(xota{copy}.x2)=0.635 v(xota{copy}.z1)=0.635 v(xota{copy}.z2)=0.635
+.nodeset v(xota{copy}.vcas)=0.721 v(xota{copy}.bal)=0.550 v(xota{copy}.sl)=0.495 v(xota{copy}.cl)=0.592
+.nodeset v(xota{copy}.su)=0.003 v(xota{copy}.pdb)=1.08 v(cm{copy})={{0.49*vdd}} v(ib{copy})={{0.37*vdd}}""",
+}
+
 
 def amplifier(stage, signoff_header, netlist, code):
     """One amplifier in its load twice: driven at its gates, and driven by a current at its outputs."""
@@ -105,6 +117,7 @@ def amplifier(stage, signoff_header, netlist, code):
         wires = OTA_WIRES.format(copy=copy, out=out)
         copies.append(f"""xota{copy} g{copy}p g{copy}n {out}p {out}n ib{copy} vcm cm{copy} cm{copy} 0 vdd{copy} 0 ota{stage}
 iib{copy} vbias ib{copy} dc {BIAS_UA[stage]}u
+{OTA_NODESETS[stage].format(copy=copy)}
 vdd{copy} vdd{copy} 0 {{vdd}}
 {load}
 {wires}

@@ -12,6 +12,11 @@ The [datasheet](doc/datasheet.md) describes the filter for its users: ports, sou
                               vcm, ib1              |                 vcm, ib2                    (mixer input)
                                  ^                                       ^
                                  +------------ bias_tree <-- ibias (10 uA) ----+
+                       trim4..trim0 --> Cf, C2, C1 banks (break-before-make drive)   pd --> every block
+
+ txfilter_iq:  inp_i/inn_i --> txfilter_core (I) --> outp_i/outn_i
+               inp_q/inn_q --> txfilter_core (Q) --> outp_q/outn_q
+                               ^ ib1..ib4, vcm from one bias_tree; shared trim4..trim0 and pd
 ```
 
 ## Results
@@ -152,7 +157,7 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, KLay
 
 The last line of `signoff run` decides the state of the design. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`, and it is not a sign-off.
 
-Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-devices` lists the largest noise contributors at ss_hot, `make pairings` runs the corner pairings and the supply and temperature crossings that the five sign-off corners leave out, the trim bench and the headroom over the tone included, `make cm-step` runs the common-mode current step, `make dac-cm` finds the range of DAC common mode over which every headroom row, idle and over the tone, and the start-up hold at each corner, `make swing` finds the largest output swing at tt, ss_cold and ff_hot, `make record` runs the long GFSK and 8DPSK records through the model at every corner and reports the image bands and the error vector magnitude (`make record-plot` draws their spectrum), and `make iq-mismatch` draws the kit's resistor and capacitor mismatch for pairs of I and Q channels through the model and gives the expected I-Q gain and phase sigma at 1 and 2 MHz.
+Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-devices` lists the largest noise contributors at ss_hot, `make pairings` runs the corner pairings and the supply and temperature crossings that the five sign-off corners leave out, the trim bench and the headroom over the tone included, `make cm-step` runs the common-mode current step, `make dac-cm` finds the range of DAC common mode over which every headroom row, idle and over the tone, and the start-up hold at each corner, `make swing` finds the largest output swing at tt, ss_cold and ff_hot, `make record` runs the long GFSK and 8DPSK records through the model at every corner and reports the image bands and the error vector magnitude (`make record-plot` draws their spectrum), and `make iq-mismatch` draws the kit's resistor and capacitor mismatch for pairs of I and Q channels through the model and gives the expected I-Q gain and phase sigma at 1 and 2 MHz. CI runs a few benches only at the corners where their rows bind, to stay within its CPU budget: `make trim-corners` runs the 32-code trim sweep, `make iq-corners` the I/Q pair's 30 samples and `make loop-codes` the loop at codes 0 and 31 at all five corners.
 
 ## Repository
 

@@ -116,7 +116,17 @@ The trim bench (`signoff sim signoff/txfilter.toml trim`) steps all 32 codes at 
 
 Each bit is switched by an NMOS and a PMOS in parallel. At ss_cold (1.08 V, -40 C) a switch whose source sits 70 mV above VDD/2 has too little gate drive for a minimum-length NMOS, whose threshold with body effect is 0.54 V. At L 0.5 um the kit's reverse short-channel effect brings it to 0.40 V, so the NMOS is 0.5 um long. The PMOS (threshold about 0.55 V) carries the upper part of the swing. The widths hold on-resistance times the bit's capacitance under 0.5 ns at every corner over 200 mV either side of VDD/2 (row `trim_switch_ron_c`, bench `switch`). The Cf and C2 switches sit at the bottom plates on the OTA outputs, and every C1 unit is switched at both ends, so an off unit hangs on neither X node and Q stays at 1. An off unit is shorted across itself by small NMOS devices and held on a virtual ground: a Cf or C2 unit on its own top plate, and each C1 bit in two groups, one on each of ota2's virtual grounds. Its plates therefore sit at the common mode at low impedance, not on the shared vcm, the off switches have no voltage across them to leak through, and the X nodes' common mode moves by less than 5 mV between codes 0 and 31 (row `trim_switch_x_cm`). Each bit has its own break-before-make drive: the parking devices turn on only once both switches of the bit are off, and the switches only once the parking devices are off. The switch gates swing in 30 to 100 ns, slowly on purpose, so that the switches' channel charge does not kick the X nodes. The -3 dB frequency of every code at tt is tabled in the [row tables](datasheet_rows.md).
 
-You can change the code while the filter runs. A step puts a differential glitch on the output, because the units that turn on start uncharged, and the filter then settles to the tone at its new phase. The code-step bench (`signoff sim signoff/txfilter.toml trim_step`) steps the code from 13 to 0, 0 to 31 and 31 to 13 during a full-scale 1 MHz tone. Over the five corners the X nodes' and both virtual grounds' common modes stay within 100 mV of their idle values, the output is back within 5 mV of the settled tone within 0.5 us of each step, and nothing latches (rows `trim_step_*`). If your system cannot take a glitch of up to about 140 mV for 0.5 us, change the code while the DAC is idle.
+You can change the code while the filter runs. A step puts a differential glitch on the output, because the units that turn on start uncharged, and the filter then settles to the tone at its new phase. The code-step bench (`signoff sim signoff/txfilter.toml trim_step`) steps the code from 13 to 0, 0 to 31 and 31 to 13 during a full-scale 1 MHz tone, and the clean-clone sign-off run of commit f8d20f8 reads:
+
+| Corner | X nodes' common mode (mV) | Virtual grounds' common mode, ota1 / ota2 (mV) | Peak supply current (mA) | Largest glitch (mV) | Slowest recovery to 5 mV (us) | Tails after the steps (uA) |
+|---|---|---|---|---|---|---|
+| tt | 24.6 | 7.8 / 11.6 | 2.98 | 120 | 0.43 | 193.4 / 203.4 |
+| ss_cold | 21.9 | 4.4 / 8.7 | 2.61 | 137 | 0.34 | 185.2 / 198.9 |
+| ss_hot | 15.1 | 5.6 / 8.1 | 2.69 | 142 | 0.37 | 188.0 / 199.8 |
+| ff_cold | 39.1 | 10.2 / 15.9 | 3.47 | 97 | 0.21 | 201.0 / 209.1 |
+| ff_hot | 22.8 | 11.3 / 17.8 | 3.55 | 100 | 0.33 | 214.2 / 213.5 |
+
+The common modes are excursions from their idle values under the tone, against 100 mV, and the recovery holds 0.5 us (rows `trim_step_*`). After the last step the tone's amplitude is within 0.015 dB of its amplitude before the steps and both differential outputs' DC parts within 1.2 mV. The code may change at any time while the filter runs. If your system cannot take a glitch of up to about 140 mV that settles within 0.5 us, change the code while the DAC is idle or in power-down.
 
 The loop margins hold at codes 0 and 31 as well: at least 75.0 deg in differential mode (ota1, code 31, ff_hot) and 73.7 deg in common mode (ota2, code 0, ff_cold) over the five corners, in the same run (rows `pm_*_trim`).
 
@@ -305,12 +315,12 @@ Widths are the total over all fingers, and every MOS device is an sg13_lv device
 
 | ota1 device | Type | W / L (um) | Fingers | m | Purpose and reason |
 |---|---|---|---|---|---|
-| mb | NMOS | 20 / 2 | 4 | 1 | bias reference for the 10 uA from bias_tree, L 2 um like every copy to keep the DIBL small |
-| mq | NMOS | 24 / 0.5 | 3 | 1 | near the pair's current density, holds mb's drain at the tail voltage at ss_cold, so that m0 copies mb at the same VDS |
-| m0 | NMOS | 370 / 2 | 74 | 1 | tail, 18.5 times mb, 186 to 215 uA over the corners |
-| m1, m2 | NMOS | 200 / 0.5 | 20 | 1 | input pair, gm/ID 25 at tt, whose VGS lowers the tail at 85 C, 100 um2 each for offset |
+| mb | NMOS | 40 / 2 | 8 | 1 | bias reference for the 20 uA from bias_tree, L 2 um like every copy to keep the DIBL small, wide so that the tail's mismatch sigma is 0.9 % at ss_cold |
+| mq | NMOS | 48 / 0.5 | 6 | 1 | near the pair's current density, holds mb's drain at the tail voltage at ss_cold, so that m0 copies mb at the same VDS |
+| m0 | NMOS | 370 / 2 | 74 | 1 | tail, 9.25 times mb, 185 to 214 uA over the corners (offset samples) |
+| m1, m2 | NMOS | 200 / 0.5 | 20 | 1 | input pair, whose VGS lowers the tail at 85 C, 100 um2 each for offset |
 | m11, m12 | NMOS | 240 / 1 | 24 | 1 | input cascodes, wide for a low saturation voltage at 85 C |
-| mk1 | NMOS | 10.4 / 2 | 2 | 1 | cascode bias current, 0.52 times mb, sets the split between pair and cascode |
+| mk1 | NMOS | 10.4 / 2 | 2 | 1 | cascode bias current, 0.26 times mb, sets the split between pair and cascode |
 | mk2, mk3 | PMOS | 4 / 2 | 1 | 1 | mirror that feeds the cascode bias stack |
 | mk4 | NMOS | 3 / 1 | 1 | 1 | cascode bias diode at five times the density of m11 |
 | rk | rppd | 0.5 / 30 | | 1 | about 15.6 kohm in series with mk4, so that the cascode gate sits a diode and a resistor drop above the tail |
@@ -320,13 +330,13 @@ Widths are the total over all fingers, and every MOS device is an sg13_lv device
 | m17 | PMOS | 24 / 0.5 | 3 | 1 | diode that m9 and m10 copy |
 | m9, m10 | PMOS | 24 / 0.5 | 3 | 1 | common-mode loads, return the summed current to x1 and x2 |
 | m5, m6 | PMOS | 1800 / 0.2 | 200 | 1 | second stage in weak inversion, wide for a low source-gate drop that keeps x1 high |
-| hd | PMOS | 600 / 0.13 | 60 | 1 | header between vdd and the second stage with m13, m14 and mr1, open in power-down so that the wide second stage does not leak, 2.0 to 3.3 mV at idle |
-| m7, m8 | NMOS | 560 / 2 | 112 | 1 | second-stage current sinks, 28 times mb, 327 to 353 uA over the corners |
+| hd | PMOS | 600 / 0.13 | 60 | 1 | header between vdd and the second stage with m13, m14 and mr1, open in power-down so that the wide second stage does not leak |
+| m7, m8 | NMOS | 560 / 2 | 112 | 1 | second-stage current sinks, 14 times mb |
 | mz1, mz2 | PMOS | 288 / 0.2 | 36 | 1 | triode nulling resistors, 12 times mr2 |
 | mr1 | PMOS | 42 / 0.2 | 6 | 1 | replica of m5 at 10 uA, 1.3 times m5's density so that mz gets mr2's drive at ss_cold |
 | mr2 | PMOS | 24 / 0.2 | 3 | 1 | replica of mz that sets its gate |
-| mr3 | NMOS | 20 / 2 | 4 | 1 | 10 uA into the replica |
-| mc0 | NMOS | 160 / 2 | 32 | 1 | CMFB tail, 8 times mb |
+| mr3 | NMOS | 20 / 2 | 4 | 1 | 10 uA into the replica, half of mb |
+| mc0 | NMOS | 160 / 2 | 32 | 1 | CMFB tail, 4 times mb |
 | mc1, mc5 | NMOS | 40 / 0.5 | 4 | 1 | CMFB sense of the virtual grounds inp and inn, in weak inversion for tail headroom at ss_cold |
 | mc2 | NMOS | 80 / 0.5 | 8 | 1 | CMFB reference side on vcm, as mc1 and mc5 together |
 | mc3, mc4 | PMOS | 45 / 1 | 5 | 1 | CMFB diode loads, cmo drives m3 and m4 |
@@ -339,7 +349,7 @@ Widths are the total over all fingers, and every MOS device is an sg13_lv device
 | mb | NMOS | 16.8 / 5 | 2 | 1 | bias reference for the 10 uA from bias_tree |
 | mq | NMOS | 30 / 1 | 3 | 1 | holds mb's drain near the tail voltage at ss_cold, in triode at the other corners |
 | m0 | NMOS | 16.8 / 5 | 2 | 20 | tail, 20 times mb, L 5 um for a low saturation voltage at ss_cold |
-| m1, m2 | NMOS | 200 / 1 | 20 | 1 | input pair, gm/ID 22 at tt, whose VGS lowers the tail at 85 C |
+| m1, m2 | NMOS | 200 / 1 | 20 | 1 | input pair, whose VGS lowers the tail at 85 C |
 | m11, m12 | NMOS | 240 / 1 | 24 | 1 | input cascodes, wide for a low saturation voltage at 85 C |
 | mk4 | NMOS | 4 / 2 | 1 | 1 | cascode bias diode, in series with rk |
 | rk | rppd | 0.5 / 29 | | 1 | about 15 kohm, whose drop does not move with temperature, so the pair keeps its margin from ss_cold to ss_hot |
@@ -363,7 +373,7 @@ Widths are the total over all fingers, and every MOS device is an sg13_lv device
 | m19 | PMOS | 2 / 0.2 | 1 | 1 | start-up pull-up, a twentieth of mr1 |
 | m20, m21 | NMOS | 1 / 1 | 1 | 1 | pull x1 and x2 down while the outputs sit near ground, off in normal operation |
 
-bias_tree sinks the 10 uA from ibias in a self-cascode NMOS diode (mn0 40/1 um over mn2 4/8 um) and mirrors it through an identical pair into a PMOS diode mp0 (32/4 um), which sends 10 uA to each OTA through mp1 and mp2. Two more copies, mp3 and mp4, feed the second channel of the I/Q pair, and a single filter leaves them on vdd, where they carry no current. The self-cascode keeps the mirror from gaining current through DIBL when its output sits far above the diode.
+bias_tree sinks the 10 uA from ibias in a self-cascode NMOS diode (mn0 40/1 um over mn2 4/8 um) and mirrors it through an identical pair into a PMOS diode mp0 (32/4 um), which sends 20 uA to ota1 through mp1 (twice as wide) and 10 uA to ota2 through mp2. ota1's reference takes twice the current in twice the width, so that its tail matches to 0.9 % sigma at ss_cold. Two more copies, mp3 (as mp1) and mp4 (as mp2), feed the second channel of the I/Q pair, and a single filter leaves them on vdd, where they carry no current. The self-cascode keeps the mirror from gaining current through DIBL when its output sits far above the diode.
 
 ### Resistors and capacitors
 
