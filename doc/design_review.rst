@@ -520,9 +520,14 @@ P5. What is still unmet stands on the pending list with its figure.
        corners, and the rows of the DAC's shift under the tone run at the
        slow corners, with every corner in ``make dac-cm``.
      - The CPU time that ``.ci/run`` prints, and each bench's CPU minutes
-       in the run records. The I/Q pair's bench adds about 19 CPU s a
-       sample (about 48 CPU minutes over its 150 runs), which the budget
-       does not hold yet (run records).
+       in the run records. For the trim drive, the code steps and the I/Q
+       pair, the start-up and power-down transients take steps of up to
+       20 ns, the code-step, HD3 and pd pulse benches are driven by a plain
+       sine in place of the DAC's 50 MS/s steps, the 32-code trim sweep
+       runs at tt, ss_cold and ff_hot, the pair's samples at ss_cold and
+       ff_hot and the loop at codes 0 and 31 at ff_cold and ff_hot, with
+       every corner in ``make trim-corners``, ``make iq-corners`` and
+       ``make loop-codes`` (run records).
    * - P5
      - At the first I/Q sigma budgets 44 % of 30-sample sets have a worst
        sample under 40 dB of sideband suppression.

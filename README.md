@@ -21,76 +21,60 @@ The [datasheet](doc/datasheet.md) describes the filter for its users: ports, sou
 
 ## Results
 
-Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit 7da13ab (2026-12-20), which ended SIGNOFF PASS for both configurations: all 129 row items met at every corner and all four planted faults caught, in 185.2 CPU minutes for the whole of `.ci/run`. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads, at the untrimmed code 13 with pd low. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
+Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit f8d20f8 (2026-12-20). ota2's own configuration ended SIGNOFF PASS. The filter's ended SIGNOFF ERROR, because the model bench's open-loop deck of ota1 found no operating point at ss_cold after ota1's reference went to 20 uA, so its three rows had no value there. Every other row item was met at every corner where it runs. The commits after f8d20f8 start that deck from the benches' operating point (the model bench then meets its rows at ss_cold) and change documents only. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads, at the untrimmed code 13 with pd low. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
-| -3 dB frequency | 3 to 6 MHz | 4.24 MHz | 3.45 MHz | ss_hot | met |
-| Attenuation at 50 MHz | at least 48 dB | 63.9 dB | 58.4 dB | ff_cold | met |
-| Input-referred noise at 1 MHz | at most 40 nV/rtHz | 29.7 | 35.5 | ss_hot | met |
-| Input-referred noise at 1 MHz, goal | at most 25 nV/rtHz | 29.7 | 35.5 | ss_hot | missed (stretch) |
-| Output offset sigma, 30 samples | at most 8 mV | 1.64 mV | 1.66 mV | ff_hot | met |
-| DM phase margin, ota1 | at least 55 deg | 81.2 | 77.5 | ff_hot | met |
-| DM phase margin, ota2 | at least 55 deg | 95.5 | 90.2 | ff_cold | met |
-| CM phase margin, ota1 | at least 50 deg | 80.0 | 75.5 | ff_cold | met |
-| CM phase margin, ota2 | at least 50 deg | 82.6 | 79.8 | ff_cold | met |
-| Start-up from a 1 us supply ramp | at most 5 us | 1.88 us | 2.48 us | ss_cold | met |
-| Supply power | at most 4 mW at tt | 2.96 mW | | tt | met |
-| Gain of a 1 MHz DAC tone | -0.5 to 0.5 dB at tt | +0.04 dB | | tt | met |
-| 49 MHz image below the tone | at least 48 dB | 63.7 dB | 57.8 dB | ff_cold | met |
-| HD3, 800 mVpp, 500 kHz | at most -55 dBc | -59.2 dBc | -56.6 dBc | ss_hot | met (stretch) |
-| Model against transistors, -3 dB | at most 5 % | 0.23 % | 0.50 % | ss_cold | met |
+| -3 dB frequency | 3 to 6 MHz | 4.24 MHz | 3.44 MHz | ss_hot | met |
+| Attenuation at 50 MHz | at least 48 dB | 61.6 dB | 56.4 dB | ff_hot | met |
+| Input-referred noise at 1 MHz | at most 40 nV/rtHz | 29.4 | 35.0 | ss_hot | met |
+| Input-referred noise at 1 MHz, goal | at most 25 nV/rtHz | 29.4 | 35.0 | ss_hot | missed (stretch) |
+| Output offset sigma, 30 samples | at most 8 mV | 1.34 mV | 1.36 mV | ss_hot | met |
+| DM phase margin, ota1 | at least 55 deg | 85.1 | 80.3 | ff_hot | met |
+| DM phase margin, ota2 | at least 55 deg | 94.9 | 89.3 | ff_cold | met |
+| CM phase margin, ota1 | at least 50 deg | 83.8 | 77.9 | ff_cold | met |
+| CM phase margin, ota2 | at least 50 deg | 83.8 | 79.2 | ff_cold | met |
+| Start-up from a 1 us supply ramp | at most 5 us | 1.90 us | 2.50 us | ss_cold | met |
+| Supply power | at most 4 mW at tt | 2.97 mW | | tt | met |
+| Gain of a 1 MHz DAC tone | -0.5 to 0.5 dB at tt | -0.04 dB | | tt | met |
+| 49 MHz image below the tone | at least 48 dB | 62.5 dB | 56.7 dB | ff_cold | met |
+| HD3, 800 mVpp, 500 kHz | at most -55 dBc | -59.5 dBc | -57.1 dBc | ff_hot | met (stretch) |
+| Model against transistors, -3 dB | at most 5 % | 0.23 % | 0.47 % | ss_hot (ss_cold not run) | met where run |
 
-The project adds rows of its own, all met at every corner in the same run:
+The project adds rows of its own. Those of the trim and the I/Q pair are below; the others are listed with their worst figures in the datasheet's [row tables](doc/datasheet_rows.md), all met in the same run.
 
 | Rows | Worst figure | At |
 |---|---|---|
-| Headroom of tails, CMFB tails, pairs and cascodes, idle, at least 50 mV | 61.1 mV (ota2's tail) | ss_cold |
-| The same over a full-scale 500 kHz tone (hd3 bench), at least 50 mV | 58.7 mV (ota2's cascode) | ss_hot |
-| The same with the DAC common mode 50 mV either side of VDD/2, at the slow corners | 56.5 mV (ota2's tail, +50 mV) | ss_cold |
-| Open-loop gain of each OTA in place, at least 50 dB | 50.9 dB (ota1) | ff_hot |
-| The same in each of 30 mismatch samples (offset bench) | 50.8 dB (ota1) | ff_hot |
-| Phase of each return ratio at 10 kHz, within 45 deg of 0 | -18.0 deg (ota1, DM) | ss_cold |
-| Largest gain of the input common-mode loop with the CMFB open, at most 0 dB | -3.1 dB (ota2) | ss_cold |
-| Start-up with the DAC common mode 100 mV either side of VDD/2, at most 5 us | 2.49 us | ss_cold |
-| Start-up with the DAC at ground through the supply ramp, from its switch-on | 1.13 us | ss_hot |
-| Tail currents at the end of every start-up run, 180 to 220 uA | 184.4 and 214.9 uA (ota1, DAC 100 mV low and high) | ss_cold, ff_hot |
-| Supply power at the end of start-up, above what the filter draws with either OTA off (2.0, 2.3 and 2.7 mW at 1.08, 1.2 and 1.32 V) | 2.50 mW | ss_cold |
-| Differential outputs of both OTAs at every operating point and after start-up, within 30 mV | 25.3 mV (ota1, tran bench, whose operating point holds the DAC's first sample) | ss_hot |
-| Output common modes at every operating point and in 30 samples, within 30 mV of VDD/2 | 16.6 mV (ota2, offset sample) | ss_cold |
-| Tail currents at every operating point and in 30 samples, 180 to 220 uA | 180.8 and 219.3 uA (ota1, offset samples) | ss_cold, ff_hot |
-| Trim error at the best code, within 1.5 % of 4.24 MHz | 0.68 % | ff_hot |
-| Trim code order, -3 dB frequency falls with every step, and from code 15 to 16 alone | monotonic | every corner |
-| 50 MHz attenuation within 3 codes of the best, at least 48 dB | 60.1 dB | ff_hot |
-| Switch on-resistance times bit capacitance, at most 0.5 ns | 0.38 ns | ss_cold |
-| Phase margins at trim codes 0 and 31, DM 55 deg, CM 50 deg | 75.0 deg (ota1 DM, code 31), 73.7 deg (ota2 CM, code 0) | ff_hot, ff_cold |
-| Model's best trim code against the transistors', within one code | 1 code | ff_hot |
-| Model against transistors in attenuation at 100 to 200 MHz, at most 6 dB | 4.1 dB | ss_cold |
-| Power-down current from vdd, ibias and the DAC, at most 1 uA at tt and 10 uA elsewhere | 0.23 uA (tt), 8.59 uA | ff_hot |
-| Wake-up from power-down and start with pd held through the supply ramp, at most 5 us | 1.88 us | ss_cold |
-| Filter outputs in power-down with the DAC left at its common mode, at most 50 mV | 0.79 mV | ff_hot |
-| Change of the 1 MHz tone gain across a 2 us pd pulse, at most 0.1 dB (ss_cold and ff_hot) | 1e-5 dB | ss_cold |
+| Passband peaking at codes 13, 0 and 31, at most 0.2 dB | 0.106, 0.039 and 0.169 dB | ff_hot |
+| Code 13 within 0.5 % of 4.24 MHz at tt | 4.237 MHz | tt |
+| Trim error at the best code, within 1.5 % of 4.24 MHz (tt, ss_cold, ff_hot) | 0.82 % | ss_cold |
+| Trim code order, -3 dB frequency falls with every step, and from code 15 to 16 alone | monotonic | every corner run |
+| 50 MHz attenuation within 3 codes of the best, at least 48 dB | 58.7 dB | ff_hot |
+| Switch on-resistance times bit capacitance over 200 mV either side of VDD/2, at most 0.5 ns | 0.42 ns | ss_cold |
+| X nodes' common mode from code 0 to 31, within 5 mV | 0.02 mV | ff_hot |
+| Code steps 13 to 0, 0 to 31 and 31 to 13 under a full-scale tone: common modes within 100 mV | 39.1 mV (X nodes) | ff_cold |
+| The same: recovery to 5 mV within 0.5 us | 0.43 us | tt |
+| Phase margins at trim codes 0 and 31 (ff_cold and ff_hot), DM 55 deg, CM 50 deg | 75.0 deg (ota1 DM, code 31), 74.6 deg (ota1 CM, code 31) | ff_hot, ff_cold |
+| Tails at every trim code and after the code steps, 180 to 220 uA | 185.2 and 214.2 uA | ss_cold, ff_hot |
+| Open-loop gain of each OTA in 30 mismatch samples, at least 50 dB | 50.7 dB (ota1) | ff_hot |
+| Tail currents in 30 samples, 180 to 220 uA | 182.6 and 218.0 uA (ota1) | ss_cold, ff_hot |
+| Power-down current from vdd, ibias and the DAC, at most 1 uA at tt and 10 uA elsewhere | 0.34 uA (tt), 8.72 uA | ff_hot |
+| Wake-up from power-down, at most 5 us | 1.89 us | ss_cold |
 
-Each OTA's CMFB holds its virtual grounds at vcm, so the filter's output common mode follows the DAC's: a DAC common mode 50 mV above VDD/2 puts the outputs 50 mV above it, and the input stages see none of it. The DAC-side 49 MHz image reads -33.84 dB at every corner, against the zero-order-hold value of -33.8 dB. At the twelve pairings that the sign-off corners leave out every headroom row also holds over the tone, except ota2's cascode at fs_hot (30.2 mV), which is on the pending list, and at every corner every headroom row, idle and over the tone, and the start-up hold for a DAC common mode from 100 mV below to 100 mV above VDD/2 (`make dac-cm`, run records).
+The I/Q pair (`txfilter_iq`) has its rows on two benches. CI runs the `iq` bench's 30 mismatch samples at ss_cold and ff_hot, where the pair's tails bind, and `make iq-corners` runs them at every corner (run records). In the same run:
 
-The filter capacitors are trimmed by a 5-bit code on pins trim4 to trim0 (code 13 untrimmed), which scales Cf, C2 and C1 together from 0.76 to 1.33 of nominal in steps of 1.85 %. The best codes in that run are 13 (tt), 5 (ss_cold), 3 (ss_hot), 26 (ff_cold) and 23 (ff_hot). The switches are NMOS (L 0.5 um, for its lower threshold with body effect at ss_cold) and PMOS devices in parallel, at the bottom plates of Cf and C2 on the OTA outputs and at both ends of every C1 unit. Each off unit is shorted across itself and held on a virtual ground, and each bit has a break-before-make drive, so the code can change while the filter runs. The [datasheet](doc/datasheet.md) gives the trim by corner and the switch choice, and its [row tables](doc/datasheet_rows.md) list the -3 dB frequency of every code at tt.
-
-Pin pd (high for power-down) ties every bias node to the rail that turns its devices off, cuts the vcm divider, opens ota1's second-stage header, turns every trim switch off and clamps ota1's and the filter's outputs to vss. In power-down you must stop the bias current and hold the DAC's outputs at vss. The filter wakes up within 1.9 us of pd falling at every corner. The datasheet lists the state of every node.
-
-The I/Q pair (`txfilter_iq`) has rows of its own on two benches, which were not in that run. The `iq` bench runs the offset bench's 30 samples at every corner in a deck of its own, and the `iq_power` bench runs at tt. In `signoff sim` runs on commit d1d0517, with ota2 extracted, they read:
-
-| Rows | Limit | Worst figure | At |
+| Rows | Limit | ss_cold | ff_hot |
 |---|---|---|---|
-| I over Q gain, sigma, 1 and 2 MHz (`iq_gain_1m`, `iq_gain_2m`) | at most 0.05 dB | 0.030 dB | every corner |
-| I less Q phase, sigma, 1 and 2 MHz (`iq_phase_1m`, `iq_phase_2m`) | at most 0.3 deg | 0.156 deg (2 MHz) | ss_hot |
-| Sideband suppression, every sample (`iq_sbs_1m`, `iq_sbs_2m`) | at least 40 dB | 47.4 dB (2 MHz) | ss_cold |
-| Crosstalk at 1 MHz each way, every sample (`iq_xtalk_iq`, `iq_xtalk_qi`) | at least 60 dB | 125.2 dB | ff_cold |
-| Tails of the pair's four OTAs (`iq_op_tail_low`, `iq_op_tail_high`) | 180 to 220 uA | 179.45 uA (missed) and 219.51 uA | ss_cold, ff_hot |
-| Differential outputs and output common modes (`iq_op_dm`, `iq_op_cm`) | at most 30 mV | 3.9 and 20.3 mV | ss_cold |
-| Supply power of both channels (`iq_power`) | at most 6.5 mW at tt | 5.90 mW | tt |
-| Power-down current of the pair (`iq_pd_current`) | at most 2 uA at tt | 0.47 uA | tt |
+| I over Q gain, sigma, 1 and 2 MHz (`iq_gain_1m`, `iq_gain_2m`) | at most 0.05 dB | 0.031 / 0.028 dB | 0.031 / 0.030 dB |
+| I less Q phase, sigma, 1 and 2 MHz (`iq_phase_1m`, `iq_phase_2m`) | at most 0.3 deg | 0.056 / 0.123 deg | 0.040 / 0.084 deg |
+| Sideband suppression, every sample (`iq_sbs_1m`, `iq_sbs_2m`) | at least 40 dB | 48.6 / 47.7 dB | 48.5 / 48.7 dB |
+| Crosstalk at 1 MHz each way, every sample (`iq_xtalk_iq`, `iq_xtalk_qi`) | at least 60 dB | 127.5 dB | 129.7 dB |
+| Tails of the pair's four OTAs (`iq_op_tail_low`, `iq_op_tail_high`) | 180 to 220 uA | 181.7 uA | 218.0 uA |
+| Differential outputs and output common modes (`iq_op_dm`, `iq_op_cm`) | at most 30 mV | 3.5 and 18.7 mV | 3.6 and 22.9 mV |
 
-The low tail is the Q channel's ota1 in sample 9 at ss_cold. The `iq` bench withholds the mismatch figures of a sample whose tails leave their window, so the gain, phase, suppression and crosstalk rows fail at ss_cold, although that sample's own figures lie within the table's. The datasheet's I/Q section gives the figures by corner, and its limitations say what the tail needs.
+At tt both channels draw 5.92 mW (`iq_power`, at most 6.5 mW) and 0.68 uA in power-down from vdd, the ibias pin and both DACs (`iq_pd_current`, at most 2 uA).
+
+Each OTA's CMFB holds its virtual grounds at vcm, so the filter's output common mode follows the DAC's. The filter capacitors are trimmed by a 5-bit code on pins trim4 to trim0 (code 13 untrimmed), which scales Cf, C2 and C1 together from 0.76 to 1.33 of nominal in steps of 1.85 %. C1's unit is 0.87 of the others, because the switches and the plates add about that much on the X nodes, which keeps the response Butterworth at every code. Each off unit is shorted across itself and held on a virtual ground, and each bit has a break-before-make drive, so the code can change while the filter runs. Pin pd (high for power-down) ties every bias node to the rail that turns its devices off, turns every trim switch off and clamps ota1's and the filter's outputs to vss. In power-down you must stop the bias current and hold the DAC's outputs at vss. The [datasheet](doc/datasheet.md) gives the details.
 
 Every open item, with its best figure and reason, is listed in `signoff/pending`, which CI prints.
 
