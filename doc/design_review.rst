@@ -527,7 +527,11 @@ P5. What is still unmet stands on the pending list with its figure.
        runs at tt, ss_cold and ff_hot, the pair's samples at ss_cold and
        ff_hot and the loop at codes 0 and 31 at ff_cold and ff_hot, with
        every corner in ``make trim-corners``, ``make iq-corners`` and
-       ``make loop-codes`` (run records).
+       ``make loop-codes`` (run records). The clean-clone run of commit
+       f8d20f8 still took 262.7 CPU minutes, against the 200 of the budget:
+       the pair's samples (46 minutes), the model bench (40) and the offset
+       samples (39) lead, and every run took about twice its CPU time alone
+       with eight runs at once. The budget is not met.
    * - P5
      - At the first I/Q sigma budgets 44 % of 30-sample sets have a worst
        sample under 40 dB of sideband suppression.

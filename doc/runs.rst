@@ -2433,3 +2433,99 @@ on the commit that made the change (a03b905, before it was committed), reads:
 The model bench at tt on commit 823a11b meets its rows (the model 0.23 % from
 the transistors' -3 dB frequency, best codes equal, 3.15 dB in attenuation at
 100 to 200 MHz).
+
+Clean-clone run of commit f8d20f8
+---------------------------------
+
+Command: ``.ci/run`` in a clean clone of commit f8d20f8 (2026-12-20), with an
+empty HOME, on a machine with 8 cores and, for part of the run, three niced
+record runs beside it. ota2's configuration ended SIGNOFF PASS. The filter's
+ended SIGNOFF FAIL: 161 of 164 spec items passed and the four planted faults
+were caught, but the model bench's open-loop deck of ota1 found no operating
+point at ss_cold (gmin and source stepping failed after ota1's reference went
+to 20 uA, and the transient fallback left ota1's output common mode 167 mV
+low), so ``model_f3db``, ``model_atten_high`` and ``model_best_code`` had no
+value there. ``.ci/run`` printed a CPU time of 262.7 minutes, against its
+budget of 200.
+
+Each bench's share below is the sum over its runs of the time from the first
+to the last file of the run, with eight runs at once, which adds up to the
+CPU time within a few minutes. The planted faults took 16.1 minutes, 10.6 of
+them the C2 fault's model run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - iq (30 samples at ss_cold and ff_hot)
+     - 60
+     - 46.0
+   * - model
+     - 5
+     - 40.3
+   * - offset (30 samples at each corner)
+     - 150
+     - 38.7
+   * - tran
+     - 5
+     - 23.8
+   * - loop (code 13 at each corner, codes 0 and 31 at ff_cold and ff_hot)
+     - 9
+     - 23.3
+   * - trim (tt, ss_cold, ff_hot)
+     - 3
+     - 17.2
+   * - startup
+     - 20
+     - 13.4
+   * - pd
+     - 10
+     - 11.5
+   * - trim_step
+     - 5
+     - 5.9
+   * - ac (codes 13, 0 and 31)
+     - 15
+     - 5.3
+   * - hd3
+     - 9
+     - 5.2
+   * - pd_pulse
+     - 2
+     - 3.7
+   * - trim_msb
+     - 5
+     - 3.2
+   * - switch
+     - 5
+     - 2.7
+   * - noise
+     - 5
+     - 2.2
+   * - iq_power
+     - 1
+     - 1.5
+   * - headroom
+     - 5
+     - 0.9
+
+Each run took about twice the CPU time that the same bench took alone on the
+machine (for example one offset sample 15.5 s against about 8 s, and one iq
+sample 46 s against about 14 s), so the estimates of the cuts, made from runs
+alone, fell short. The model bench at ss_cold, rerun alone with its decks
+started from the benches' operating point (commit 36c23d0, ``signoff sim
+signoff/txfilter.toml model --corner ss_cold``), meets ``model_f3db`` (0.53 %)
+and ``model_best_code`` (0 codes) and misses ``model_atten_high`` with
+6.17 dB against 6 dB, which is on the pending list.
+
+``make trim-corners`` on commit f8d20f8, niced beside that run, finished at
+ff_cold (best code 27, 4.254 MHz, 0.32 %, steps 1.36 to 2.33 %, 60.4 dB) and
+ff_hot (the same figures as the sign-off run). Its runs at tt, ss_cold and
+ss_hot passed the sign-off's 30 minutes a run and were stopped, and the
+``iq-corners`` and ``loop-codes`` records were stopped before they finished,
+to leave the machine to the next clean-clone run. The I/Q pair at every
+corner is recorded above on commit d1d0517 (before ota1's wider reference and
+the recentred ratios), and the loop at codes 0 and 31 at tt, ss_cold and
+ff_hot on commit 95248dc (before the recentred ratios).

@@ -21,7 +21,7 @@ The [datasheet](doc/datasheet.md) describes the filter for its users: ports, sou
 
 ## Results
 
-Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit f8d20f8 (2026-12-20). ota2's own configuration ended SIGNOFF PASS. The filter's ended SIGNOFF ERROR, because the model bench's open-loop deck of ota1 found no operating point at ss_cold after ota1's reference went to 20 uA, so its three rows had no value there. Every other row item was met at every corner where it runs. The commits after f8d20f8 start that deck from the benches' operating point (the model bench then meets its rows at ss_cold) and change documents only. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads, at the untrimmed code 13 with pd low. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
+Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit f8d20f8 (2026-12-20). ota2's own configuration ended SIGNOFF PASS. The filter's ended SIGNOFF ERROR, because the model bench's open-loop deck of ota1 found no operating point at ss_cold after ota1's reference went to 20 uA, so its three rows had no value there. Every other row item was met at every corner where it runs. The commits after f8d20f8 start that deck from the benches' operating point, after which the model bench at ss_cold meets two of its rows and misses `model_atten_high` (6.17 dB against 6, on the pending list), and change documents and the pending list only. `.ci/run` printed a CPU time of 262.7 minutes, over its budget of 200 (run records). ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads, at the untrimmed code 13 with pd low. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` r
 | Gain of a 1 MHz DAC tone | -0.5 to 0.5 dB at tt | -0.04 dB | | tt | met |
 | 49 MHz image below the tone | at least 48 dB | 62.5 dB | 56.7 dB | ff_cold | met |
 | HD3, 800 mVpp, 500 kHz | at most -55 dBc | -59.5 dBc | -57.1 dBc | ff_hot | met (stretch) |
-| Model against transistors, -3 dB | at most 5 % | 0.23 % | 0.47 % | ss_hot (ss_cold not run) | met where run |
+| Model against transistors, -3 dB | at most 5 % | 0.23 % | 0.53 % | ss_cold (rerun alone) | met |
 
 The project adds rows of its own. Those of the trim and the I/Q pair are below; the others are listed with their worst figures in the datasheet's [row tables](doc/datasheet_rows.md), all met in the same run.
 

@@ -104,13 +104,14 @@ Every return ratio starts as a negative loop, with its phase at 10 kHz within 18
 
 You set the -3 dB frequency with the five trim pins, a static CMOS code from trim4 (MSB) to trim0. Every filter capacitor (Cf, C2 and C1) follows the same code, so the corner moves without changing Q. Code k connects (41 + k)/54 of the nominal capacitance, 0.759 at code 0 to 1.333 at code 31 in steps of 1.85 %, and code 13 is the untrimmed state that the specification's rows are judged at. The -3 dB frequency falls with every code step. The code is not stored in the filter, so you must hold the pins at the rails.
 
-The trim bench (`signoff sim signoff/txfilter.toml trim`) steps all 32 codes at a corner. CI runs it at tt, ss_cold and ff_hot, and `make trim-corners` at all five. The clean-clone sign-off run of commit f8d20f8 gives, with ota2 extracted:
+The trim bench (`signoff sim signoff/txfilter.toml trim`) steps all 32 codes at a corner. CI runs it at tt, ss_cold and ff_hot, and `make trim-corners` at all five. The clean-clone sign-off run of commit f8d20f8 gives, with ota2 extracted, and `make trim-corners` on the same circuits adds ff_cold (its runs at tt, ss_cold and ss_hot did not finish within the sign-off's 30 minutes a run on a busy machine, and ss_hot was not run again):
 
 | Corner | Untrimmed (MHz) | Best code | At best code (MHz) | Error (%) | Step (%) | Worst 50 MHz attenuation within 3 codes of the best (dB) |
 |---|---|---|---|---|---|---|
 | tt | 4.237 | 13 | 4.237 | 0.07 | 1.34 to 2.28 | 60.6 |
 | ss_cold | 3.600 | 5 | 4.205 | 0.82 | 1.34 to 2.32 | 62.7 |
 | ff_hot | 5.077 | 24 | 4.253 | 0.31 | 1.33 to 2.26 | 58.7 |
+| ff_cold (record) | 5.330 | 27 | 4.254 | 0.32 | 1.36 to 2.33 | 60.4 |
 
 The switches and the parked plates add capacitance to the X nodes that grows with the code, which raised the biquad's Q. C1's unit is therefore 0.87 of the others (`shunt_ratio` in cap_array), taken from the model with the plate capacitances that the model bench measures, and the predistortion of every capacitor (0.931) puts code 13 on 4.237 MHz at tt. The passband peaking above the gain at 10 kHz is at most 0.106 dB at code 13, 0.039 dB at code 0 and 0.169 dB at code 31, each at ff_hot, in the same run (rows `peak_untrimmed` and `peak_trim_ends`, at most 0.2 dB, from the `ac` bench at every corner). The slow corners droop by a few thousandths of a dB instead.
 
