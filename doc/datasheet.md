@@ -89,16 +89,16 @@ The plot shows the gain from the DAC EMF at the five corners, from `make plots`,
 
 ### Stability
 
-Both OTAs are stable in differential and in common mode at every corner. The loop testbench breaks each loop at the OTA input gates (differential mode) and between the CMFB diode and the load gates (common mode), and combines a voltage and a current injection at each break. The clean-clone run on commit 7da13ab gives these ranges over the five corners at code 13.
+Both OTAs are stable in differential and in common mode at every corner. The loop testbench breaks each loop at the OTA input gates (differential mode) and between the CMFB diode and the load gates (common mode), and combines a voltage and a current injection at each break. The clean-clone run of commit f8d20f8 gives these ranges over the five corners at code 13.
 
 | Loop | Phase margin (deg) | Crossover (MHz) |
 |---|---|---|
-| ota1, differential | 77.5 to 89.8 | 24.6 to 45.7 |
-| ota2, differential | 90.2 to 99.4 | 27.8 to 51.2 |
-| ota1, common mode | 75.5 to 83.3 | 8.4 to 15.9 |
-| ota2, common mode | 79.8 to 84.6 | 9.6 to 16.5 |
+| ota1, differential | 80.3 to 94.8 | 32.3 to 60.0 |
+| ota2, differential | 89.3 to 99.1 | 31.6 to 56.6 |
+| ota1, common mode | 77.9 to 87.9 | 10.6 to 20.1 |
+| ota2, common mode | 79.2 to 86.8 | 11.6 to 20.2 |
 
-Every return ratio starts as a negative loop, with its phase at 10 kHz within 18.0 deg of 0 at every corner. The input common mode of each OTA is a further loop, because it moves the tail and the outputs return it through the resistors. That loop is positive, and with the CMFB opened for small signals its largest gain is -7.6 to -4.0 dB for ota1 and -7.5 to -3.1 dB for ota2 (ss_cold closest to unity), so the common-mode loops are closed around plants without a right-half-plane pole. Since each CMFB senses its OTA's virtual grounds, the common-mode loop runs through the filter's resistors, which halve its gain and lower its crossover.
+Every return ratio starts as a negative loop, with its phase at 10 kHz within 17.9 deg of 0 at every corner in the same run. The input common mode of each OTA is a further loop, because it moves the tail and the outputs return it through the resistors. That loop is positive, and with the CMFB opened for small signals its largest gain is -8.7 to -4.1 dB for ota1 and -7.4 to -3.1 dB for ota2 (ss_cold closest to unity), so the common-mode loops are closed around plants without a right-half-plane pole. Since each CMFB senses its OTA's virtual grounds, the common-mode loop runs through the filter's resistors, which halve its gain and lower its crossover.
 
 ### Capacitor trim
 
@@ -396,13 +396,13 @@ bias_tree sinks the 10 uA from ibias in a self-cascode NMOS diode (mn0 40/1 um o
 
 The capacitor unit is 1/108 of C2 at 4.24 MHz with 2 kohm, scaled by the predistortion of 0.933 that `cap_array` applies to every capacitor (about 54 fF, 5.95 um square). Each capacitor is a fixed part of 41 LSB and a binary bank of 1 to 16 LSB, with an LSB of 6, 2 and 9 units for Cf, C2 and C1, so code k gives (41 + k)/54 of the nominal value: 0.759 at code 0, 1.000 at code 13 and 1.333 at code 31, in steps of 1.85 %. Every unit is its own instance, so mismatch draws one value per unit. The predistortion offsets the corner lost to the OTAs' finite loop bandwidth and was tuned from the whole filter at tt with ota2 extracted. Cf and C2 keep their bottom plates on the OTA outputs, because the bottom plate carries the larger parasitic to substrate, and on the virtual ground it would lower the feedback factor and raise the noise gain. The values in this table are design values from `ip/*.sp`, not measurements.
 
-The rppd sheet and the MIM density each move by about 10 % at the kit's res and cap corners, so the RC product alone spans about 0.81 to 1.21 of nominal. That sets most of the spread of the -3 dB frequency, 3.44 to 5.34 MHz over the five corners in the clean-clone run.
+The rppd sheet and the MIM density each move by about 10 % at the kit's res and cap corners, so the RC product alone spans about 0.81 to 1.21 of nominal. That sets most of the spread of the -3 dB frequency, 3.44 to 5.33 MHz over the five corners in the clean-clone run of commit f8d20f8.
 
 ### Compensation
 
 | Element | ota1 | ota2 | Reason |
 |---|---|---|---|
-| Miller capacitors cc1, cc2 | cap_cmim 63 by 63 um (about 6.0 pF) | cap_cmim 51 by 51 um (about 3.9 pF) | set the differential crossover (52.5 and 52.1 MHz at tt in the clean-clone run), bottom plate on the output |
+| Miller capacitors cc1, cc2 | cap_cmim 63 by 63 um (about 6.0 pF) | cap_cmim 51 by 51 um (about 3.9 pF) | set the differential crossover (32.3 to 60.0 MHz for ota1 and 31.6 to 56.6 MHz for ota2 over the corners in the clean-clone run of commit f8d20f8), bottom plate on the output |
 | Nulling resistors mz1, mz2 | PMOS 288/0.2 um, triode | PMOS 360/0.3 um, triode | place the zero that cancels the output pole |
 | Replica mr1, mr2 | PMOS at m5's density, 10 uA | PMOS at m5's density, 10 uA | give mz the source-gate voltage that makes its resistance follow 1/gm5 |
 
