@@ -260,7 +260,7 @@ Both channels draw 5.92 mW at tt, and 0.68 uA in power-down from vdd, the ibias 
 
 The Python package `model/` describes the filter in its differential half circuit as nodal equations. Each OTA is an open-loop gain A0 with its unity-gain frequency and a second pole, behind an output resistance and with an input capacitance, and each resistor and capacitor is a value. It gives the passband gain error, the corner shift that the OTAs cause, the input-referred noise, and the stopband feedthrough at 50 MHz. The model testbench writes its parameters and each cap_array plate's capacitance to ground at every code into one `parameters.json`, and `Filter(read(path), parasitics=read_plates(path)).response(freq_hz)` (from `model.parameters`) returns the differential transfer from the DAC EMF to the output, as the rows' model computes it. `read_plates` refuses a file without the plates.
 
-The model takes its parameters from block simulations at each corner. The `model` testbench of the sign-off configuration simulates the rppd unit, the input resistor and one MIM unit, and each OTA open loop with the filter's elements as its load, with ota2 extracted. It fits A0, GBW and p2 to each OTA's response, reads its output resistance, input capacitance, input noise and supply current, then runs the filter's own AC beside the model. The unit counts come from the design, so a netlist that departs from it (the planted fault doubles C2) shows up as a disagreement. The row `model_f3db` holds the magnitude of the difference between the two -3 dB frequencies.
+The model takes its parameters from block simulations at each corner. The `model` testbench of the sign-off configuration simulates the rppd unit, the input resistor and one MIM unit, and each OTA open loop with the filter's elements as its load, with ota2 extracted. It fits A0, GBW and p2 to each OTA's response, reads its output resistance, input capacitance, input noise and supply current, then runs the filter's own AC beside the model. The unit counts come from the design, so a netlist that departs from it (a doubled C2, say) shows up as a disagreement. The planted fault that doubles C2 is caught by the -3 dB frequency at code 13 at tt (row `f3db_untrimmed_tt`, 2.56 MHz on a patched copy), a one-corner ac run. The row `model_f3db` holds the magnitude of the difference between the two -3 dB frequencies.
 
 | Corner | -3 dB, transistors (MHz) | -3 dB, model (MHz) | Difference (%) | With ideal OTAs (MHz) | 50 MHz, transistors (dB) | 50 MHz, model (dB) | Noise, model (nV/rtHz) |
 |---|---|---|---|---|---|---|---|
