@@ -2529,3 +2529,20 @@ to leave the machine to the next clean-clone run. The I/Q pair at every
 corner is recorded above on commit d1d0517 (before ota1's wider reference and
 the recentred ratios), and the loop at codes 0 and 31 at tt, ss_cold and
 ff_hot on commit 95248dc (before the recentred ratios).
+
+Clean-clone run of commit 04cc16e
+---------------------------------
+
+Command: ``.ci/run`` in a clean clone of commit 04cc16e (2026-12-21), with an
+empty HOME, on the same machine with nothing else running. ota2's
+configuration ended SIGNOFF PASS. The filter's ended SIGNOFF FAIL with 163 of
+164 spec items met and the four planted faults caught: ``model_atten_high``
+read 6.17 dB at ss_cold (at most 6 dB), and its pending entry was keyed
+without the configuration and check, so the tool did not count it as open.
+The model bench's operating point at ss_cold was found in every deck.
+``.ci/run`` printed a CPU time of 206.1 minutes, 56.6 fewer than in the run of
+commit f8d20f8 beside three record runs, and still over the budget of 200.
+The faults took 569 s of wall time, most of it the C2 fault's model run at
+tt, which commit b442f4b replaces with the one-corner row of code 13's -3 dB
+frequency (2.56 MHz at tt on a patched copy, ``signoff sim
+signoff/txfilter.toml ac --corner tt``, 40 CPU s).
