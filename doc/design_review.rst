@@ -531,7 +531,8 @@ P5. What is still unmet stands on the pending list with its figure.
        f8d20f8 still took 262.7 CPU minutes, against the 200 of the budget:
        the pair's samples (46 minutes), the model bench (40) and the offset
        samples (39) lead, and every run took about twice its CPU time alone
-       with eight runs at once. The budget is not met.
+       with eight runs at once. The clean-clone run of commit 04cc16e, with
+       nothing beside it, took 206.1 CPU minutes. The budget is not met.
    * - P5
      - At the first I/Q sigma budgets 44 % of 30-sample sets have a worst
        sample under 40 dB of sideband suppression.
