@@ -2546,3 +2546,15 @@ The faults took 569 s of wall time, most of it the C2 fault's model run at
 tt, which commit b442f4b replaces with the one-corner row of code 13's -3 dB
 frequency (2.56 MHz at tt on a patched copy, ``signoff sim
 signoff/txfilter.toml ac --corner tt``, 40 CPU s).
+
+Clean-clone run of commit b442f4b
+---------------------------------
+
+Command: ``.ci/run`` in a clean clone of commit b442f4b (2026-12-21), with an
+empty HOME and nothing else running. It exited 0. ota2's configuration ended
+SIGNOFF PASS and the filter's SIGNOFF OPEN: 162 of 163 spec items met, the one
+open item ``model_atten_high`` (6.17 dB at ss_cold) on the pending list, and
+the four planted faults caught in 137 s. ``.ci/run`` printed a CPU time of
+236.3 minutes, against 206.1 for the same benches in the run of commit
+04cc16e, so the CPU time of a whole run varies by about 15 % on this machine.
+Both are over the budget of 200.
