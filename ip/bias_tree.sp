@@ -3,7 +3,7 @@
 
 * The I/Q pair takes all four outputs and the one vcm from a single tree, so that both
 * channels share one reference and one common mode and their bias and common mode track.
-* The crosstalk through the shared nodes is measured by the offset bench. A single filter
+* The crosstalk through the shared nodes is measured by the iq bench. A single filter
 * leaves ib3 and ib4 on vdd.
 
 * input diode and nmos mirror
