@@ -10,8 +10,9 @@ the first circuit added C1 to C4, a review of the signed-off filter added F1
 to F9, and a review of the plan for trim, the I/Q pair and power-down added
 E1 to E5. E3, E4 and E5 concern the trim and the I/Q pair and are listed
 here. E1 and E2 concern the calibration, and are listed with it. A review
-of the trimmed filter added G1 to G10, and a review of its repair plan P1 to
-P5. What is still unmet stands on the pending list with its figure.
+of the trimmed filter added G1 to G10, a review of its repair plan P1 to
+P5, and a review of the datasheet D1. What is still unmet stands on the
+pending list with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -545,6 +546,13 @@ P5. What is still unmet stands on the pending list with its figure.
      - Rows ``iq_gain_*``, ``iq_phase_*``, ``iq_sbs_1m`` and ``iq_sbs_2m``
        and the pair's state rows ``iq_op_*`` (bench ``iq``, 30 samples at
        ss_cold and ff_hot in CI, every corner in ``make iq-corners``).
+   * - D1
+     - The datasheet extended the code-step table's glitch, measured at one
+       point of the tone's period, to a change at any time.
+     - moderate
+     - The datasheet says where the steps fall, and that steps elsewhere
+       give larger glitches.
+     - None; documents only.
 
 Findings not taken
 ------------------

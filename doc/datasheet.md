@@ -117,7 +117,7 @@ The switches and the parked plates add capacitance to the X nodes that grows wit
 
 Each bit is switched by an NMOS and a PMOS in parallel. At ss_cold (1.08 V, -40 C) a switch whose source sits 70 mV above VDD/2 has too little gate drive for a minimum-length NMOS, whose threshold with body effect is 0.54 V. At L 0.5 um the kit's reverse short-channel effect brings it to 0.40 V, so the NMOS is 0.5 um long. The PMOS (threshold about 0.55 V) carries the upper part of the swing. The widths hold on-resistance times the bit's capacitance under 0.5 ns at every corner over 200 mV either side of VDD/2 (row `trim_switch_ron_c`, bench `switch`). The Cf and C2 switches sit at the bottom plates on the OTA outputs, and every C1 unit is switched at both ends, so an off unit hangs on neither X node and Q stays at 1. An off unit is shorted across itself by small NMOS devices and held on a virtual ground: a Cf or C2 unit on its own top plate, and each C1 bit in two groups, one on each of ota2's virtual grounds. Its plates therefore sit at the common mode at low impedance, not on the shared vcm, the off switches have no voltage across them to leak through, and the X nodes' common mode moves by less than 5 mV between codes 0 and 31 (row `trim_switch_x_cm`). Each bit has its own break-before-make drive: the parking devices turn on only once both switches of the bit are off, and the switches only once the parking devices are off. The switch gates swing in 30 to 100 ns, slowly on purpose, so that the switches' channel charge does not kick the X nodes. The -3 dB frequency of every code at tt is tabled in the [row tables](datasheet_rows.md).
 
-You can change the code while the filter runs. A step puts a differential glitch on the output, because the units that turn on start uncharged, and the filter then settles to the tone at its new phase. The code-step bench (`signoff sim signoff/txfilter.toml trim_step`) steps the code from 13 to 0, 0 to 31 and 31 to 13 during a full-scale 1 MHz tone, and the clean-clone sign-off run of commit f8d20f8 reads:
+You can change the code while the filter runs. A step puts a differential glitch on the output, because the units that turn on start uncharged, and the filter then settles to the tone at its new phase. The code-step bench (`signoff sim signoff/txfilter.toml trim_step`) steps the code from 13 to 0, 0 to 31 and 31 to 13 during a full-scale 1 MHz tone, at 1.01, 2.01 and 3.01 us, about 10 ns after a zero crossing of the tone, and the clean-clone sign-off run of commit f8d20f8 reads:
 
 | Corner | X nodes' common mode (mV) | Virtual grounds' common mode, ota1 / ota2 (mV) | Peak supply current (mA) | Largest glitch (mV) | Slowest recovery to 5 mV (us) | Tails after the steps (uA) |
 |---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ You can change the code while the filter runs. A step puts a differential glitch
 | ff_cold | 39.1 | 10.2 / 15.9 | 3.47 | 97 | 0.21 | 201.0 / 209.1 |
 | ff_hot | 22.8 | 11.3 / 17.8 | 3.55 | 100 | 0.33 | 214.2 / 213.5 |
 
-The common modes are excursions from their idle values under the tone, against 100 mV, and the recovery holds 0.5 us (rows `trim_step_*`). After the last step the tone's amplitude is within 0.015 dB of its amplitude before the steps and both differential outputs' DC parts within 1.2 mV. The code may change at any time while the filter runs. If your system cannot take a glitch of up to about 140 mV that settles within 0.5 us, change the code while the DAC is idle or in power-down.
+The common modes are excursions from their idle values under the tone, against 100 mV, and the recovery holds 0.5 us (rows `trim_step_*`). After the last step the tone's amplitude is within 0.015 dB of its amplitude before the steps and both differential outputs' DC parts within 1.2 mV. The code may change at any time while the filter runs, but the glitch depends on where in the signal's period the step falls, and a step elsewhere in the tone's period gives a larger glitch than the table's. If your system cannot take such a glitch, which settles within 0.5 us, change the code while the DAC is idle or in power-down.
 
 The loop margins hold at codes 0 and 31 as well. CI runs them at the fast corners, where they are smallest: at least 75.0 deg in differential mode (ota1, code 31, ff_hot) and 74.6 deg in common mode (ota1, code 31, ff_cold), in the same run (rows `pm_*_trim`). `make loop-codes` runs them at all five corners.
 
