@@ -547,11 +547,11 @@ pending list with its figure.
        and the pair's state rows ``iq_op_*`` (bench ``iq``, 30 samples at
        ss_cold and ff_hot in CI, every corner in ``make iq-corners``).
    * - D1
-     - The datasheet extended the code-step table's glitch, measured at one
-       point of the tone's period, to a change at any time.
+     - The datasheet extended the code-step glitch, measured at one point
+       of the tone's period, to any time.
      - moderate
-     - The datasheet says where the steps fall, and that steps elsewhere
-       give larger glitches.
+     - The datasheet says where the steps fall, and that a step elsewhere
+       can give a larger glitch.
      - None; documents only.
 
 Findings not taken
