@@ -42,7 +42,7 @@ benches: venv generated layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/benches
 
 test: venv generated
-	$(VENV)/bin/pytest -q tests
+	KLAYOUT_PYTHON="$(KLAYOUT_PYTHON)" $(VENV)/bin/pytest -q tests
 
 # ota2 layout from the kit's PCells, and its picture
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -585,6 +585,20 @@ The new loads added the tracks sl and cl to the second PMOS row of ota2, and
 the top of its active area came out more than 20 um from the well tap (LU.a).
 m13/m14 now sit in the first PMOS row, m19 has a well segment of its own in
 the third, and mk5 has 6 um fingers instead of 12 um.
+
+Substrate ties out of reach of ota2's top NMOS row
+--------------------------------------------------
+
+The top NMOS row of ota2 (the cascodes m11/m12, the CMFB's input devices, mq
+and smaller devices) carries the source and drain tracks of 15 nets, and its
+devices reach 20.8 um above the substrate taps along its lower edge. Above it
+lie the PMOS wells, whose taps do not tie the substrate, so the upper 0.8 um
+of 13 of its active areas lay more than 20 um from a substrate tie (LU.b).
+The kit's deck, which passes an active area once any part of it is near a
+tie, did not flag it. The row now has a second strip of substrate taps over
+its gate tracks, and ``tests/test_layout.py`` counts every part of active
+area beyond the kit's LU.a and LU.b distances.
+
 Operating points of the trimmed filter fell to source stepping
 --------------------------------------------------------------
 

@@ -299,6 +299,17 @@ for row, (kind, segments) in enumerate(ROWS):
     for net in nets:
         ends.setdefault(net, []).append(("m2", min(vias[net]), ys[net], width(net)))
 
+    # An NMOS row under another has that row's taps 3 um over its gate tracks. The top NMOS
+    # row has the PMOS wells above it, so it gets a second strip of substrate taps over its
+    # gate tracks: its devices reach 20.8 um above its lower taps, beyond the kit's 20 um (LU.b).
+    if kind == "n" and (row + 1 == len(ROWS) or ROWS[row + 1][0] != "n"):
+        for tap_net, x0, x1 in spans:
+            tap = layout.create_cell("ptap1", "SG13_dev", {"w": (x1 - x0) * 1e-6, "l": 1e-6})
+            place(tap, x0, yy + 0.6)
+            cuts("via1", x0 + 0.2, yy + 0.9, x1 - 0.2, yy + 1.3, 0.19, 2.0)
+            ends.setdefault(tap_net, []).append(("m2", x0 + 0.1, yy + 1.1, 0.6))
+        yy += 1.6
+
     # taps under each segment; all but the last climb to their net's track in metal3
     for i, (tap_net, x0, x1) in enumerate(spans):
         tap = layout.create_cell("ptap1" if kind == "n" else "ntap1", "SG13_dev",

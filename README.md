@@ -107,13 +107,13 @@ Every bench drives the filter from a DAC model: a zero-order hold at 50 MS/s wit
 
 ## Layout of ota2
 
-ota2 is drawn by `layout/ota2.py`, which places the kit's PCells one instance at a time and draws every wire itself. The transistors stand in rows that end flush against a channel of vertical Metal3 trunks, one for each net. Each row has its substrate or well taps along its lower edge, its source and drain tracks in Metal2 above the taps, and its gate tracks above the devices. The two halves of each differential net run on either side of the rails and single nets, so that outp and outn, x1 and x2 see the same neighbours. The capacitors and the resistors (the CM sense pair and rk) lie right of the channel, with each pair mirrored about the middle of the array.
+ota2 is drawn by `layout/ota2.py`, which places the kit's PCells one instance at a time and draws every wire itself. The transistors stand in rows that end flush against a channel of vertical Metal3 trunks, one for each net. Each row has its substrate or well taps along its lower edge, its source and drain tracks in Metal2 above the taps, and its gate tracks above the devices. The top NMOS row, whose devices reach 20.8 um above its lower taps and which has the PMOS wells above it, has a second strip of substrate taps over its gate tracks, so that every part of its devices lies within the kit's 20 um of a substrate tie (LU.b). The two halves of each differential net run on either side of the rails and single nets, so that outp and outn, x1 and x2 see the same neighbours. The capacitors and the resistors (the CM sense pair and rk) lie right of the channel, with each pair mirrored about the middle of the array.
 
 The input pair m1/m2 is laid out common-centroid (ABBA ABBA, five fingers a unit) with a dummy at each end. The loads m3/m4 and the second-stage devices are interdigitated in the same way, the common-mode sense devices m13/m14 are interdigitated, the CMFB's sense devices mc1 and mc5 flank the two units of its reference device mc2, and the mirror m9, m17, m10 is laid out ABC CBA. The power-down ties and output clamps sit at the spare ends of the short rows. The tracking-zero devices mz1, mz2 and the replica mr2 each have an n-well of their own, tied to its source by its own tap, and every other PMOS device shares the well on vdd.
 
 ![ota2 layout](doc/ota2_layout.png)
 
-`signoff/ota2.toml` signs off ota2 alone: DRC in the kit's deck, LVS against `ip/ota2.sp`, and its open-loop gain with the biquad network and the mixer load around it (bench `ota2_gain`) at tt, ss_cold and ff_hot. In `signoff/txfilter.toml` every bench simulates ota2 from its extracted netlist, with wiring capacitance. The planted layout fault `ota2_pair_finger_crossed` wires one finger of m1 to the other input, which LVS must refuse.
+`signoff/ota2.toml` signs off ota2 alone: DRC in the kit's deck, LVS against `ip/ota2.sp`, and its open-loop gain with the biquad network and the mixer load around it (bench `ota2_gain`) at tt, ss_cold and ff_hot. In `signoff/txfilter.toml` every bench simulates ota2 from its extracted netlist, with wiring capacitance. The planted layout fault `ota2_pair_finger_crossed` wires one finger of m1 to the other input, which LVS must refuse. The kit's DRC deck, which the sign-off runs, flags a transistor's active area under LU.a or LU.b only when no part of it comes within 20 um of a tie, so a long row can pass it with its far part out of reach. `tests/test_layout.py` therefore draws ota2 and counts each part of active area farther than the kit's LU.a and LU.b distances from a tie (`tests/latchup.py`, in KLayout's Python), which must be none, and it applies the planted bug `tests/faults/ota2_top_row_taps_dropped.patch`, which takes away the top NMOS row's upper taps, to a copy of the layout script, where the count must find the parts beyond 20 um.
 
 The area, wiring capacitance and gains below come from `signoff run signoff/ota2.toml` in the clean-clone CI run of commit 7da13ab (2026-12-20), with the power-down devices and the input stage of that commit.
 
@@ -153,7 +153,7 @@ Further targets run the one-off checks recorded in `doc/runs.rst`: `make noise-d
 | `benches/` | ngspice testbenches, their shared operating-point includes and ota2 replicas, the DAC tone generator and its generated sources, and the scripts of the one-off runs |
 | `signoff/` | the sign-off configurations of the filter and of the drawn ota2, the locked limits and the pending list |
 | `sweeps/` | configurations for the recorded sweeps |
-| `tests/` | known-answer tests of the benches' measurements, their stand-in circuits and the planted faults |
+| `tests/` | known-answer tests of the benches' measurements, their stand-in circuits and the planted faults, and the latch-up count of the drawn ota2 |
 | `doc/` | the datasheet with its generated row tables and plots, the scripts that make them, the design review table, the failure notes and the run records |
 
 The filter has no logic, so it has no logic bench, synthesis flow or logic fault.
