@@ -2558,3 +2558,20 @@ the four planted faults caught in 137 s. ``.ci/run`` printed a CPU time of
 236.3 minutes, against 206.1 for the same benches in the run of commit
 04cc16e, so the CPU time of a whole run varies by about 15 % on this machine.
 Both are over the budget of 200.
+
+Clean-clone run of commit a11f16d
+---------------------------------
+
+Command: ``.ci/run`` in a clean clone of commit a11f16d (2026-12-24), with an
+empty HOME and nothing else running, the first run with the substrate taps
+over ota2's top NMOS row. It exited 0 after about 35 minutes of wall time. The
+tests passed (326, among them ``tests/test_layout.py``, which counts no part
+of ota2's active area beyond the kit's LU.a and LU.b distances of 20 um and
+finds the parts that the planted bug ``ota2_top_row_taps_dropped`` leaves).
+ota2's configuration ended SIGNOFF PASS: 275.0 by 238.8 um (65,678 um2),
+3.47 pF of wiring capacitance, and an open-loop gain of 57.2, 60.4 and
+53.2 dB at tt, ss_cold and ff_hot. The filter's ended SIGNOFF OPEN: 162 of
+163 spec items met, the one open item ``model_atten_high`` (6.17 dB at
+ss_cold, at most 6 dB) on the pending list, and the four planted faults
+caught in 127 s. ``.ci/run`` printed a CPU time of 264.3 minutes, over the
+budget of 200, as in the runs of commits 04cc16e and b442f4b.

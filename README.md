@@ -115,14 +115,15 @@ The input pair m1/m2 is laid out common-centroid (ABBA ABBA, five fingers a unit
 
 `signoff/ota2.toml` signs off ota2 alone: DRC in the kit's deck, LVS against `ip/ota2.sp`, and its open-loop gain with the biquad network and the mixer load around it (bench `ota2_gain`) at tt, ss_cold and ff_hot. In `signoff/txfilter.toml` every bench simulates ota2 from its extracted netlist, with wiring capacitance. The planted layout fault `ota2_pair_finger_crossed` wires one finger of m1 to the other input, which LVS must refuse. The kit's DRC deck, which the sign-off runs, flags a transistor's active area under LU.a or LU.b only when no part of it comes within 20 um of a tie, so a long row can pass it with its far part out of reach. `tests/test_layout.py` therefore draws ota2 and counts each part of active area farther than the kit's LU.a and LU.b distances from a tie (`tests/latchup.py`, in KLayout's Python), which must be none, and it applies the planted bug `tests/faults/ota2_top_row_taps_dropped.patch`, which takes away the top NMOS row's upper taps, to a copy of the layout script, where the count must find the parts beyond 20 um.
 
-The area, wiring capacitance and gains below come from `signoff run signoff/ota2.toml` in the clean-clone CI run of commit 7da13ab (2026-12-20), with the power-down devices and the input stage of that commit.
+The area, wiring capacitance and gains below come from `signoff run signoff/ota2.toml` in the clean-clone CI run of commit a11f16d (2026-12-24), with the top NMOS row's upper substrate taps of that commit. The latch-up count comes from `tests/test_layout.py` in the same run.
 
 | Figure | ota2 extracted |
 |---|---|
-| Area | 65,237 um2 (275.0 x 237.2 um) |
+| Area | 65,678 um2 (275.0 x 238.8 um) |
 | DRC in the kit's deck, LVS against `ip/ota2.sp` | clean, match |
+| Parts of active area beyond the kit's 20 um of a tie (LU.a, LU.b) | none, none |
 | Wiring capacitance | 3.47 pF |
-| Open-loop gain (bench `ota2_gain`), tt, ss_cold, ff_hot | 57.2, 60.4, 53.4 dB |
+| Open-loop gain (bench `ota2_gain`), tt, ss_cold, ff_hot | 57.2, 60.4, 53.2 dB |
 
 The comparison of schematic and extracted ota2 in the filter (within 0.12 % in -3 dB frequency, 0.06 dB in attenuation at 50 MHz and 1.1 deg in ota2's margins) was made on the circuits of commit 3cfc272, before power-down and the input-stage change, and has not been repeated.
 
