@@ -21,7 +21,7 @@ The [datasheet](doc/datasheet.md) describes the filter for its users: ports, sou
 
 ## Results
 
-Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit f8d20f8 (2026-12-20). ota2's own configuration ended SIGNOFF PASS. The filter's ended SIGNOFF ERROR, because the model bench's open-loop deck of ota1 found no operating point at ss_cold after ota1's reference went to 20 uA, so its three rows had no value there. Every other row item was met at every corner where it runs. The commits after f8d20f8 start that deck from the benches' operating point, after which the model bench at ss_cold meets two of its rows and misses `model_atten_high` (6.17 dB against 6, on the pending list), and change documents and the pending list only. `.ci/run` printed a CPU time of 262.7 minutes there, with three record runs beside it, and 206.1 minutes in a clean clone of commit 04cc16e with nothing else running, over its budget of 200 (run records). In a clean clone of commit b442f4b, which keys that miss on the pending list, `.ci/run` exited 0 with ota2 SIGNOFF PASS and the filter SIGNOFF OPEN, in 236.3 CPU minutes. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads, at the untrimmed code 13 with pd low. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
+Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit f8d20f8 (2026-12-20). ota2's own configuration ended SIGNOFF PASS. The filter's ended SIGNOFF ERROR, because the model bench's open-loop deck of ota1 found no operating point at ss_cold after ota1's reference went to 20 uA, so its three rows had no value there. Every other row item was met at every corner where it runs. The commits after f8d20f8 start that deck from the benches' operating point, after which the model bench at ss_cold meets two of its rows and misses `model_atten_high` (6.17 dB against 6, on the pending list), and until commit a11f16d change documents and the pending list only. Commit a11f16d adds a strip of substrate taps to ota2's layout and changes no circuit. `.ci/run` printed a CPU time of 262.7 minutes there, with three record runs beside it, and 206.1 minutes in a clean clone of commit 04cc16e with nothing else running, over its budget of 200 (run records). In a clean clone of commit b442f4b, which keys that miss on the pending list, `.ci/run` exited 0 with ota2 SIGNOFF PASS and the filter SIGNOFF OPEN, in 236.3 CPU minutes, and in a clean clone of commit a11f16d it did the same, with the same 162 of 163 spec items met, in 264.3 CPU minutes. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads, at the untrimmed code 13 with pd low. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
