@@ -594,8 +594,8 @@ and smaller devices) carries the source and drain tracks of 15 nets, and its
 devices reach 20.8 um above the substrate taps along its lower edge. Above it
 lie the PMOS wells, whose taps do not tie the substrate, so the upper 0.8 um
 of 13 of its active areas lay more than 20 um from a substrate tie (LU.b).
-The kit's deck, which passes an active area once any part of it is near a
-tie, did not flag it. The row now has a second strip of substrate taps over
+The kit's main deck, whose LU.b passes an active area once any part of it is
+near a tie, did not flag it. The row now has a second strip of substrate taps over
 its gate tracks, and ``tests/test_layout.py`` counts every part of active
 area beyond the kit's LU.a and LU.b distances.
 

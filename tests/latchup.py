@@ -3,8 +3,8 @@ from a tie than the kit's limits LU.a and LU.b allow.
 
 usage: latchup.py CELL.gds
 
-The kit's deck flags an active area only when no part of it comes near a tie; this script
-flags each part that lies beyond the limit, which is what the rules' text asks. It prints one
+The kit's main deck flags an N+ active area under LU.b only when no part of it comes near a
+tie; this script flags each part that lies beyond the limit, which is what the rules' text asks. It prints one
 line for each rule, 'LU.a N' and 'LU.b N', with N the number of such parts, and then each part.
 It reads the limits from the kit's DRC rule values, and runs in KLayout's Python.
 """
@@ -29,9 +29,9 @@ def region(layer):
 
 def grown(ties, limit):
     """The ties grown by the limit in octagonal steps of 0.5 um, as the kit's deck grows them."""
-    steps = int(round(limit / 0.5))
-    for _ in range(steps):
-        ties = ties.sized(500, 500, 2)
+    step = int(round(0.5 / layout.dbu))
+    for _ in range(int(round(limit / 0.5))):
+        ties = ties.sized(step, step, 2)
     return ties
 
 

@@ -21,7 +21,7 @@ The [datasheet](doc/datasheet.md) describes the filter for its users: ports, sou
 
 ## Results
 
-Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit f8d20f8 (2026-12-20). ota2's own configuration ended SIGNOFF PASS. The filter's ended SIGNOFF ERROR, because the model bench's open-loop deck of ota1 found no operating point at ss_cold after ota1's reference went to 20 uA, so its three rows had no value there. Every other row item was met at every corner where it runs. The commits after f8d20f8 start that deck from the benches' operating point, after which the model bench at ss_cold meets two of its rows and misses `model_atten_high` (6.17 dB against 6, on the pending list), and until commit a11f16d change documents and the pending list only. Commit a11f16d adds a strip of substrate taps to ota2's layout and changes no circuit. `.ci/run` printed a CPU time of 262.7 minutes there, with three record runs beside it, and 206.1 minutes in a clean clone of commit 04cc16e with nothing else running, over its budget of 200 (run records). In a clean clone of commit b442f4b, which keys that miss on the pending list, `.ci/run` exited 0 with ota2 SIGNOFF PASS and the filter SIGNOFF OPEN, in 236.3 CPU minutes, and in a clean clone of commit a11f16d it did the same, with the same 162 of 163 spec items met, in 264.3 CPU minutes. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads, at the untrimmed code 13 with pd low. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
+Every figure below comes from `signoff run signoff/txfilter.toml` as `.ci/run` ran it in a clean clone of commit f8d20f8 (2026-12-20). ota2's own configuration ended SIGNOFF PASS. The filter's ended SIGNOFF ERROR, because the model bench's open-loop deck of ota1 found no operating point at ss_cold after ota1's reference went to 20 uA, so its three rows had no value there. Every other row item was met at every corner where it runs. The commits after f8d20f8 start that deck from the benches' operating point, after which the model bench at ss_cold meets two of its rows and misses `model_atten_high` (6.17 dB against 6, on the pending list), and until commit a11f16d change documents and the pending list only. Commit a11f16d adds a strip of substrate taps to ota2's layout; it changes no schematic, and the extracted ota2 that the benches simulate changes with the layout. `.ci/run` printed a CPU time of 262.7 minutes there, with three record runs beside it, and 206.1 minutes in a clean clone of commit 04cc16e with nothing else running, over its budget of 200 (run records). In a clean clone of commit b442f4b, which keys that miss on the pending list, `.ci/run` exited 0 with ota2 SIGNOFF PASS and the filter SIGNOFF OPEN, in 236.3 CPU minutes, and in a clean clone of commit a11f16d it did the same, with the same 162 of 163 spec items met, in 264.3 CPU minutes. ota2 is simulated from its extracted layout (with wiring capacitance) and every other block from its schematic netlist with estimated wire loads, at the untrimmed code 13 with pd low. The worst corner is the one of the five sign-off corners where the figure is closest to its limit.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The input pair m1/m2 is laid out common-centroid (ABBA ABBA, five fingers a unit
 
 ![ota2 layout](doc/ota2_layout.png)
 
-`signoff/ota2.toml` signs off ota2 alone: DRC in the kit's deck, LVS against `ip/ota2.sp`, and its open-loop gain with the biquad network and the mixer load around it (bench `ota2_gain`) at tt, ss_cold and ff_hot. In `signoff/txfilter.toml` every bench simulates ota2 from its extracted netlist, with wiring capacitance. The planted layout fault `ota2_pair_finger_crossed` wires one finger of m1 to the other input, which LVS must refuse. The kit's DRC deck, which the sign-off runs, flags a transistor's active area under LU.a or LU.b only when no part of it comes within 20 um of a tie, so a long row can pass it with its far part out of reach. `tests/test_layout.py` therefore draws ota2 and counts each part of active area farther than the kit's LU.a and LU.b distances from a tie (`tests/latchup.py`, in KLayout's Python), which must be none, and it applies the planted bug `tests/faults/ota2_top_row_taps_dropped.patch`, which takes away the top NMOS row's upper taps, to a copy of the layout script, where the count must find the parts beyond 20 um.
+`signoff/ota2.toml` signs off ota2 alone: DRC in the kit's deck, LVS against `ip/ota2.sp`, and its open-loop gain with the biquad network and the mixer load around it (bench `ota2_gain`) at tt, ss_cold and ff_hot. In `signoff/txfilter.toml` every bench simulates ota2 from its extracted netlist, with wiring capacitance. The planted layout fault `ota2_pair_finger_crossed` wires one finger of m1 to the other input, which LVS must refuse. The kit's main DRC deck, which the sign-off runs, flags an N+ active area under LU.b only when no part of it comes within 20 um of a substrate tie (its 7.2 latch-up table), so a long row can pass it with its far part out of reach. `tests/test_layout.py` therefore draws ota2 and counts each part of active area farther than the kit's LU.a and LU.b distances from a tie (`tests/latchup.py`, in KLayout's Python), which must be none, and it applies the planted bug `tests/faults/ota2_top_row_taps_dropped.patch`, which takes away the top NMOS row's upper taps, to a copy of the layout script, where the count must find the parts beyond 20 um.
 
 The area, wiring capacitance and gains below come from `signoff run signoff/ota2.toml` in the clean-clone CI run of commit a11f16d (2026-12-24), with the top NMOS row's upper substrate taps of that commit. The latch-up count comes from `tests/test_layout.py` in the same run.
 

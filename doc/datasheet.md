@@ -300,7 +300,7 @@ which is infinite for equal channels, 46.0 dB for a 1 % gain error alone and 41.
 
 ## Layout of ota2
 
-ota2 is the drawn block. Its layout is 275.0 by 238.8 um (65,678 um2), clean in DRC with the kit's deck and matched in LVS against `ip/ota2.sp`, with 3.47 pF of extracted wiring capacitance, in the clean-clone run on commit a11f16d (`signoff run signoff/ota2.toml`). Every part of its transistors' active area lies within the kit's 20 um of a tie (LU.a and LU.b, counted by `tests/test_layout.py` in the same run, because the kit's deck passes an active area once any part of it is near a tie). Its open-loop gain with the biquad network and the mixer load around it (bench `ota2_gain`) is 57.2 dB at tt, 60.4 dB at ss_cold and 53.2 dB at ff_hot in the same run.
+ota2 is the drawn block. Its layout is 275.0 by 238.8 um (65,678 um2), clean in DRC with the kit's deck and matched in LVS against `ip/ota2.sp`, with 3.47 pF of extracted wiring capacitance, in the clean-clone run on commit a11f16d (`signoff run signoff/ota2.toml`). Every part of its transistors' active area lies within the kit's 20 um of a tie (LU.a and LU.b, counted by `tests/test_layout.py` in the same run, because the kit's main deck passes an N+ active area under LU.b once any part of it is near a tie). Its open-loop gain with the biquad network and the mixer load around it (bench `ota2_gain`) is 57.2 dB at tt, 60.4 dB at ss_cold and 53.2 dB at ff_hot in the same run.
 
 ![ota2 layout](ota2_layout.png)
 
